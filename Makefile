@@ -1,0 +1,24 @@
+PYTHON ?= python3
+DESIGN ?= designs/fgamp.toml
+CONFIG := signoff/fgamp.toml
+
+.PHONY: all install build test signoff check clean
+
+all: install build
+
+install:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+
+build:
+	$(PYTHON) -m asaku build $(DESIGN) --out build
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	signoff run $(CONFIG)
+
+check: build test signoff
+
+clean:
+	rm -rf build
