@@ -1,10 +1,4 @@
-"""fgquad: the common-centroid input quad with its coupling capacitors and reset switches.
-
-Two rows of unit fingers face each other with their gates outward. Row 1 holds
-M1/M2 interleaved around M1r, row 2 the mirror image around M2r, so both pairs
-share one centroid. S/D tracks (met2) run over each row, the floating-gate
-tracks beside it, and met1 columns at the sides join the rows.
-"""
+"""fgquad: the common-centroid input quad with its coupling capacitors and reset switches."""
 
 from dataclasses import dataclass, field
 
@@ -25,6 +19,7 @@ FAR_TRACK = 1360
 SWITCH_ROOM = 530           # far FG track to the switch diffusion
 CAP_GAP_X = 2000            # capm to capm across the centre line
 CAP_GAP_Y = 2000
+PLATE_CLEAR = 1700          # riser top to the Cbc bottom plate, clear of capm.2b and capm.11
 PORTS = ["d1", "d2", "vsp", "x", "inp", "inn", "vbc", "rst", "vss"]
 
 # terminal nets of each finger kind: source, drain, gate
@@ -202,8 +197,8 @@ def build(design, layout=None):
         placement.pins[net] = _pin_box(outer[side], y, side)
 
     for (row, net), (y, x1, x2) in tracks.items():
-        x1 = x1 if x1 in (outer[0],) else x1 - VIA_END
-        x2 = x2 if x2 in (outer[2],) else x2 + VIA_END
+        x1 = x1 if x1 == outer[0] else x1 - VIA_END
+        x2 = x2 if x2 == outer[2] else x2 + VIA_END
         canvas.box("met2", x1, y - TRACK_HALF, x2, y + TRACK_HALF)
     for (row, net), (y, x1, x2) in fg_tracks.items():
         canvas.box("met2", x1 - VIA_END, y - TRACK_HALF, x2 + VIA_END, y + TRACK_HALF)
@@ -219,7 +214,6 @@ def build(design, layout=None):
         canvas.box("via1", x - 75, y - 75, x + 75, y + 75)
 
     # coupling capacitors above the ring, Cbc nearer the quad
-    cbc, cin = design["Cbc1"], design["Cin1"]
     plate_y = outer[3] + 900
     caps = {}
     for name in ("Cbc1", "Cbc2", "Cin1", "Cin2"):
@@ -240,7 +234,6 @@ def build(design, layout=None):
 
     # floating-gate risers: FG track end, via2, met3 up, via3, met4 across and up the straps
     for net, cap_bottom, cap_top in (("fg1", "Cbc1", "Cin1"), ("fg2", "Cbc2", "Cin2")):
-        row = 1 if net == "fg1" else 1
         x = column[net]
         y = fg_tracks[(1, net)][0]
         canvas.box("met2", x - 185, y - 185, x + 185, y + 185)
@@ -264,14 +257,11 @@ def build(design, layout=None):
         canvas.pin("met2", net, *placement.pins[net])
 
     # vss pin on the ring's bottom side
-    ring_bottom = (outer[1] + TAP_WIDTH // 2 // 5 * 5)
     box = (center_x - 500, outer[1] + 40, center_x + 500, outer[1] + TAP_WIDTH - 40)
     canvas.pin("met1", "vss", *box)
     placement.pins["vss"] = box
     return layout, cell, placement
 
-
-PLATE_CLEAR = 1700          # riser top to the Cbc bottom plate, clear of capm.2b and capm.11
 
 
 def _pin_box(edge_x, y, side):
