@@ -7,7 +7,7 @@ CONFIG := signoff/fgamp.toml
 all: install build
 
 install:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	$(PYTHON) -m pip install --quiet --root-user-action=ignore --no-cache-dir --disable-pip-version-check -e '.[test]'
 
 build:
 	$(PYTHON) -m asaku build $(DESIGN) --out build

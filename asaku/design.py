@@ -115,7 +115,9 @@ def load(path, check_kit=True):
         where = f"{path} [device.{name}]"
         if not isinstance(entry, dict):
             raise DesignError(f"{where}: must be a table")
-        kind = entry.get("type")
+        if "type" not in entry:
+            raise DesignError(f"{where}: missing key 'type'")
+        kind = entry["type"]
         if kind not in MOS_TYPES | CAP_TYPES:
             raise DesignError(f"{where}: unknown type {kind!r}")
         w = _number(entry, "w", where)
@@ -142,8 +144,8 @@ def _check_quad(design):
         raise DesignError(f"{where}: M1, M2, M1r and M2r must share one unit finger")
     if m1.fingers != m2.fingers:
         raise DesignError(f"{where}: M1 and M2 must have equal fingers")
-    if m1.fingers % 2:
-        raise DesignError(f"{where}: M1 needs an even number of fingers for the common centroid")
+    if m1.fingers % 4:
+        raise DesignError(f"{where}: each quad row is mirrored about its centre, so M1 and M2 need a multiple of 4 fingers, not {m1.fingers}")
     for name in ("S1", "S2"):
         if design[name].type not in MOS_TYPES:
             raise DesignError(f"{where}: {name} must be a transistor")

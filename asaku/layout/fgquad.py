@@ -4,6 +4,8 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
+from ..design import DesignError
+
 from .draw import Canvas, nm, via_stack
 from .mim import draw_mim
 from .nfet import STRIP_HALF, draw_finger, island_width
@@ -99,7 +101,7 @@ def build(design, layout=None):
         high = fingers[0][1].strip_y2 - VIA_END
         step = ((high - low) // 4 // 10) * 10
         if step < 2 * TRACK_HALF + RULES["met2_space"]:
-            raise ValueError(f"unit finger W = {unit.w} um is too narrow for five tracks over the row")
+            raise DesignError(f"{design.path}: unit finger W = {unit.w} um of M1 is too narrow for the five tracks over a quad row")
         for rank, net in enumerate(SD_ORDER[row]):
             y = low + rank * step if row == 1 else high - rank * step
             tracks[(row, net)] = [y, 10**9, -10**9]

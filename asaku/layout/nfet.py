@@ -47,7 +47,7 @@ def draw_finger(canvas, x0, y0, width, length, gate_up=True, strips_pass_gate=Fa
 
     # gate, extended to its contact
     gate_x1, gate_x2 = x0 + sd, x0 + sd + length
-    gate_x = (gate_x1 + gate_x2) // 2
+    gate_x = ((gate_x1 + gate_x2) // 2 // 5) * 5
     licon = RULES["licon"]
     enc = RULES["licon_poly_enc"]
     if gate_up:

@@ -1,0 +1,61 @@
+Design review
+=============
+
+This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan and the two cases C1 and C2 of the second review, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 8 25 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 Replica loop stability and reset settling
+     - At tt 27 C, with X at the drains of the replica and the IB source, the gain from VBC to X is 17 to 20 and the X pole lies at 6 to 10 MHz. A 1 uA single-stage A driving about 150 fF on VBC then crosses over at 200 to 300 MHz with about 10 degrees of phase margin. Compensation on VBC would take 5 pF at tt and 120 pF at ss -40 C. In reset VBC drives the whole gates (about 0.47 pF) and needs about 0.5 us at ss -40 C, while the first plan allowed 300 ns. A gate released 0.1 V short moves VBC by a further 0.2 V and uses up the CM range.
+     - critical
+     - RX (about 50 to 100 kOhm of res_xhigh_po) ties X to VREF and carries no current at balance. The front end then has a gain of 2 to 3 and a pole above 50 MHz, and a two-stage Miller-compensated A supplies the loop gain. The phase margin must be at least 60 degrees in reset and after release at ss -40 C and ff 125 C. The reset lasts until VBC has settled at ss -40 C (the plan, section Reset).
+     - The loop-gain bench on the schematic, with the loop broken at VBC in both modes at ss -40 C and ff 125 C, and the start-up transient at tt come in step 4 (issue 5). The startup bench, which prints the settled VBC at all nine corners, and the startup_current row come in the benches step. The pending list holds them as ``asaku:bench:loop_gain``, ``asaku:bench:startup`` and ``fgamp:spec:startup_current``.
+   * - R2 Gain and bandwidth with the resistor spread
+     - RCM runs from 0.68 times its tt value at ff 125 C (low R) to 1.36 times at ss -40 C (high R). Meeting the bandwidth row into 130 fF at ss -40 C limits Rout to about 61 kOhm, which leaves about 30 kOhm at ff 125 C, where gm/ID has also fallen to about 0.8 of its tt value. The gain there is 5 to 10 dB against the diff_gain row, and meeting it would need a pair current of 44 uA, which is above the supply limit. The first plan closed the budget at ss 125 C, where the resistor is high.
+     - critical
+     - Each load is split into a current-source part (M3/M4, gates on the RCM midpoint) and a diode-connected part (M3d/M4d). The differential gain becomes the ratio w_in gm1 / gm3d and tracks over the corners. Current moves from the replica to the pair (N = 8, about 37 uA in all). The budget is closed at the worst corners found by simulation, which for the split load are the hot ones (the plan, section Operating budget), and every finished design point is checked at all nine corners.
+     - The hand equations at all nine corners, with the worst corners they find compared with ngspice at all nine, come in step 3 (issue 4) and are held as ``asaku:tool:equations``. The diff_gain and bandwidth rows at all nine corners come in the benches step and are held as ``fgamp:spec:diff_gain`` and ``fgamp:spec:bandwidth``.
+   * - R3 The held-reset operating point
+     - A weak-on rst level that makes the switch 11 GOhm at tt makes it 10 MOhm at ff 125 C. Each gate is then a high-pass filter at tens of kHz and Adm reads about 30 dB low. At -40 C the same level leaves the channel below the junction leakage of the switch and gmin, the gate drifts toward the leakage value and the pair is off. A cross-check at tt alone sees neither.
+     - critical
+     - A servo in the bench finds the weak-on level per corner by holding a bench copy of the switch at 20 GOhm, and the benches set gmin to 1e-15. Each held-reset bench prints the switch resistance it reached and gives no figure outside 3 to 100 GOhm. Measuring at 10 kHz widens the window.
+     - The switch resistance printed by smallsig and noise at all nine corners, and the transient cross-check of Adm and CMRR at tt, ss -40 C and ff 125 C within 0.5 dB, come in the benches step. They are held as ``asaku:bench:smallsig``, ``asaku:bench:noise`` and ``asaku:bench:transient_check``.
+   * - R4 Reading the pair current
+     - In the first plan M1 and M2 shared vss with the replica, A, the bias and the substrate tie. On the extracted netlist the devices are renumbered and only labelled nets can be probed, which left the benches with the supply current alone, and it carries about 10 uA of other branches. The pair_current and startup_current rows, and three of the planted faults with them, could not be measured at sign-off.
+     - major
+     - The common source of M1 and M2 is its own port, vsp (n+ diffusion with no substrate tap). Each bench ties vsp to vss through a 0 V source and reads the pair current there. The port is carried in the schematic, LVS and LEF.
+     - fgquad already has vsp as a port of its own (step 1, issue 2, this change). It is the common source of M1 and M2 only and is separate from vss, which takes the replica sources, the dummies, the ring and the substrate. The reading of the vsp current in cmsweep and startup comes in the benches step, together with the half_m1r and cbc_quarter faults. They are held as ``asaku:bench:cmsweep``, ``asaku:bench:startup``, ``asaku:fault:half_m1r`` and ``asaku:fault:cbc_quarter``.
+   * - R5 The ibias mirror
+     - The pair_current row compares with the stated nominal of N times IB, and any error of IB counts against it. A plain nfet mirror has its diode at VGS (0.54 V at tt) and its outputs at VDD minus a pfet VSG (0.77 V). With 0.23 to 0.27 /V of channel-length modulation this gives +5.5% at tt and +14% or more at ff 125 C before the input CM has moved at all.
+     - major
+     - The mirror is cascoded or has its diode VDS matched to its outputs, with long devices, and equations.py carries the IB error at all nine corners. The nominal stays the one stated in the design point (ipair_nominal_ua), because a nominal taken from the measured replica current would let cbc_quarter pass.
+     - The test of the IB error in equations.py against ngspice at tt and ff 125 C comes in step 3 (issue 4) and is held as ``asaku:tool:equations``. The pair_current row at all nine corners comes in the benches step and is held as ``fgamp:spec:pair_current``.
+   * - R6 CMRR frequency, loop gain and sweep rate
+     - The locked rows take Adm and CMRR at 10 kHz, while the first plan budgeted at 1 kHz. Above the dominant pole of the loop T falls as 1/f, and at ss -40 C a CMRR of 69 dB at 1 kHz becomes about 49 dB at 10 kHz. gm3 Rout is about 3.5 at tt and 1.7 at ff 125 C rather than 5, and the cmrr row then needs 1 + T of about 330 at ff 125 C. A cmsweep ramp over 20 us also leaves about 4 mV on the gates at ss -40 C, which is 8% of the pair current.
+     - major
+     - Adm and CMRR are measured at 10 kHz as locked. T is budgeted at 10 kHz per corner from simulated transconductances, and the two-stage A supplies it. The cmsweep ramp takes about 200 us, and a one-time run at half the ramp rate must give the same figure within 0.2%.
+     - The cmrr row at all nine corners and the half-rate check of cmsweep come in the benches step. They are held as ``fgamp:spec:cmrr`` and ``asaku:bench:cmsweep_half_rate``.
+   * - R7 Model loading in CI and in the optimiser
+     - The design review gives about 4.4 s for one load of the model section of the kit on an idle machine and about 30 s on a busy one. Sign-off makes about a hundred ngspice runs, and faults that change the design point also rebuild the layout. On a busy 2-core machine this takes most of the 60-minute CI budget, and an optimiser trial at three corners spends most of its time loading models.
+     - major
+     - The analyses of one corner are merged into as few runs as signoff allows, and CI uses the short bench forms. The whole CI time is measured on every landing. The optimiser screens each trial with equations.py at all nine corners before it is simulated, and evaluates several trials per model load with alterparam.
+     - The CI time is written in each closing note from this change on. The benchmark of trials per model load against one load per trial, measured side by side in one run, comes in the optimiser step and is held as ``asaku:proof:model_load_benchmark``.
+   * - C1 Reset input common mode
+     - The CM range holds only if the gates are reset at mid range, but the ports put no condition on inp and inn while rst is high. A user who resets at 0.35 V and reads at 0.8 V stays inside the specified range, yet at ff 125 C VBC would have to reach 0.44 - 1.5 x 0.45 = -0.24 V. A stops near 0.1 V, the gates sit about 0.12 V high and the pair current rises to several times its nominal. A differential input held during reset is also subtracted from every later reading. The benches always reset with equal inputs at mid range, and no row sees the case.
+     - critical
+     - inp and inn must both sit at the reset common mode of 0.575 V, within a tolerance still to be set, until rst has fallen. The rule belongs in the port description of fgamp, and cmsweep is run with the reset CM at both ends of the tolerance. Neither is built yet.
+     - The cmsweep run at both ends of the tolerance comes in the benches step and is held as ``asaku:case:reset_input_cm``.
+   * - C2 Supply current during reset
+     - In reset the coupling of VBC to the gates rises from about 0.37 to 1, and at tt the front-end gain of about 2.2 becomes about 6. With the 1.6 MHz gain-bandwidth of A the loop crosses near 10 MHz while VBC drives at least 0.8 pF. A 1 uA output stage (at most 30 uS) puts its pole near 6 MHz and leaves about 35 degrees of phase margin. Reaching 60 degrees takes about 5 uA in that stage and about 41 uA in all. The plan allows more current in A while rst is high, but idd_ua is read only in the sweep after reset, and such a design passes the supply_current row.
+     - major
+     - A resistor (about RX/4) is switched across RX while rst is high. It lowers the front-end gain in reset, and the current of A stays as it is after release. The settled supply current during reset is checked against 40 uA. Neither is built yet.
+     - The switched resistor comes with the template of the whole block in step 4 (issue 5), where the loop-gain bench shows its phase margin in reset. The check of the settled supply current during reset comes in the benches step. The case is held as ``asaku:case:reset_supply_current``.
+
+Only the vsp port of fgquad exists so far. Nothing of the amplifier has been simulated in this project yet, and each covering test stays on the pending list under the key named above until its step lands.
