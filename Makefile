@@ -16,7 +16,7 @@ test:
 	$(PYTHON) -m pytest -q
 
 signoff: build
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -v
 
 check: build test signoff
 

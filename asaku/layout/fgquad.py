@@ -147,39 +147,40 @@ def build(design, layout=None):
 
     # reset switches above row 1, drains on the FG columns
     switch_y = top + FAR_TRACK + TRACK_HALF + SWITCH_ROOM
-    vbc_y = rst_y = None
-    switch_sources, switch_gates = [], []
+    switch_top = switch_y + max(nm(design[name].w) for name in ("S1", "S2"))
+    vbc_y = switch_top + 900
+    rst_y = switch_top + 1400
+    switches = []
     for name, net in (("S1", "fg1"), ("S2", "fg2")):
         device = design[name]
         sw_width, sw_length = nm(device.w), nm(device.l)
         span = island_width(sw_length, strips_pass_gate=True)
-        if net == "fg1":
-            x0 = column[net] - (span - 145)
-        else:
-            x0 = column[net] - 145
+        x0 = column[net] - (span - 145) if net == "fg1" else column[net] - 145
         finger = draw_finger(canvas, x0, switch_y, sw_width, sw_length, gate_up=True, strips_pass_gate=True)
+        switches.append(finger)
         enc = RULES["implant_enc"]
         canvas.box("nsdm", finger.diff_x1 - enc, finger.diff_y1 - enc, finger.diff_x2 + enc, finger.diff_y2 + enc)
         fg_x = finger.drain_x if net == "fg1" else finger.source_x
         vbc_x = finger.source_x if net == "fg1" else finger.drain_x
+
         # FG column from the lower FG track up into the switch strip
         low_y = fg_tracks[(2, net)][0]
         canvas.box("met1", fg_x - STRIP_HALF, low_y - VIA_END, fg_x + STRIP_HALF, finger.strip_y1 + VIA_END)
         for row in (1, 2):
             touch(fg_tracks, (row, net), fg_x)
             vias.append((fg_x, fg_tracks[(row, net)][0]))
-        vbc_y = finger.diff_y2 + 900
-        rst_y = finger.diff_y2 + 1400
+
         canvas.box("met1", vbc_x - STRIP_HALF, finger.strip_y1, vbc_x + STRIP_HALF, vbc_y + VIA_END)
         canvas.box("met1", finger.gate_x - STRIP_HALF, finger.gate_pad_y1, finger.gate_x + STRIP_HALF, rst_y + VIA_END)
         vias.append((vbc_x, vbc_y))
         vias.append((finger.gate_x, rst_y))
-        switch_sources.append(vbc_x)
-        switch_gates.append(finger.gate_x)
+    switch_sources = [switches[0].source_x, switches[1].drain_x]
+    switch_gates = [finger.gate_x for finger in switches]
 
     # ring around it all
-    inner = (min(column["fg1"] - 1015, min(switch_sources)) - 600, fg_tracks[(2, "fg1")][0] - 700,
-             max(column["fg2"] + 1015, max(switch_sources)) + 600, rst_y + 1800)
+    margin = 600
+    inner = (min(switches[0].diff_x1, first_x) - margin, fg_tracks[(2, "fg1")][0] - 700,
+             max(switches[1].diff_x2, last_x) + margin, rst_y + 1800)
     outer = draw_ring(canvas, *inner)
     placement.ring_inner, placement.ring_outer = inner, outer
     ring_left = outer[0] + TAP_WIDTH // 2
@@ -263,7 +264,6 @@ def build(design, layout=None):
     canvas.pin("met1", "vss", *box)
     placement.pins["vss"] = box
     return layout, cell, placement
-
 
 
 def _pin_box(edge_x, y, side):
