@@ -64,10 +64,11 @@ class Canvas:
 
 # Landing pad half-sizes around a single cut, square so that the end rules hold
 # in both directions. The met3 and met4 pads are large to meet their minimum area.
+MET1_PAD_HALF = 160
 _STACK = [
     # (cut, cut size, lower pad half, upper pad half, lower layer, upper layer)
-    ("mcon", RULES["mcon"], 165, 160, "li", "met1"),
-    ("via1", RULES["via1"], 160, 160, "met1", "met2"),
+    ("mcon", RULES["mcon"], 165, MET1_PAD_HALF, "li", "met1"),
+    ("via1", RULES["via1"], MET1_PAD_HALF, 160, "met1", "met2"),
     ("via2", RULES["via2"], 185, 250, "met2", "met3"),
     ("via3", RULES["via3"], 250, 250, "met3", "met4"),
 ]

@@ -22,7 +22,6 @@ SWITCH_ROOM = 530           # far FG track to the switch diffusion
 CAP_GAP_X = 2000            # capm to capm across the centre line
 CAP_GAP_Y = 2000
 PLATE_CLEAR = 1700          # riser top to the Cbc bottom plate, clear of capm.2b and capm.11
-PORTS = ["d1", "d2", "vsp", "x", "inp", "inn", "vbc", "rst", "vss"]
 
 # terminal nets of each finger kind: source, drain, gate
 KINDS = {
@@ -32,7 +31,6 @@ KINDS = {
     "b": ("vss", "x", "fg2"),
     "D": ("vss", "vss", "vss"),
 }
-DEVICE_OF = {"A": "M1", "B": "M2", "a": "M1r", "b": "M2r", "D": "dummy"}
 SD_ORDER = {1: ["vss", "d1", "vsp", "d2", "x"], 2: ["vss", "d2", "vsp", "d1", "x"]}
 FG_ORDER = {1: ["fg1", "fg2"], 2: ["fg2", "fg1"]}
 
@@ -178,9 +176,9 @@ def build(design, layout=None):
     switch_gates = [finger.gate_x for finger in switches]
 
     # ring around it all
-    margin = 600
-    inner = (min(switches[0].diff_x1, first_x) - margin, fg_tracks[(2, "fg1")][0] - 700,
-             max(switches[1].diff_x2, last_x) + margin, rst_y + 1800)
+    margin = 400
+    inner = (min(switches[0].diff_x1, first_x) - margin, fg_tracks[(2, "fg1")][0] - margin,
+             max(switches[1].diff_x2, last_x) + margin, rst_y + 500)
     outer = draw_ring(canvas, *inner)
     placement.ring_inner, placement.ring_outer = inner, outer
     ring_left = outer[0] + TAP_WIDTH // 2
@@ -231,19 +229,17 @@ def build(design, layout=None):
     plate1, plate2 = caps["Cbc1"][0], caps["Cbc2"][0]
     bridge_y1 = max(plate1[1], plate2[1])
     canvas.box("met3", plate1[2] - 10, bridge_y1, plate2[0] + 10, bridge_y1 + 1000)
-    canvas.box("met2", center_x - 185, vbc_y - 185, center_x + 185, vbc_y + 185)
-    canvas.box("via2", center_x - 100, vbc_y - 100, center_x + 100, vbc_y + 100)
-    canvas.box("met3", center_x - 250, vbc_y - 250, center_x + 250, bridge_y1 + 10)
+    via_stack(canvas, center_x, vbc_y, "met2", "met3")
+    canvas.box("met3", center_x - 250, vbc_y, center_x + 250, bridge_y1 + 10)
 
     # floating-gate risers: FG track end, via2, met3 up, via3, met4 across and up the straps
     for net, cap_bottom, cap_top in (("fg1", "Cbc1", "Cin1"), ("fg2", "Cbc2", "Cin2")):
         x = column[net]
         y = fg_tracks[(1, net)][0]
-        canvas.box("met2", x - 185, y - 185, x + 185, y + 185)
-        canvas.box("via2", x - 100, y - 100, x + 100, y + 100)
         turn_y = plate_y - PLATE_CLEAR
-        canvas.box("met3", x - 250, y - 250, x + 250, turn_y + 250)
-        canvas.box("via3", x - 100, turn_y - 100, x + 100, turn_y + 100)
+        via_stack(canvas, x, y, "met2", "met3")
+        canvas.box("met3", x - 250, y, x + 250, turn_y)
+        via_stack(canvas, x, turn_y, "met3", "met4")
         strap_low, strap_high = caps[cap_bottom][1], caps[cap_top][1]
         strap_x1, strap_x2 = strap_low[0], strap_low[2]
         canvas.box("met4", min(x - 250, strap_x1), turn_y - 250, max(x + 250, strap_x2), turn_y + 250)

@@ -2,11 +2,12 @@
 
 from dataclasses import dataclass
 
+from .draw import MET1_PAD_HALF, via_stack
 from .tech import RULES
 
 CONTACT_EDGE = 145          # contact column centre from the island's outer edge
 STRIP_HALF = 130            # met1 strip half width, wide enough for via1
-GATE_PAD_HALF = 160         # met1 pad on the gate contact
+GATE_PAD_HALF = MET1_PAD_HALF
 GATE_LICON_OFFSET = 300     # diffusion edge to the bottom of the gate licon
 
 
@@ -63,9 +64,7 @@ def draw_finger(canvas, x0, y0, width, length, gate_up=True, strips_pass_gate=Fa
     npc = RULES["npc_enc"]
     canvas.box("npc", gate_x - licon // 2 - npc, licon_y1 - npc, gate_x + licon // 2 + npc, licon_y1 + licon + npc)
     gate_y = licon_y1 + licon // 2
-    canvas.box("li", gate_x - 165, gate_y - 165, gate_x + 165, gate_y + 165)
-    canvas.box("mcon", gate_x - 85, gate_y - 85, gate_x + 85, gate_y + 85)
-    canvas.box("met1", gate_x - GATE_PAD_HALF, gate_y - GATE_PAD_HALF, gate_x + GATE_PAD_HALF, gate_y + GATE_PAD_HALF)
+    via_stack(canvas, gate_x, gate_y, "li", "met1")
 
     # source and drain columns
     source_x = x1 + CONTACT_EDGE

@@ -4,6 +4,7 @@ from .tech import RULES
 
 TAP_WIDTH = 410
 METAL_WIDTH = 330
+CORNER = 200
 
 
 def draw_ring(canvas, x1, y1, x2, y2):
@@ -24,14 +25,14 @@ def draw_ring(canvas, x1, y1, x2, y2):
     canvas.box("psdm", ox1 - enc, y1 - enc, x1 + enc, y2 + enc)
     canvas.box("psdm", x2 - enc, y1 - enc, ox2 + enc, y2 + enc)
 
-    # contacts along each side, clear of the corners
+    # contacts along each side; the left and right runs stop short of the corners
     trim = (t - METAL_WIDTH) // 2
     inset = RULES["licon_tap_enc"]
     licon, space = RULES["licon"], RULES["licon_space"]
     canvas.cuts("licon", x1, oy1 + inset, x2, y1 - inset, licon, space)
     canvas.cuts("licon", x1, y2 + inset, x2, oy2 - inset, licon, space)
-    canvas.cuts("licon", ox1 + inset, y1, x1 - inset, y2, licon, space)
-    canvas.cuts("licon", x2 + inset, y1, ox2 - inset, y2, licon, space)
+    canvas.cuts("licon", ox1 + inset, y1 + CORNER, x1 - inset, y2 - CORNER, licon, space)
+    canvas.cuts("licon", x2 + inset, y1 + CORNER, ox2 - inset, y2 - CORNER, licon, space)
     for layer in ("li", "met1"):
         canvas.box(layer, ox1 + trim, oy1 + trim, ox2 - trim, y1 - trim)
         canvas.box(layer, ox1 + trim, y2 + trim, ox2 - trim, oy2 - trim)
@@ -40,6 +41,6 @@ def draw_ring(canvas, x1, y1, x2, y2):
     mcon, mcon_space = RULES["mcon"], RULES["mcon_space"]
     canvas.cuts("mcon", x1, oy1 + trim, x2, y1 - trim, mcon, mcon_space)
     canvas.cuts("mcon", x1, y2 + trim, x2, oy2 - trim, mcon, mcon_space)
-    canvas.cuts("mcon", ox1 + trim, y1, x1 - trim, y2, mcon, mcon_space)
-    canvas.cuts("mcon", x2 + trim, y1, ox2 - trim, y2, mcon, mcon_space)
+    canvas.cuts("mcon", ox1 + trim, y1 + CORNER, x1 - trim, y2 - CORNER, mcon, mcon_space)
+    canvas.cuts("mcon", x2 + trim, y1 + CORNER, ox2 - trim, y2 - CORNER, mcon, mcon_space)
     return ox1, oy1, ox2, oy2

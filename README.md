@@ -59,8 +59,8 @@ Five met2 tracks run over each row (vss, d1, vsp, d2, x) and take the source and
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS, Magic and Netgen | 24 devices and 9 ports match, dummies dropped |
-| RC extraction | 75.7 fF of wiring, 481 resistors |
-| bounding box | 30.4 x 42.7 um, 1299.4 um2 |
+| RC extraction | 76.0 fF of wiring, 724 resistors |
+| bounding box | 30.4 x 41.1 um, 1250.8 um2 |
 
 These figures are from `signoff run signoff/fgamp.toml` on the build of this design point. Nothing of the cell has been simulated yet.
 
