@@ -28,7 +28,12 @@ def test_box_empty(canvas, edges):
 
 
 def test_cuts_fit_one(canvas):
-    assert canvas.cuts("licon", 0, 0, 170, 170, 170, 170) == 1
+    assert canvas.cuts("licon", 0, 0, 170, 170, 170, 170) == (0, 0, 170, 170)
+
+
+def test_cuts_centred(canvas):
+    # two cuts in 600 nm leave 90 nm, split 45/45
+    assert canvas.cuts("licon", 0, 0, 600, 170, 170, 170) == (45, 0, 555, 170)
 
 
 @pytest.mark.parametrize("edges", [(0, 0, 165, 170), (0, 0, 170, 165)])

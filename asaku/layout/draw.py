@@ -45,7 +45,7 @@ class Canvas:
         self.text(metal + "_label", net, down((x1 + x2) // 2), down((y1 + y2) // 2))
 
     def cuts(self, name, x1, y1, x2, y2, size, space):
-        """As many square cuts as fit in the box, centred on the grid."""
+        """As many square cuts as fit in the box, centred on the grid. Returns their extent."""
         count_x = (x2 - x1 + space) // (size + space)
         count_y = (y2 - y1 + space) // (size + space)
         if count_x < 1 or count_y < 1:
@@ -59,7 +59,7 @@ class Canvas:
                 x = start_x + i * (size + space)
                 y = start_y + j * (size + space)
                 self.box(name, x, y, x + size, y + size)
-        return count_x * count_y
+        return (start_x, start_y, start_x + span_x, start_y + span_y)
 
 
 # Landing pad half-sizes around a single cut, square so that the end rules hold

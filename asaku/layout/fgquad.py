@@ -6,9 +6,9 @@ import klayout.db as kdb
 
 from ..design import DesignError
 
-from .draw import Canvas, nm, via_stack
+from .draw import Canvas, down, nm, via_stack
 from .mim import draw_mim
-from .nfet import STRIP_HALF, draw_finger, island_width
+from .nfet import CONTACT_EDGE, GATE_PAD_HALF, STRIP_HALF, draw_finger, island_width
 from .ring import TAP_WIDTH, draw_ring
 from .tech import RULES
 
@@ -82,7 +82,7 @@ def build(design, layout=None):
 
     first_x, last_x = None, None
     for row, pattern in zip((1, 2), patterns):
-        offset = ((longest - len(pattern)) * pitch // 2 // 5) * 5
+        offset = down((longest - len(pattern)) * pitch // 2)
         y0 = row_y[row]
         gate_up = row == 1
         fingers = []
@@ -153,7 +153,7 @@ def build(design, layout=None):
         device = design[name]
         sw_width, sw_length = nm(device.w), nm(device.l)
         span = island_width(sw_length, strips_pass_gate=True)
-        x0 = column[net] - (span - 145) if net == "fg1" else column[net] - 145
+        x0 = column[net] - (span - CONTACT_EDGE) if net == "fg1" else column[net] - CONTACT_EDGE
         finger = draw_finger(canvas, x0, switch_y, sw_width, sw_length, gate_up=True, strips_pass_gate=True)
         switches.append(finger)
         enc = RULES["implant_enc"]
@@ -205,7 +205,7 @@ def build(design, layout=None):
         canvas.box("met2", x1 - VIA_END, y - TRACK_HALF, x2 + VIA_END, y + TRACK_HALF)
 
     # vbc and rst tracks, with their pins
-    center_x = ((inner[0] + inner[2]) // 2 // 5) * 5
+    center_x = down((inner[0] + inner[2]) // 2)
     canvas.box("met2", outer[0], vbc_y - TRACK_HALF, max(switch_sources) + VIA_END, vbc_y + TRACK_HALF)
     canvas.box("met2", min(switch_gates) - VIA_END, rst_y - TRACK_HALF, outer[2], rst_y + TRACK_HALF)
     placement.pins["vbc"] = _pin_box(outer[0], vbc_y, 0)
@@ -248,7 +248,7 @@ def build(design, layout=None):
     # input pins on the Cin bottom plates
     for name, net in (("Cin1", "inp"), ("Cin2", "inn")):
         plate = caps[name][0]
-        middle = ((plate[0] + plate[2]) // 2 // 5) * 5
+        middle = down((plate[0] + plate[2]) // 2)
         canvas.pin("met3", net, middle - 500, plate[3] - 600, middle + 500, plate[3])
         placement.pins[net] = (middle - 500, plate[3] - 600, middle + 500, plate[3])
 
@@ -272,7 +272,7 @@ def _pin_box(edge_x, y, side):
 def _tie_dummy_gate(canvas, finger, gate_up):
     """Join a dummy's gate pad to its source strip on met1."""
     x1 = finger.source_x - STRIP_HALF
-    x2 = finger.gate_x + 160
+    x2 = finger.gate_x + GATE_PAD_HALF
     if gate_up:
         canvas.box("met1", x1, finger.strip_y2 - 10, finger.source_x + STRIP_HALF, finger.gate_pad_y2)
         canvas.box("met1", x1, finger.gate_pad_y1, x2, finger.gate_pad_y2)

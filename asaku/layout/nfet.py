@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .draw import MET1_PAD_HALF, via_stack
+from .draw import MET1_PAD_HALF, down, via_stack
 from .tech import RULES
 
 CONTACT_EDGE = 145          # contact column centre from the island's outer edge
@@ -48,7 +48,7 @@ def draw_finger(canvas, x0, y0, width, length, gate_up=True, strips_pass_gate=Fa
 
     # gate, extended to its contact
     gate_x1, gate_x2 = x0 + sd, x0 + sd + length
-    gate_x = ((gate_x1 + gate_x2) // 2 // 5) * 5
+    gate_x = down((gate_x1 + gate_x2) // 2)
     licon = RULES["licon"]
     enc = RULES["licon_poly_enc"]
     if gate_up:
@@ -72,23 +72,14 @@ def draw_finger(canvas, x0, y0, width, length, gate_up=True, strips_pass_gate=Fa
     edge = RULES["licon_diff_enc"]
     strip = None
     for x in (source_x, drain_x):
-        canvas.cuts("licon", x - 85, y1 + edge, x + 85, y2 - edge, licon, RULES["licon_space"])
-        li_y1, li_y2 = _column_span(y1 + edge, y2 - edge, licon, RULES["licon_space"])
+        _, li_y1, _, li_y2 = canvas.cuts("licon", x - 85, y1 + edge, x + 85, y2 - edge, licon, RULES["licon_space"])
         li_y1 -= RULES["li_enc_end"]
         li_y2 += RULES["li_enc_end"]
         canvas.box("li", x - 85, li_y1, x + 85, li_y2)
-        canvas.cuts("mcon", x - 85, li_y1, x + 85, li_y2, RULES["mcon"], RULES["mcon_space"])
-        mcon_y1, mcon_y2 = _column_span(li_y1, li_y2, RULES["mcon"], RULES["mcon_space"])
+        _, mcon_y1, _, mcon_y2 = canvas.cuts("mcon", x - 85, li_y1, x + 85, li_y2, RULES["mcon"], RULES["mcon_space"])
         strip = (mcon_y1 - RULES["met1_mcon_enc_end"], mcon_y2 + RULES["met1_mcon_enc_end"])
         canvas.box("met1", x - STRIP_HALF, strip[0], x + STRIP_HALF, strip[1])
 
     return Finger(source_x, drain_x, gate_x, strip[0], strip[1],
                   gate_y - GATE_PAD_HALF, gate_y + GATE_PAD_HALF, x1, y1, x2, y2)
 
-
-def _column_span(y1, y2, size, space):
-    """The span that Canvas.cuts fills in one column."""
-    count = (y2 - y1 + space) // (size + space)
-    span = count * size + (count - 1) * space
-    start = y1 + (((y2 - y1 - span) // 2) // 5) * 5
-    return start, start + span
