@@ -2,7 +2,7 @@ PYTHON ?= python3
 DESIGN ?= designs/fgamp.toml
 CONFIG := signoff/fgamp.toml
 
-.PHONY: all install build test signoff check clean
+.PHONY: all install build test rules signoff check clean
 
 all: install build
 
@@ -15,10 +15,13 @@ build:
 test:
 	$(PYTHON) -m pytest -q
 
+rules: build
+	$(PYTHON) -m asaku rules build/gds/fgquad.gds --design $(DESIGN)
+
 signoff: build
 	signoff run $(CONFIG) -v
 
-check: build test signoff
+check: build test rules signoff
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import design as design_module
 from . import netlist
-from .layout import fgquad
+from .layout import fgquad, rules
 
 CELLS = ["fgquad"]
 
@@ -22,20 +22,44 @@ def build(design_path, out):
     return design
 
 
+def check_rules(gds, cell, design_path):
+    """Runs the project rule deck. Returns the exit status: 0 clean, 1 findings."""
+    dummies = design_module.load(design_path).dummies if design_path else 1
+    quad, findings = rules.check(gds, cell, dummies)
+    for finding in findings:
+        print(f"rules: {quad.cell}: {finding}")
+    if findings:
+        print(f"rules: {gds}: {len(findings)} finding{'s' if len(findings) > 1 else ''}")
+        return 1
+    count = len(rules.rows(quad))
+    print(f"rules: {gds}: {quad.cell} clean, {len(quad.fingers)} fingers in {count} rows,"
+          f" ring closed on {quad.nets['ground']}, {dummies} or more dummies at each row end, common centroid")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="asaku")
     commands = parser.add_subparsers(dest="command", required=True)
     build_parser = commands.add_parser("build", help="netlists and layouts from a design point")
     build_parser.add_argument("design", nargs="?", default="designs/fgamp.toml")
     build_parser.add_argument("--out", default="build")
+    rules_parser = commands.add_parser("rules", help="the project rule deck on a built layout")
+    rules_parser.add_argument("gds")
+    rules_parser.add_argument("--cell", help="cell to check, by default the only top cell")
+    rules_parser.add_argument("--design", help="design point that sets the dummies at each row end (default 1)")
     args = parser.parse_args(argv)
 
     try:
         if args.command == "build":
             build(args.design, args.out)
+        elif args.command == "rules":
+            return check_rules(args.gds, args.cell, args.design)
     except design_module.DesignError as error:
         print(f"asaku: {error}", file=sys.stderr)
         return 1
+    except rules.RuleError as error:
+        print(f"rules: {error}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -50,7 +50,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
    * - C1 Reset input common mode
      - The CM range holds only if the gates are reset at mid range, but the ports put no condition on inp and inn while rst is high. A user who resets at 0.35 V and reads at 0.8 V stays inside the specified range, yet at ff 125 C VBC would have to reach 0.44 - 1.5 x 0.45 = -0.24 V. A stops near 0.1 V, the gates sit about 0.12 V high and the pair current rises to several times its nominal. A differential input held during reset is also subtracted from every later reading. The benches always reset with equal inputs at mid range, and no row sees the case.
      - critical
-     - inp and inn must both sit at the reset common mode of 0.575 V, within a tolerance still to be set, until rst has fallen. The rule belongs in the port description of fgamp, and cmsweep is run with the reset CM at both ends of the tolerance. Neither is built yet.
+     - inp and inn must both sit at the reset common mode until rst has fallen. The second review (R9) set the level to 0.625 V within 25 mV, above the middle of the CM range, so that VBC stays within reach of A at the hot corners. The rule is in the reset conditions of the README and belongs in the port description of fgamp, and cmsweep is run with the reset at 0.60 and 0.65 V. The cmsweep runs are not built yet.
      - The cmsweep run at both ends of the tolerance comes in the benches step and is held as ``asaku:case:reset_input_cm``.
    * - C2 Supply current during reset
      - In reset the coupling of VBC to the gates rises from about 0.37 to 1, and at tt the front-end gain of about 2.2 becomes about 6. With the 1.6 MHz gain-bandwidth of A the loop crosses near 10 MHz while VBC drives at least 0.8 pF. A 1 uA output stage (at most 30 uS) puts its pole near 6 MHz and leaves about 35 degrees of phase margin. Reaching 60 degrees takes about 5 uA in that stage and about 41 uA in all. The plan allows more current in A while rst is high, but idd_ua is read only in the sweep after reset, and such a design passes the supply_current row.
@@ -59,3 +59,5 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - The switched resistor comes with the template of the whole block in step 4 (issue 5), where the loop-gain bench shows its phase margin in reset. The check of the settled supply current during reset comes in the benches step. The case is held as ``asaku:case:reset_supply_current``.
 
 Only the vsp port of fgquad exists so far. Nothing of the amplifier has been simulated in this project yet, and each covering test stays on the pending list under the key named above until its step lands.
+
+The review also found that the two layout faults of the quad fail LVS and the project rule deck as planned. Both are now planted on every sign-off run. open_fg_strap leaves out the strap from M1r's gate to the FG1 track and is caught by LVS of fgquad. no_guard_ring leaves the tap ring out and is caught by ``make rules``, which prints ``ring: no tap ring around the quad``. The rule deck's own tests are in tests/test_rules.py.

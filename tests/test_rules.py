@@ -1,0 +1,198 @@
+import importlib.util
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from asaku.layout import rules
+
+ROOT = Path(__file__).resolve().parent.parent
+
+_spec = importlib.util.spec_from_file_location("rule_layouts", ROOT / "tests" / "cases" / "rule_layouts.py")
+cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(cases)
+
+
+def findings(point, name, tmp_path, needed=1):
+    path = cases.make(point, name, tmp_path / f"{name}.gds")
+    return rules.check(path, dummies=needed)[1]
+
+
+def run_deck(*args):
+    return subprocess.run([sys.executable, "-m", "asaku", "rules", *map(str, args)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+# clean quads
+
+@pytest.mark.parametrize("point", ["design", "resized"])
+def test_clean_quad_passes(request, tmp_path, point):
+    point = request.getfixturevalue(point)
+    assert findings(point, "clean", tmp_path, point.dummies) == []
+
+
+def test_fingers_found_as_drawn(resized, tmp_path):
+    quad, _ = rules.check(cases.make(resized, "clean", tmp_path / "clean.gds"))
+    kinds = Counter(finger.kind for finger in quad.fingers)
+    assert kinds == {"M1": 4, "M2": 4, "M1r": 2, "M2r": 2, "dummy": 8}
+    assert len(rules.rows(quad)) == 2
+
+
+# ring
+
+@pytest.mark.parametrize("name, expected", [
+    ("ring_slit_5nm", "is open at (-1.815, -2.170; -1.810, -2.020) um"),
+    ("ring_slit_270nm", "is open at (-1.815, -2.170; -1.545, -2.020) um"),
+    ("ring_removed", "no tap ring around the quad"),
+    ("ring_without_implant", "tap without p+ implant"),
+    ("ring_untied", "is not on vss"),
+    ("ring_pulled_in", "2 fingers at (0.290, 0.000; 0.640, 5.600) um lie outside the ring"),
+])
+def test_ring_faults_fail(design, tmp_path, name, expected):
+    found = findings(design, name, tmp_path)
+    assert len(found) == 1
+    assert found[0].startswith("ring: ") and expected in found[0]
+
+
+# dummies
+
+@pytest.mark.parametrize("name, end", [
+    ("row1_left_dummy_dropped", "row at y 3.100 to 5.600 um has 0 of 1 dummies at its left end"),
+    ("row2_right_dummy_dropped", "row at y 0.000 to 2.500 um has 0 of 1 dummies at its right end"),
+])
+def test_missing_dummy_fails(design, tmp_path, name, end):
+    found = findings(design, name, tmp_path)
+    assert len(found) == 1 and found[0].startswith("dummies: ") and end in found[0]
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("row1_left_dummy_moved_200nm", "1.400 um from its neighbour, off the row's pitch of 1.200 um"),
+    ("row2_right_dummy_moved_10nm", "1.210 um from its neighbour, off the row's pitch of 1.200 um"),
+])
+def test_dummy_off_pitch_fails(design, tmp_path, name, expected):
+    found = findings(design, name, tmp_path)
+    assert len(found) == 1 and found[0].startswith("dummies: ") and expected in found[0]
+
+
+def test_dummy_at_pitch_tolerance_passes(design, tmp_path):
+    assert findings(design, "row2_right_dummy_moved_5nm", tmp_path) == []
+
+
+@pytest.mark.parametrize("name, row, size", [
+    ("row1_right_dummy_longer", "row at y 3.100 to 5.600 um", "2.500/0.400"),
+    ("row2_left_dummy_longer", "row at y 0.000 to 2.500 um", "2.500/0.400"),
+    ("row2_left_dummy_shorter", "row at y 0.000 to 2.500 um", "2.500/0.300"),
+])
+def test_dummy_of_other_size_fails(design, tmp_path, name, row, size):
+    found = findings(design, name, tmp_path)
+    assert f"dummies: {row} has a {size} um dummy" in found[0]
+    assert "not the row's 2.500/0.350 um unit" in found[0]
+
+
+def test_dummy_count_from_design(resized, tmp_path):
+    # two dummies per end in this point, so one left is just short
+    found = findings(resized, "row1_left_dummy_dropped", tmp_path, resized.dummies)
+    assert len(found) == 1 and "has 1 of 2 dummies at its left end" in found[0]
+
+
+def test_more_dummies_than_drawn_fails(design, tmp_path):
+    found = findings(design, "clean", tmp_path, needed=2)
+    assert len(found) == 4 and all("has 1 of 2 dummies" in line for line in found)
+
+
+# centroid: one M1 finger of 8 moved 45 nm puts M1 45 / 8 = 5.6 nm off, 40 nm gives 5.0
+
+def test_centroid_at_tolerance_passes(design, tmp_path):
+    assert findings(design, "m1_shifted_40nm", tmp_path) == []
+    assert findings(design, "m1r_shifted_10nm", tmp_path) == []
+
+
+@pytest.mark.parametrize("name, offset", [
+    ("m1_shifted_45nm", "are 5.6 nm apart"),
+    ("m2_shifted_back_45nm", "are 5.6 nm apart"),
+    ("m1r_shifted_15nm", "are 7.5 nm apart"),
+    ("m2r_shifted_back_15nm", "are 7.5 nm apart"),
+])
+def test_centroid_past_tolerance_fails(design, tmp_path, name, offset):
+    found = findings(design, name, tmp_path)
+    assert len(found) == 1 and found[0].startswith("centroid: ") and offset in found[0]
+
+
+def test_shift_beside_dummy_fails_both(design, tmp_path):
+    found = findings(design, "m1_beside_dummy_shifted_45nm", tmp_path)
+    assert [line.split(":")[0] for line in found] == ["dummies", "centroid"]
+
+
+def test_raised_finger_fails(design, tmp_path):
+    found = findings(design, "m1_raised_45nm", tmp_path)
+    assert any(line.startswith("centroid: M1 at (6.465, 2.806) um") for line in found)
+
+
+def test_swapped_fingers_fail(design, tmp_path):
+    path = cases.make_swapped(design, tmp_path / "swapped.gds")
+    found = rules.check(path)[1]
+    assert found == ["centroid: M1 at (6.615, 2.800) um and M2 at (6.315, 2.800) um are 300.0 nm apart, more than 5 nm"]
+
+
+def test_swapped_fingers_do_not_leak(design, tmp_path):
+    cases.make_swapped(design, tmp_path / "swapped.gds")
+    assert findings(design, "clean", tmp_path) == []
+
+
+# input
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(rules.RuleError, match="no such layout"):
+        rules.check(tmp_path / "absent.gds")
+
+
+@pytest.mark.parametrize("content", [b"", b"not a layout\n", b"\x00\x06\x00\x02\x02\x58\x00\x1c"])
+def test_garbled_layout_fails(tmp_path, content):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(content)
+    with pytest.raises(rules.RuleError, match="not a readable layout"):
+        rules.check(path)
+
+
+def test_truncated_layout_fails(design, tmp_path):
+    whole = cases.make(design, "clean", tmp_path / "whole.gds").read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole[: len(whole) // 2])
+    with pytest.raises(rules.RuleError, match="not a readable layout"):
+        rules.check(path)
+
+
+def test_unlabelled_layout_fails(design, tmp_path):
+    with pytest.raises(rules.RuleError, match="no net labelled d1 in fgquad"):
+        findings(design, "labels_stripped", tmp_path)
+
+
+def test_shorted_labels_fail(design, tmp_path):
+    with pytest.raises(rules.RuleError, match="the labels d1,vsp,vss are on one net"):
+        findings(design, "row1_left_dummy_onto_column", tmp_path)
+
+
+def test_unknown_cell_fails(design, tmp_path):
+    path = cases.make(design, "clean", tmp_path / "clean.gds")
+    with pytest.raises(rules.RuleError, match="no cell named nocell"):
+        rules.check(path, "nocell")
+
+
+# command line
+
+def test_command_passes_and_fails(design, tmp_path):
+    clean = run_deck(cases.make(design, "clean", tmp_path / "clean.gds"), "--design", "designs/fgamp.toml")
+    assert clean.returncode == 0 and "fgquad clean, 22 fingers in 2 rows" in clean.stdout
+    broken = run_deck(cases.make(design, "ring_removed", tmp_path / "open.gds"))
+    assert broken.returncode == 1
+    assert "rules: fgquad: ring: no tap ring around the quad" in broken.stdout
+
+
+def test_command_unreadable_input(tmp_path):
+    (tmp_path / "garbled.gds").write_text("not a layout\n")
+    for path in (tmp_path / "absent.gds", tmp_path / "garbled.gds"):
+        result = run_deck(path)
+        assert result.returncode == 2
+        assert str(path) in result.stderr and "Traceback" not in result.stderr

@@ -9,7 +9,7 @@ The first cell that exists is fgquad, the heart of fgamp. The rest of the block,
 On a fresh machine, from the repository's root:
 
     make          # installs the package and builds every netlist and layout from designs/fgamp.toml
-    make check    # runs the tests and sign-off
+    make check    # runs the tests, the project rule deck and sign-off
 
 `make size`, which sizes fgamp against the specification, arrives with the optimiser.
 
@@ -32,7 +32,7 @@ fgquad holds the four matched transistors of fgamp, the two floating gates they 
 
 Two conditions of the reset phase bind fgamp, which is not built yet.
 
-- inp and inn must both sit at the reset common mode (0.575 V) until rst has fallen. A reset at another common mode moves the point about which VBC swings by (w_in / w_bc) times the difference, which uses up the output range of the error amplifier, and a differential voltage at reset is subtracted from every later reading. The tolerance on that level will come from cmsweep runs with the reset common mode at both ends of it (asaku:case:reset_input_cm).
+- inp and inn must both sit at the reset common mode, 0.625 V within 25 mV, until rst has fallen. A reset at another common mode moves the point about which VBC swings by (w_in / w_bc) times the difference, which uses up the output range of the error amplifier, and a differential voltage at reset is subtracted from every later reading. The level lies above the middle of the CM range so that VBC stays within reach of the error amplifier at the hot corners. The tolerance is not measured yet. It will come from cmsweep runs with the reset at 0.60 and 0.65 V (asaku:case:reset_input_cm).
 - The supply current with rst high must also stay within the 40 uA of the supply_current row. To keep the reset loop stable without more current in the error amplifier, a resistor of about RX/4 is switched across RX while rst is high, which lowers the loop gain (asaku:case:reset_supply_current).
 
 The design point (designs/fgamp.toml) is sized by hand from the plan's operating budget. N = 8 sets the pair current at 28 uA for a replica current IB of 3.5 uA.
@@ -53,6 +53,22 @@ The layout is drawn by asaku/layout with klayout.db. No PCell library or kit cel
 
 Five met2 tracks run over each row (vss, d1, vsp, d2, x) and take the source and drain strips by via1. The floating-gate tracks run beside each row, and met1 columns at both sides join the two rows. FG1 and FG2 leave the ring on met3 and reach the top plates of their capacitors on met4, so the capacitors are wired to the gates in metal as in the layout of the Horita et al. study (Section 5). The capacitors sit above the ring, Cbc nearer the quad. Every port is a labelled metal pin in the top cell: met2 on the left (d1, vsp, vbc) and right (d2, x, rst) edges, met3 on the Cin bottom plates (inp, inn) and met1 on the ring (vss).
 
+### Project rules
+
+The kit's DRC deck says nothing about matching, so the quad has a rule deck of our own (asaku/layout/rules.py, run by `make rules` on build/gds/fgquad.gds). It extracts the nets with klayout.db and finds the fingers by the nets on their terminals: M1 has vsp and d1, M2 has vsp and d2, a replica touches x, and a dummy has its gate, source and drain on one net. M1r is the replica on M1's gate and M2r the one on M2's. A row is the set of fingers whose gates span the same height.
+
+| rule | holds when |
+|---|---|
+| ring | one tap polygon with a hole encloses every finger of the quad, lies under p+ implant and is on vss |
+| dummies | each row ends in at least the design point's number of dummies (dummies = 1 here) at both ends, each of the row's unit gate size and at the row's pitch within 5 nm |
+| centroid | the gate-area centroids of M1 and M2 lie within 5 nm of each other in x and in y, and so do the midpoint of M1r and M2r and the pair's centroid |
+
+Each finding names its rule and its place in the cell's um, for example
+
+    rules: fgquad: ring: the tap ring around the quad at (0.290, 0.000; 12.640, 5.600) um is open at (-1.815, -2.170; -1.810, -2.020) um
+
+The deck exits with 1 on a finding. It exits with 2, and decides nothing, when the layout is missing or unreadable, a port label is missing or two labels share a net, or no finger of M1 is found. Its tests draw the quad with the generator and change one thing at a time (tests/cases/rule_layouts.py): a 5 nm and a 270 nm cut in the ring, the ring removed, untied, pulled in past the dummies or without its implant, a dummy dropped, moved or lengthened, fingers moved just within and just past the 5 nm tolerance, and two fingers traded in a row.
+
 ### Results
 
 | check | result |
@@ -61,17 +77,20 @@ Five met2 tracks run over each row (vss, d1, vsp, d2, x) and take the source and
 | LVS, Magic and Netgen | 24 devices and 9 ports match, dummies dropped |
 | RC extraction | 76.0 fF of wiring, 724 resistors |
 | bounding box | 30.4 x 41.1 um, 1250.8 um2 |
+| project rule deck | clean: 22 fingers in 2 rows, ring closed on vss, one dummy at each row end, common centroid |
+| fault open_fg_strap (strap from M1r's gate to FG1 left out) | caught by LVS, 12 nets in the layout against 11 in the schematic |
+| fault no_guard_ring (ring not drawn) | caught by the rule deck, "ring: no tap ring around the quad" |
 
-These figures are from `signoff run signoff/fgamp.toml` on the build of this design point. Nothing of the cell has been simulated yet.
+These figures are from `signoff run signoff/fgamp.toml` and `make rules` on the build of this design point. The two faults are patches under tests/faults/, which signoff plants in a copy of the project. Nothing of the cell has been simulated yet.
 
 ## Repository
 
 | folder | what it holds |
 |---|---|
-| asaku/ | the package: design point reader, netlist templates, layout generators, command line |
+| asaku/ | the package: design point reader, netlist templates, layout generators, the project rule deck, command line |
 | designs/ | design points, one TOML file per block |
 | signoff/ | fgamp.toml, the locked fgamp.limits.toml (copied unchanged) and pending |
-| tests/ | pytest, with our own inputs in tests/cases and files from elsewhere in tests/fixtures |
+| tests/ | pytest, with our own inputs in tests/cases, files from elsewhere in tests/fixtures and the planted faults in tests/faults |
 | doc/ | design_review.rst, the review findings and the tests or runs that cover them |
 | .ci/run | the landing check |
 
