@@ -33,7 +33,7 @@ def check_rules(gds, cell, design_path):
         return 1
     count = len(rules.rows(quad))
     print(f"rules: {gds}: {quad.cell} clean, {len(quad.fingers)} fingers in {count} rows,"
-          f" ring closed on {quad.nets['ground']}, {dummies} or more dummies at each row end, common centroid")
+          f" ring closed on {quad.nets['ground']}, {dummies} or more dummies at each row end, unit fingers, common centroid")
     return 0
 
 

@@ -83,6 +83,8 @@ def load(path, check_kit=True):
         text = path.read_text()
     except OSError as error:
         raise DesignError(f"{path}: cannot read the design point ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise DesignError(f"{path}: the design point is not UTF-8 text") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

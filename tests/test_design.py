@@ -70,6 +70,12 @@ def test_missing_file(tmp_path):
     assert "cannot read" in message
 
 
+def test_binary_file(tmp_path):
+    path = tmp_path / "binary.toml"
+    path.write_bytes(b"\x00\x06\x00\x02\xff\xfe")
+    assert "is not UTF-8 text" in failure(path)
+
+
 # kit checks
 
 def test_nokit_refused():

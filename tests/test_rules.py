@@ -4,6 +4,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from asaku.layout import rules
@@ -49,11 +50,23 @@ def test_fingers_found_as_drawn(resized, tmp_path):
     ("ring_without_implant", "tap without p+ implant"),
     ("ring_untied", "is not on vss"),
     ("ring_pulled_in", "2 fingers at (0.290, 0.000; 0.640, 5.600) um lie outside the ring"),
+    ("ring_sliver_145nm", "the tap is narrower than 0.150 um at (-1.815, -2.070; -1.545, -1.925) um"),
+    ("ring_kissing_corner", "is open at (-1.815, -2.170; -1.515, -2.020) um"),
 ])
 def test_ring_faults_fail(design, tmp_path, name, expected):
     found = findings(design, name, tmp_path)
     assert len(found) == 1
     assert found[0].startswith("ring: ") and expected in found[0]
+
+
+def test_ring_at_tap_width_passes(design, tmp_path):
+    assert findings(design, "ring_sliver_150nm", tmp_path) == []
+
+
+def test_ring_with_bar_between_rows_passes(design, tmp_path):
+    for bar in (False, True):
+        path = cases.make_barred(design, tmp_path / f"barred_{bar}.gds", bar=bar)
+        assert rules.check(path)[1] == []
 
 
 # dummies
@@ -80,21 +93,43 @@ def test_dummy_at_pitch_tolerance_passes(design, tmp_path):
     assert findings(design, "row2_right_dummy_moved_5nm", tmp_path) == []
 
 
-@pytest.mark.parametrize("name, row, size", [
-    ("row1_right_dummy_longer", "row at y 3.100 to 5.600 um", "2.500/0.400"),
-    ("row2_left_dummy_longer", "row at y 0.000 to 2.500 um", "2.500/0.400"),
-    ("row2_left_dummy_shorter", "row at y 0.000 to 2.500 um", "2.500/0.300"),
-])
-def test_dummy_of_other_size_fails(design, tmp_path, name, row, size):
+@pytest.mark.parametrize("name, net", [("row1_left_dummy_on_d1", "d1"), ("ring_off_row_vss", "$")])
+def test_dummy_off_ground_fails(design, tmp_path, name, net):
     found = findings(design, name, tmp_path)
-    assert f"dummies: {row} has a {size} um dummy" in found[0]
-    assert "not the row's 2.500/0.350 um unit" in found[0]
+    assert found and all(line.startswith("dummies: dummy at ") for line in found)
+    assert f"is tied to {net}" in found[0] and found[0].endswith(", not vss")
+
+
+def test_one_sided_dummy_is_no_dummy(design, tmp_path):
+    found = findings(design, "row1_left_dummy_one_sided", tmp_path)
+    assert found == ["dummies: row at y 3.100 to 5.600 um has 0 of 1 dummies at its left end,"
+                     " M1 finger at (1.490, 3.100; 1.840, 5.600) um"]
 
 
 def test_dummy_count_from_design(resized, tmp_path):
     # two dummies per end in this point, so one left is just short
     found = findings(resized, "row1_left_dummy_dropped", tmp_path, resized.dummies)
     assert len(found) == 1 and "has 1 of 2 dummies at its left end" in found[0]
+
+
+# units
+
+@pytest.mark.parametrize("name, kind, unit", [
+    ("row1_right_dummy_longer", "dummy", "2.500/0.400 um (nsdm lvtn)"),
+    ("row2_left_dummy_shorter", "dummy", "2.500/0.300 um (nsdm lvtn)"),
+    ("row1_left_dummy_p_plus", "dummy", "2.500/0.350 um (psdm)"),
+    ("row1_left_dummy_standard_vt", "dummy", "2.500/0.350 um (nsdm)"),
+    ("m1_two_fingers_standard_vt", "M1", "2.500/0.350 um (nsdm)"),
+    ("m1_all_fingers_longer", "M1", "2.500/0.370 um (nsdm lvtn)"),
+])
+def test_other_finger_fails(design, tmp_path, name, kind, unit):
+    found = [line for line in findings(design, name, tmp_path) if line.startswith("units: ")]
+    assert found and all(f"units: {kind} finger at " in line for line in found)
+    assert all(line.endswith(f"is {unit}, not the quad's 2.500/0.350 um (nsdm lvtn)") for line in found)
+
+
+def test_unequal_sides_fail(design, tmp_path):
+    assert findings(design, "m1_half_dropped", tmp_path) == ["units: M1 has 4 fingers and M2 has 8"]
 
 
 def test_more_dummies_than_drawn_fails(design, tmp_path):
@@ -141,6 +176,43 @@ def test_swapped_fingers_do_not_leak(design, tmp_path):
     assert findings(design, "clean", tmp_path) == []
 
 
+# placement and units of the file
+
+@pytest.mark.parametrize("turn", [kdb.Trans(1, False, 0, 0), kdb.Trans(3, False, 0, 0), kdb.Trans(1, True, 0, 0)],
+                         ids=["r90", "r270", "m90"])
+def test_turned_quad_passes(design, tmp_path, turn):
+    assert rules.check(cases.make_wrapped(design, tmp_path / "turned.gds", turn))[1] == []
+
+
+def test_turned_quad_finds_missing_dummy(design, tmp_path):
+    quad = cases.Quad(design)
+    cases.drop_finger(quad, 1, "D", 0)
+    quad.cell.name = "core"
+    top = quad.layout.create_cell("fgquad")
+    top.insert(kdb.CellInstArray(quad.cell.cell_index(), kdb.Trans(1, False, 0, 0)))
+    found = rules.check(quad.write(tmp_path / "turned.gds"))[1]
+    assert found == ["dummies: row at x -5.600 to -3.100 um has 0 of 1 dummies at its bottom end,"
+                     " M1 finger at (-5.600, 1.490; -3.100, 1.840) um"]
+
+
+def test_quad_below_top_cell_found(design, tmp_path):
+    path = cases.make_wrapped(design, tmp_path / "chip.gds", kdb.Trans(1, False, 0, 0), top="chip")
+    quad, found = rules.check(path)
+    assert quad.cell == "fgquad" and found == []
+
+
+@pytest.mark.parametrize("factor", [0.2, 4])
+def test_database_unit_does_not_matter(design, tmp_path, factor):
+    assert findings(design, "m1_shifted_40nm", tmp_path) == []
+    assert rules.check(cases.make_scaled(design, "m1_shifted_40nm", tmp_path / "at.gds", factor))[1] == []
+    past = rules.check(cases.make_scaled(design, "m1_shifted_45nm", tmp_path / "past.gds", factor))[1]
+    assert past == findings(design, "m1_shifted_45nm", tmp_path)
+
+
+def test_labels_on_pin_purpose_read(design, tmp_path):
+    assert findings(design, "labels_on_pins", tmp_path) == []
+
+
 # input
 
 def test_missing_layout_fails(tmp_path):
@@ -174,6 +246,17 @@ def test_shorted_labels_fail(design, tmp_path):
         findings(design, "row1_left_dummy_onto_column", tmp_path)
 
 
+def test_split_label_fails(design, tmp_path):
+    with pytest.raises(rules.RuleError, match="the label vss is on 3 separate nets"):
+        findings(design, "row_vss_labelled_apart", tmp_path)
+
+
+@pytest.mark.parametrize("label", ["vbc", "d1"])
+def test_garbled_label_fails(design, tmp_path, label):
+    with pytest.raises(rules.RuleError, match="labels the deck cannot read"):
+        rules.check(cases.make_garbled_label(design, tmp_path / "garbled.gds", label))
+
+
 def test_unknown_cell_fails(design, tmp_path):
     path = cases.make(design, "clean", tmp_path / "clean.gds")
     with pytest.raises(rules.RuleError, match="no cell named nocell"):
@@ -188,6 +271,13 @@ def test_command_passes_and_fails(design, tmp_path):
     broken = run_deck(cases.make(design, "ring_removed", tmp_path / "open.gds"))
     assert broken.returncode == 1
     assert "rules: fgquad: ring: no tap ring around the quad" in broken.stdout
+
+
+def test_command_binary_design_point(design, tmp_path):
+    path = cases.make(design, "clean", tmp_path / "clean.gds")
+    result = run_deck(path, "--design", path)
+    assert result.returncode == 1
+    assert "is not UTF-8 text" in result.stderr and "Traceback" not in result.stderr
 
 
 def test_command_unreadable_input(tmp_path):

@@ -1,4 +1,4 @@
-"""Project rule deck of the quad: guard ring, row dummies and common centroid."""
+"""Project rule deck of the quad: guard ring, row dummies, unit fingers and common centroid."""
 
 from collections import Counter
 from dataclasses import dataclass
@@ -6,11 +6,13 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .tech import LAYERS
+from .tech import LAYERS, RULES
 
-TOLERANCE = 5               # nm, one grid step, for centroids and pitch
-GAP_PROBE = 150             # nm, outer band of the ring that any cut crosses
-RING_SEARCH = 5000          # nm around the quad where an open ring is looked for
+DBU = 0.001                 # um; every number below is in nm
+TOLERANCE = 5               # one grid step, for centroids and pitch
+TAP_WIDTH = RULES["diff_width"]
+GAP_PROBE = 150             # outer band of the ring that any cut crosses
+RING_SEARCH = 5000          # around the quad, where an open ring is looked for
 
 # nets of the quad in each cell that holds one
 QUAD_NETS = {
@@ -22,8 +24,8 @@ CONDUCTORS = ["diff", "tap", "poly", "licon", "li", "mcon", "met1", "via1", "met
 STACK = [("sd", "licon"), ("tap", "licon"), ("poly", "licon"), ("licon", "li"), ("li", "mcon"),
          ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"), ("met2", "via2"), ("via2", "met3"),
          ("met3", "via3_metal"), ("via3_metal", "met4"), ("capm", "via3_plate"), ("via3_plate", "met4")]
-LABELS = {"li_label": "li", "met1_label": "met1", "met2_label": "met2", "met3_label": "met3",
-          "met4_label": "met4"}
+METALS = ["li", "met1", "met2", "met3", "met4"]
+MARKERS = ["nsdm", "psdm", "lvtn"]
 
 
 class RuleError(Exception):
@@ -35,15 +37,27 @@ class Finger:
     gate: kdb.Box
     gate_net: str
     terminals: frozenset        # source and drain nets
+    along: str                  # axis of the channel, and of the row: x or y
+    markers: tuple              # implant and threshold layers over the gate
     kind: str = ""              # M1, M2, M1r, M2r or dummy
 
     @property
     def row(self):
-        return (self.gate.bottom, self.gate.top)
+        if self.along == "x":
+            return ("x", self.gate.bottom, self.gate.top)
+        return ("y", self.gate.left, self.gate.right)
 
     @property
-    def centre(self):
-        return self.gate.center()
+    def position(self):
+        centre = self.gate.center()
+        return centre.x if self.along == "x" else centre.y
+
+    @property
+    def unit(self):
+        """W, L and markers."""
+        if self.along == "x":
+            return (self.gate.height(), self.gate.width(), self.markers)
+        return (self.gate.width(), self.gate.height(), self.markers)
 
 
 @dataclass
@@ -64,6 +78,16 @@ def place(box):
     return f"({um(box.left)}, {um(box.bottom)}; {um(box.right)}, {um(box.top)}) um"
 
 
+def unit_text(unit):
+    width, length, markers = unit
+    return f"{um(width)}/{um(length)} um ({' '.join(markers) or 'no implant'})"
+
+
+def row_text(row):
+    along, low, high = row
+    return f"row at {'y' if along == 'x' else 'x'} {um(low)} to {um(high)} um"
+
+
 # input
 
 def read(path, cell_name=None):
@@ -73,21 +97,34 @@ def read(path, cell_name=None):
     layout = kdb.Layout()
     try:
         layout.read(str(path))
+        cell = _quad_cell(path, layout, cell_name)
+        name = cell.name
     except RuntimeError as error:
         raise RuleError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    if cell_name is None:
-        tops = layout.top_cells()
-        if len(tops) != 1:
-            raise RuleError(f"{path}: {len(tops)} top cells, name the one to check")
-        cell = tops[0]
-    else:
+    if name not in QUAD_NETS:
+        raise RuleError(f"{path}: cell {name} holds no quad that the deck knows")
+    cell.flatten(-1, True)
+    if abs(layout.dbu - DBU) > 1e-12:
+        layout.transform(kdb.ICplxTrans(layout.dbu / DBU))
+        layout.dbu = DBU
+    return layout, cell
+
+
+def _quad_cell(path, layout, cell_name):
+    """The named cell, else the top cell, else the one quad cell below it."""
+    if cell_name is not None:
         cell = layout.cell(cell_name)
         if cell is None:
             raise RuleError(f"{path}: no cell named {cell_name}")
-    if cell.name not in QUAD_NETS:
-        raise RuleError(f"{path}: cell {cell.name} holds no quad that the deck knows")
-    cell.flatten(-1, True)
-    return layout, cell
+        return cell
+    tops = layout.top_cells()
+    if len(tops) == 1 and tops[0].name in QUAD_NETS:
+        return tops[0]
+    known = [cell for cell in layout.each_cell() if cell.name in QUAD_NETS]
+    if len(known) != 1:
+        names = ", ".join(cell.name for cell in tops)
+        raise RuleError(f"{path}: top cells {names} and {len(known)} quad cells, name the one to check")
+    return known[0]
 
 
 # nets
@@ -110,8 +147,10 @@ def connect(layout, cell):
         l2n.connect(layer[name])
     for lower, upper in STACK:
         l2n.connect(layer[lower], layer[upper])
-    for label, metal in LABELS.items():
-        l2n.connect(layer[metal], l2n.make_text_layer(layout.layer(*LAYERS[label]), label))
+    for metal in METALS:
+        for purpose in ("_label", "_pin"):
+            text = l2n.make_text_layer(layout.layer(*LAYERS[metal + purpose]), metal + purpose)
+            l2n.connect(layer[metal], text)
     l2n.extract_netlist()
     return l2n, layer
 
@@ -121,16 +160,22 @@ def probe(l2n, region, point):
     return None if net is None else net.expanded_name()
 
 
-def find_fingers(l2n, layer):
-    """Every gate with the name of its gate net and of the nets on both sides."""
+def find_fingers(l2n, layer, markers):
+    """Every transistor gate, with its gate net, the nets on both sides and its markers."""
     found = []
     for polygon in layer["gate"].merged().each():
         box = polygon.bbox()
         middle = box.center()
-        sides = [kdb.Point(box.left - 1, middle.y), kdb.Point(box.right + 1, middle.y),
-                 kdb.Point(middle.x, box.bottom - 1), kdb.Point(middle.x, box.top + 1)]
-        terminals = {probe(l2n, layer["sd"], point) for point in sides} - {None}
-        found.append(Finger(box, probe(l2n, layer["poly"], middle), frozenset(terminals)))
+        sides = {
+            "x": [kdb.Point(box.left - 1, middle.y), kdb.Point(box.right + 1, middle.y)],
+            "y": [kdb.Point(middle.x, box.bottom - 1), kdb.Point(middle.x, box.top + 1)],
+        }
+        for along, points in sides.items():
+            nets = [probe(l2n, layer["sd"], point) for point in points]
+            if None not in nets:
+                covered = tuple(name for name in MARKERS if (kdb.Region(box) - markers[name]).is_empty())
+                found.append(Finger(box, probe(l2n, layer["poly"], middle), frozenset(nets), along, covered))
+                break
     return found
 
 
@@ -159,42 +204,55 @@ def in_rows(fingers):
     return [finger for finger in fingers if finger.row in matched]
 
 
+def check_labels(path, circuit, nets):
+    """Each net of the quad carries its own label on one net."""
+    carriers = {}
+    for net in circuit.each_net():
+        for part in (net.name or "").split(","):
+            carriers.setdefault(part, []).append(net.name)
+    for name in (*nets["pair"], nets["source"], nets["replica"], nets["ground"]):
+        found = carriers.get(name, [])
+        if not found:
+            raise RuleError(f"{path}: no net labelled {name} in {circuit.name}")
+        if len(found) > 1:
+            raise RuleError(f"{path}: the label {name} is on {len(found)} separate nets in {circuit.name}")
+        if found[0] != name:
+            raise RuleError(f"{path}: the labels {found[0]} are on one net in {circuit.name}")
+
+
 def extract(path, cell_name=None):
     layout, cell = read(path, cell_name)
     nets = QUAD_NETS[cell.name]
-    l2n, layer = connect(layout, cell)
-    circuit = l2n.netlist().circuit_by_name(cell.name)
-    if circuit is None:
-        raise RuleError(f"{path}: no nets found in {cell.name}")
-    labelled = {part: net.name for net in circuit.each_net() if net.name for part in net.name.split(",")}
-    for name in (*nets["pair"], nets["source"], nets["replica"], nets["ground"]):
-        if name not in labelled:
-            raise RuleError(f"{path}: no net labelled {name} in {cell.name}")
-        if labelled[name] != name:
-            raise RuleError(f"{path}: the labels {labelled[name]} are on one net in {cell.name}")
+    region = {name: kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))) for name in MARKERS + ["tap"]}
+    # merged() copies the shapes, which a region of the layout would lose with it, and the
+    # minimum coherence keeps two tap pieces that only touch at a corner apart
+    region = {name: shapes.merged(True, 0) for name, shapes in region.items()}
+    try:
+        l2n, layer = connect(layout, cell)
+        circuit = l2n.netlist().circuit_by_name(cell.name)
+        if circuit is None:
+            raise RuleError(f"{path}: no nets found in {cell.name}")
+        check_labels(path, circuit, nets)
+    except RuntimeError as error:
+        raise RuleError(f"{path}: labels the deck cannot read ({str(error).splitlines()[0]})") from None
     ground_tap = l2n.shapes_of_net(circuit.net_by_name(nets["ground"]), layer["tap"])
-    # merged() copies the shapes, which a region of the layout would lose with it
-    psdm = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["psdm"]))).merged()
-    tap = kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["tap"]))).merged()
-    quad = in_rows(classify(find_fingers(l2n, layer), nets))
+    quad = in_rows(classify(find_fingers(l2n, layer, region), nets))
     if not any(finger.kind == "M1" for finger in quad):
         raise RuleError(f"{path}: no finger of M1 (terminals {nets['source']} and {nets['pair'][0]}) in {cell.name}")
-    return Quad(cell.name, nets, quad, tap, psdm, ground_tap)
+    return Quad(cell.name, nets, quad, region["tap"], region["psdm"], ground_tap)
 
 
 # rules
 
 def check_ring(quad):
-    """A closed p+ tap ring on the ground net encloses every finger of the quad."""
-    gates = kdb.Region()
-    for finger in quad.fingers:
-        gates.insert(finger.gate)
+    """A closed p+ tap ring on the ground net, at least the kit's tap width, encloses every finger."""
+    gates = kdb.Region([kdb.Polygon(finger.gate) for finger in quad.fingers])
     ring, enclosed = None, kdb.Region()
     for polygon in quad.tap.each():
-        for hole in range(polygon.holes()):
-            inside = gates.inside(kdb.Region(kdb.Polygon(list(polygon.each_point_hole(hole)))))
-            if inside.count() > enclosed.count():
-                ring, enclosed = kdb.Region(polygon), inside
+        holes = kdb.Region([kdb.Polygon(list(polygon.each_point_hole(hole))) for hole in range(polygon.holes())])
+        inside = gates.inside(holes)
+        if inside.count() > enclosed.count():
+            ring, enclosed = kdb.Region(polygon), inside
     if ring is None:
         return [_open_ring(quad.tap, gates.bbox())]
 
@@ -202,6 +260,8 @@ def check_ring(quad):
     outside = gates - enclosed
     if not outside.is_empty():
         errors.append(f"ring: {outside.count()} fingers at {place(outside.bbox())} lie outside the ring at {place(ring.bbox())}")
+    for pair in list(ring.width_check(TAP_WIDTH).each())[:3]:
+        errors.append(f"ring: the tap is narrower than {um(TAP_WIDTH)} um at {place(pair.bbox())}")
     bare = ring - quad.psdm
     if not bare.is_empty():
         errors.append(f"ring: tap without p+ implant at {place(bare.bbox())}")
@@ -218,55 +278,62 @@ def _open_ring(tap, quad_box):
     hull = around.bbox()
     band = kdb.Region(hull) - kdb.Region(hull.enlarged(-GAP_PROBE))
     gaps = list((band - around).merged().each())
-    where = ", ".join(place(gap.bbox()) for gap in gaps[:3]) if gaps else "a place the deck cannot find"
+    if not gaps or not hull.contains(quad_box.p1) or not hull.contains(quad_box.p2):
+        return f"ring: the tap near the quad at {place(quad_box)} does not enclose it"
+    where = ", ".join(place(gap.bbox()) for gap in gaps[:3])
     return f"ring: the tap ring around the quad at {place(quad_box)} is open at {where}"
 
 
 def rows(quad):
-    """Fingers of each row, left to right."""
+    """Fingers of each row, in order along it."""
     found = {}
-    for finger in sorted(quad.fingers, key=lambda f: f.centre.x):
+    for finger in sorted(quad.fingers, key=lambda f: f.position):
         found.setdefault(finger.row, []).append(finger)
     return dict(sorted(found.items()))
 
 
 def check_dummies(quad, needed):
-    """Each row ends in at least `needed` unit-sized dummies at both ends, at the row's pitch."""
+    """Each row ends in at least `needed` dummies on the ground net at both ends, at the row's pitch."""
     errors = []
-    for (bottom, top), members in rows(quad).items():
-        where = f"row at y {um(bottom)} to {um(top)} um"
-        unit = Counter(_size(f) for f in members if f.kind != "dummy").most_common(1)[0][0]
-        steps = [b.centre.x - a.centre.x for a, b in zip(members, members[1:])]
+    ground = quad.nets["ground"]
+    for row, members in rows(quad).items():
+        steps = [b.position - a.position for a, b in zip(members, members[1:])]
         pitch = Counter(steps).most_common(1)[0][0] if steps else 0
-        for end, ordered in (("left", members), ("right", members[::-1])):
+        ends = ("left", "right") if row[0] == "x" else ("bottom", "top")
+        for end, ordered in zip(ends, (members, members[::-1])):
             count = next(i for i, f in enumerate(ordered) if f.kind != "dummy")
             if count < needed:
-                first = ordered[count]
-                errors.append(f"dummies: {where} has {count} of {needed} dummies at its {end} end,"
-                              f" {first.kind} finger at {place(first.gate)}")
+                errors.append(f"dummies: {row_text(row)} has {count} of {needed} dummies at its {end} end,"
+                              f" {ordered[count].kind} finger at {place(ordered[count].gate)}")
             for dummy, neighbour in zip(ordered[:count], ordered[1:count + 1]):
-                if _size(dummy) != unit:
-                    errors.append(f"dummies: {where} has a {_size_text(_size(dummy))} dummy at {place(dummy.gate)},"
-                                  f" not the row's {_size_text(unit)} unit")
-                step = abs(neighbour.centre.x - dummy.centre.x)
+                if dummy.gate_net != ground:
+                    errors.append(f"dummies: dummy at {place(dummy.gate)} is tied to {dummy.gate_net}, not {ground}")
+                step = abs(neighbour.position - dummy.position)
                 if abs(step - pitch) > TOLERANCE:
-                    errors.append(f"dummies: {where} has a dummy at {place(dummy.gate)} {um(step)} um from its"
-                                  f" neighbour, off the row's pitch of {um(pitch)} um")
+                    errors.append(f"dummies: {row_text(row)} has a dummy at {place(dummy.gate)} {um(step)} um from"
+                                  f" its neighbour, off the row's pitch of {um(pitch)} um")
     return errors
 
 
-def _size(finger):
-    return (finger.gate.height(), finger.gate.width())
-
-
-def _size_text(size):
-    return f"{um(size[0])}/{um(size[1])} um"
+def check_units(quad):
+    """Every finger is the quad's unit finger, and the two sides have equal finger counts."""
+    errors = []
+    unit = Counter(f.unit for f in quad.fingers if f.kind != "dummy").most_common(1)[0][0]
+    for finger in quad.fingers:
+        if finger.unit != unit:
+            errors.append(f"units: {finger.kind} finger at {place(finger.gate)} is {unit_text(finger.unit)},"
+                          f" not the quad's {unit_text(unit)}")
+    counts = Counter(f.kind for f in quad.fingers)
+    for first, second in (("M1", "M2"), ("M1r", "M2r")):
+        if counts[first] != counts[second]:
+            errors.append(f"units: {first} has {counts[first]} fingers and {second} has {counts[second]}")
+    return errors
 
 
 def centroid(fingers):
     area = sum(f.gate.area() for f in fingers)
-    x = sum(f.centre.x * f.gate.area() for f in fingers) / area
-    y = sum(f.centre.y * f.gate.area() for f in fingers) / area
+    x = sum(f.gate.center().x * f.gate.area() for f in fingers) / area
+    y = sum(f.gate.center().y * f.gate.area() for f in fingers) / area
     return x, y
 
 
@@ -291,11 +358,8 @@ def name_replicas(quad):
 
 def check_centroid(quad):
     """M1 and M2 share one centroid, and M1r and M2r lie point-symmetric about it."""
-    errors = name_replicas(quad)
     devices = {kind: [f for f in quad.fingers if f.kind == kind] for kind in ("M1", "M2", "M1r", "M2r")}
-    for kind, members in devices.items():
-        if not members:
-            errors.append(f"centroid: no finger of {kind} found")
+    errors = [f"centroid: no finger of {kind} found" for kind, members in devices.items() if not members]
     if errors:
         return errors
 
@@ -316,4 +380,6 @@ def check_centroid(quad):
 def check(path, cell_name=None, dummies=1):
     """All findings of the deck for one layout. An empty list means every rule holds."""
     quad = extract(path, cell_name)
-    return quad, check_ring(quad) + check_dummies(quad, dummies) + check_centroid(quad)
+    naming = name_replicas(quad)
+    found = check_ring(quad) + check_dummies(quad, dummies) + check_units(quad)
+    return quad, found + naming + (check_centroid(quad) if not naming else [])

@@ -70,6 +70,22 @@ def slit_ring(quad, width):
     quad.replace("tap", quad.region("tap") - kdb.Region(cut))
 
 
+def bridge_slit(quad, height):
+    """Cut the ring 270 nm wide, then close the cut with a tap sliver of the given height."""
+    slit_ring(quad, 270)
+    inner, outer = quad.placement.ring_inner, quad.placement.ring_outer
+    x, y = inner[0] + 1000, outer[1] + 100
+    quad.replace("tap", quad.region("tap") + kdb.Region(kdb.Box(x - 5, y, x + 275, y + height)))
+
+
+def kiss_ring(quad):
+    """Cut the bottom side so that its two pieces touch at one corner only."""
+    inner, outer = quad.placement.ring_inner, quad.placement.ring_outer
+    x, middle = inner[0] + 1000, (outer[1] + inner[1]) // 2
+    cut = kdb.Region(kdb.Box(x - 300, middle, x, inner[1] + 10)) + kdb.Region(kdb.Box(x, outer[1] - 10, x + 300, middle))
+    quad.replace("tap", quad.region("tap") - cut)
+
+
 def remove_ring(quad):
     quad.replace("tap", kdb.Region())
 
@@ -97,6 +113,26 @@ def untie_ring(quad):
     quad.replace("licon", quad.region("licon") - quad.region("licon").interacting(quad.region("tap")))
 
 
+def cut_ring_vias(quad):
+    """Lift the row vss tracks off the ring, so the dummies float."""
+    outer = kdb.Box(*quad.placement.ring_outer)
+    band = kdb.Region(outer) - kdb.Region(outer.enlarged(-500))
+    for shape in list(quad.cell.shapes(quad.layer("via1")).each()):
+        if not band.interacting(kdb.Region(shape.bbox())).is_empty():
+            shape.delete()
+
+
+def label_row_vss(quad):
+    """Cut the vss tracks off the ring and label each of them vss on its own."""
+    cut_ring_vias(quad)
+    texts = quad.cell.shapes(quad.layer("met2_label"))
+    for row in (1, 2):
+        dummy = quad.finger(row, "D", 0)
+        for shape in quad.cell.shapes(quad.layer("via1")).each_overlapping(quad.window(row, dummy)):
+            if shape.bbox().center().x == dummy[0] + 145:
+                texts.insert(kdb.Text("vss", kdb.Trans(shape.bbox().center())))
+
+
 # rows
 
 def drop_finger(quad, row, kind, index):
@@ -104,19 +140,64 @@ def drop_finger(quad, row, kind, index):
         shape.delete()
 
 
+def retie_dummy(quad, kind):
+    """Move the row 1 left dummy's via1 cuts onto the drain track of the first finger of a kind."""
+    device, dummy = quad.finger(1, kind, 0), quad.finger(1, "D", 0)
+    target = next(_vias_at(quad, 1, device, device[2] - 145)).bbox().center().y
+    for x in (dummy[0] + 145, dummy[2] - 145):
+        for shape in list(_vias_at(quad, 1, dummy, x)):
+            shape.transform(kdb.Trans(0, target - shape.bbox().center().y))
+
+
+def _vias_at(quad, row, box, x):
+    for shape in quad.cell.shapes(quad.layer("via1")).each_overlapping(quad.window(row, box)):
+        if shape.bbox().center().x == x:
+            yield shape
+
+
+def cut_outer_diffusion(quad):
+    """Diffusion of the row 1 left dummy cut away up to its gate, so it has one side only."""
+    box = quad.finger(1, "D", 0)
+    gate = (kdb.Region(kdb.Box(*box)) & quad.region("poly")).bbox()
+    quad.replace("diff", quad.region("diff") - kdb.Region(kdb.Box(box[0], box[1], gate.left, box[3])))
+
+
+def remark(quad, row, kind, index, remove=(), add=()):
+    """Take implant or threshold layers off one finger, or put them on."""
+    for name in remove:
+        grow = 180 if name == "lvtn" else 125
+        quad.replace(name, quad.region(name) - kdb.Region(kdb.Box(*quad.finger(row, kind, index)).enlarged(grow)))
+    for name in add:
+        quad.replace(name, quad.region(name) + kdb.Region(kdb.Box(*quad.finger(row, kind, index)).enlarged(125)))
+
+
 def shift_finger(quad, row, kind, index, dx, dy=0):
     for shape in quad.each_inside(quad.window(row, quad.finger(row, kind, index))):
         shape.transform(kdb.Trans(dx, dy))
 
 
-def lengthen_gate(quad, row, kind, index, grow):
+def lengthen_gate(quad, row, kind, index, grow, both_sides=False):
     """Widen the poly that crosses a finger's diffusion, so its L grows."""
     box = quad.finger(row, kind, index)
     island = kdb.Box(*box)
     for shape in quad.each_inside(quad.window(row, box)):
         if shape.layer == quad.layer("poly") and shape.bbox().overlaps(island):
             gate = shape.bbox()
-            shape.box = kdb.Box(gate.left, gate.bottom, gate.right + grow, gate.top)
+            shape.box = kdb.Box(gate.left - (grow if both_sides else 0), gate.bottom, gate.right + grow, gate.top)
+
+
+def lengthen_all(quad, kind, grow):
+    for row in (1, 2):
+        count = sum(1 for found, _ in quad.placement.rows[row] if found == kind)
+        for index in range(count):
+            lengthen_gate(quad, row, kind, index, grow, both_sides=True)
+
+
+def drop_inner(quad, kind):
+    """Drop the second and third finger of a kind in both rows."""
+    for row in (1, 2):
+        for index in (2, 1):
+            drop_finger(quad, row, kind, index)
 
 
 @contextmanager
@@ -137,6 +218,37 @@ def swapped_pattern(row, first, second):
         fgquad.row_patterns = original
 
 
+@contextmanager
+def row_gap(value):
+    original = fgquad.ROW_GAP
+    fgquad.ROW_GAP = value
+    try:
+        yield
+    finally:
+        fgquad.ROW_GAP = original
+
+
+def bar_between_rows(quad, gap):
+    """A tap bar across the ring between the two rows, on p+ and clear of the row implants."""
+    inner = quad.placement.ring_inner
+    dummy = quad.finger(2, "D", 0)
+    middle = dummy[3] + gap // 2
+    box = kdb.Box(inner[0], middle - 205, inner[2], middle + 205)
+    quad.replace("tap", quad.region("tap") + kdb.Region(box))
+    quad.replace("psdm", quad.region("psdm") + kdb.Region(box.enlarged(125)))
+    for name in ("nsdm", "lvtn"):
+        quad.replace(name, quad.region(name) - kdb.Region(box.enlarged(130)))
+
+
+def labels_to_pins(quad):
+    for metal in ("li", "met1", "met2", "met3", "met4"):
+        source = quad.cell.shapes(quad.layer(metal + "_label"))
+        target = quad.cell.shapes(quad.layer(metal + "_pin"))
+        for shape in list(source.each()):
+            target.insert(shape.text)
+            shape.delete()
+
+
 def strip_labels(quad):
     for index in quad.layout.layer_indexes():
         for shape in list(quad.cell.shapes(index).each()):
@@ -151,6 +263,11 @@ CASES = {
     "ring_removed": remove_ring,
     "ring_without_implant": strip_ring_implant,
     "ring_untied": untie_ring,
+    "ring_sliver_145nm": lambda quad: bridge_slit(quad, 145),
+    "ring_sliver_150nm": lambda quad: bridge_slit(quad, 150),
+    "ring_kissing_corner": kiss_ring,
+    "ring_off_row_vss": cut_ring_vias,
+    "row_vss_labelled_apart": label_row_vss,
     "ring_pulled_in": pull_in_ring,
     "row1_left_dummy_dropped": lambda quad: drop_finger(quad, 1, "D", 0),
     "row2_right_dummy_dropped": lambda quad: drop_finger(quad, 2, "D", -1),
@@ -158,6 +275,13 @@ CASES = {
     "row1_left_dummy_onto_column": lambda quad: shift_finger(quad, 1, "D", 0, -1000),
     "row2_right_dummy_moved_10nm": lambda quad: shift_finger(quad, 2, "D", -1, 10),
     "row2_right_dummy_moved_5nm": lambda quad: shift_finger(quad, 2, "D", -1, 5),
+    "row1_left_dummy_on_d1": lambda quad: retie_dummy(quad, "A"),
+    "row1_left_dummy_one_sided": cut_outer_diffusion,
+    "row1_left_dummy_p_plus": lambda quad: remark(quad, 1, "D", 0, ("nsdm", "lvtn"), ("psdm",)),
+    "row1_left_dummy_standard_vt": lambda quad: remark(quad, 1, "D", 0, ("lvtn",)),
+    "m1_two_fingers_standard_vt": lambda quad: (remark(quad, 1, "A", 0, ("lvtn",)), remark(quad, 2, "A", -1, ("lvtn",))),
+    "m1_all_fingers_longer": lambda quad: lengthen_all(quad, "A", 10),
+    "m1_half_dropped": lambda quad: drop_inner(quad, "A"),
     "row1_right_dummy_longer": lambda quad: lengthen_gate(quad, 1, "D", -1, 50),
     "row2_left_dummy_longer": lambda quad: lengthen_gate(quad, 2, "D", 0, 50),
     "row2_left_dummy_shorter": lambda quad: lengthen_gate(quad, 2, "D", 0, -50),
@@ -169,6 +293,7 @@ CASES = {
     "m1r_shifted_10nm": lambda quad: shift_finger(quad, 1, "a", 0, 10),
     "m1r_shifted_15nm": lambda quad: shift_finger(quad, 1, "a", 0, 15),
     "m2r_shifted_back_15nm": lambda quad: shift_finger(quad, 2, "b", 0, -15),
+    "labels_on_pins": labels_to_pins,
     "labels_stripped": strip_labels,
 }
 
@@ -183,6 +308,43 @@ def make(point, name, path):
 def make_swapped(point, path, row=1, first=1, second=2):
     with swapped_pattern(row, first, second):
         return Quad(point).write(path)
+
+
+def make_wrapped(point, path, trans, top="fgquad"):
+    """The drawn quad as an instance, rotated or mirrored, in a new top cell."""
+    quad = Quad(point)
+    if top == "fgquad":
+        quad.cell.name = "core"
+    cell = quad.layout.create_cell(top)
+    cell.insert(kdb.CellInstArray(quad.cell.cell_index(), trans))
+    return quad.write(path)
+
+
+def make_scaled(point, name, path, factor):
+    """A case of CASES written at a database unit of 1 nm / factor, geometry unchanged."""
+    quad = Quad(point)
+    CASES[name](quad)
+    quad.layout.transform(kdb.ICplxTrans(factor))
+    quad.layout.dbu = 0.001 / factor
+    return quad.write(path)
+
+
+def make_barred(point, path, gap=1500, bar=True):
+    """Rows pulled apart, with or without a tap bar of the ring between them."""
+    with row_gap(gap):
+        quad = Quad(point)
+    if bar:
+        bar_between_rows(quad, gap)
+    return quad.write(path)
+
+
+def make_garbled_label(point, path, label="vbc"):
+    """A GDS whose text record of one label holds a byte that is no UTF-8."""
+    clean = Quad(point).write(path).read_bytes()
+    record = bytes([0, 4 + len(label) + len(label) % 2, 0x19, 0x06]) + label.encode()
+    assert record in clean
+    path.write_bytes(clean.replace(record, record[:-1] + b"\xff", 1))
+    return path
 
 
 def main(argv):

@@ -55,19 +55,20 @@ Five met2 tracks run over each row (vss, d1, vsp, d2, x) and take the source and
 
 ### Project rules
 
-The kit's DRC deck says nothing about matching, so the quad has a rule deck of our own (asaku/layout/rules.py, run by `make rules` on build/gds/fgquad.gds). It extracts the nets with klayout.db and finds the fingers by the nets on their terminals: M1 has vsp and d1, M2 has vsp and d2, a replica touches x, and a dummy has its gate, source and drain on one net. M1r is the replica on M1's gate and M2r the one on M2's. A row is the set of fingers whose gates span the same height.
+The kit's DRC deck says nothing about matching, so the quad has a rule deck of our own (asaku/layout/rules.py, run by `make rules` on build/gds/fgquad.gds). It extracts the nets with klayout.db and finds the fingers by the nets on their terminals. M1 has vsp and d1, M2 has vsp and d2, a replica touches x, and a dummy has its gate, source and drain on one net. M1r is the replica on M1's gate and M2r the one on M2's. A row is the set of fingers whose gates span the same height (or width, in a turned cell). The unit finger is the most common W, L and set of implant layers (nsdm, psdm, lvtn) among M1, M2 and the replicas.
 
 | rule | holds when |
 |---|---|
-| ring | one tap polygon with a hole encloses every finger of the quad, lies under p+ implant and is on vss |
-| dummies | each row ends in at least the design point's number of dummies (dummies = 1 here) at both ends, each of the row's unit gate size and at the row's pitch within 5 nm |
-| centroid | the gate-area centroids of M1 and M2 lie within 5 nm of each other in x and in y, and so do the midpoint of M1r and M2r and the pair's centroid |
+| ring | one tap polygon encloses every finger of the quad in its holes, is nowhere narrower than the kit's 0.15 um, lies under p+ implant and is on vss |
+| dummies | each row ends in at least the design point's number of dummies (1 here) at both ends, each on vss and at the row's pitch within 5 nm |
+| units | every finger, dummies included, is the unit finger, M1 and M2 have equal finger counts, and so have M1r and M2r |
+| centroid | the gate-area centroids of M1 and M2 lie within 5 nm of each other in x and in y, and so do the midpoint of M1r and M2r and the centroid of the pair |
 
 Each finding names its rule and its place in the cell's um, for example
 
     rules: fgquad: ring: the tap ring around the quad at (0.290, 0.000; 12.640, 5.600) um is open at (-1.815, -2.170; -1.810, -2.020) um
 
-The deck exits with 1 on a finding. It exits with 2, and decides nothing, when the layout is missing or unreadable, a port label is missing or two labels share a net, or no finger of M1 is found. Its tests draw the quad with the generator and change one thing at a time (tests/cases/rule_layouts.py): a 5 nm and a 270 nm cut in the ring, the ring removed, untied, pulled in past the dummies or without its implant, a dummy dropped, moved or lengthened, fingers moved just within and just past the 5 nm tolerance, and two fingers traded in a row.
+The deck exits with 1 on a finding. It exits with 2 and decides nothing when the layout is missing or unreadable, a port label is missing, split over several nets or shared with another, or no finger of M1 is found. The replica sources are not held to vss here, because LVS does that. Its tests draw the quad with the generator and change one thing at a time (tests/cases/rule_layouts.py). Among them are a 5 nm and a 270 nm cut in the ring, a cut closed by a 145 nm and by a 150 nm sliver, ring pieces that touch at one corner, a dummy dropped, moved, lengthened, tied to d1, left floating or without lvtn, fingers moved just within and just past the 5 nm tolerance, two fingers traded in a row, and the quad turned, mirrored, placed below another top cell or written at another database unit.
 
 ### Results
 
@@ -77,7 +78,7 @@ The deck exits with 1 on a finding. It exits with 2, and decides nothing, when t
 | LVS, Magic and Netgen | 24 devices and 9 ports match, dummies dropped |
 | RC extraction | 76.0 fF of wiring, 724 resistors |
 | bounding box | 30.4 x 41.1 um, 1250.8 um2 |
-| project rule deck | clean: 22 fingers in 2 rows, ring closed on vss, one dummy at each row end, common centroid |
+| project rule deck | clean: 22 fingers in 2 rows, ring closed on vss, one dummy at each row end, unit fingers, common centroid |
 | fault open_fg_strap (strap from M1r's gate to FG1 left out) | caught by LVS, 12 nets in the layout against 11 in the schematic |
 | fault no_guard_ring (ring not drawn) | caught by the rule deck, "ring: no tap ring around the quad" |
 
