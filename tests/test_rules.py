@@ -41,23 +41,35 @@ def test_fingers_found_as_drawn(resized, tmp_path):
     assert len(rules.rows(quad)) == 2
 
 
-# ring
+# cases that break one rule once, with a part of the finding
+ONE_FINDING = [
+    ("ring_slit_5nm", "ring", "is open at (-1.815, -2.170; -1.810, -2.020) um"),
+    ("ring_slit_270nm", "ring", "is open at (-1.815, -2.170; -1.545, -2.020) um"),
+    ("ring_removed", "ring", "no tap ring around the quad"),
+    ("ring_without_implant", "ring", "tap without p+ implant"),
+    ("ring_untied", "ring", "is not on vss"),
+    ("ring_pulled_in", "ring", "2 fingers at (0.290, 0.000; 0.640, 5.600) um lie outside the ring"),
+    ("ring_sliver_145nm", "ring", "the tap is narrower than 0.150 um at (-1.815, -2.070; -1.545, -1.925) um"),
+    ("ring_kissing_corner", "ring", "is open at (-1.815, -2.170; -1.515, -2.020) um"),
+    ("row1_left_dummy_dropped", "dummies", "row at y 3.100 to 5.600 um has 0 of 1 dummies at its left end"),
+    ("row2_right_dummy_dropped", "dummies", "row at y 0.000 to 2.500 um has 0 of 1 dummies at its right end"),
+    ("row1_left_dummy_moved_200nm", "dummies", "1.400 um from its neighbour, off the row's pitch of 1.200 um"),
+    ("row2_right_dummy_moved_10nm", "dummies", "1.210 um from its neighbour, off the row's pitch of 1.200 um"),
+    ("m1_shifted_45nm", "centroid", "are 5.6 nm apart"),
+    ("m2_shifted_back_45nm", "centroid", "are 5.6 nm apart"),
+    ("m1r_shifted_15nm", "centroid", "are 7.5 nm apart"),
+    ("m2r_shifted_back_15nm", "centroid", "are 7.5 nm apart"),
+]
 
-@pytest.mark.parametrize("name, expected", [
-    ("ring_slit_5nm", "is open at (-1.815, -2.170; -1.810, -2.020) um"),
-    ("ring_slit_270nm", "is open at (-1.815, -2.170; -1.545, -2.020) um"),
-    ("ring_removed", "no tap ring around the quad"),
-    ("ring_without_implant", "tap without p+ implant"),
-    ("ring_untied", "is not on vss"),
-    ("ring_pulled_in", "2 fingers at (0.290, 0.000; 0.640, 5.600) um lie outside the ring"),
-    ("ring_sliver_145nm", "the tap is narrower than 0.150 um at (-1.815, -2.070; -1.545, -1.925) um"),
-    ("ring_kissing_corner", "is open at (-1.815, -2.170; -1.515, -2.020) um"),
-])
-def test_ring_faults_fail(design, tmp_path, name, expected):
+
+@pytest.mark.parametrize("name, rule, expected", ONE_FINDING)
+def test_one_rule_broken_once(design, tmp_path, name, rule, expected):
     found = findings(design, name, tmp_path)
     assert len(found) == 1
-    assert found[0].startswith("ring: ") and expected in found[0]
+    assert found[0].startswith(rule + ": ") and expected in found[0]
 
+
+# ring
 
 def test_ring_at_tap_width_passes(design, tmp_path):
     assert findings(design, "ring_sliver_150nm", tmp_path) == []
@@ -70,24 +82,6 @@ def test_ring_with_bar_between_rows_passes(design, tmp_path):
 
 
 # dummies
-
-@pytest.mark.parametrize("name, end", [
-    ("row1_left_dummy_dropped", "row at y 3.100 to 5.600 um has 0 of 1 dummies at its left end"),
-    ("row2_right_dummy_dropped", "row at y 0.000 to 2.500 um has 0 of 1 dummies at its right end"),
-])
-def test_missing_dummy_fails(design, tmp_path, name, end):
-    found = findings(design, name, tmp_path)
-    assert len(found) == 1 and found[0].startswith("dummies: ") and end in found[0]
-
-
-@pytest.mark.parametrize("name, expected", [
-    ("row1_left_dummy_moved_200nm", "1.400 um from its neighbour, off the row's pitch of 1.200 um"),
-    ("row2_right_dummy_moved_10nm", "1.210 um from its neighbour, off the row's pitch of 1.200 um"),
-])
-def test_dummy_off_pitch_fails(design, tmp_path, name, expected):
-    found = findings(design, name, tmp_path)
-    assert len(found) == 1 and found[0].startswith("dummies: ") and expected in found[0]
-
 
 def test_dummy_at_pitch_tolerance_passes(design, tmp_path):
     assert findings(design, "row2_right_dummy_moved_5nm", tmp_path) == []
@@ -137,22 +131,12 @@ def test_more_dummies_than_drawn_fails(design, tmp_path):
     assert len(found) == 4 and all("has 1 of 2 dummies" in line for line in found)
 
 
-# centroid: one M1 finger of 8 moved 45 nm puts M1 45 / 8 = 5.6 nm off, 40 nm gives 5.0
+# centroid: one M1 finger of 8 moved 45 nm puts M1 45 / 8 = 5.6 nm off, 40 nm gives 5.0, and
+# one replica moved 15 nm puts the replica midpoint 7.5 nm off
 
 def test_centroid_at_tolerance_passes(design, tmp_path):
     assert findings(design, "m1_shifted_40nm", tmp_path) == []
     assert findings(design, "m1r_shifted_10nm", tmp_path) == []
-
-
-@pytest.mark.parametrize("name, offset", [
-    ("m1_shifted_45nm", "are 5.6 nm apart"),
-    ("m2_shifted_back_45nm", "are 5.6 nm apart"),
-    ("m1r_shifted_15nm", "are 7.5 nm apart"),
-    ("m2r_shifted_back_15nm", "are 7.5 nm apart"),
-])
-def test_centroid_past_tolerance_fails(design, tmp_path, name, offset):
-    found = findings(design, name, tmp_path)
-    assert len(found) == 1 and found[0].startswith("centroid: ") and offset in found[0]
 
 
 def test_shift_beside_dummy_fails_both(design, tmp_path):
