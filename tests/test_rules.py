@@ -41,7 +41,8 @@ def test_fingers_found_as_drawn(resized, tmp_path):
     assert len(rules.rows(quad)) == 2
 
 
-# cases that break one rule once, with a part of the finding
+# cases that break one rule once, with a part of the finding; the row pitch of 1.200 um is the
+# island of 2 x 0.290 + 0.350 um plus the 0.270 um diffusion space
 ONE_FINDING = [
     ("ring_slit_5nm", "ring", "is open at (-1.815, -2.170; -1.810, -2.020) um"),
     ("ring_slit_270nm", "ring", "is open at (-1.815, -2.170; -1.545, -2.020) um"),
