@@ -111,6 +111,7 @@ def test_dummy_count_from_design(resized, tmp_path):
 
 @pytest.mark.parametrize("name, kind, unit", [
     ("row1_right_dummy_longer", "dummy", "2.500/0.400 um (nsdm lvtn)"),
+    ("row2_left_dummy_longer", "dummy", "2.500/0.400 um (nsdm lvtn)"),
     ("row2_left_dummy_shorter", "dummy", "2.500/0.300 um (nsdm lvtn)"),
     ("row1_left_dummy_p_plus", "dummy", "2.500/0.350 um (psdm)"),
     ("row1_left_dummy_standard_vt", "dummy", "2.500/0.350 um (nsdm)"),
@@ -170,12 +171,8 @@ def test_turned_quad_passes(design, tmp_path, turn):
 
 
 def test_turned_quad_finds_missing_dummy(design, tmp_path):
-    quad = cases.Quad(design)
-    cases.drop_finger(quad, 1, "D", 0)
-    quad.cell.name = "core"
-    top = quad.layout.create_cell("fgquad")
-    top.insert(kdb.CellInstArray(quad.cell.cell_index(), kdb.Trans(1, False, 0, 0)))
-    found = rules.check(quad.write(tmp_path / "turned.gds"))[1]
+    path = cases.make_wrapped(design, tmp_path / "turned.gds", kdb.Trans(1, False, 0, 0), name="row1_left_dummy_dropped")
+    found = rules.check(path)[1]
     assert found == ["dummies: row at x -5.600 to -3.100 um has 0 of 1 dummies at its bottom end,"
                      " M1 finger at (-5.600, 1.490; -3.100, 1.840) um"]
 

@@ -201,8 +201,20 @@ def drop_inner(quad, kind):
 
 
 @contextmanager
-def swapped_pattern(row, first, second):
-    """The generator with two fingers of one row traded, dummies included in the count."""
+def generator(**changes):
+    """The generator module with some of its names replaced while the block runs."""
+    originals = {name: getattr(fgquad, name) for name in changes}
+    for name, value in changes.items():
+        setattr(fgquad, name, value)
+    try:
+        yield
+    finally:
+        for name, value in originals.items():
+            setattr(fgquad, name, value)
+
+
+def traded(row, first, second):
+    """row_patterns with two fingers of one row traded, dummies included in the count."""
     original = fgquad.row_patterns
 
     def patterns(*args):
@@ -211,21 +223,7 @@ def swapped_pattern(row, first, second):
         pattern[first], pattern[second] = pattern[second], pattern[first]
         return tuple(rows)
 
-    fgquad.row_patterns = patterns
-    try:
-        yield
-    finally:
-        fgquad.row_patterns = original
-
-
-@contextmanager
-def row_gap(value):
-    original = fgquad.ROW_GAP
-    fgquad.ROW_GAP = value
-    try:
-        yield
-    finally:
-        fgquad.ROW_GAP = original
+    return patterns
 
 
 def bar_between_rows(quad, gap):
@@ -306,13 +304,14 @@ def make(point, name, path):
 
 
 def make_swapped(point, path, row=1, first=1, second=2):
-    with swapped_pattern(row, first, second):
+    with generator(row_patterns=traded(row, first, second)):
         return Quad(point).write(path)
 
 
-def make_wrapped(point, path, trans, top="fgquad"):
-    """The drawn quad as an instance, rotated or mirrored, in a new top cell."""
+def make_wrapped(point, path, trans, top="fgquad", name="clean"):
+    """A case of CASES as an instance, rotated or mirrored, in a new top cell."""
     quad = Quad(point)
+    CASES[name](quad)
     if top == "fgquad":
         quad.cell.name = "core"
     cell = quad.layout.create_cell(top)
@@ -331,7 +330,7 @@ def make_scaled(point, name, path, factor):
 
 def make_barred(point, path, gap=1500, bar=True):
     """Rows pulled apart, with or without a tap bar of the ring between them."""
-    with row_gap(gap):
+    with generator(ROW_GAP=gap):
         quad = Quad(point)
     if bar:
         bar_between_rows(quad, gap)
