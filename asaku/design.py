@@ -7,14 +7,22 @@ from dataclasses import dataclass
 from pathlib import Path
 
 # Models that the generators can draw, and the kinds of entry each needs.
-MOS_TYPES = {"nfet_01v8", "nfet_01v8_lvt"}
+MOS_TYPES = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"}
 CAP_TYPES = {"cap_mim_m3_1"}
+RES_TYPES = {"res_xhigh_po_0p35"}
 LEAST = {
     "nfet_01v8": {"w": 0.42, "l": 0.15},
     "nfet_01v8_lvt": {"w": 0.42, "l": 0.35},
+    "pfet_01v8_lvt": {"w": 0.42, "l": 0.35},
     "cap_mim_m3_1": {"w": 2.0, "l": 2.0},
+    "res_xhigh_po_0p35": {"w": 0.35, "l": 1.0},
 }
 QUAD_DEVICES = ["M1", "M2", "M1r", "M2r", "S1", "S2", "Cin1", "Cin2", "Cbc1", "Cbc2"]
+# Block I loads and RX; the equations need them, the quad does not
+LOAD_DEVICES = ["M3", "M4", "M3d", "M4d", "RCM1", "RCM2", "RX"]
+# error amplifier targets until A is drawn, and the bias
+EA_KEYS = ["a0_db", "gbw_mhz", "out_low_v", "out_high_v", "input_density_ratio"]
+MIRRORS = {"plain", "vds_matched"}
 
 
 class DesignError(ValueError):
@@ -44,6 +52,9 @@ class Design:
     ratio: int
     dummies: int
     devices: dict
+    ea: dict | None = None
+    ibias_ua: float | None = None
+    mirror: str | None = None
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -120,7 +131,7 @@ def load(path, check_kit=True):
         if "type" not in entry:
             raise DesignError(f"{where}: missing key 'type'")
         kind = entry["type"]
-        if kind not in MOS_TYPES | CAP_TYPES:
+        if kind not in MOS_TYPES | CAP_TYPES | RES_TYPES:
             raise DesignError(f"{where}: unknown type {kind!r}")
         w = _number(entry, "w", where)
         l = _number(entry, "l", where)
@@ -128,12 +139,48 @@ def load(path, check_kit=True):
             _on_grid(value, where, key)
             if value < LEAST[kind][key] - 1e-9:
                 raise DesignError(f"{where}: '{key}' = {value} um is under {LEAST[kind][key]} um for {kind}")
+        if kind in RES_TYPES and abs(w - LEAST[kind]["w"]) > 1e-9:
+            raise DesignError(f"{where}: 'w' of {kind} is fixed at {LEAST[kind]['w']} um, not {w}")
         fingers = _number(entry, "fingers", where, int) if kind in MOS_TYPES else 1
         devices[name] = Device(name, kind, w, l, fingers)
 
     design = Design(path, top["cell"], top["kit"], ipair, ib, ratio, dummies, devices)
+    _read_ea(data, design)
+    _read_bias(data, design)
     _check_quad(design)
     return design
+
+
+def _read_ea(data, design):
+    table = data.get("ea")
+    if table is None:
+        return
+    where = f"{design.path} [ea]"
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: must be a table")
+    design.ea = {key: _number(table, key, where) for key in EA_KEYS}
+    if design.ea["out_low_v"] >= design.ea["out_high_v"]:
+        raise DesignError(f"{where}: 'out_low_v' must lie below 'out_high_v'")
+
+
+def _read_bias(data, design):
+    table = data.get("bias")
+    if table is None:
+        return
+    where = f"{design.path} [bias]"
+    if not isinstance(table, dict):
+        raise DesignError(f"{where}: must be a table")
+    design.ibias_ua = _number(table, "ibias_ua", where)
+    if table.get("mirror") not in MIRRORS:
+        raise DesignError(f"{where}: 'mirror' must be one of {', '.join(sorted(MIRRORS))}, not {table.get('mirror')!r}")
+    design.mirror = table["mirror"]
+
+
+def require(design, names, why):
+    """Raises unless the design point has every named device entry."""
+    for name in names:
+        if name not in design.devices:
+            raise DesignError(f"{design.path}: missing device entry [device.{name}], which {why} needs")
 
 
 def _check_quad(design):

@@ -57,7 +57,7 @@ def test_instance_sizes(point, rendered):
 
 def test_instance_counts(point, rendered):
     counts = Counter(device_of(name) for name, *_ in instances(rendered))
-    assert counts == {name: point[name].fingers for name in point.devices}
+    assert counts == {name: point[name].fingers for name in QUAD_DEVICES}
 
 
 def test_no_multiplier(rendered):
