@@ -2,7 +2,7 @@ PYTHON ?= python3
 DESIGN ?= designs/fgamp.toml
 CONFIG := signoff/fgamp.toml
 
-.PHONY: all install build test rules signoff check clean
+.PHONY: all install build extract test rules devices devices-check parasitics coupling equations compare signoff check clean
 
 all: install build
 
@@ -12,16 +12,39 @@ install:
 build:
 	$(PYTHON) -m asaku build $(DESIGN) --out build
 
-test:
+# flat netlist of the drawn quad, for the coupling check and the parasitic table
+extract: build
+	signoff extract $(CONFIG) fgquad --out build/signoff/extract
+
+test: extract
 	$(PYTHON) -m pytest -q
 
 rules: build
 	$(PYTHON) -m asaku rules build/gds/fgquad.gds --design $(DESIGN)
 
+# device tables at the nine corners (asaku/data); `devices-check` re-runs tt against them
+devices:
+	$(PYTHON) -m asaku.characterise --out build/characterise
+
+devices-check:
+	$(PYTHON) -m asaku.characterise --check tt --out build/characterise-check
+
+parasitics: extract
+	$(PYTHON) -m asaku.parasitics --check build/extracted/fgquad.spice
+
+coupling: extract
+	$(PYTHON) -m asaku.coupling --step
+
+equations:
+	$(PYTHON) -m asaku.equations --design $(DESIGN)
+
+compare:
+	$(PYTHON) -m asaku.compare --design $(DESIGN) --out build/compare
+
 signoff: build
 	signoff run $(CONFIG) -v
 
-check: build test rules signoff
+check: build test rules devices-check parasitics coupling equations compare signoff
 
 clean:
 	rm -rf build

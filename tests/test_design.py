@@ -38,6 +38,10 @@ BROKEN = [
     case("design_width_under.toml", "[device.S1]", "'w' = 0.415", "under 0.42 um for nfet_01v8"),
     case("design_length_under.toml", "[device.M1]", "'l' = 0.345", "under 0.35 um for nfet_01v8_lvt"),
     case("design_fingers_six.toml", "multiple of 4 fingers", "not 6"),
+    case("design_ea_missing_key.toml", "[ea]", "missing key 'gbw_mhz'"),
+    case("design_ea_swing_reversed.toml", "[ea]", "'out_low_v' must lie below 'out_high_v'"),
+    case("design_bias_unknown_mirror.toml", "[bias]", "'mirror' must be one of plain, vds_matched", "'wilson'"),
+    case("design_resistor_width.toml", "[device.RCM1]", "fixed at 0.35 um", "not 0.5"),
 ]
 
 

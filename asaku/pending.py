@@ -1,0 +1,29 @@
+"""Keys of signoff/pending, the list of open items."""
+
+from pathlib import Path
+
+PENDING = Path("signoff/pending")
+
+
+class PendingError(RuntimeError):
+    pass
+
+
+def keys(path=PENDING):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise PendingError(f"{path}: cannot read the pending list ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise PendingError(f"{path}: the pending list is not UTF-8 text") from None
+    return {line.split()[0] for line in lines if line.strip() and not line.lstrip().startswith("#")}
+
+
+def verdict(results, listed, prefix):
+    """Failing keys that are not listed, and listed keys under prefix that no longer fail or are unknown.
+
+    results maps each key to True where it holds."""
+    unlisted = sorted(key for key, holds in results.items() if not holds and key not in listed)
+    stale = sorted(key for key in listed if key.startswith(prefix) and results.get(key, True))
+    return unlisted, stale

@@ -1,0 +1,134 @@
+"""ngspice benches of fgamp's blocks that the hand equations are compared with."""
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+
+from . import design as design_module
+from . import equations, spice
+
+TEMPLATES = Path(__file__).parent / "templates"
+CLOAD = 100e-15
+VCM_RESET = 0.625
+
+# long ibias mirror unit until the bias is drawn
+MIRROR_W, MIRROR_L, MIRROR_FINGERS = 2.5, 1.0, 1
+
+NFET, PFET, RES = "nfet_01v8_lvt", "pfet_01v8_lvt", "res_xhigh_po_0p35"
+BLOCK1_DEVICES = {"M1": NFET, "M2": NFET, "M3": PFET, "M4": PFET, "M3d": PFET, "M4d": PFET,
+                  "RCM1": RES, "RCM2": RES}
+REPLICA_DEVICES = {"M1r": NFET, "M2r": NFET}
+
+BLOCK1_FIGURES = ["ipair_ua", "vg_v", "vout_cm_v", "gm1_us", "gds1_us", "gm3_us", "gds3_us",
+                  "gm3d_us", "gds3d_us", "cdev1_ff", "cdev3_ff", "cdev3d_ff", "adm_db", "bw_mhz",
+                  "rout_kohm", "rcm_kohm", "cout_ff"]
+MIRROR_FIGURES = ["idiode_ua", "ib_plain_ua", "ib_matched_ua", "vds_diode_v", "vds_plain_v",
+                  "vds_matched_v", "error_plain_pct", "error_matched_pct", "gds_plain_us"]
+LOOP_FIGURES = ["vfg_reset_v", "ipair_ua", "irep_ua", "vbc_v", "vout_cm_v", "vref_v", "vx_v",
+                "gm1_us", "gds1_us", "gm3_us", "gds3_us", "gm3d_us", "gds3d_us", "gmrep_us",
+                "gdsrep_us", "gmref_us", "gdsref_us", "adm_db", "acm_db", "cmrr_db", "t_10k",
+                "t_phase_deg", "rx_kohm", "rcm_kohm", "vbc_cm035_v", "ipair_cm035_ua", "vbc_cm080_v",
+                "ipair_cm080_ua", "ipair_dev_pct"]
+PAIR_FIGURES = ["ipair_ua", "irep_ua", "vds_pair_v", "vds_rep_v", "vfg_v", "gds1_us", "id1_ua"]
+
+
+class BenchError(spice.SpiceError):
+    pass
+
+
+def _environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render(name, point, corner, **values):
+    template = _environment().get_template(f"{name}.spice.j2")
+    return template.render(source=point.path.as_posix(), corner=corner.name,
+                           header=spice.header(corner), vdd=corner.vdd, devices=point.devices,
+                           **values)
+
+
+def _run(deck, folder, names):
+    found = spice.run(deck, folder, expect=names)
+    return {name: found[name] for name in names}
+
+
+def require(point, types, why):
+    """Raises DesignError unless every named entry is present and of its type."""
+    design_module.require(point, list(types), why)
+    for name, kind in types.items():
+        if point[name].type != kind:
+            raise design_module.DesignError(
+                f"{point.path}: [device.{name}] must be {kind} for {why}, not {point[name].type}")
+
+
+def reference_current(point):
+    """M3d's share of one side's load current at the nominal point, in A."""
+    return equations.reference_current(point) * 1e-6
+
+
+def bench_block1(point, corner, folder, target_ua=None, cload=CLOAD):
+    require(point, BLOCK1_DEVICES, "bench_block1")
+    target = (point.ipair_nominal_ua if target_ua is None else target_ua) * 1e-6
+    deck = render("bench_block1", point, corner, target=target, cload=cload)
+    return _run(deck, folder, BLOCK1_FIGURES)
+
+
+def bench_mirror(point, corner, folder):
+    require(point, {"M3d": PFET}, "bench_mirror")
+    if point.ibias_ua is None:
+        raise design_module.DesignError(f"{point.path}: missing table [bias], which bench_mirror needs")
+    mirror = design_module.Device("Mmirror", NFET, MIRROR_W, MIRROR_L, MIRROR_FINGERS)
+    deck = render("bench_mirror", point, corner, mirror=mirror, ibias=point.ibias_ua * 1e-6)
+    return _run(deck, folder, MIRROR_FIGURES)
+
+
+def bench_loop(point, corner, folder, w_in, w_bc, vcm_reset=VCM_RESET, ea_gain=1.0, cload=CLOAD):
+    require(point, BLOCK1_DEVICES | REPLICA_DEVICES | {"RX": RES}, "bench_loop")
+    if point.ea is None:
+        raise design_module.DesignError(f"{point.path}: missing table [ea], which bench_loop needs")
+    for name, weight in (("w_in", w_in), ("w_bc", w_bc)):
+        if not 0 < weight < 1:
+            raise BenchError(f"bench_loop: {name} = {weight} is not a coupling weight between 0 and 1")
+    a0 = 10 ** (point.ea["a0_db"] / 20)
+    deck = render("bench_loop", point, corner, w_in=w_in, w_bc=w_bc, vcm_reset=vcm_reset,
+                  ea_gain=ea_gain, cload=cload, ib=point.ib_ua * 1e-6, iref=reference_current(point),
+                  nominal=point.ipair_nominal_ua * 1e-6, a0=a0,
+                  pole=point.ea["gbw_mhz"] * 1e6 / a0, low=point.ea["out_low_v"],
+                  high=point.ea["out_high_v"])
+    return _run(deck, folder, LOOP_FIGURES)
+
+
+def bench_pair(point, corner, folder, vout_cm):
+    require(point, {"M1": NFET, "M2": NFET, "M3": PFET, "M3d": PFET} | REPLICA_DEVICES, "bench_pair")
+    if not 0 < vout_cm < corner.vdd:
+        raise BenchError(f"bench_pair: vout_cm = {vout_cm} V lies outside the supply at {corner.name}")
+    deck = render("bench_pair", point, corner, vout_cm=vout_cm, ib=point.ib_ua * 1e-6,
+                  iref=reference_current(point))
+    return _run(deck, folder, PAIR_FIGURES)
+
+
+def run_corners(function, corners, folder, jobs=3, **arguments):
+    """Runs one bench at several corners, each in folder/CORNER. Returns {corner: figures}."""
+    folder = Path(folder)
+    corners = list(corners)
+    if not corners:
+        raise BenchError(f"{function.__name__}: no corners to run")
+
+    def one(corner):
+        return function(corner=corner, folder=folder / corner.name, **arguments)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {corner.name: pool.submit(one, corner) for corner in corners}
+    results, failed = {}, []
+    for name, future in futures.items():
+        error = future.exception()
+        if error is None:
+            results[name] = future.result()
+        else:
+            failed.append(f"{name}: {error}")
+    if failed:
+        raise BenchError(f"{function.__name__} failed at {len(failed)} of {len(corners)} corners: "
+                         + "; ".join(failed))
+    return results

@@ -1,0 +1,3 @@
+* Stand-in for the kit's parameters_cap_nom.spice with the MIM density in another form.
+.param sw_cap_mim_ca = 2e-15
+.param sw_cap_mim_dw = {1.5e-07+corner_factor*0.0} + process_mc_factor*MC_PR_SWITCH*AGAUSS(0,2.4e-08,1)

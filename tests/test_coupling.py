@@ -1,0 +1,389 @@
+import math
+import shutil
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+from asaku import coupling, devices, parasitics, spice
+from asaku import design as design_module
+from asaku.coupling import CouplingError
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+CASES = HERE / "cases"
+RUNS = ROOT / "build" / "tests" / "coupling"
+
+# MIM plates of the design point with the kit's typical dw of 0.15 um, 2 fF/um2
+CIN_NOM = 2.0 * 14.15 ** 2
+CBC_NOM = 2.0 * 11.55 ** 2
+
+
+@pytest.fixture
+def stand_in():
+    return devices.load(CASES / "coupling_devices")
+
+
+@pytest.fixture
+def wiring():
+    return parasitics.read_table(CASES / "coupling_parasitics.csv")
+
+
+@pytest.fixture
+def tt():
+    return spice.corner("tt")
+
+
+def failure(function, *arguments, **options):
+    with pytest.raises(CouplingError) as caught:
+        function(*arguments, **options)
+    return str(caught.value)
+
+
+# weights of one gate
+
+def test_one_input():
+    assert coupling.weights({"a": 3.0}, 1.0) == {"a": 0.75}
+
+
+def test_two_inputs():
+    assert coupling.weights({"a": 2.0, "b": 1.0}, 1.0) == {"a": 0.5, "b": 0.25}
+
+
+def test_three_inputs():
+    found = coupling.weights({"a": 1.0, "b": 2.0, "c": 3.0}, 4.0)
+    assert found == pytest.approx({"a": 0.1, "b": 0.2, "c": 0.3}, rel=1e-12)
+
+
+def test_fractions_stay_exact():
+    assert coupling.weights({"a": Fraction(1, 3)}, Fraction(2, 3)) == {"a": Fraction(1, 3)}
+
+
+@pytest.mark.parametrize("inputs, c0, fragment", [
+    ({"a": 0.0}, 1.0, "capacitance a must be positive, not 0.0"),
+    ({"a": 1.0, "b": -2.0}, 1.0, "capacitance b must be positive, not -2.0"),
+    ({"a": 1.0}, 0.0, "capacitance C0 must be positive"),
+    ({"a": 1.0}, -1.0, "capacitance C0 must be positive"),
+    ({"a": math.nan}, 1.0, "capacitance a must be positive, not nan"),
+    ({"a": math.inf}, 1.0, "capacitance a must be positive, not inf"),
+    ({"a": "400"}, 1.0, "capacitance a must be a number, not '400'"),
+    ({"a": True}, 1.0, "capacitance a must be a number"),
+    ({}, 1.0, "at least one input"),
+])
+def test_bad_capacitance_fails(inputs, c0, fragment):
+    assert fragment in failure(coupling.weights, inputs, c0)
+
+
+# Kim et al., Section II.2
+
+def test_kim_coupling_ratio_is_exact():
+    found = coupling.kim_figures()
+    assert found["gamma"] == Fraction(36, 100)
+    assert found["weights"] == {"V1": Fraction(18, 100), "Va": Fraction(12, 100), "Vb": Fraction(6, 100)}
+
+
+def test_kim_gate_has_the_ratio_of_its_total():
+    inputs, c0 = coupling.kim_gate(Fraction(5))
+    assert sum(inputs.values()) / (sum(inputs.values()) + c0) == Fraction(9, 25)
+
+
+def test_kim_table_prints_the_measured_intercept_beside_the_model():
+    text = coupling.kim_table()
+    assert "3.9 V measured" in text and "-(1/3)(2 Va + Vb)" in text
+
+
+# MIM capacitance from the kit's files
+
+def test_mim_at_nom(tt):
+    assert coupling.mim_ff(14.0, 14.0, tt) == pytest.approx(400.445, rel=1e-9)
+
+
+def test_mim_at_high_and_low():
+    # high: 2.23 fF/um2, dw 0.245 um; low: 1.78 fF/um2, dw 0.055 um
+    assert coupling.mim_ff(14.0, 14.0, spice.corner("ss_cold")) == pytest.approx(2.23 * 14.245 ** 2, rel=1e-9)
+    assert coupling.mim_ff(11.4, 11.4, spice.corner("ff_hot")) == pytest.approx(1.78 * 11.455 ** 2, rel=1e-9)
+
+
+def test_mim_of_unequal_sides(tt):
+    assert coupling.mim_ff(10.0, 20.0, tt) == pytest.approx(2.0 * 10.15 * 20.15, rel=1e-9)
+
+
+def test_missing_kit_fails(tt, tmp_path):
+    message = failure(coupling.mim_ff, 14.0, 14.0, tt, pdk_root=tmp_path)
+    assert "parameters_cap_nom.spice" in message and str(tmp_path) in message
+
+
+def test_kit_parameter_in_another_form_fails(tt, tmp_path):
+    folder = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "coupling_cap_garbled.spice", folder / "parameters_cap_nom.spice")
+    message = failure(coupling.mim_ff, 14.0, 14.0, tt, pdk_root=tmp_path)
+    assert str(folder / "parameters_cap_nom.spice") in message and "sw_cap_mim_ca" in message
+
+
+# the fgquad gate, against hand figures from the stand-in tables
+
+def test_schematic_gate(design, stand_in, tt):
+    gate = coupling.gate(design, tt, stand_in)
+    assert gate.cin == pytest.approx(CIN_NOM) and gate.cbc == pytest.approx(CBC_NOM)
+    # 8.0 fF/um2 over 8 and 1 fingers of 2.5 x 0.35 um, and the switch's 0.5 fF
+    assert gate.held == pytest.approx({"M1 gate": 56.0, "M1 Miller": 0.0, "M1r gate": 7.0, "M1r Miller": 0.0,
+                                       "S1 switch": 0.5})
+    assert gate.w_in == pytest.approx(CIN_NOM / (CIN_NOM + CBC_NOM + 63.5))
+    assert gate.w_bc == pytest.approx(CBC_NOM / (CIN_NOM + CBC_NOM + 63.5))
+
+
+def test_miller_factor_of_each_drain(design, stand_in, tt):
+    gate = coupling.gate(design, tt, stand_in, drain_gain=3.0, replica_gain=2.0)
+    # Cgd (1 + A): 0.3 fF/um over 20 um of M1 and 2.5 um of M1r
+    assert gate.held["M1 Miller"] == pytest.approx(18.0)
+    assert gate.held["M1r Miller"] == pytest.approx(1.5)
+    assert gate.w_in == pytest.approx(CIN_NOM / (CIN_NOM + CBC_NOM + 83.0))
+
+
+def test_gate_bias_is_the_nominal_pair_density(design, stand_in, tt):
+    # 28 uA / 2 / 8 fingers / 2.5 um = 0.7 uA/um at 0.7 V; the stand-in's other rows differ
+    assert coupling.pair_density(design) == pytest.approx(0.7)
+    assert coupling.bias_level(design, stand_in, tt) == pytest.approx(0.5)
+
+
+def test_other_corner(design, stand_in):
+    corner = spice.corner("ss_cold")
+    gate = coupling.gate(design, corner, stand_in)
+    assert gate.held["M1 gate"] == pytest.approx(63.0) and gate.held["S1 switch"] == 0.6
+    assert gate.cin == pytest.approx(2.23 * 14.245 ** 2)
+
+
+def test_gate_with_wiring(design, stand_in, wiring, tt):
+    gate = coupling.gate(design, tt, stand_in, wiring)
+    # fg1 to inp adds to Cin, to vbc to Cbc; the drawn switch is 0.7 fF
+    assert gate.cin == pytest.approx(CIN_NOM + 2.0) and gate.cbc == pytest.approx(CBC_NOM + 3.0)
+    assert gate.mutual == 4.0
+    assert gate.held == pytest.approx({"M1 gate": 56.0, "M1 Miller": 0.0, "M1r gate": 7.0, "M1r Miller": 0.0,
+                                       "S1 switch": 0.7, "wiring to d1": 1.0, "wiring to vss": 5.0,
+                                       "wiring to x": 0.5})
+    held = 70.2
+    assert gate.w_in == pytest.approx((CIN_NOM + 2.0) / (CIN_NOM + CBC_NOM + 5.0 + held + 4.0))
+    assert gate.w_bc == pytest.approx((CBC_NOM + 3.0) / (CIN_NOM + CBC_NOM + 5.0 + held))
+
+
+def test_wiring_to_the_drain_takes_the_miller_factor(design, stand_in, wiring, tt):
+    gate = coupling.gate(design, tt, stand_in, wiring, drain_gain=3.0, replica_gain=1.0)
+    assert gate.held["wiring to d1"] == pytest.approx(4.0)
+    assert gate.held["wiring to x"] == pytest.approx(1.0)
+    assert gate.held["wiring to vss"] == pytest.approx(5.0)
+
+
+def test_second_gate(design, stand_in, wiring, tt):
+    gate = coupling.gate(design, tt, stand_in, wiring, side="fg2")
+    assert gate.cin == pytest.approx(CIN_NOM + 2.5) and gate.cbc == pytest.approx(CBC_NOM + 3.5)
+    assert gate.held["M2 gate"] == pytest.approx(56.0) and gate.held["wiring to d2"] == 1.5
+    assert gate.held["wiring to vss"] == 6.0 and gate.mutual == 4.0
+
+
+def test_unknown_side_and_missing_wiring_fail(design, stand_in, tt):
+    assert "no floating gate 'fg3'" in failure(coupling.gate, design, tt, stand_in, side="fg3")
+    message = failure(coupling.gate, design, tt, stand_in, {"fg2": {"vss": 1.0}})
+    assert "no capacitance on fg1" in message
+
+
+def two_gate_response(first, second, first_source, second_source):
+    """Change of the first gate for a unit step, from the charge balance of both gates (Cramer's rule)."""
+    mutual = first.mutual
+    total_first = first.cin + first.cbc + first.c0 + mutual
+    total_second = second.cin + second.cbc + second.c0 + mutual
+    return (first_source * total_second + mutual * second_source) / (total_first * total_second - mutual ** 2)
+
+
+def test_mutual_capacitance_against_both_gates(design, stand_in, tt):
+    # The committed extraction: fg1 and fg2 differ, so the exact balance is not symmetric.
+    table = parasitics.read_table()
+    first = coupling.gate(design, tt, stand_in, table, side="fg1")
+    second = coupling.gate(design, tt, stand_in, table, side="fg2")
+    exact_in = two_gate_response(first, second, first.cin, second.held["wiring to inp"])
+    exact_bc = two_gate_response(first, second, first.cbc, second.cbc)
+    assert first.w_in == pytest.approx(exact_in, rel=1e-4)
+    assert first.w_bc == pytest.approx(exact_bc, rel=1e-4)
+    # and the mutual capacitance matters at that precision, once as load and once not at all
+    assert abs(first.cin / (first.cin + first.cbc + first.c0) / exact_in - 1) > 1e-3
+
+
+def test_corner_weights_cover_every_corner(design, stand_in):
+    corners = [spice.corner("tt"), spice.corner("ss_cold")]
+    found = coupling.corner_weights(design, stand_in, corners=corners)
+    assert list(found) == ["tt", "ss_cold"]
+    assert found["tt"] == pytest.approx((CIN_NOM / (CIN_NOM + CBC_NOM + 63.5), CBC_NOM / (CIN_NOM + CBC_NOM + 63.5)))
+
+
+def test_corner_outside_the_table_fails(design, stand_in):
+    with pytest.raises(devices.TableError):
+        coupling.corner_weights(design, stand_in, corners=[spice.corner("ff_hot")])
+
+
+# the comparison of model and transient
+
+TRANSIENT = {"w_in": 0.5, "w_bc": 0.4}
+
+
+@pytest.mark.parametrize("name", ["w_in", "w_bc"])
+@pytest.mark.parametrize("factor", [1.029, 0.971, 1.03, 0.97])
+def test_within_the_limit_passes(name, factor):
+    model = dict(TRANSIENT, **{name: TRANSIENT[name] * factor})
+    assert coupling.misses(model, TRANSIENT) == []
+
+
+@pytest.mark.parametrize("name", ["w_in", "w_bc"])
+@pytest.mark.parametrize("factor", [1.031, 0.969])
+def test_past_the_limit_misses_with_both_figures(name, factor):
+    model = dict(TRANSIENT, **{name: TRANSIENT[name] * factor})
+    found = coupling.misses(model, TRANSIENT)
+    assert len(found) == 1 and found[0].startswith(name)
+    assert f"model {TRANSIENT[name] * factor:.5f}" in found[0] and f"transient {TRANSIENT[name]:.5f}" in found[0]
+
+
+@pytest.mark.parametrize("model, transient, fragment", [
+    ({"w_in": 0.5}, TRANSIENT, "model: w_bc must be a positive number, not None"),
+    (TRANSIENT, {"w_in": 0.5, "w_bc": "0.4"}, "transient: w_bc must be a positive number, not '0.4'"),
+    (TRANSIENT, {"w_in": 0.0, "w_bc": 0.4}, "transient: w_in must be a positive number, not 0.0"),
+    (TRANSIENT, {"w_in": math.nan, "w_bc": 0.4}, "transient: w_in must be a positive number, not nan"),
+    (TRANSIENT, None, "transient: w_in must be a positive number, not None"),
+])
+def test_missing_or_garbled_figure_fails(model, transient, fragment):
+    assert fragment in failure(coupling.misses, model, transient)
+
+
+# the transient check at tt: two ngspice runs on the real device table
+
+@pytest.fixture(scope="module")
+def real():
+    return devices.load()
+
+
+@pytest.fixture(scope="module")
+def committed_wiring():
+    return parasitics.read_table()
+
+
+@pytest.fixture(scope="module")
+def transient(real):
+    point = design_module.load(ROOT / "designs" / "fgamp.toml")
+    return coupling.step_weights(point, real, RUNS / "step", ROOT / coupling.SCHEMATIC, ROOT / coupling.EXTRACTED)
+
+
+def test_step_agrees_with_the_model(design, real, committed_wiring, transient):
+    rows, found = coupling.check_step(design, real, committed_wiring, transient)
+    print("\n" + coupling.step_table(rows))
+    assert found == []
+
+
+def test_step_sees_the_parasitics(transient):
+    # the extracted gate carries about 15 fF more than the schematic's
+    assert transient["extracted"]["w_in"] < transient["schematic"]["w_in"] * 0.995
+
+
+def wrong_model(gate, extra=None, c0_factor=1.0):
+    held = {name: value * c0_factor for name, value in gate.held.items()}
+    if extra:
+        held["wrong"] = extra
+    changed = coupling.Gate(gate.name, gate.cin, gate.cbc, held, gate.mutual)
+    return {"w_in": changed.w_in, "w_bc": changed.w_bc}
+
+
+@pytest.mark.parametrize("case", ["schematic", "extracted"])
+def test_doubled_c0_misses(design, real, committed_wiring, transient, case, tt):
+    gate = coupling.gate(design, tt, real, committed_wiring if case == "extracted" else None)
+    found = coupling.misses(wrong_model(gate, c0_factor=2.0), transient[case])
+    assert [miss.split(":")[0] for miss in found] == ["w_in", "w_bc"]
+
+
+@pytest.mark.xfail(strict=True, reason="the met3 bottom plates of cap_mim_m3_1 carry only about 4 fF each to the"
+                   " substrate (1% of Cin), so putting them on the gate moves the weights by about 1%, under the 3% limit")
+def test_swapped_plates_miss(design, real, committed_wiring, transient, tt):
+    gate = coupling.gate(design, tt, real, committed_wiring)
+    # the plates of Cin1 and Cbc1; vbc's capacitance to vss is shared by the two Cbc plates
+    bottom = committed_wiring["inp"]["vss"] + committed_wiring["vbc"]["vss"] / 2
+    found = coupling.misses(wrong_model(gate, extra=bottom), transient["extracted"])
+    assert [miss.split(":")[0] for miss in found] == ["w_in", "w_bc"]
+
+
+def test_swapped_plates_miss_the_plate_bar(design, real, committed_wiring, transient, tt):
+    gate = coupling.gate(design, tt, real, committed_wiring)
+    bottom = committed_wiring["inp"]["vss"] + committed_wiring["vbc"]["vss"] / 2
+    found = coupling.misses(wrong_model(gate, extra=bottom), transient["extracted"], coupling.PLATE_TOLERANCE)
+    assert [miss.split(":")[0] for miss in found] == ["w_in", "w_bc"]
+
+
+@pytest.mark.parametrize("factor, missed", [(1.0049, False), (1.0051, True), (0.9951, False), (0.9949, True)])
+def test_plate_bar_edges(design, stand_in, tt, factor, missed):
+    gate = coupling.gate(design, tt, stand_in)
+    model = {"w_in": gate.w_in, "w_bc": gate.w_bc}
+    transient = {"schematic": {"w_in": gate.w_in / factor, "w_bc": gate.w_bc}, "extracted": model}
+    rows, found = coupling.check_step(design, stand_in, None, transient)
+    assert bool(found) is missed
+    assert all("plate bar" in miss for miss in found)
+
+
+def test_swapped_plates_shift(design, real, committed_wiring, transient, tt):
+    # what the swap does move, so that a tighter limit could see it
+    gate = coupling.gate(design, tt, real, committed_wiring)
+    bottom = committed_wiring["inp"]["vss"] + committed_wiring["vbc"]["vss"] / 2
+    swapped = wrong_model(gate, extra=bottom)
+    shift = swapped["w_in"] / transient["extracted"]["w_in"] - 1
+    print(f"\nswapped plates: w_in {swapped['w_in']:.5f} against {transient['extracted']['w_in']:.5f}, {100 * shift:+.2f}%")
+    assert -0.03 < shift < -0.005
+
+
+# the step bench's own failures
+
+def test_step_without_netlist_fails(tmp_path):
+    missing = tmp_path / "fgquad.spice"
+    message = failure(coupling.run_step, missing, tmp_path / "run", 0.5)
+    assert str(missing) in message
+
+
+def test_drifting_gate_voids_the_step(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, expect: {"w_in": 0.56, "w_bc": 0.37, "drift_uv": 10.5})
+    message = failure(coupling.run_step, ROOT / "designs" / "fgamp.toml", tmp_path / "run", 0.5)
+    assert "drifted 10.5 uV" in message
+
+
+def test_drift_at_the_limit_counts(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "run", lambda deck, folder, expect: {"w_in": 0.56, "w_bc": 0.37, "drift_uv": -10.0})
+    assert coupling.run_step(ROOT / "designs" / "fgamp.toml", tmp_path / "run", 0.5) == {"w_in": 0.56, "w_bc": 0.37}
+
+
+def test_step_deck_steps_inp_then_vbc(tt):
+    deck = coupling.render_step(tt, ROOT / coupling.SCHEMATIC, 0.5267)
+    assert "Vinp inp 0 PWL(0 0.625 500n 0.625 501n 0.635)" in deck
+    assert "Vbc vbc 0 PWL(0 0.5267 800n 0.5267 801n 0.5367)" in deck
+    assert "Vrst rst 0 PWL(0 {vdd} 200n {vdd} 201n 0)" in deck
+    assert spice.header(tt) in deck and "v(xq.fg1)" in deck
+
+
+# the command
+
+def test_command_prints_the_three_tables(capsys):
+    assert coupling.main(["--design", str(ROOT / "designs" / "fgamp.toml")]) == 0
+    out = capsys.readouterr().out
+    assert "3.9 V measured" in out and "148 fF (Cpe)" in out
+    assert [line.split()[0] for line in out.splitlines() if line.split()[:1] and line.split()[0] in
+            [corner.name for corner in spice.corners()]] == [corner.name for corner in spice.corners()]
+
+
+def test_command_fails_on_a_table_without_every_corner(capsys):
+    assert coupling.main(["--design", str(ROOT / "designs" / "fgamp.toml"), "--devices", str(CASES / "coupling_devices")]) == 2
+    assert "no corner 'ss_hot'" in capsys.readouterr().err
+
+
+def test_command_fails_without_parasitic_table(tmp_path, capsys):
+    missing = tmp_path / "none.csv"
+    assert coupling.main(["--design", str(ROOT / "designs" / "fgamp.toml"), "--parasitics", str(missing)]) == 2
+    assert str(missing) in capsys.readouterr().err
+
+
+def test_command_reports_a_miss(monkeypatch, capsys):
+    off = {"schematic": {"w_in": 0.5, "w_bc": 0.37}, "extracted": {"w_in": 0.55, "w_bc": 0.37}}
+    monkeypatch.setattr(coupling, "step_weights", lambda design, table, folder: off)
+    assert coupling.main(["--design", str(ROOT / "designs" / "fgamp.toml"), "--step"]) == 1
+    err = capsys.readouterr().err
+    assert "schematic w_in: model 0.56" in err and "transient 0.50000" in err
