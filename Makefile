@@ -24,10 +24,10 @@ rules: build
 
 # device tables at the nine corners (asaku/data); `devices-check` re-runs tt against them
 devices:
-	$(PYTHON) -m asaku.characterise --out build/characterise
+	$(PYTHON) -m asaku.characterise --design $(DESIGN) --out build/characterise
 
 devices-check:
-	$(PYTHON) -m asaku.characterise --check tt --out build/characterise-check
+	$(PYTHON) -m asaku.characterise --check tt --design $(DESIGN) --out build/characterise-check
 
 parasitics: extract
 	$(PYTHON) -m asaku.parasitics --check build/extracted/fgquad.spice

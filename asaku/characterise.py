@@ -6,20 +6,23 @@ import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
 
+from . import design as design_module
 from . import devices, spice
+from .equations import MIRROR_L, MIRROR_W
 
 TEMPLATES = Path(__file__).parent / "templates"
 TEMPLATE = "devices.spice.j2"
 PREFIX = "sky130_fd_pr__"
 
-# MOS grid: unit finger widths in um
-MOS_WIDTHS = {"nfet_01v8_lvt": 2.5, "pfet_01v8_lvt": 4.0}
-LENGTHS = [0.35, 0.5, 0.7, 1.0]
-DRAINS = [0.3, 0.4, 0.5, 0.7, 1.1]
+DESIGN = Path("designs/fgamp.toml")
+MOS_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+MIRROR = "ibias mirror unit"
+DRAINS = [0.3, 0.4, 0.5, 0.6, 0.7, 1.1]
 DENSITY_RANGE = (0.05, 20.0)
 DENSITY_STEPS = 11
 # the nfet VGS and pfet VSG at which the first density's search starts
@@ -59,24 +62,37 @@ def densities():
     return [significant(low * ratio ** step) for step in range(DENSITY_STEPS)]
 
 
-def tag(model, l, vds):
-    return f"{model[0]}{round(l * 1000)}_{round(vds * 10)}"
+def size(value):
+    return round(value, 6)
+
+
+def geometries(design):
+    """{(model, W, L): names of the devices} for the design point's lvt devices and the ibias mirror unit."""
+    found = {}
+    for device in design.devices.values():
+        if device.type in MOS_MODELS:
+            found.setdefault((device.type, size(device.w), size(device.l)), []).append(device.name)
+    found.setdefault((MOS_MODELS[0], size(MIRROR_W), size(MIRROR_L)), []).append(MIRROR)
+    return dict(sorted(found.items()))
+
+
+def tag(model, w, l, vds):
+    return f"{model[0]}{round(w * 1000)}_{round(l * 1000)}_{round(vds * 10)}"
 
 
 def step(index):
     return f"d{index:02d}"
 
 
-def grid_entries():
+def grid_entries(sizes):
     entries = []
-    for model, w in MOS_WIDTHS.items():
-        for l in LENGTHS:
-            for vds in DRAINS:
-                entries.append({
-                    "tag": tag(model, l, vds), "model": PREFIX + model, "name": model, "kind": model[0],
-                    "w": w, "l": l, "vds": vds, "area": f"{w * l:.6g}", "start": START,
-                    "targets": {step(index): f"{w * density:.6g}e-6" for index, density in enumerate(densities())},
-                })
+    for model, w, l in sizes:
+        for vds in DRAINS:
+            entries.append({
+                "tag": tag(model, w, l, vds), "model": PREFIX + model, "name": model, "kind": model[0],
+                "w": w, "l": l, "vds": vds, "area": f"{w * l:.6g}", "start": START,
+                "targets": {step(index): f"{w * density:.6g}e-6" for index, density in enumerate(densities())},
+            })
     return entries
 
 
@@ -91,41 +107,42 @@ def switch_entries():
             for form, extra in (("plain", ""), ("drawn", DRAWN))]
 
 
-def render(corner, pdk_root=None):
+def render(corner, sizes, pdk_root=None):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     steps = [{"index": step(index), "density": density} for index, density in enumerate(densities())]
     return environment.get_template(TEMPLATE).render(
-        corner=corner, header=spice.header(corner, pdk_root), grid=grid_entries(), densities=steps,
+        corner=corner, header=spice.header(corner, pdk_root), grid=grid_entries(sizes), densities=steps,
         resistors=resistor_entries(), switches=switch_entries(), iterations=ITERATIONS,
         frequency=f"{FREQUENCY:g}", omega=f"{2 * math.pi * FREQUENCY:.10g}")
 
 
-def expected():
+def expected(sizes):
     names = [f"ohm_{entry['tag']}" for entry in resistor_entries()]
     names += [f"coff_{entry['tag']}" for entry in switch_entries()]
-    for entry in grid_entries():
+    for entry in grid_entries(sizes):
         for index in range(DENSITY_STEPS):
             names += [f"{quantity}_{entry['tag']}_{step(index)}" for quantity in
                       ("vgs", "density", "gm_id", "gds_id", "vdsat", "cgg", "cgd", "cdd")]
     return names
 
 
-def simulate(corner, out, pdk_root=None):
+def simulate(corner, sizes, out, pdk_root=None):
     """One ngspice run for one corner; returns its figures."""
-    return spice.run(render(corner, pdk_root), Path(out) / corner.name, expect=expected())
+    return spice.run(render(corner, sizes, pdk_root), Path(out) / corner.name, expect=expected(sizes))
 
 
-def mos_rows(corner, figures):
+def mos_rows(corner, sizes, figures):
     rows = []
-    for entry in grid_entries():
+    for entry in grid_entries(sizes):
         for index, density in enumerate(densities()):
             name = f"{entry['tag']}_{step(index)}"
             reached = figures[f"density_{name}"]
             if abs(reached / density - 1) > CONVERGED:
-                raise CharacteriseError(f"{corner.name} {entry['name']} L {entry['l']:g} VDS {entry['vds']:g}: reached "
+                raise CharacteriseError(f"{corner.name} {devices.geometry_name(entry['name'], entry['w'], entry['l'])} "
+                                        f"VDS {entry['vds']:g}: reached "
                                         f"{reached:.6g} of {density:g} uA/um, the bias search did not converge")
-            rows.append([corner.name, entry["name"], entry["l"], entry["vds"], density,
+            rows.append([corner.name, entry["name"], entry["w"], entry["l"], entry["vds"], density,
                          figures[f"vgs_{name}"], figures[f"gm_id_{name}"], figures[f"gds_id_{name}"],
                          figures[f"vdsat_{name}"], figures[f"cgg_{name}"], figures[f"cgd_{name}"],
                          figures[f"cdd_{name}"]])
@@ -144,15 +161,15 @@ def switch_rows(corner, figures):
     return [[corner.name, SWITCH, w, l, figures["coff_plain"], figures["coff_drawn"]]]
 
 
-def measure(corner, out, pdk_root=None):
-    figures = simulate(corner, out, pdk_root)
-    return {"mos": mos_rows(corner, figures), "resistors": resistor_rows(corner, figures),
+def measure(corner, sizes, out, pdk_root=None):
+    figures = simulate(corner, sizes, out, pdk_root)
+    return {"mos": mos_rows(corner, sizes, figures), "resistors": resistor_rows(corner, figures),
             "switches": switch_rows(corner, figures)}
 
 
-def run_corners(corners, out, jobs, pdk_root=None):
+def run_corners(corners, sizes, out, jobs, pdk_root=None):
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
-        results = list(pool.map(lambda corner: measure(corner, out, pdk_root), corners))
+        results = list(pool.map(lambda corner: measure(corner, sizes, out, pdk_root), corners))
     merged = {"mos": [], "resistors": [], "switches": []}
     for result in results:
         for kind, rows in result.items():
@@ -173,15 +190,14 @@ def kit_path(pdk_root=None):
 
 
 TABLES = {
-    "mos": (devices.MOS_FILE, devices.MOS_KEYS + devices.MOS_VALUES),
-    "resistors": (devices.RESISTOR_FILE, devices.RESISTOR_KEYS + devices.RESISTOR_VALUES),
-    "switches": (devices.SWITCH_FILE, devices.SWITCH_KEYS + devices.SWITCH_VALUES),
+    "mos": (devices.MOS_FILE, devices.MOS_KEYS, devices.MOS_VALUES),
+    "resistors": (devices.RESISTOR_FILE, devices.RESISTOR_KEYS, devices.RESISTOR_VALUES),
+    "switches": (devices.SWITCH_FILE, devices.SWITCH_KEYS, devices.SWITCH_VALUES),
 }
 
 CONVENTIONS = {
     "mos": [
-        "MOS grid: " + ", ".join(f"{model} W = {w:g} um" for model, w in MOS_WIDTHS.items()) + ",",
-        "instanced with W and L only, so junction areas are the kit default for that form (ad = as = pd = ps = 0).",
+        "Instanced with W and L only, so junction areas are the kit default for that form (ad = as = pd = ps = 0).",
         "nfet source and bulk at 0, pfet source and bulk at vdd. vgs_v is VSG and vds_v is VSD for the pfet.",
         "density_ua_um is |ID|/W, reached by the bias search within 0.01% in the op that gives the row.",
         "gm_id and gds_id in 1/V from the op. cgg_ff_um2 from an .ac at 1 MHz with drain, source and bulk at",
@@ -203,68 +219,110 @@ CONVENTIONS = {
 }
 
 
-def header(kind, corners, version, kit, limits):
+@dataclass
+class Provenance:
+    design: str
+    sizes: dict
+    corners: list
+    version: str
+    kit: Path
+    limits: str
+
+
+def geometry_lines(provenance):
+    lines = [f"MOS geometries (W/L in um) of the design point {provenance.design} and no others,",
+             "so that a lookup at any other size fails:"]
+    lines += [f"  {devices.geometry_name(*geometry)} ({', '.join(names)})"
+              for geometry, names in provenance.sizes.items()]
+    return lines
+
+
+def header(kind, provenance):
     lines = [
-        "generated by python3 -m asaku.characterise (asaku/characterise.py) "
+        f"generated by python3 -m asaku.characterise --design {provenance.design} (asaku/characterise.py) "
         f"from asaku/templates/{TEMPLATE}; do not edit",
-        f"{version}, kit {kit}, corners {' '.join(corner.name for corner in corners)} of {limits}",
+        f"{provenance.version}, kit {provenance.kit}, corners {' '.join(corner.name for corner in provenance.corners)} "
+        f"of {provenance.limits}",
     ]
+    if kind == "mos":
+        lines += geometry_lines(provenance)
     lines += CONVENTIONS[kind]
     return "".join(f"# {line}\n" for line in lines)
 
 
-def format_row(row):
-    return ",".join(value if isinstance(value, str) else f"{value:.5g}" for value in row)
+def format_row(row, keys=0):
+    """Key columns in full, so that a drawn size survives, and values to 5 significant digits."""
+    return ",".join(value if isinstance(value, str) else f"{value:.10g}" if column < keys else f"{value:.5g}"
+                    for column, value in enumerate(row))
 
 
 def write_tables(rows, folder, header_of):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for kind, (name, columns) in TABLES.items():
-        text = header_of(kind) + ",".join(columns) + "\n" + "".join(format_row(row) + "\n" for row in rows[kind])
-        (folder / name).write_text(text)
+    for kind, (name, keys, values) in TABLES.items():
+        lines = [format_row(row, len(keys)) + "\n" for row in rows[kind]]
+        (folder / name).write_text(header_of(kind) + ",".join(keys + values) + "\n" + "".join(lines))
 
 
 def differs(fresh, committed):
     return abs(fresh - committed) > max(RELATIVE * abs(committed), ABSOLUTE)
 
 
-def rounded(row):
-    return tuple(value if isinstance(value, str) else significant(value) for value in row)
+def rounded(row, keys):
+    return tuple(value if isinstance(value, str) else significant(value, 10 if column < keys else 5)
+                 for column, value in enumerate(row))
 
 
-def compare_table(rows, path, columns, reader):
+def compare_table(rows, path, keys, values, reader):
     committed = reader(path)
-    keys = len(columns) - len(next(iter(committed.values())))
+    count = len(keys)
     for row in rows:
-        fresh = rounded(row)
-        key = fresh[:keys]
+        fresh = rounded(row, count)
+        key = fresh[:count]
         if key not in committed:
-            return f"{path}: no row for {format_row(key)}\n  fresh     {format_row(row)}"
-        for column, new, old in zip(columns[keys:], fresh[keys:], committed[key]):
+            return f"{path}: no row for {format_row(key, count)}\n  fresh     {format_row(row, count)}"
+        for column, new, old in zip(values, fresh[count:], committed[key]):
             if differs(new, old):
-                return (f"{path}: {column} differs\n  committed {format_row(key + committed[key])}\n"
-                        f"  fresh     {format_row(row)}")
-    made = {rounded(row)[:keys] for row in rows}
+                return (f"{path}: {column} differs\n  committed {format_row(key + committed[key], count)}\n"
+                        f"  fresh     {format_row(row, count)}")
+    made = {rounded(row, count)[:count] for row in rows}
     corners = {key[0] for key in made}
     for key in committed:
         if key[0] in corners and key not in made:
-            return f"{path}: row {format_row(key)} is not made by the script"
+            return f"{path}: row {format_row(key, count)} is not made by the script"
     return None
 
 
 def compare(rows, folder):
     """The first difference between fresh rows and the tables in a folder, or None."""
     readers = {"mos": devices.read_mos, "resistors": devices.read_resistors, "switches": devices.read_switches}
-    for kind, (name, columns) in TABLES.items():
-        first = compare_table(rows[kind], Path(folder) / name, columns, readers[kind])
+    for kind, (name, keys, values) in TABLES.items():
+        first = compare_table(rows[kind], Path(folder) / name, keys, values, readers[kind])
         if first:
             return first
     return None
 
 
+def geometry_mismatch(sizes, held):
+    """Lines naming each geometry of the design point that the table lacks and each it holds beyond them."""
+    def among(geometry, others):
+        return any(geometry[0] == other[0] and devices.same_size(geometry[1], other[1])
+                   and devices.same_size(geometry[2], other[2]) for other in others)
+
+    lines = [f"  missing {devices.geometry_name(*geometry)} ({', '.join(names)})"
+             for geometry, names in sizes.items() if not among(geometry, held)]
+    lines += [f"  extra   {devices.geometry_name(*geometry)}" for geometry in held if not among(geometry, sizes)]
+    return lines
+
+
+def load_design(path):
+    # the kit itself is checked when the first deck is rendered
+    return design_module.load(path, check_kit=False)
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m asaku.characterise", description=__doc__)
+    parser.add_argument("--design", default=str(DESIGN), help="design point whose MOS geometries are characterised")
     parser.add_argument("--corner", action="extend", nargs="+", metavar="NAME",
                         help="corners to run (default: all nine); the tables then hold only these")
     parser.add_argument("--out", default="build/characterise", help="run folders, one per corner")
@@ -281,14 +339,21 @@ def main(argv=None):
         if options.check:
             return check(options)
         return build(options)
-    except (spice.SpiceError, devices.TableError, CharacteriseError) as error:
+    except (spice.SpiceError, devices.TableError, design_module.DesignError, CharacteriseError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 
 
 def check(options):
     corner = spice.corner(options.check, options.limits)
-    rows = run_corners([corner], options.out, 1)
+    sizes = geometries(load_design(options.design))
+    table = devices.load(options.data)
+    mismatch = geometry_mismatch(sizes, table.geometries(corner.name))
+    if mismatch:
+        print(f"characterise: {table.paths[0]} was not made for the sizes of {options.design} at {corner.name}\n"
+              + "\n".join(mismatch) + f"\n{devices.RECHARACTERISE}", file=sys.stderr)
+        return 1
+    rows = run_corners([corner], list(sizes), options.out, 1)
     first = compare(rows, options.data)
     if first:
         print(f"characterise: {corner.name} does not match the tables\n{first}", file=sys.stderr)
@@ -301,12 +366,13 @@ def build(options):
     corners = spice.corners(options.limits)
     if options.corner:
         corners = [spice.corner(name, options.limits) for name in options.corner]
-    rows = run_corners(corners, options.out, options.jobs)
-    version = ngspice_version(options.out, corners[0])
-    kit = kit_path()
-    write_tables(rows, options.data, lambda kind: header(kind, corners, version, kit, options.limits))
+    sizes = geometries(load_design(options.design))
+    rows = run_corners(corners, list(sizes), options.out, options.jobs)
+    provenance = Provenance(options.design, sizes, corners, ngspice_version(options.out, corners[0]), kit_path(),
+                            options.limits)
+    write_tables(rows, options.data, lambda kind: header(kind, provenance))
     devices.load(options.data)
-    print(f"characterise: {len(corners)} corners written to {options.data}")
+    print(f"characterise: {len(corners)} corners of {len(sizes)} MOS geometries written to {options.data}")
     return 0
 
 

@@ -24,11 +24,12 @@ TOLERANCE = {
     "loop_gain": (0.25, 0.0),
     "cmrr": (0.0, 3.0),
     "headroom": (0.0, 0.02),
+    "deviation": (0.0, 0.5),
     "vbc": (0.0, 0.03),
 }
 UNITS = {"current": "uA", "gm": "uS", "rout": "kOhm", "gain": "dB", "bandwidth": "MHz",
          "worst_gain": "dB", "worst_bandwidth": "MHz",
-         "mirror_error": "%", "loop_gain": "", "cmrr": "dB", "vbc": "V", "headroom": "V"}
+         "mirror_error": "%", "loop_gain": "", "cmrr": "dB", "vbc": "V", "headroom": "V", "deviation": "%"}
 POINT_CORNERS = ("tt", "ff_hot")
 
 
@@ -105,14 +106,17 @@ def mirror_rows(hand, simulated, corner, run):
 
 def pair_rows(design, hand, simulated, corner, run):
     """N times IB, moved by channel-length modulation for the drain difference that the bench applies."""
-    gds_id = hand.gds1_us / (hand.ipair_ua / 2)
+    gds_id = hand.gds1_us / (design.ipair_nominal_ua / 2)
     expected = design.ratio * design.ib_ua * (1 + gds_id * (simulated["vds_pair_v"] - simulated["vds_rep_v"]))
     return [Row("current", corner, expected, simulated["ipair_ua"], run)]
 
 
-def loop_rows(hand, simulated, corner, run):
+def loop_rows(design, hand, simulated, corner, run):
+    # pair current against its stated nominal with the loop closed, at the reset CM
+    deviation = abs(simulated["ipair_ua"] / design.ipair_nominal_ua - 1) * 100
     rows = [Row("loop_gain", corner, hand.t_10k, simulated["t_10k"], run),
-            Row("cmrr", corner, hand.cmrr_db, simulated["cmrr_db"], run)]
+            Row("cmrr", corner, hand.cmrr_db, simulated["cmrr_db"], run),
+            Row("deviation", corner, hand.pair_deviation_pct, deviation, run, "pair current at the reset CM")]
     for vcm, name in ((0.35, "vbc_cm035_v"), (0.8, "vbc_cm080_v")):
         rows.append(Row("vbc", f"{corner}:{vcm}", hand.vbc_v[(equations.VCM_RESET, vcm)], simulated[name], run))
     return rows
@@ -172,7 +176,7 @@ def run(design, out, jobs=3):
         same = (figures.w_in_cm, figures.w_in_cm, figures.w_bc)
         loop_hand = equations.corner_figures(design, table, corner, wiring, weights=same, wiring_ff=0.0)
         loop = testbench.bench_loop(design, corner, out / "loop" / name, figures.w_in_cm, figures.w_bc)
-        rows += loop_rows(loop_hand, loop, name, f"loop/{name}")
+        rows += loop_rows(design, loop_hand, loop, name, f"loop/{name}")
     return rows
 
 

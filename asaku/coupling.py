@@ -13,7 +13,7 @@ from pathlib import Path
 import jinja2
 
 from . import design as design_module
-from . import devices
+from . import devices, kit
 from . import parasitics as parasitics_module
 from . import spice
 
@@ -80,30 +80,14 @@ def weights(inputs, c0):
 
 # MIM capacitance from the kit's parameter files
 
-def _kit_file(name, pdk_root=None):
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", ""))
-    path = root / "sky130A" / "libs.tech" / "combined" / "continuous" / name
-    if not path.is_file():
-        raise CouplingError(f"no {name} under PDK_ROOT ({root})")
-    return path
-
-
-def _corner_parameter(text, name, path):
-    """A '.param NAME = {BASE+corner_factor*SHIFT} + ...MC_PR_SWITCH...' line at corner_factor 1 and no MC."""
-    number = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-    pattern = (rf"^\.param\s+{name}\s*=\s*\{{\s*{number}\s*\+\s*corner_factor\s*\*\s*{number}\s*\}}"
-               r"\s*(\+\s*process_mc_factor\s*\*\s*MC_PR_SWITCH\s*\*.*)?$")
-    found = [re.match(pattern, line.strip()) for line in text.splitlines() if re.match(rf"\.param\s+{name}\b", line.strip())]
-    if len(found) != 1 or found[0] is None:
-        raise CouplingError(f"{path}: no single parameter line of the expected form for {name}")
-    return float(found[0].group(1)) + float(found[0].group(2))
-
-
 def mim_parameters(corner, pdk_root=None):
     """(density in fF/um2, edge growth dw in um) of cap_mim_m3_1 at the corner's cap corner."""
-    path = _kit_file(f"parameters_cap_{spice.RES[corner.cap]}.spice", pdk_root)
-    text = path.read_text()
-    return _corner_parameter(text, "sw_cap_mim_ca", path) * 1e15, _corner_parameter(text, "sw_cap_mim_dw", path) * 1e6
+    try:
+        path = kit.model_file(f"parameters_cap_{spice.RES[corner.cap]}.spice", pdk_root)
+        text = path.read_text()
+        return kit.corner_parameter(text, "sw_cap_mim_ca", path) * 1e15, kit.corner_parameter(text, "sw_cap_mim_dw", path) * 1e6
+    except kit.KitError as error:
+        raise CouplingError(str(error)) from None
 
 
 def mim_ff(w, l, corner, pdk_root=None):
@@ -150,7 +134,7 @@ def device_parts(design, corner, table, side, drain_gain=0.0, replica_gain=0.0, 
     names = SIDES[side]
     parts = {}
     for device, gain in ((design[names.pair], drain_gain), (design[names.replica], replica_gain)):
-        point = table.mos(corner.name, device.type, device.l, pair_density(design), DRAIN_V)
+        point = table.mos(corner.name, device.type, device.l, pair_density(design), DRAIN_V, w=device.w)
         parts[f"{device.name} gate"] = point.cgg_ff_um2 * device.w * device.l * device.fingers
         parts[f"{device.name} Miller"] = gain * point.cgd_ff_um * device.w * device.fingers
     switch = design[names.switch]
@@ -292,7 +276,7 @@ def run_step(netlist, folder, vbc, corner=None):
 def bias_level(design, table, corner):
     """vbc for the step bench, the gate voltage of the nominal current."""
     m1 = design["M1"]
-    return table.mos(corner.name, m1.type, m1.l, pair_density(design), DRAIN_V).vgs
+    return table.mos(corner.name, m1.type, m1.l, pair_density(design), DRAIN_V, w=m1.w).vgs
 
 
 def step_weights(design, table, folder=RUNS / "step", schematic=SCHEMATIC, extracted=EXTRACTED):

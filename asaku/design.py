@@ -151,25 +151,28 @@ def load(path, check_kit=True):
     return design
 
 
+def _optional_table(data, design, name):
+    """An optional top-level table as (table or None, its place for messages)."""
+    table = data.get(name)
+    where = f"{design.path} [{name}]"
+    if table is not None and not isinstance(table, dict):
+        raise DesignError(f"{where}: must be a table")
+    return table, where
+
+
 def _read_ea(data, design):
-    table = data.get("ea")
+    table, where = _optional_table(data, design, "ea")
     if table is None:
         return
-    where = f"{design.path} [ea]"
-    if not isinstance(table, dict):
-        raise DesignError(f"{where}: must be a table")
     design.ea = {key: _number(table, key, where) for key in EA_KEYS}
     if design.ea["out_low_v"] >= design.ea["out_high_v"]:
         raise DesignError(f"{where}: 'out_low_v' must lie below 'out_high_v'")
 
 
 def _read_bias(data, design):
-    table = data.get("bias")
+    table, where = _optional_table(data, design, "bias")
     if table is None:
         return
-    where = f"{design.path} [bias]"
-    if not isinstance(table, dict):
-        raise DesignError(f"{where}: must be a table")
     design.ibias_ua = _number(table, "ibias_ua", where)
     if table.get("mirror") not in MIRRORS:
         raise DesignError(f"{where}: 'mirror' must be one of {', '.join(sorted(MIRRORS))}, not {table.get('mirror')!r}")

@@ -13,7 +13,7 @@ MOS_FILE = "sky130_devices.csv"
 RESISTOR_FILE = "sky130_resistors.csv"
 SWITCH_FILE = "sky130_switches.csv"
 
-MOS_KEYS = ["corner", "model", "l_um", "vds_v", "density_ua_um"]
+MOS_KEYS = ["corner", "model", "w_um", "l_um", "vds_v", "density_ua_um"]
 MOS_VALUES = ["vgs_v", "gm_id", "gds_id", "vdsat_v", "cgg_ff_um2", "cgd_ff_um", "cdd_ff_um"]
 RESISTOR_KEYS = ["corner", "model"]
 RESISTOR_VALUES = ["ohm_per_um", "end_ohm"]
@@ -23,6 +23,9 @@ TEXT = {"corner", "model"}
 
 # Lookups that land within this fraction of a grid edge are taken as on it.
 EDGE = 1e-9
+# a device's W and L must match a characterised geometry this closely, in um
+SIZE_MATCH = 1e-6
+RECHARACTERISE = "run `make devices` after a change of sizes"
 
 
 class TableError(ValueError):
@@ -90,36 +93,40 @@ def number_of(path, line, column, text):
 
 
 class MosGrid:
-    """One corner and model: values on the full product of L, VDS and density."""
+    """One corner and geometry: values on the full product of VDS and density."""
 
-    def __init__(self, path, corner, model, points):
-        self.name = f"{corner} {model}"
-        self.lengths = sorted({l for l, _, _ in points})
-        self.drains = sorted({vds for _, vds, _ in points})
-        self.densities = sorted({density for _, _, density in points})
-        if self.densities[0] <= 0 or self.lengths[0] <= 0:
-            raise TableError(f"{path}: {self.name} has a length or density that is not positive")
-        for l in self.lengths:
-            for vds in self.drains:
-                for density in self.densities:
-                    if (l, vds, density) not in points:
-                        raise TableError(f"{path}: no row for {self.name}, L {l:g} um, VDS {vds:g} V, "
-                                         f"{density:g} uA/um, so the grid is incomplete")
+    def __init__(self, path, corner, model, w, l, points):
+        self.name = f"{corner} {model} {w:g}/{l:g}"
+        self.drains = sorted({vds for vds, _ in points})
+        self.densities = sorted({density for _, density in points})
+        if self.densities[0] <= 0 or w <= 0 or l <= 0:
+            raise TableError(f"{path}: {self.name} has a width, length or density that is not positive")
+        for vds in self.drains:
+            for density in self.densities:
+                if (vds, density) not in points:
+                    raise TableError(f"{path}: no row for {self.name}, VDS {vds:g} V, "
+                                     f"{density:g} uA/um, so the grid is incomplete")
         self.points = points
 
-    def at(self, l, vds, density):
-        l_side = bracket(self.lengths, l, f"{self.name}: L {l:g} um", "um")
+    def at(self, vds, density):
         vds_side = bracket(self.drains, vds, f"{self.name}: VDS {vds:g} V", "V")
         density_side = bracket(self.densities, density, f"{self.name}: density {density:g} uA/um", "uA/um",
                                scale=math.log)
         total = [0.0] * len(MOS_VALUES)
-        for l_grid, l_weight in l_side:
-            for vds_grid, vds_weight in vds_side:
-                for density_grid, density_weight in density_side:
-                    weight = l_weight * vds_weight * density_weight
-                    values = self.points[(l_grid, vds_grid, density_grid)]
-                    total = [sum_ + weight * value for sum_, value in zip(total, values)]
+        for vds_grid, vds_weight in vds_side:
+            for density_grid, density_weight in density_side:
+                weight = vds_weight * density_weight
+                values = self.points[(vds_grid, density_grid)]
+                total = [sum_ + weight * value for sum_, value in zip(total, values)]
         return MosPoint(*total)
+
+
+def geometry_name(model, w, l):
+    return f"{model} {w:g}/{l:g}"
+
+
+def same_size(value, grid):
+    return abs(value - grid) <= SIZE_MATCH * (1 + EDGE)
 
 
 def bracket(grid, value, what, unit, scale=lambda x: x):
@@ -145,12 +152,26 @@ class Table:
         self.paths = paths
         self.grids = {}
         by_device = {}
-        for (corner, model, l, vds, density), values in mos.items():
-            by_device.setdefault((corner, model), {})[(l, vds, density)] = values
-        for (corner, model), points in by_device.items():
-            self.grids[(corner, model)] = MosGrid(paths[0], corner, model, points)
+        for (corner, model, w, l, vds, density), values in mos.items():
+            by_device.setdefault((corner, model, w, l), {})[(vds, density)] = values
+        for (corner, model, w, l), points in by_device.items():
+            self.grids[(corner, model, w, l)] = MosGrid(paths[0], corner, model, w, l, points)
+        self.check_geometries()
         self.resistors = resistors
         self.switches = switches
+
+    def check_geometries(self):
+        """Every corner of the MOS table holds the same geometries."""
+        every = {key[1:] for key in self.grids}
+        for corner in sorted({key[0] for key in self.grids}):
+            missing = sorted(every - set(self.geometries(corner)))
+            if missing:
+                raise TableError(f"{self.paths[0]}: no rows for {geometry_name(*missing[0])} at {corner}, "
+                                 "which other corners have, so the table is incomplete")
+
+    def geometries(self, corner):
+        """(model, W, L) of every characterised geometry at a corner, sorted."""
+        return sorted(key[1:] for key in self.grids if key[0] == corner)
 
     def known(self, corner, model, entries, path):
         corners = sorted({key[0] for key in entries})
@@ -160,18 +181,28 @@ class Table:
         if model not in models:
             raise TableError(f"{path}: no model {model!r} at {corner} (the table has {', '.join(models)})")
 
-    def mos(self, corner, model, l, density, vds):
+    def grid(self, corner, model, w, l):
         self.known(corner, model, self.grids, self.paths[0])
-        return self.grids[(corner, model)].at(l, vds, density)
+        for name, size in (("W", w), ("L", l)):
+            if not isinstance(size, (int, float)) or not math.isfinite(size):
+                raise TableError(f"{corner} {model}: {name} {size!r} um is not a finite number")
+        for (grid_corner, grid_model, grid_w, grid_l), grid in self.grids.items():
+            if (grid_corner, grid_model) == (corner, model) and same_size(w, grid_w) and same_size(l, grid_l):
+                return grid
+        listed = ", ".join(geometry_name(*geometry) for geometry in self.geometries(corner))
+        raise TableError(f"{self.paths[0]}: no {geometry_name(model, w, l)} um at {corner}. The table holds "
+                         f"only the geometries of the design point it was made for ({listed}), so "
+                         f"{RECHARACTERISE}")
 
-    def density_range(self, corner, model):
-        self.known(corner, model, self.grids, self.paths[0])
-        densities = self.grids[(corner, model)].densities
+    def mos(self, corner, model, l, density, vds, *, w):
+        return self.grid(corner, model, w, l).at(vds, density)
+
+    def density_range(self, corner, model, w, l):
+        densities = self.grid(corner, model, w, l).densities
         return densities[0], densities[-1]
 
-    def vds_range(self, corner, model):
-        self.known(corner, model, self.grids, self.paths[0])
-        drains = self.grids[(corner, model)].drains
+    def vds_range(self, corner, model, w, l):
+        drains = self.grid(corner, model, w, l).drains
         return drains[0], drains[-1]
 
     def resistance(self, corner, model, l):

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 
 from . import coupling
 from . import design as design_module
+from . import kit
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -78,26 +79,26 @@ class Figures:
 
 # lookups
 
-def density_at(table, corner, model, l, vgs, vds):
+def density_at(table, corner, model, l, vgs, vds, *, w):
     """Current density (uA/um) at which the device has the given VGS, by bisection in log density."""
-    least, most = table.density_range(corner, model)
-    if not table.mos(corner, model, l, least, vds).vgs <= vgs <= table.mos(corner, model, l, most, vds).vgs:
+    least, most = table.density_range(corner, model, w, l)
+    if not table.mos(corner, model, l, least, vds, w=w).vgs <= vgs <= table.mos(corner, model, l, most, vds, w=w).vgs:
         raise EquationError(f"{corner}: {model} L {l} um has no density in the table for VGS {vgs:.3f} V")
     low, high = math.log(least), math.log(most)
     for _ in range(50):
         middle = 0.5 * (low + high)
-        if table.mos(corner, model, l, math.exp(middle), vds).vgs < vgs:
+        if table.mos(corner, model, l, math.exp(middle), vds, w=w).vgs < vgs:
             low = middle
         else:
             high = middle
     return math.exp(0.5 * (low + high))
 
 
-def diode(table, corner, model, l, density):
+def diode(table, corner, model, l, density, *, w):
     """A diode-connected device: VDS equals VGS, found by fixed-point iteration."""
     vds = 0.7
     for _ in range(50):
-        point = table.mos(corner, model, l, density, vds)
+        point = table.mos(corner, model, l, density, vds, w=w)
         if abs(point.vgs - vds) < 1e-6:
             return point
         vds = point.vgs
@@ -110,17 +111,18 @@ def load_split(table, corner, design, i_side):
     w3, w3d = m3.w * m3.fingers, m3d.w * m3d.fingers
 
     def current(device, width, vsg):
-        return density_at(table, corner, PFET, device.l, vsg, vsg) * width
+        return density_at(table, corner, PFET, device.l, vsg, vsg, w=device.w) * width
 
     def total(vsg):
         return current(m3, w3, vsg) + current(m3d, w3d, vsg)
 
     # VSG where both devices lie inside the table, then bisection on the summed current
-    low, high = table.vds_range(corner, PFET)
-    least, most = table.density_range(corner, PFET)
+    ranges = [table.vds_range(corner, PFET, device.w, device.l) for device in (m3, m3d)]
+    low, high = max(first for first, _ in ranges), min(last for _, last in ranges)
     for device in (m3, m3d):
-        low = max(low, table.mos(corner, PFET, device.l, least, low).vgs + 1e-3)
-        high = min(high, table.mos(corner, PFET, device.l, most, high).vgs - 1e-3)
+        least, most = table.density_range(corner, PFET, device.w, device.l)
+        low = max(low, table.mos(corner, PFET, device.l, least, low, w=device.w).vgs + 1e-3)
+        high = min(high, table.mos(corner, PFET, device.l, most, high, w=device.w).vgs - 1e-3)
     if not low < high or not total(low) <= i_side <= total(high):
         raise EquationError(f"{corner}: the loads cannot carry {i_side:.2f} uA inside the device table")
     for _ in range(50):
@@ -131,8 +133,8 @@ def load_split(table, corner, design, i_side):
             high = middle
     vsg = 0.5 * (low + high)
     i3, i3d = current(m3, w3, vsg), current(m3d, w3d, vsg)
-    p3 = table.mos(corner, PFET, m3.l, i3 / w3, vsg)
-    p3d = table.mos(corner, PFET, m3d.l, i3d / w3d, vsg)
+    p3 = table.mos(corner, PFET, m3.l, i3 / w3, vsg, w=m3.w)
+    p3d = table.mos(corner, PFET, m3d.l, i3d / w3d, vsg, w=m3d.w)
     return Load(vsg, i3, i3d, p3, p3d)
 
 
@@ -149,9 +151,9 @@ def reference_current(design):
 def mirror_error(table, corner, design, vdd):
     """IB error of one nfet mirror stage, plain (output at VDD - VSG) and VDS-matched, in %."""
     density = design.ibias_ua / MIRROR_W
-    reference = diode(table, corner, NFET, MIRROR_L, density)
+    reference = diode(table, corner, NFET, MIRROR_L, density, w=MIRROR_W)
     m3d = design["M3d"]
-    pdiode = diode(table, corner, PFET, m3d.l, design.ibias_ua / (m3d.w * m3d.fingers))
+    pdiode = diode(table, corner, PFET, m3d.l, design.ibias_ua / (m3d.w * m3d.fingers), w=m3d.w)
     vds_plain = vdd - pdiode.vgs
     return {
         "plain": 100 * reference.gds_id * (vds_plain - reference.vgs),
@@ -200,8 +202,18 @@ def corner_weights(design, table, corner, parasitics, gate_gain):
     return differential.w_in, common.w_in, common.w_bc
 
 
+def resistance(table, corner, length, body_tc=False):
+    """res_xhigh_po of one length. With body_tc the kit's tc1 and tc2 act on the body, as they would in
+    silicon and do not in ngspice (skywater-pdk issue 169)."""
+    total = table.resistance(corner.name, RES, length)
+    if not body_tc:
+        return total
+    body = (table.resistance(corner.name, RES, length + 1.0) - total) * length
+    return total + body * (kit.xhigh_tc_factor(corner) - 1)
+
+
 def corner_figures(design, table, corner, parasitics=None, weights=None, cload_ff=CLOAD_FF,
-                   wiring_ff=OUTPUT_WIRING_FF):
+                   wiring_ff=OUTPUT_WIRING_FF, body_tc=False):
     """Every hand figure of one corner (a spice.Corner). weights (w_in_dm, w_in_cm, w_bc) replace the
     coupling model's."""
     design_module.require(design, BLOCK_DEVICES, "the hand equations")
@@ -214,20 +226,20 @@ def corner_figures(design, table, corner, parasitics=None, weights=None, cload_f
 
     load = load_split(table, name, design, i_side)
     vout = vdd - load.vsg
-    p1 = table.mos(name, NFET, m1.l, i_side / w1, vout)
+    p1 = table.mos(name, NFET, m1.l, i_side / w1, vout, w=m1.w)
 
     # VREF: a pfet diode at M3d's density, so it sits at the output CM
     m3d = design["M3d"]
-    reference = diode(table, name, PFET, m3d.l, reference_current(design) / (m3d.w * m3d.fingers))
+    reference = diode(table, name, PFET, m3d.l, reference_current(design) / (m3d.w * m3d.fingers), w=m3d.w)
     vref = vdd - reference.vgs
     rep_fingers = design["M1r"].fingers + design["M2r"].fingers
-    prep = table.mos(name, NFET, rep.l, design.ib_ua / (rep_fingers * rep.w), vref)
+    prep = table.mos(name, NFET, rep.l, design.ib_ua / (rep_fingers * rep.w), vref, w=rep.w)
 
     gm1, gds1 = p1.gm_id * i_side, p1.gds_id * i_side
     gm3, gds3 = load.p3.gm_id * load.i3, load.p3.gds_id * load.i3
     gm3d, gds3d = load.p3d.gm_id * load.i3d, load.p3d.gds_id * load.i3d
-    rcm = table.resistance(name, RES, design["RCM1"].l)
-    rx = table.resistance(name, RES, design["RX"].l)
+    rcm = resistance(table, corner, design["RCM1"].l, body_tc)
+    rx = resistance(table, corner, design["RX"].l, body_tc)
 
     # differential mode: the RCM midpoint is quiet
     conductance = (gm3d + gds3d + gds1 + gds3) * 1e-6 + 1 / rcm
@@ -248,15 +260,18 @@ def corner_figures(design, table, corner, parasitics=None, weights=None, cload_f
     mirror = mirror_error(table, name, design, vdd)
     ranges = vbc_range(prep.vgs, w_in_cm, w_bc)
     shortfall = max(max(design.ea["out_low_v"] - v, v - design.ea["out_high_v"], 0.0) for v in ranges.values())
-    deviation = abs(mirror[design.mirror] + 100 * p1.gds_id * (vout - vref)) + 100 * p1.gm_id * w_bc * shortfall
+    # N x IB, with the mirror's error on IB and the pair's drains at the output CM against the replicas' at VREF
+    ipair = design.ratio * design.ib_ua * (1 + mirror[design.mirror] / 100) * (1 + p1.gds_id * (vout - vref))
+    # a VBC that A cannot reach leaves the gates off by the shortfall times w_bc
+    deviation = abs(ipair / design.ipair_nominal_ua - 1) * 100 + 100 * p1.gm_id * w_bc * shortfall
 
     # A's input pair at a lower density than the loads
     density_in = (load.i3 / (m3.w * m3.fingers)) / design.ea["input_density_ratio"]
-    ea_input = table.mos(name, PFET, m3.l, density_in, vdd - vref)
+    ea_input = table.mos(name, PFET, m3.l, density_in, vdd - vref, w=m3.w)
     margins = headroom(vdd, vout, vref, p1, prep, load, ea_input, load.p3.vdsat)
 
     return Figures(
-        corner=name, ipair_ua=2 * i_side, vout_cm_v=vout, vref_v=vref, vfg_v=prep.vgs,
+        corner=name, ipair_ua=ipair, vout_cm_v=vout, vref_v=vref, vfg_v=prep.vgs,
         gm1_us=gm1, gds1_us=gds1, gm3_us=gm3, gm3d_us=gm3d, gds3_us=gds3, gds3d_us=gds3d,
         rcm_kohm=rcm / 1e3, rx_kohm=rx / 1e3, rout_kohm=rout / 1e3, cout_ff=cout,
         adm_db=20 * math.log10(adm), bw_mhz=bw / 1e6, t_10k=abs(t),
@@ -360,13 +375,15 @@ def main(argv=None):
     parser.add_argument("--schematic", action="store_true", help="leave the extracted wiring out of the weights")
     parser.add_argument("--pending", default=str(pending.PENDING))
     parser.add_argument("--devices", help="folder of the device tables (default: the package's)")
+    parser.add_argument("--body-tc", action="store_true",
+                        help="apply the kit's res_xhigh_po body tc, which ngspice leaves out; prints only")
     args = parser.parse_args(argv)
     try:
         listed = pending.keys(args.pending)
         design = design_module.load(args.design)
         table = devices.load(args.devices)
         wiring = None if args.schematic else parasitics.read_table(parasitics.TABLE)
-        figures = all_corners(design, table, spice.corners(), wiring)
+        figures = all_corners(design, table, spice.corners(), wiring, body_tc=args.body_tc)
     except (design_module.DesignError, devices.TableError, spice.SpiceError, EquationError, ValueError,
             pending.PendingError) as error:
         print(f"equations: {error}", file=sys.stderr)
@@ -374,6 +391,9 @@ def main(argv=None):
     closed = budgets(design, figures)
     print(corner_table(figures))
     print(budget_table(closed), end="")
+    if args.body_tc:
+        # sign-off simulates without the body tc, so these budgets gate nothing
+        return 0
     unlisted, stale = pending.verdict({f"{BUDGET_KEY}:{name}": entry[3] for name, entry in closed.items()},
                                       listed, BUDGET_KEY + ":")
     for key in unlisted:

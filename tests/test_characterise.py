@@ -5,11 +5,15 @@ from pathlib import Path
 import pytest
 
 from asaku import characterise, devices, spice
+from asaku import design as design_module
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "fgamp.limits.toml"
+DESIGN = ROOT / "designs" / "fgamp.toml"
+CASES = Path(__file__).resolve().parent / "cases"
 DATA = Path(devices.__file__).parent / "data"
 NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
+SIZES = list(characterise.geometries(design_module.load(DESIGN, check_kit=False)))
 # runs ngspice; ngspice is on PATH in CI, so these never skip
 ngspice = pytest.mark.ngspice
 
@@ -47,9 +51,36 @@ def test_check_limits(fresh, committed, differs):
     assert characterise.differs(fresh, committed) is differs
 
 
+def test_geometries_of_the_design_point(design, write_variant):
+    assert characterise.geometries(design) == {
+        ("nfet_01v8_lvt", 2.5, 0.35): ["M1", "M2", "M1r", "M2r"],
+        ("nfet_01v8_lvt", 2.5, 1.0): ["ibias mirror unit"],
+        ("pfet_01v8_lvt", 0.8, 0.7): ["M3d", "M4d"],
+        ("pfet_01v8_lvt", 4.0, 0.5): ["M3", "M4"],
+    }
+    # one load resized, so its twin keeps the old geometry; the switches (nfet_01v8) never count
+    resized = design_module.load(write_variant({"device": {"M3d": {"w": 1.2}, "S1": {"w": 0.6}}}))
+    found = characterise.geometries(resized)
+    assert found[("pfet_01v8_lvt", 0.8, 0.7)] == ["M4d"] and found[("pfet_01v8_lvt", 1.2, 0.7)] == ["M3d"]
+    assert all(model != "nfet_01v8" for model, _, _ in found)
+
+
+def test_mirror_unit_counted_once_when_a_device_shares_it(write_variant):
+    shared = {"device": {name: {"l": 1.0} for name in ("M1", "M2", "M1r", "M2r")}}
+    point = design_module.load(write_variant(shared))
+    found = characterise.geometries(point)
+    assert found[("nfet_01v8_lvt", 2.5, 1.0)] == ["M1", "M2", "M1r", "M2r", "ibias mirror unit"]
+    assert ("nfet_01v8_lvt", 2.5, 0.35) not in found
+
+
+def test_tags_tell_every_geometry_apart():
+    tags = [entry["tag"] for entry in characterise.grid_entries(SIZES)]
+    assert len(tags) == len(set(tags)) == len(SIZES) * len(characterise.DRAINS)
+
+
 def placeholder_figures():
-    figures = {name: 1.0 for name in characterise.expected()}
-    for entry in characterise.grid_entries():
+    figures = {name: 1.0 for name in characterise.expected(SIZES)}
+    for entry in characterise.grid_entries(SIZES):
         for index, density in enumerate(characterise.densities()):
             figures[f"density_{entry['tag']}_d{index:02d}"] = density
     return figures
@@ -58,16 +89,15 @@ def placeholder_figures():
 @pytest.mark.parametrize("reached, converged", [(1.0001, True), (0.9999, True), (1.00011, False), (0.99989, False)])
 def test_bias_search_convergence_limit(reached, converged):
     figures = placeholder_figures()
-    name = characterise.tag("nfet_01v8_lvt", characterise.LENGTHS[0], characterise.DRAINS[0])
+    name = characterise.tag("pfet_01v8_lvt", 0.8, 0.7, characterise.DRAINS[0])
     figures[f"density_{name}_{characterise.step(characterise.densities().index(1.0))}"] = reached
     corner = spice.corner("tt", LIMITS)
     if converged:
-        rows = characterise.mos_rows(corner, figures)
-        assert len(rows) == (len(characterise.MOS_WIDTHS) * len(characterise.LENGTHS) * len(characterise.DRAINS)
-                             * characterise.DENSITY_STEPS)
+        rows = characterise.mos_rows(corner, SIZES, figures)
+        assert len(rows) == len(SIZES) * len(characterise.DRAINS) * characterise.DENSITY_STEPS
     else:
-        with pytest.raises(characterise.CharacteriseError, match="did not converge"):
-            characterise.mos_rows(corner, figures)
+        with pytest.raises(characterise.CharacteriseError, match="tt pfet_01v8_lvt 0.8/0.7 VDS 0.3: .*did not converge"):
+            characterise.mos_rows(corner, SIZES, figures)
 
 
 def test_unknown_corner_fails(tmp_path, capsys):
@@ -78,9 +108,54 @@ def test_unknown_corner_fails(tmp_path, capsys):
 def test_missing_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert characterise.main(["--corner", "tt", "--out", str(tmp_path / "run"), "--data", str(tmp_path / "data"),
-                              "--limits", str(LIMITS)]) == 1
+                              "--limits", str(LIMITS), "--design", str(DESIGN)]) == 1
     assert "no sky130A models under PDK_ROOT" in capsys.readouterr().err
     assert not (tmp_path / "data").exists()
+
+
+@pytest.mark.parametrize("name, message", [
+    ("design_not_toml.toml", "not valid TOML"),
+    ("no_such_design.toml", "cannot read the design point"),
+])
+def test_unreadable_design_point_fails(tmp_path, capsys, name, message):
+    for mode in (["--check", "tt"], ["--corner", "tt", "--data", str(tmp_path / "data")]):
+        assert characterise.main(mode + ["--out", str(tmp_path / "run"), "--design", str(CASES / name),
+                                         "--limits", str(LIMITS)]) == 1
+        assert message in capsys.readouterr().err
+    assert not (tmp_path / "run").exists() and not (tmp_path / "data").exists()
+
+
+def test_check_fails_on_a_table_made_for_other_sizes(tmp_path, capsys, write_variant):
+    resized = write_variant({"device": {"M3d": {"w": 1.0}, "M4d": {"w": 1.0}}})
+    assert characterise.main(["--check", "tt", "--design", str(resized), "--out", str(tmp_path / "run"),
+                              "--limits", str(LIMITS)]) == 1
+    error = capsys.readouterr().err
+    assert f"sky130_devices.csv was not made for the sizes of {resized} at tt" in error
+    assert "missing pfet_01v8_lvt 1/0.7 (M3d, M4d)" in error and "extra   pfet_01v8_lvt 0.8/0.7" in error
+    assert "run `make devices` after a change of sizes" in error
+    # decided from the table alone, before any ngspice run
+    assert not (tmp_path / "run").exists()
+
+
+def test_check_fails_on_a_table_that_lacks_a_geometry(tmp_path, capsys):
+    rows = small_rows()
+    characterise.write_tables(rows, tmp_path / "data", lambda kind: "")
+    assert characterise.main(["--check", "tt", "--design", str(DESIGN), "--data", str(tmp_path / "data"),
+                              "--out", str(tmp_path / "run"), "--limits", str(LIMITS)]) == 1
+    error = capsys.readouterr().err
+    for line in ("missing nfet_01v8_lvt 2.5/1 (ibias mirror unit)", "missing pfet_01v8_lvt 0.8/0.7 (M3d, M4d)",
+                 "missing pfet_01v8_lvt 4/0.5 (M3, M4)"):
+        assert line in error
+    assert "missing nfet_01v8_lvt 2.5/0.35" not in error and "extra" not in error
+
+
+def test_geometry_mismatch_matches_within_a_micro_um():
+    sizes = {("pfet_01v8_lvt", 0.8, 0.7): ["M3d"]}
+    assert characterise.geometry_mismatch(sizes, [("pfet_01v8_lvt", 0.8 + 1e-6, 0.7 - 1e-6)]) == []
+    assert characterise.geometry_mismatch(sizes, [("pfet_01v8_lvt", 0.8 + 1.1e-6, 0.7)]) == [
+        "  missing pfet_01v8_lvt 0.8/0.7 (M3d)", "  extra   pfet_01v8_lvt 0.800001/0.7"]
+    assert characterise.geometry_mismatch(sizes, [("nfet_01v8_lvt", 0.8, 0.7)]) == [
+        "  missing pfet_01v8_lvt 0.8/0.7 (M3d)", "  extra   nfet_01v8_lvt 0.8/0.7"]
 
 
 def test_missing_committed_table_fails(tmp_path):
@@ -89,7 +164,7 @@ def test_missing_committed_table_fails(tmp_path):
 
 
 def small_rows():
-    return {"mos": [["tt", "nfet_01v8_lvt", 0.35, 0.4, 1.0, 0.5, 20.0, 0.3, 0.06, 5.5, 0.25, 0.34]],
+    return {"mos": [["tt", "nfet_01v8_lvt", 2.5, 0.35, 0.4, 1.0, 0.5, 20.0, 0.3, 0.06, 5.5, 0.25, 0.34]],
             "resistors": [["tt", "res_xhigh_po_0p35", 7375.9, -213.22]],
             "switches": [["tt", "nfet_01v8", 0.42, 0.5, 0.17488, 0.36298]]}
 
@@ -106,24 +181,35 @@ def test_compare_finds_the_changed_row(tmp_path):
 def test_compare_finds_a_missing_row(tmp_path):
     rows = small_rows()
     characterise.write_tables(rows, tmp_path, lambda kind: "")
-    rows["mos"][0][2] = 0.5
+    rows["mos"][0][3] = 0.5
     first = characterise.compare(rows, tmp_path)
-    assert "sky130_devices.csv: no row for tt,nfet_01v8_lvt,0.5,0.4,1" in first
+    assert "sky130_devices.csv: no row for tt,nfet_01v8_lvt,2.5,0.5,0.4,1" in first
 
 
 def test_compare_finds_a_row_the_script_no_longer_makes(tmp_path):
     rows = small_rows()
-    rows["mos"].append(["tt", "nfet_01v8_lvt", 0.5, 0.4, 1.0, 0.5, 20.0, 0.3, 0.06, 5.5, 0.25, 0.34])
+    rows["mos"].append(["tt", "nfet_01v8_lvt", 4.0, 0.35, 0.4, 1.0, 0.5, 20.0, 0.3, 0.06, 5.5, 0.25, 0.34])
     characterise.write_tables(rows, tmp_path, lambda kind: "")
     rows["mos"].pop()
-    assert "row tt,nfet_01v8_lvt,0.5,0.4,1 is not made by the script" in characterise.compare(rows, tmp_path)
+    assert "row tt,nfet_01v8_lvt,4,0.35,0.4,1 is not made by the script" in characterise.compare(rows, tmp_path)
+
+
+def test_sizes_are_written_in_full(tmp_path):
+    rows = small_rows()
+    rows["mos"][0][2:4] = [100.005, 0.355]
+    characterise.write_tables(rows, tmp_path, lambda kind: "")
+    assert devices.load(tmp_path).geometries("tt") == [("nfet_01v8_lvt", 100.005, 0.355)]
+    assert characterise.compare(rows, tmp_path) is None
 
 
 def test_table_header_says_how_it_was_made():
-    lines = (DATA / devices.MOS_FILE).read_text().splitlines()[:4]
-    assert lines[0].startswith("# generated by python3 -m asaku.characterise (asaku/characterise.py) "
-                               "from asaku/templates/devices.spice.j2")
+    lines = [line for line in (DATA / devices.MOS_FILE).read_text().splitlines() if line.startswith("#")]
+    assert lines[0].startswith("# generated by python3 -m asaku.characterise --design designs/fgamp.toml "
+                               "(asaku/characterise.py) from asaku/templates/devices.spice.j2")
     assert "ngspice-" in lines[1] and "sky130A" in lines[1]
+    assert "of the design point designs/fgamp.toml and no others" in lines[2]
+    assert lines[4:8] == ["#   nfet_01v8_lvt 2.5/0.35 (M1, M2, M1r, M2r)", "#   nfet_01v8_lvt 2.5/1 (ibias mirror unit)",
+                          "#   pfet_01v8_lvt 0.8/0.7 (M3d, M4d)", "#   pfet_01v8_lvt 4/0.5 (M3, M4)"]
     assert "junction areas are the kit default" in " ".join(lines)
 
 
@@ -131,7 +217,8 @@ def test_table_header_says_how_it_was_made():
 
 @ngspice
 def test_check_passes_on_committed_tables(tmp_path, capsys):
-    assert characterise.main(["--check", "tt", "--out", str(tmp_path), "--limits", str(LIMITS)]) == 0
+    assert characterise.main(["--check", "tt", "--out", str(tmp_path), "--limits", str(LIMITS),
+                              "--design", str(DESIGN)]) == 0
     assert "tt matches" in capsys.readouterr().out
 
 
@@ -142,14 +229,14 @@ def test_check_fails_on_a_changed_copy(tmp_path, capsys):
     for name in (devices.MOS_FILE, devices.RESISTOR_FILE, devices.SWITCH_FILE):
         shutil.copy(DATA / name, copy / name)
     lines = (copy / devices.MOS_FILE).read_text().splitlines(keepends=True)
-    start = f"tt,nfet_01v8_lvt,0.5,{characterise.DRAINS[-1]:g},1,"
+    start = f"tt,pfet_01v8_lvt,0.8,0.7,{characterise.DRAINS[-1]:g},1,"
     number = next(index for index, line in enumerate(lines) if line.startswith(start))
     fields = lines[number].rstrip("\n").split(",")
-    fields[6] = f"{float(fields[6]) * 1.01:.5g}"
+    fields[7] = f"{float(fields[7]) * 1.01:.5g}"
     lines[number] = ",".join(fields) + "\n"
     (copy / devices.MOS_FILE).write_text("".join(lines))
     assert characterise.main(["--check", "tt", "--out", str(tmp_path / "run"), "--data", str(copy),
-                              "--limits", str(LIMITS)]) == 1
+                              "--limits", str(LIMITS), "--design", str(DESIGN)]) == 1
     error = capsys.readouterr().err
     assert "gm_id differs" in error and ",".join(fields) in error
 
@@ -200,15 +287,33 @@ def direct(tmp_path, corner, points):
     return found
 
 
+def grid_density(value):
+    return min(characterise.densities(), key=lambda density: abs(math.log(density / value)))
+
+
+# Grid points whose table VGS must give the grid density in a direct op. The pfets at 1.8 uA/um
+# and VSD 0.7 V are the loads near their own bias, narrow (M3d) and wide (M3).
+ON_GRID = {
+    "tt": [(NFET, 2.5, 0.35, 1.0, characterise.DRAINS[0]), (PFET, 0.8, 0.7, grid_density(6.0), characterise.DRAINS[-1]),
+           (PFET, 0.8, 0.7, grid_density(1.8), 0.7), (PFET, 4.0, 0.5, grid_density(1.8), 0.7)],
+    "ff_hot": [(NFET, 2.5, 0.35, 1.0, characterise.DRAINS[0]), (PFET, 0.8, 0.7, grid_density(6.0), characterise.DRAINS[-1])],
+}
+
+
+def test_on_grid_points_are_grid_points():
+    for points in ON_GRID.values():
+        for model, w, l, density, vds in points:
+            assert (model[14:], w, l) in SIZES and density in characterise.densities() and vds in characterise.DRAINS
+
+
 @ngspice
 @pytest.mark.parametrize("corner", ["tt", "ff_hot"])
 def test_table_bias_reproduces_density(tmp_path, table, corner):
-    densities = characterise.densities()
-    points = [(NFET, 2.5, 0.5, 1.0, characterise.DRAINS[0]), (PFET, 4.0, 1.0, densities[8], characterise.DRAINS[-1])]
+    points = ON_GRID[corner]
     body = ["", "Vdd vdd 0 {vdd}"]
     for index, (model, w, l, density, vds) in enumerate(points):
         kind, rail = model[14], ("0" if model[14] == "n" else "vdd")
-        vgs = table.mos(corner, model[14:], l, density, vds).vgs
+        vgs = table.mos(corner, model[14:], l, density, vds, w=w).vgs
         body += [mos_source(kind, f"g{index}", f"g{index}", vgs), mos_source(kind, f"d{index}", f"d{index}", vds),
                  f"X{index} d{index} g{index} {rail} {rail} {model} W={w} L={l}"]
     body += [".control", "op"] + [f"let density{index} = abs(i(vd{index})) / {w}e-6\nprint density{index}"
@@ -218,23 +323,44 @@ def test_table_bias_reproduces_density(tmp_path, table, corner):
         assert figures[f"density{index}"] == pytest.approx(density, rel=5e-3)
 
 
-# Points between the grid values for the table against a direct op. The pair length of 0.35 um is
-# the least lvt length and so a grid edge, so one nfet point also lies between two lengths.
+@ngspice
+def test_load_currents_at_one_vsg(tmp_path, table):
+    """Both loads as diodes at VSG 0.635 V: the hand equations' current against a direct op. A table made at
+    W = 4 um read 23% low for M3d here. The limit is the 3 mV VSG limit times gm/ID near 7."""
+    from asaku import equations
+    vsg = 0.635
+    loads = [(PFET, 0.8, 0.7), (PFET, 4.0, 0.5)]
+    body = ["", "Vdd vdd 0 {vdd}", f"Vg g 0 dc {{vdd - {vsg}}}"]
+    body += [f"Vd{index} vdd s{index} dc 0\nX{index} g g s{index} vdd {model} W={w} L={l}"
+             for index, (model, w, l) in enumerate(loads)]
+    body += [".control", "op"] + [f"let current{index} = abs(i(vd{index})) * 1e6\nprint current{index}"
+                                  for index in range(len(loads))] + [".endc", ".end", ""]
+    figures = spice.run(deck("tt", "\n".join(body)), tmp_path / "loads")
+    for index, (model, w, l) in enumerate(loads):
+        hand = equations.density_at(table, "tt", model[14:], l, vsg, vsg, w=w) * w
+        assert hand == pytest.approx(figures[f"current{index}"], rel=0.02)
+
+
+@pytest.mark.parametrize("model, w, l", [
+    ("nfet_01v8_lvt", 2.5, 0.42), ("pfet_01v8_lvt", 4.0, 0.6), ("pfet_01v8_lvt", 4.0, 0.7), ("pfet_01v8_lvt", 0.8, 0.5),
+])
+def test_lookup_between_or_across_geometries_raises(table, model, w, l):
+    with pytest.raises(devices.TableError, match=rf"no {model} {w:g}/{l:g} um at tt.*make devices"):
+        table.mos("tt", model, l, 0.7, 0.45, w=w)
+
+
+# Points between the grid values of density and VDS for the table against a direct op, one at each
+# geometry. pfet_m3d is the diode load at the VSG of 0.635 V where it carries about 1.75 uA at tt.
 OFF_GRID = {
     "nfet_vds0.45": (NFET, 2.5, 0.35, 0.7, 0.45),
     "nfet_vds0.9": (NFET, 2.5, 0.35, 0.7, 0.9),
-    "nfet_l0.42": (NFET, 2.5, 0.42, 0.7, 0.45),
-    "pfet_l0.6": (PFET, 4.0, 0.6, 1.3, 0.45),
+    "nfet_mirror": (NFET, 2.5, 1.0, 0.8, 0.65),
+    "pfet_m3": (PFET, 4.0, 0.5, 1.3, 0.45),
+    "pfet_m3d": (PFET, 0.8, 0.7, 2.2, 0.635),
 }
-OFF_GRID_CASES = [(corner, name) for name in OFF_GRID for corner in ("tt", "ff_hot")
-                  if corner == "tt" or name.startswith("nfet")]
+OFF_GRID_CASES = [(corner, name) for name in OFF_GRID for corner in ("tt", "ff_hot")]
 # known misses of the linear interpolation, by figure, corner and point
-PFET_L = ("the pfet at L 0.6 um, 1.3 uA/um, VSD 0.45 V lies between two lengths and two VSD lines, just above "
-          "vdsat, where the table's linear interpolation reads {}")
-MISSES = {
-    ("vgs", "tt", "pfet_l0.6"): PFET_L.format("VSG 4.0 mV off against 3 mV"),
-    ("gds_id", "tt", "pfet_l0.6"): PFET_L.format("gds/ID 7.9% high against 5%"),
-}
+MISSES = {}
 
 
 def off_grid_cases(figure):
@@ -254,8 +380,8 @@ def test_off_grid_points_lie_between_grid_values():
     for name, (model, w, l, density, vds) in OFF_GRID.items():
         assert between(density, characterise.densities()), name
         assert between(vds, characterise.DRAINS), name
-        assert between(l, characterise.LENGTHS) or l == characterise.LENGTHS[0], name
-    assert sum(between(l, characterise.LENGTHS) for model, _, l, _, _ in OFF_GRID.values() if model == NFET) == 1
+        assert (model[14:], w, l) in SIZES, name
+    assert {(model[14:], w, l) for model, w, l, _, _ in OFF_GRID.values()} == set(SIZES)
     assert all(key[1:] in OFF_GRID_CASES for key in MISSES)
 
 
@@ -275,7 +401,7 @@ def direct_at(tmp_path_factory):
 
 def compared(direct_at, table, corner, name):
     model, w, l, density, vds = OFF_GRID[name]
-    return direct_at(corner)[name], table.mos(corner, model[14:], l, density, vds)
+    return direct_at(corner)[name], table.mos(corner, model[14:], l, density, vds, w=w)
 
 
 @ngspice
@@ -327,18 +453,13 @@ def ramp(start):
 def test_capacitances_by_charge_ramp(tmp_path, table):
     """Gate and drain ramps in a transient give C = I / (dV/dt), a second method beside the .ac."""
     # grid points, so that the two methods are compared without the interpolation in between
-    densities = characterise.densities()
-
-    def nearest(value):
-        return min(densities, key=lambda density: abs(math.log(density / value)))
-
-    points = {"n": (NFET, 2.5, characterise.LENGTHS[0], nearest(7.0), characterise.DRAINS[-1]),
-              "p": (PFET, 4.0, characterise.LENGTHS[-1], nearest(1.0), characterise.DRAINS[0])}
+    points = {"n": (NFET, 2.5, 0.35, grid_density(7.0), characterise.DRAINS[-1]),
+              "p": (PFET, 0.8, 0.7, grid_density(1.0), characterise.DRAINS[0])}
     body = ["", "Vdd vdd 0 {vdd}"]
     measures = []
     for kind, (model, w, l, density, vds) in points.items():
         rail = "0" if kind == "n" else "vdd"
-        vgs = table.mos("tt", model[14:], l, density, vds).vgs
+        vgs = table.mos("tt", model[14:], l, density, vds, w=w).vgs
         body += [mos_source(kind, f"ga{kind}", f"ga{kind}", ramp(vgs)),
                  mos_source(kind, f"da{kind}", f"da{kind}", vds),
                  f"Xa{kind} da{kind} ga{kind} {rail} {rail} {model} W={w} L={l}",
@@ -359,7 +480,7 @@ def test_capacitances_by_charge_ramp(tmp_path, table):
     figures = spice.run(deck("tt", "\n".join(body)), tmp_path / "ramp")
 
     for kind, (model, w, l, density, vds) in points.items():
-        point = table.mos("tt", model[14:], l, density, vds)
+        point = table.mos("tt", model[14:], l, density, vds, w=w)
         # the source current is the current into the device, sign for sign, for both polarities
         gate = abs(figures[f"gate_a{kind}"]) / RAMP
         coupled = abs(figures[f"gate_b{kind}"]) / RAMP

@@ -7,9 +7,12 @@ from asaku import characterise, devices
 
 CASES = Path(__file__).resolve().parent / "cases"
 DATA = Path(devices.__file__).parent / "data"
-NFET = "nfet_01v8_lvt"
-LENGTHS, DRAINS = characterise.LENGTHS, characterise.DRAINS
+NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+DRAINS = characterise.DRAINS
 LOW, HIGH = characterise.DENSITY_RANGE
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
+# the committed design point's MOS geometries and the ibias mirror unit
+GEOMETRIES_OF_DESIGN = [(NFET, 2.5, 0.35), (NFET, 2.5, 1.0), (PFET, 0.8, 0.7), (PFET, 4.0, 0.5)]
 
 
 def case_folder(folder, mos="devices_grid.csv", resistors="devices_resistors.csv",
@@ -37,12 +40,12 @@ def values(point):
 # lookups on the small table
 
 def test_grid_point_returns_its_row(small):
-    assert values(small.mos("tt", NFET, 0.7, 4, 1.0)) == [0.53, 21.5, 0.15, 0.06, 6.5, 0.24, 0.33]
+    assert values(small.mos("tt", NFET, 0.7, 4, 1.0, w=2.5)) == [0.53, 21.5, 0.15, 0.06, 6.5, 0.24, 0.33]
 
 
 def test_density_is_interpolated_in_its_logarithm(small):
     # 8 uA/um is half way from 4 to 16 in log; linear in density would give a third
-    point = small.mos("tt", NFET, 0.35, 8, 0.4)
+    point = small.mos("tt", NFET, 0.35, 8, 0.4, w=2.5)
     assert point.vgs == pytest.approx(0.475)
     assert point.gm_id == pytest.approx(18.0)
     assert point.cgg_ff_um2 == pytest.approx(5.75)
@@ -50,62 +53,109 @@ def test_density_is_interpolated_in_its_logarithm(small):
 
 def test_vds_is_interpolated_linearly(small):
     # 0.55 V is a quarter of the way from 0.4 to 1 V
-    point = small.mos("tt", NFET, 0.35, 1, 0.55)
+    point = small.mos("tt", NFET, 0.35, 1, 0.55, w=2.5)
     assert point.vgs == pytest.approx(0.395)
     assert point.gds_id == pytest.approx(0.475)
     assert point.cgd_ff_um == pytest.approx(0.2475)
     assert point.cdd_ff_um == pytest.approx(0.345)
 
 
-def test_length_is_interpolated_linearly(small):
-    # 0.4375 um is a quarter of the way from 0.35 to 0.7 um
-    point = small.mos("tt", NFET, 0.4375, 1, 0.4)
-    assert point.vgs == pytest.approx(0.425)
-    assert point.vdsat == pytest.approx(0.0475)
-    assert point.cgg_ff_um2 == pytest.approx(5.25)
+def test_both_axes_at_once(small):
+    # half way on each axis at L 0.7 um: 0.50 + 0.025 (density) - 0.01 (VDS)
+    point = small.mos("tt", NFET, 0.7, 2, 0.7, w=2.5)
+    assert point.vgs == pytest.approx(0.515)
+    assert point.gm_id == pytest.approx(23.25)
+    assert point.gds_id == pytest.approx(0.25)
 
 
-def test_all_three_axes_at_once(small):
-    # half way on every axis: 0.40 + 0.025 (density) + 0.05 (L) - 0.01 (VDS)
-    point = small.mos("tt", NFET, 0.525, 2, 0.7)
-    assert point.vgs == pytest.approx(0.465)
-    assert point.gm_id == pytest.approx(22.75)
-    assert point.gds_id == pytest.approx(0.325)
+def test_each_width_reads_its_own_rows(small):
+    narrow = small.mos("tt", NFET, 0.35, 2, 0.7, w=2.5)
+    wide = small.mos("tt", NFET, 0.35, 2, 0.7, w=5.0)
+    assert wide.vgs == pytest.approx(narrow.vgs - 0.02)
+    assert wide.gm_id == pytest.approx(narrow.gm_id + 1)
 
 
 def test_row_order_does_not_matter(tmp_path, small):
     reversed_ = devices.load(case_folder(tmp_path, mos="devices_grid_reversed.csv"))
-    for l, density, vds in ((0.525, 2, 0.7), (0.35, 16, 1.0), (0.6, 5, 0.45)):
-        assert values(reversed_.mos("tt", NFET, l, density, vds)) == pytest.approx(
-            values(small.mos("tt", NFET, l, density, vds)))
+    for w, l, density, vds in ((2.5, 0.7, 2, 0.7), (2.5, 0.35, 16, 1.0), (5.0, 0.35, 5, 0.45)):
+        assert values(reversed_.mos("tt", NFET, l, density, vds, w=w)) == pytest.approx(
+            values(small.mos("tt", NFET, l, density, vds, w=w)))
 
 
-@pytest.mark.parametrize("l, density, vds", [
-    (0.35, 1, 0.4), (0.7, 1, 0.4), (0.35, 16, 0.4), (0.35, 1, 1.0), (0.7, 16, 1.0),
+@pytest.mark.parametrize("density, vds", [(1, 0.4), (16, 0.4), (1, 1.0), (16, 1.0)])
+def test_edges_pass(small, density, vds):
+    small.mos("tt", NFET, 0.35, density, vds, w=2.5)
+
+
+@pytest.mark.parametrize("density, vds, named", [
+    (0.999, 0.4, "density 0.999 uA/um"),
+    (16.01, 0.4, "density 16.01 uA/um"),
+    (1, 0.399, "VDS 0.399 V"),
+    (1, 1.001, "VDS 1.001 V"),
 ])
-def test_edges_pass(small, l, density, vds):
-    small.mos("tt", NFET, l, density, vds)
-
-
-@pytest.mark.parametrize("l, density, vds, named", [
-    (0.349, 1, 0.4, "L 0.349 um"),
-    (0.701, 1, 0.4, "L 0.701 um"),
-    (0.35, 0.999, 0.4, "density 0.999 uA/um"),
-    (0.35, 16.01, 0.4, "density 16.01 uA/um"),
-    (0.35, 1, 0.399, "VDS 0.399 V"),
-    (0.35, 1, 1.001, "VDS 1.001 V"),
-])
-def test_just_outside_raises(small, l, density, vds, named):
+def test_just_outside_raises(small, density, vds, named):
     with pytest.raises(devices.TableError, match=named) as error:
-        small.mos("tt", NFET, l, density, vds)
+        small.mos("tt", NFET, 0.35, density, vds, w=2.5)
     assert "outside the table" in str(error.value)
+
+
+GEOMETRIES = "nfet_01v8_lvt 2.5/0.35, nfet_01v8_lvt 2.5/0.7, nfet_01v8_lvt 5/0.35"
+
+
+@pytest.mark.parametrize("w, l", [
+    (2.5, 0.4375),     # between two lengths of one width
+    (2.5, 0.349),
+    (2.5, 1.0),
+    (3.75, 0.35),      # between two widths of one length
+    (4.0, 0.7),        # a length of the table at another width
+    (5.0, 0.7),
+])
+def test_geometry_not_in_the_table_raises(small, w, l):
+    with pytest.raises(devices.TableError) as error:
+        small.mos("tt", NFET, l, 4, 0.7, w=w)
+    message = str(error.value)
+    assert f"sky130_devices.csv: no nfet_01v8_lvt {w:g}/{l:g} um at tt" in message
+    assert f"({GEOMETRIES})" in message and "run `make devices` after a change of sizes" in message
+
+
+@pytest.mark.parametrize("w, l, holds", [
+    (2.5 + 1e-6, 0.35, True), (2.5 - 1e-6, 0.35, True), (2.5, 0.35 + 1e-6, True), (2.5, 0.35 - 1e-6, True),
+    (2.5 + 1.1e-6, 0.35, False), (2.5 - 1.1e-6, 0.35, False), (2.5, 0.35 + 1.1e-6, False), (2.5, 0.35 - 1.1e-6, False),
+])
+def test_geometry_matches_within_a_micro_um(small, w, l, holds):
+    if holds:
+        assert small.mos("tt", NFET, l, 4, 0.4, w=w).vgs == 0.45
+    else:
+        with pytest.raises(devices.TableError, match="no nfet_01v8_lvt"):
+            small.mos("tt", NFET, l, 4, 0.4, w=w)
+
+
+def test_width_is_required_by_name(small):
+    with pytest.raises(TypeError):
+        small.mos("tt", NFET, 0.35, 4, 0.4)
+    with pytest.raises(TypeError):
+        small.mos("tt", NFET, 0.35, 4, 0.4, 2.5)
+
+
+def test_ranges_of_one_geometry(small):
+    assert small.density_range("tt", NFET, 2.5, 0.7) == (1, 16)
+    assert small.vds_range("tt", NFET, 5.0, 0.35) == (0.4, 1)
+    with pytest.raises(devices.TableError, match="no nfet_01v8_lvt 5/0.7 um at tt"):
+        small.density_range("tt", NFET, 5.0, 0.7)
+    with pytest.raises(devices.TableError, match="no nfet_01v8_lvt 4/0.35 um at tt"):
+        small.vds_range("tt", NFET, 4.0, 0.35)
+
+
+def test_geometries_of_a_corner(small):
+    assert small.geometries("tt") == [(NFET, 2.5, 0.35), (NFET, 2.5, 0.7), (NFET, 5.0, 0.35)]
+    assert small.geometries("ff_hot") == []
 
 
 def test_unknown_corner_and_model_raise(small):
     with pytest.raises(devices.TableError, match="no corner 'nocorner'.*tt"):
-        small.mos("nocorner", NFET, 0.35, 1, 0.4)
+        small.mos("nocorner", NFET, 0.35, 1, 0.4, w=2.5)
     with pytest.raises(devices.TableError, match="no model 'nomodel'"):
-        small.mos("tt", "nomodel", 0.35, 1, 0.4)
+        small.mos("tt", "nomodel", 0.35, 1, 0.4, w=2.5)
     with pytest.raises(devices.TableError, match="no corner 'nocorner'"):
         small.resistance("nocorner", "res_xhigh_po_0p35", 10)
     with pytest.raises(devices.TableError, match="no model 'nomodel'"):
@@ -114,7 +164,11 @@ def test_unknown_corner_and_model_raise(small):
 
 def test_not_a_number_raises(small):
     with pytest.raises(devices.TableError, match="not a finite number"):
-        small.mos("tt", NFET, 0.35, float("nan"), 0.4)
+        small.mos("tt", NFET, 0.35, float("nan"), 0.4, w=2.5)
+    with pytest.raises(devices.TableError, match="W None um is not a finite number"):
+        small.mos("tt", NFET, 0.35, 1, 0.4, w=None)
+    with pytest.raises(devices.TableError, match="L nan um is not a finite number"):
+        small.mos("tt", NFET, float("nan"), 1, 0.4, w=2.5)
 
 
 # resistors and switches
@@ -149,7 +203,8 @@ def test_switch_of_another_size_raises(small):
     ("devices_duplicate_row.csv", devices.read_mos, r":15: duplicates line 7"),
     ("devices_empty.csv", devices.read_mos, r": empty table"),
     ("devices_header_only.csv", devices.read_mos, r": no rows under the header"),
-    ("devices_short_row.csv", devices.read_mos, r":5: 11 fields where the header has 12"),
+    ("devices_short_row.csv", devices.read_mos, r":5: 12 fields where the header has 13"),
+    ("devices_no_width.csv", devices.read_mos, r":2: no column w_um"),
     ("devices_resistors_word.csv", devices.read_resistors, r":4: end_ohm is not a number"),
     ("devices_switches_duplicate.csv", devices.read_switches, r":5: duplicates line 3"),
 ])
@@ -159,9 +214,14 @@ def test_garbled_table_names_file_and_line(name, reader, message):
 
 
 def test_missing_row_names_the_grid_point(tmp_path):
-    with pytest.raises(devices.TableError, match=r"sky130_devices.csv: no row for tt nfet_01v8_lvt, "
-                                                 r"L 0.7 um, VDS 0.4 V, 4 uA/um"):
+    with pytest.raises(devices.TableError, match=r"sky130_devices.csv: no row for tt nfet_01v8_lvt 2.5/0.7, "
+                                                 r"VDS 0.4 V, 4 uA/um"):
         devices.load(case_folder(tmp_path, mos="devices_missing_row.csv"))
+
+
+def test_geometry_missing_at_one_corner(tmp_path):
+    with pytest.raises(devices.TableError, match=r"sky130_devices.csv: no rows for nfet_01v8_lvt 2.5/0.7 at ff_hot"):
+        devices.load(case_folder(tmp_path, mos="devices_corner_missing_geometry.csv"))
 
 
 def test_garbled_table_through_load_names_the_file(tmp_path):
@@ -176,43 +236,54 @@ def test_missing_file(tmp_path):
 
 # the committed tables
 
-def committed_row(corner, model, l, vds, density):
+def committed_row(corner, model, w, l, vds, density):
     rows = devices.read_mos(DATA / devices.MOS_FILE)
-    return list(rows[(corner, model, l, vds, density)])
+    return list(rows[(corner, model, w, l, vds, density)])
 
 
 @pytest.mark.parametrize("vds", DRAINS)
 def test_committed_grid_point_returns_its_row(committed, vds):
-    for corner, model in (("tt", NFET), ("ff_hot", "pfet_01v8_lvt"), ("ss_cold", NFET)):
-        assert values(committed.mos(corner, model, 0.5, 1.0, vds)) == committed_row(corner, model, 0.5, vds, 1.0)
+    for corner, (model, w, l) in (("tt", (NFET, 2.5, 1.0)), ("ff_hot", (PFET, 0.8, 0.7)), ("ss_cold", (PFET, 4.0, 0.5))):
+        assert values(committed.mos(corner, model, l, 1.0, vds, w=w)) == committed_row(corner, model, w, l, vds, 1.0)
 
 
-def test_committed_grid_is_the_script_grid(committed):
-    assert committed.vds_range("tt", NFET) == (DRAINS[0], DRAINS[-1])
-    assert committed.density_range("tt", NFET) == (LOW, HIGH)
-    grid = committed.grids[("tt", NFET)]
-    assert (grid.lengths, grid.drains, grid.densities) == (LENGTHS, DRAINS, characterise.densities())
+def test_committed_geometries_are_the_design_points(committed, design):
+    assert list(characterise.geometries(design)) == GEOMETRIES_OF_DESIGN
+    for corner in CORNERS:
+        assert committed.geometries(corner) == GEOMETRIES_OF_DESIGN
+
+
+@pytest.mark.parametrize("geometry", GEOMETRIES_OF_DESIGN)
+def test_committed_grid_is_the_script_grid(committed, geometry):
+    model, w, l = geometry
+    assert committed.vds_range("tt", model, w, l) == (DRAINS[0], DRAINS[-1])
+    assert committed.density_range("tt", model, w, l) == (LOW, HIGH)
+    grid = committed.grid("tt", model, w, l)
+    assert (grid.drains, grid.densities) == (DRAINS, characterise.densities())
 
 
 def test_committed_table_has_every_corner(committed):
-    names = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
-    for name in names:
-        for model in (NFET, "pfet_01v8_lvt"):
-            committed.mos(name, model, LENGTHS[0], LOW, DRAINS[0])
+    for name in CORNERS:
+        for model, w, l in GEOMETRIES_OF_DESIGN:
+            committed.mos(name, model, l, LOW, DRAINS[0], w=w)
         committed.resistance(name, "res_xhigh_po_0p35", 10)
         committed.switch(name, "nfet_01v8", 0.42, 0.5)
 
 
-@pytest.mark.parametrize("l, density, vds", [(LENGTHS[0], LOW, DRAINS[0]), (LENGTHS[-1], HIGH, DRAINS[-1])])
-def test_committed_edges_pass(committed, l, density, vds):
-    committed.mos("tt", "pfet_01v8_lvt", l, density, vds)
+@pytest.mark.parametrize("density, vds", [(LOW, DRAINS[0]), (HIGH, DRAINS[-1])])
+def test_committed_edges_pass(committed, density, vds):
+    committed.mos("tt", PFET, 0.7, density, vds, w=0.8)
 
 
-@pytest.mark.parametrize("l, density, vds", [
-    (LENGTHS[0] - 1e-3, 1, DRAINS[0]), (LENGTHS[-1] + 1e-3, 1, DRAINS[0]),
-    (0.5, LOW - 1e-4, DRAINS[0]), (0.5, HIGH + 1e-2, DRAINS[0]),
-    (0.5, 1, DRAINS[0] - 1e-3), (0.5, 1, DRAINS[-1] + 1e-3),
+@pytest.mark.parametrize("density, vds", [
+    (LOW - 1e-4, DRAINS[0]), (HIGH + 1e-2, DRAINS[0]), (1, DRAINS[0] - 1e-3), (1, DRAINS[-1] + 1e-3),
 ])
-def test_committed_just_outside_raises(committed, l, density, vds):
+def test_committed_just_outside_raises(committed, density, vds):
     with pytest.raises(devices.TableError, match="outside the table"):
-        committed.mos("tt", NFET, l, density, vds)
+        committed.mos("tt", NFET, 0.35, density, vds, w=2.5)
+
+
+@pytest.mark.parametrize("model, w, l", [(PFET, 4.0, 0.7), (PFET, 0.8, 0.5), (NFET, 5.0, 0.35), (NFET, 2.5, 0.5)])
+def test_committed_lookup_at_another_size_raises(committed, model, w, l):
+    with pytest.raises(devices.TableError, match=rf"no {model} {w:g}/{l:g} um at tt.*make devices"):
+        committed.mos("tt", model, l, 1.0, 0.7, w=w)

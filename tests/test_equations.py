@@ -152,16 +152,17 @@ def tt():
     return spice.corner("tt")
 
 
-@pytest.mark.parametrize("model, l, density", [("nfet_01v8_lvt", 0.35, 0.7), ("pfet_01v8_lvt", 0.7, 3.0)])
-def test_density_at_inverts_the_table(table, model, l, density):
-    vgs = table.mos("tt", model, l, density, 0.5).vgs
-    assert equations.density_at(table, "tt", model, l, vgs, 0.5) == pytest.approx(density, rel=1e-6)
+@pytest.mark.parametrize("model, w, l, density", [("nfet_01v8_lvt", 2.5, 0.35, 0.7), ("pfet_01v8_lvt", 0.8, 0.7, 3.0),
+                                                   ("pfet_01v8_lvt", 4.0, 0.5, 3.0)])
+def test_density_at_inverts_the_table(table, model, w, l, density):
+    vgs = table.mos("tt", model, l, density, 0.5, w=w).vgs
+    assert equations.density_at(table, "tt", model, l, vgs, 0.5, w=w) == pytest.approx(density, rel=1e-6)
 
 
 @pytest.mark.parametrize("vgs", [0.0, 1.9])
 def test_density_at_outside_the_table_fails(table, vgs):
     with pytest.raises(EquationError, match="no density in the table"):
-        equations.density_at(table, "tt", "nfet_01v8_lvt", 0.35, vgs, 0.5)
+        equations.density_at(table, "tt", "nfet_01v8_lvt", 0.35, vgs, 0.5, w=2.5)
 
 
 def test_load_split_shares_one_vsg(table, design):
@@ -173,8 +174,18 @@ def test_load_split_shares_one_vsg(table, design):
 
 
 def test_wider_source_takes_more_of_the_current(table, design):
-    wide = replace(design, devices={**design.devices, "M3": replace(design["M3"], w=8.0)})
+    # a second finger, because the table holds only the design point's own 4.0/0.5
+    wide = replace(design, devices={**design.devices, "M3": replace(design["M3"], fingers=2)})
     assert equations.load_split(table, "tt", wide, 14.0).i3 > equations.load_split(table, "tt", design, 14.0).i3
+
+
+@pytest.mark.parametrize("name", ["M1", "M1r", "M3", "M3d"])
+def test_size_not_in_the_table_fails(table, design, tt, name):
+    resized = replace(design, devices={**design.devices, name: replace(design[name], w=design[name].w + 0.5)})
+    from asaku import devices
+    with pytest.raises(devices.TableError, match=rf"no \w+ {design[name].w + 0.5:g}/{design[name].l:g} um at tt"
+                                                 r".*make devices"):
+        equations.corner_figures(resized, table, tt, weights=(0.5, 0.55, 0.37))
 
 
 def test_unreachable_load_current_fails(table, design):
@@ -198,8 +209,18 @@ def test_corner_figures_by_hand(table, design, tt):
     assert f.adm_db == pytest.approx(20 * math.log10(0.5 * f.gm1_us * 1e-6 * rout), abs=1e-9)
     assert f.bw_mhz == pytest.approx(1e-6 / (2 * math.pi * rout * f.cout_ff * 1e-15), rel=1e-9)
     assert f.cmrr_db - f.adm_db == pytest.approx(-f.acm_db, abs=1e-9)
-    assert f.ipair_ua == design.ipair_nominal_ua
+    # vds_matched mirror: only the drain difference between pair and replicas moves the current
+    gds_id = f.gds1_us / (design.ipair_nominal_ua / 2)
+    assert f.ipair_ua == pytest.approx(28.0 * (1 + gds_id * (f.vout_cm_v - f.vref_v)), rel=1e-12)
+    assert f.pair_deviation_pct == pytest.approx(abs(f.ipair_ua / 28.0 - 1) * 100, rel=1e-9)
     assert f.vbc_v[(0.625, 0.8)] == pytest.approx(f.vfg_v - 0.55 / 0.37 * 0.175, abs=1e-12)
+
+
+def test_plain_mirror_moves_the_pair_current(table, design, tt):
+    plain = equations.corner_figures(replace(design, mirror="plain"), table, tt, weights=(0.5, 0.55, 0.37))
+    matched = equations.corner_figures(design, table, tt, weights=(0.5, 0.55, 0.37))
+    assert plain.ipair_ua == pytest.approx(matched.ipair_ua * (1 + plain.mirror_error_pct["plain"] / 100), rel=1e-12)
+    assert plain.pair_deviation_pct > 4.0
 
 
 def test_differential_weight_carries_the_miller_factor(table, design, tt):
