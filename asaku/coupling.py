@@ -30,6 +30,8 @@ TOLERANCE = 0.03
 # The bottom plates carry only about 1% of Cin to the substrate, so a model with the plates swapped
 # moves the weights by about 1%, inside TOLERANCE. This tighter bar is the one that sees it.
 PLATE_TOLERANCE = 0.005
+# drain gain of the differential step, near the gate-referred gain of Block I, so that the Miller part of C0 shows
+DIFFERENTIAL_GAIN = 10.0
 # the held gate may move this much between release and the first step before the figures count
 DRIFT_LIMIT_UV = 10.0
 # bench times in ns
@@ -105,6 +107,7 @@ class Gate:
     cbc: float
     held: dict
     mutual: float = 0.0
+    mutual_factor: float = 1.0
 
     @property
     def c0(self):
@@ -114,7 +117,8 @@ class Gate:
     def w_in(self):
         # A step of this gate's input alone barely moves the other gate (by mutual/Ctot, about 0.6%,
         # which returns about 3e-5 of the weight), so we count the mutual capacitance as held load.
-        return weights({"in": self.cin, "bc": self.cbc}, self.c0 + self.mutual)["in"]
+        # A differential step moves the other gate the other way, so it counts twice.
+        return weights({"in": self.cin, "bc": self.cbc}, self.c0 + self.mutual_factor * self.mutual)["in"]
 
     @property
     def w_bc(self):
@@ -142,9 +146,11 @@ def device_parts(design, corner, table, side, drain_gain=0.0, replica_gain=0.0, 
     return parts
 
 
-def wiring_parts(parasitics, side, drain_gain=0.0, replica_gain=0.0):
+def wiring_parts(parasitics, side, drain_gain=0.0, replica_gain=0.0, differential=False):
     """Extracted capacitance of a gate sorted into (to its input, to vbc, to the other gate, held parts)."""
     names = SIDES[side]
+    # for a differential signal the other side's drain moves by +A times this gate
+    other_drain = SIDES[names.other].drain if differential else None
     if not parasitics.get(side):
         raise CouplingError(f"the parasitic table has no capacitance on {side}")
     to_input = to_bias = mutual = 0.0
@@ -158,16 +164,21 @@ def wiring_parts(parasitics, side, drain_gain=0.0, replica_gain=0.0):
             mutual += value
         else:
             gain = drain_gain if other == names.drain else replica_gain if other == "x" else 0.0
+            if other == other_drain:
+                gain = -drain_gain
             held[f"wiring to {other}"] = value * (1 + gain)
     return to_input, to_bias, mutual, held
 
 
-def gate(design, corner, table, parasitics=None, side="fg1", drain_gain=0.0, replica_gain=0.0, pdk_root=None):
+def gate(design, corner, table, parasitics=None, side="fg1", drain_gain=0.0, replica_gain=0.0, pdk_root=None,
+         differential=False):
     """One floating gate at a corner. Without a parasitic table it is the schematic's gate.
 
     drain_gain and replica_gain are A in Cgd (1 + A) for a drain that moves by -A times the gate
-    (d1 or d2, and x), applied to the device and to its wiring; 0 is a held drain. The wiring to the
-    other side's drain is held. The switch is taken with its drawn diffusion when the parasitic
+    (d1 or d2, and x), applied to the device and to its wiring; 0 is a held drain. For a one-sided
+    step the wiring to the other side's drain is held. With differential the other gate and the
+    other drain move against this side, so the mutual capacitance counts twice and the wiring to
+    the other drain takes (1 - A). The switch is taken with its drawn diffusion when the parasitic
     table is given, because the extracted netlist carries it.
     """
     if side not in SIDES:
@@ -178,8 +189,8 @@ def gate(design, corner, table, parasitics=None, side="fg1", drain_gain=0.0, rep
     cbc = mim_ff(design[names.cbc].w, design[names.cbc].l, corner, pdk_root)
     if parasitics is None:
         return Gate(side, cin, cbc, held)
-    to_input, to_bias, mutual, wiring = wiring_parts(parasitics, side, drain_gain, replica_gain)
-    return Gate(side, cin + to_input, cbc + to_bias, {**held, **wiring}, mutual)
+    to_input, to_bias, mutual, wiring = wiring_parts(parasitics, side, drain_gain, replica_gain, differential)
+    return Gate(side, cin + to_input, cbc + to_bias, {**held, **wiring}, mutual, 2.0 if differential else 1.0)
 
 
 def corner_weights(design, table, parasitics=None, corners=None, **gains):
@@ -253,24 +264,25 @@ def fgquad_parasitic_figures(design, table, parasitics, corner):
 
 # the transient check
 
-def render_step(corner, netlist, vbc, pdk_root=None):
+def render_step(corner, netlist, vbc, pdk_root=None, gain=0.0):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template = environment.get_template("coupling_step.spice.j2")
     return template.render(header=spice.header(corner, pdk_root), netlist=Path(netlist).resolve().as_posix(),
-                           drain=DRAIN_V, vcm=VCM_RESET, vbc=round(vbc, 6), step=STEP_V, **TIMES)
+                           drain=DRAIN_V, vcm=VCM_RESET, vbc=round(vbc, 6), step=STEP_V, gain=gain, **TIMES)
 
 
-def run_step(netlist, folder, vbc, corner=None):
-    """w_in and w_bc of FG1 from the settled changes of the gate in one transient run."""
+def run_step(netlist, folder, vbc, corner=None, gain=0.0):
+    """w_in and w_bc of FG1 from the settled changes of the gate in one transient run. With a drain
+    gain the input step is differential and w_in is the differential weight."""
     if not Path(netlist).is_file():
         raise CouplingError(f"{netlist}: no netlist to step (build it first)")
-    found = spice.run(render_step(corner or spice.corner("tt"), netlist, vbc), folder,
-                      expect=["w_in", "w_bc", "drift_uv"])
+    names = ["w_in", "w_bc", "drift_uv"] + (["w_dm"] if gain else [])
+    found = spice.run(render_step(corner or spice.corner("tt"), netlist, vbc, gain=gain), folder, expect=names)
     if abs(found["drift_uv"]) > DRIFT_LIMIT_UV:
         raise CouplingError(f"{folder}: FG1 drifted {found['drift_uv']:.3g} uV while held, over {DRIFT_LIMIT_UV:g} uV,"
                             " so the steps do not measure the coupling alone")
-    return {"w_in": found["w_in"], "w_bc": found["w_bc"]}
+    return {"w_in": found["w_dm"] if gain else found["w_in"], "w_bc": found["w_bc"]}
 
 
 def bias_level(design, table, corner):
@@ -280,11 +292,13 @@ def bias_level(design, table, corner):
 
 
 def step_weights(design, table, folder=RUNS / "step", schematic=SCHEMATIC, extracted=EXTRACTED):
-    """Transient w_in and w_bc at tt, {"schematic": {...}, "extracted": {...}}."""
+    """Transient w_in and w_bc at tt, {"schematic": {...}, "extracted": {...}, "differential": {...}}."""
     corner = spice.corner("tt")
     vbc = bias_level(design, table, corner)
-    return {name: run_step(netlist, Path(folder) / name, vbc, corner)
-            for name, netlist in (("schematic", schematic), ("extracted", extracted))}
+    found = {name: run_step(netlist, Path(folder) / name, vbc, corner)
+             for name, netlist in (("schematic", schematic), ("extracted", extracted))}
+    found["differential"] = run_step(extracted, Path(folder) / "differential", vbc, corner, DIFFERENTIAL_GAIN)
+    return found
 
 
 def _figure(figures, name, where):
@@ -294,10 +308,10 @@ def _figure(figures, name, where):
     return value
 
 
-def misses(model, transient, limit=TOLERANCE):
+def misses(model, transient, limit=TOLERANCE, names=("w_in", "w_bc")):
     """Each weight where model and transient differ by more than the limit, relative to the transient."""
     found = []
-    for name in ("w_in", "w_bc"):
+    for name in names:
         expected, measured = _figure(model, name, "model"), _figure(transient, name, "transient")
         difference = expected / measured - 1
         # the limit itself passes; the margin absorbs the rounding of a difference taken at exactly the limit
@@ -308,17 +322,22 @@ def misses(model, transient, limit=TOLERANCE):
 
 
 def check_step(design, table, parasitics, transient, limit=TOLERANCE, plate_limit=PLATE_TOLERANCE):
-    """Model against transient at tt for both netlists. Returns rows (case, name, model, transient, %) and misses."""
+    """Model against transient at tt: both netlists with held drains, and the extracted one with a
+    differential step and drains that follow it (w_in only, as vbc moves no drain there). Returns rows
+    (case, name, model, transient, %) and misses."""
     corner = spice.corner("tt")
     rows, found = [], []
-    for case, wiring in (("schematic", None), ("extracted", parasitics)):
-        point = gate(design, corner, table, wiring)
-        model = {"w_in": point.w_in, "w_bc": point.w_bc}
-        found += [f"{case} {miss}" for miss in misses(model, transient.get(case), limit)]
-        found += [f"{case} plate bar {miss}" for miss in misses(model, transient.get(case), plate_limit)
-                  if not misses(model, transient.get(case), limit)]
-        for name in ("w_in", "w_bc"):
-            rows.append((case, name, model[name], transient[case][name], 100 * (model[name] / transient[case][name] - 1)))
+    cases = [("schematic", None, {}, ("w_in", "w_bc")), ("extracted", parasitics, {}, ("w_in", "w_bc")),
+             ("differential", parasitics, {"drain_gain": DIFFERENTIAL_GAIN, "differential": True}, ("w_in",))]
+    for case, wiring, options, names in cases:
+        point = gate(design, corner, table, wiring, **options)
+        model = {name: getattr(point, name) for name in names}
+        measured = transient.get(case)
+        found += [f"{case} {miss}" for miss in misses(model, measured, limit, names)]
+        found += [f"{case} plate bar {miss}" for miss in misses(model, measured, plate_limit, names)
+                  if not misses(model, measured, limit, names)]
+        for name in names:
+            rows.append((case, name, model[name], measured[name], 100 * (model[name] / measured[name] - 1)))
     return rows, found
 
 

@@ -197,7 +197,7 @@ def headroom(vdd, vout, vref, p1, prep, load, ea_input, ea_tail_vdsat):
 def corner_weights(design, table, corner, parasitics, gate_gain):
     """w_in for a differential signal (the drains swing by gate_gain, Miller on Cgd), and w_in and w_bc for a
     common-mode one (drains held)."""
-    differential = coupling.gate(design, corner, table, parasitics, drain_gain=gate_gain)
+    differential = coupling.gate(design, corner, table, parasitics, drain_gain=gate_gain, differential=True)
     common = coupling.gate(design, corner, table, parasitics)
     return differential.w_in, common.w_in, common.w_bc
 

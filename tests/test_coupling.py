@@ -317,10 +317,38 @@ def test_swapped_plates_miss_the_plate_bar(design, real, committed_wiring, trans
 def test_plate_bar_edges(design, stand_in, tt, factor, missed):
     gate = coupling.gate(design, tt, stand_in)
     model = {"w_in": gate.w_in, "w_bc": gate.w_bc}
-    transient = {"schematic": {"w_in": gate.w_in / factor, "w_bc": gate.w_bc}, "extracted": model}
+    differential = coupling.gate(design, tt, stand_in, drain_gain=coupling.DIFFERENTIAL_GAIN, differential=True)
+    transient = {"schematic": {"w_in": gate.w_in / factor, "w_bc": gate.w_bc}, "extracted": model,
+                 "differential": {"w_in": differential.w_in}}
     rows, found = coupling.check_step(design, stand_in, None, transient)
     assert bool(found) is missed
     assert all("plate bar" in miss for miss in found)
+
+
+@pytest.fixture
+def differential_step(transient):
+    return transient["differential"]
+
+
+def test_differential_step_agrees_with_the_miller_model(design, real, committed_wiring, differential_step, tt):
+    point = coupling.gate(design, tt, real, committed_wiring, drain_gain=coupling.DIFFERENTIAL_GAIN, differential=True)
+    assert coupling.misses({"w_in": point.w_in}, differential_step, coupling.PLATE_TOLERANCE, ("w_in",)) == []
+
+
+def test_differential_step_sees_a_missing_miller_factor(design, real, committed_wiring, differential_step, tt):
+    held = coupling.gate(design, tt, real, committed_wiring)
+    found = coupling.misses({"w_in": held.w_in}, differential_step, names=("w_in",))
+    assert found and "w_in" in found[0]
+
+
+def test_differential_step_without_the_other_side_misses_the_plate_bar(design, real, committed_wiring,
+                                                                       differential_step, tt):
+    # Miller on this side only: the doubled mutual capacitance and the other drain left out
+    one_sided = coupling.gate(design, tt, real, committed_wiring, drain_gain=coupling.DIFFERENTIAL_GAIN)
+    shift = one_sided.w_in / differential_step["w_in"] - 1
+    print(f"\none-sided Miller model: {100 * shift:+.2f}% against the differential step")
+    assert abs(shift) > abs(coupling.gate(design, tt, real, committed_wiring, drain_gain=coupling.DIFFERENTIAL_GAIN,
+                                          differential=True).w_in / differential_step["w_in"] - 1)
 
 
 def test_swapped_plates_shift(design, real, committed_wiring, transient, tt):
@@ -382,7 +410,8 @@ def test_command_fails_without_parasitic_table(tmp_path, capsys):
 
 
 def test_command_reports_a_miss(monkeypatch, capsys):
-    off = {"schematic": {"w_in": 0.5, "w_bc": 0.37}, "extracted": {"w_in": 0.55, "w_bc": 0.37}}
+    off = {"schematic": {"w_in": 0.5, "w_bc": 0.37}, "extracted": {"w_in": 0.55, "w_bc": 0.37},
+           "differential": {"w_in": 0.51}}
     monkeypatch.setattr(coupling, "step_weights", lambda design, table, folder: off)
     assert coupling.main(["--design", str(ROOT / "designs" / "fgamp.toml"), "--step"]) == 1
     err = capsys.readouterr().err
