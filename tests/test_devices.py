@@ -43,21 +43,21 @@ def test_grid_point_returns_its_row(small):
     assert values(small.mos("tt", NFET, 0.7, 4, 1.0, w=2.5)) == [0.53, 21.5, 0.15, 0.06, 6.5, 0.24, 0.33]
 
 
-def test_density_is_interpolated_in_its_logarithm(small):
-    # 8 uA/um is half way from 4 to 16 in log; linear in density would give a third
-    point = small.mos("tt", NFET, 0.35, 8, 0.4, w=2.5)
-    assert point.vgs == pytest.approx(0.475)
-    assert point.gm_id == pytest.approx(18.0)
-    assert point.cgg_ff_um2 == pytest.approx(5.75)
+# 8 uA/um is half way from 4 to 16 in log (linear in density would give a third);
+# 0.55 V is a quarter of the way from 0.4 to 1 V
+INTERPOLATED = [
+    pytest.param((0.35, 8, 0.4), {"vgs": 0.475, "gm_id": 18.0, "cgg_ff_um2": 5.75}, id="log-density"),
+    pytest.param((0.35, 1, 0.55), {"vgs": 0.395, "gds_id": 0.475, "cgd_ff_um": 0.2475, "cdd_ff_um": 0.345},
+                 id="linear-vds"),
+]
 
 
-def test_vds_is_interpolated_linearly(small):
-    # 0.55 V is a quarter of the way from 0.4 to 1 V
-    point = small.mos("tt", NFET, 0.35, 1, 0.55, w=2.5)
-    assert point.vgs == pytest.approx(0.395)
-    assert point.gds_id == pytest.approx(0.475)
-    assert point.cgd_ff_um == pytest.approx(0.2475)
-    assert point.cdd_ff_um == pytest.approx(0.345)
+@pytest.mark.parametrize("where, expected", INTERPOLATED)
+def test_one_axis_is_interpolated(small, where, expected):
+    l, density, vds = where
+    point = small.mos("tt", NFET, l, density, vds, w=2.5)
+    for name, value in expected.items():
+        assert getattr(point, name) == pytest.approx(value), name
 
 
 def test_both_axes_at_once(small):

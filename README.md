@@ -2,18 +2,18 @@
 
 Asaku is a Python sizing tool for analog blocks. Given a fixed specification it looks for the device sizes with the least drawn area, and it renders the netlist and the layout of a design point from one file. We prove it on SKY130 with fgamp, the read-out amplifier of a charge-domain compute-in-memory column. fgamp is a 1.4 V differential amplifier with floating-gate inputs, no tail device and replica bias control, after the low-voltage, high-CMRR amplifier of Horita et al. ("A Study on Low-Voltage and High-CMRR Differential Amplifier Using Multiple-Input FG-MOSFETs").
 
-The first cell that exists is fgquad, the heart of fgamp. The rest of the block, the sizing tool proper and the benches follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
+The first cell that exists is fgquad, the heart of fgamp. Beside it stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. The rest of the block, the optimiser and the benches follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
 
 ## Getting started
 
 On a fresh machine, from the repository's root:
 
     make          # installs the package and builds every netlist and layout from designs/fgamp.toml
-    make check    # runs the tests, the project rule deck and sign-off
+    make check    # runs the tests, the project rule deck, the hand-model checks and sign-off
 
 `make size`, which sizes fgamp against the specification, arrives with the optimiser.
 
-The machine needs Python 3.11, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice and `signoff`. `signoff` is the project's sign-off tool. It runs the kit's DRC in KLayout and Magic, Magic and Netgen LVS, Magic RC extraction and the benches on the extracted netlists, and holds every figure against the locked specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends in `SIGNOFF OPEN`. The Python packages (Jinja2, the klayout module and pytest) come from PyPI.
+The machine needs Python 3.11, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice and `signoff`. `signoff` is the project's sign-off tool. It runs the kit's DRC in KLayout and Magic, Magic and Netgen LVS, Magic RC extraction and the benches on the extracted netlists, and holds every figure against the locked specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends in `SIGNOFF OPEN`. The Python packages (Jinja2, the klayout module and pytest) come from PyPI. Everything else is the standard library.
 
 ## fgquad
 
@@ -46,6 +46,17 @@ The design point (designs/fgamp.toml) is sized by hand from the plan's operating
 | Cbc1, Cbc2 | cap_mim_m3_1 | 11.4 x 11.4 | |
 
 With the kit's typical MIM density this gives about 400 fF for Cin and 267 fF for Cbc, so w_in / w_bc is close to 1.5.
+
+The same file holds the first sizing of Block I from the plan (the split loads and RCM), RX, the behavioural targets of the error amplifier and the bias. No template or layout draws these yet, and only the hand equations and their benches use them.
+
+| device or table | model | size (um) or value |
+|---|---|---|
+| M3, M4 (loads on the RCM midpoint) | pfet_01v8_lvt | 4 / 0.5 |
+| M3d, M4d (diode-connected loads) | pfet_01v8_lvt | 0.8 / 0.7 |
+| RCM1, RCM2 | res_xhigh_po_0p35 | 120 long |
+| RX | res_xhigh_po_0p35 | 13.5 long, about 100 kOhm |
+| [ea] | behavioural A | 60 dB, 1.6 MHz gain-bandwidth, output 0.1 to 1.25 V, input pair at 1/20 of the loads' current density |
+| [bias] | ibias mirror | 2 uA, VDS-matched |
 
 ### Layout
 
@@ -82,13 +93,118 @@ The deck exits with 1 on a finding. It exits with 2 and decides nothing when the
 | fault open_fg_strap (strap from M1r's gate to FG1 left out) | caught by LVS, 12 nets in the layout against 11 in the schematic |
 | fault no_guard_ring (ring not drawn) | caught by the rule deck, "ring: no tap ring around the quad" |
 
-These figures are from `signoff run signoff/fgamp.toml` and `make rules` on the build of this design point. The two faults are patches under tests/faults/, which signoff plants in a copy of the project. Nothing of the cell has been simulated yet.
+These figures are from `signoff run signoff/fgamp.toml` and `make rules` on the build of this design point. The two faults are patches under tests/faults/, which signoff plants in a copy of the project. The only simulations of the cell so far are the coupling transients under Hand model.
+
+## Hand model
+
+Before the optimiser simulates a trial, it will screen it with two pieces of hand analysis. The coupling model gives the weights of the floating gates, and the hand equations turn them and the device tables into every figure of the specification at the nine corners. Both are held against ngspice at the points below, and `make check` runs all of it.
+
+### Device tables
+
+asaku/characterise.py runs ngspice at the nine corners of the locked limits file, with the same model files in the same order as sign-off, and writes three tables to asaku/data.
+
+| table | contents | grid |
+|---|---|---|
+| sky130_devices.csv | VGS (VSG for the pfet), gm/ID, gds/ID, vdsat, cgg per um2, cgd and cdd per um | each MOS geometry of the design point and the ibias mirror unit, \|VDS\| of 0.3, 0.4, 0.5, 0.6, 0.7 and 1.1 V, 11 densities from 0.05 to 20 uA/um |
+| sky130_resistors.csv | res_xhigh_po_0p35 as ohms per um plus end ohms | |
+| sky130_switches.csv | off capacitance of the reset switch at the floating gate, schematic and drawn diffusion | |
+
+A lookup interpolates in log density and in VDS. It refuses a point outside the grid and a geometry that was not characterised. The geometries are those of designs/fgamp.toml (nfet 2.5/0.35 and 2.5/1.0, pfet 4/0.5 and 0.8/0.7), because the kit's models are binned by width and the current per um of width does not carry over from one width to another. A first table at one width per model read M3d's current 23% low. After any change of a transistor size, `make devices` (about 5 s) rebuilds the tables, and `make devices-check`, which CI runs, re-runs tt and fails when the tables and the design point disagree.
+
+Note that ngspice leaves out the body temperature coefficients of res_xhigh_po, whose resistance is an expression (skywater-pdk issue 169, "ngspice does not apply tc1, tc2 to resistors with equation for r"). Every simulation here, sign-off's included, therefore has RCM and RX flat over temperature. They move only with the res corner (0.85 to 1.15 of typical), where the kit's model card adds a factor of 0.77 to 0.80 at 125 C and 1.16 to 1.18 at -40 C. The equations follow the simulator. `python3 -m asaku.equations --body-tc` applies the card's coefficients by hand and prints the budgets that silicon would see (worst gain 13.2 dB at fs_hot and CMRR 57.0 dB at ff_hot, every budget holds). The item stays open as asaku:kit:res_xhigh_tc.
+
+### Coupling
+
+Each floating gate is a weighted sum of its inputs, w_i = C_i / (C0 + sum C_i) (asaku/coupling.py). Cin and Cbc come from the kit's cap_mim_m3_1 model, whose density and edge growth are read from the kit's parameter files for each cap corner. C0 holds the gate capacitance of M1 and M1r (from the device table at the pair's current density), the off switch and the extracted wiring. Wiring to the gate's own input or to vbc counts as fringe of Cin or Cbc, and wiring to a drain takes the Miller factor. The capacitance between the two gates counts once for a step of one input, twice for a differential step and not at all for a step of vbc. The wiring comes from signoff's extraction of fgquad, summed per net by `python3 -m asaku.parasitics` into asaku/data/fgquad_parasitics.csv, and CI checks that table against a fresh extraction within 1%.
+
+FG1 at tt, from `python3 -m asaku.coupling`:
+
+| | schematic | extracted |
+|---|---|---|
+| Cin, Cbc | 400.4 fF, 266.8 fF | 402.1 fF, 268.7 fF |
+| gates of M1 and M1r, switch | 45.0 fF, 0.17 fF | 45.0 fF, 0.36 fF |
+| wiring to held nets | | 7.7 fF (5.2 fF to vss) |
+| FG1 to FG2 | | 4.2 fF |
+| w_in, w_bc | 0.562, 0.374 | 0.552, 0.371 |
+
+Over the nine corners the extracted w_in / w_bc lies between 1.485 and 1.491. With the drains swinging by the gate-referred gain (about 13 at tt), the Miller part of M1's gate-drain capacitance adds about 70 fF to C0. The differential w_in then falls to 0.50, which costs about 0.9 dB of Adm.
+
+The model is checked against transients of fgquad at tt (`make coupling`). The bench resets the gates, releases them and steps inp by 10 mV and then vbc by 10 mV with the drains held. On the extracted netlist a third run steps the inputs differentially while the drains are driven at 10 times the difference of the gates.
+
+| netlist | weight | model | transient | difference |
+|---|---|---|---|---|
+| schematic | w_in | 0.56207 | 0.56198 | +0.016% |
+| schematic | w_bc | 0.37449 | 0.37431 | +0.048% |
+| extracted | w_in | 0.55236 | 0.55237 | -0.002% |
+| extracted | w_bc | 0.37119 | 0.37111 | +0.023% |
+| extracted, differential, drain gain 10 | w_in | 0.51054 | 0.51099 | -0.090% |
+
+The limit is 3%, and each weight is also held to 0.5%. The tighter bar is there for a swap of the MIM plates. The met3 bottom plates carry only about 1% of Cin to the substrate (4.1 fF for inp), so a model that puts them on the gate moves the weights by about 1%, which the 3% limit cannot see. A doubled C0 moves the weights by 6 to 7%, and a model without the Miller factor reads the differential w_in 8% high. Both fail.
+
+The coupling ratio of the Kim et al. study ("Characterization and design guideline for neuron-MOSFET inverters", Section II.2) is reproduced exactly. Thresholds of 0.72 V and 2 V give 0.36, and the 1/2, 1/3, 1/6 split gives weights of 0.18, 0.12 and 0.06 (a test, in exact fractions). The model's V1 threshold intercept of 4.00 V is printed beside the study's measured 3.9 V and is not asserted. `python3 -m asaku.coupling` also prints the parasitic figures of Horita et al. (Section 6, Tables 2 and 3) beside ours, again without asserting them. Their floating gate carries 15.48 fF to the substrate and the bottom plate of their input capacitor 148 fF (20% of Ce). FG1 carries 5.17 fF to vss, and the met3 plate of Cin 4.11 fF (1.0%).
+
+### Hand equations
+
+asaku/equations.py computes these figures at each corner from the device tables and the weights.
+
+| figure | hand equation |
+|---|---|
+| load split | M3 and M3d at one VSG (the RCM midpoint sits at the output CM), their currents adding to half the pair current |
+| pair current | N IB (1 + IB error) (1 + gds/ID (Vout,cm - VREF)), with VREF from a copy of M3d fed with its W/L share |
+| IB error (R5) | gds/ID of the mirror output times its VDS less the diode's, for a plain mirror (output at VDD - VSG) and a VDS-matched one |
+| Adm | w_in,dm gm1 Rout, with Rout = 1 / (gm3d + gds3d + gds1 + gds3 + 1/RCM) |
+| f3dB | 1 / (2 pi Rout C), with C = 100 fF + 30 fF of wiring + the drains and the gate of M3d |
+| T at 10 kHz | A(10 kHz) w_bc gm_rep (ro_rep parallel to RX + 1/gm_ref) RX / (RX + 1/gm_ref), with gm_ref of the VREF diode |
+| Acm and CMRR at 10 kHz (R6) | Acm = w_in,cm gm1 / ((gm3 + gm3d + gds1 + gds3 + gds3d) abs(1 + T)) |
+| VBC range | VFG* - (w_in / w_bc)(Vcm - Vcm,reset) at Vcm of 0.35 and 0.8 V with the reset at 0.60, 0.625 and 0.65 V, against A's 0.1 to 1.25 V |
+| headroom | saturation margin of M1, the loads, the replicas, the IB source and A's input pair with its tail |
+
+Each budget is closed at the corner where the equations find it worst (`make equations` on the design point above).
+
+| budget | worst corner | hand figure | limit |
+|---|---|---|---|
+| Adm | fs_hot | 13.3 dB | 12 dB |
+| f3dB into 100 fF plus 30 fF | ss_hot | 22.3 MHz | 20 MHz |
+| w_in gm1 over 2 pi Adm f3dB C at the limits | ff_hot | 1.69 | 1 |
+| CMRR at 10 kHz | ff_hot | 59.0 dB | 55 dB |
+| deviation of the pair current | sf_cold | 0.45% | 5% |
+| headroom | fs_hot | 4 mV (A's input pair) | 0 |
+| VBC above A's low end | sf_hot | 27 mV (VBC 0.127 V) | 0 |
+| VBC below A's high end | fs_cold | 193 mV (VBC 1.057 V) | 0 |
+
+The worst gain and bandwidth sit at fs 125 C and ss 125 C, where the plan's first sizing of Block I found them. A plain ibias mirror would add 4.6% to the pair current at tt and 9.6% at ff 125 C, so the design point states a VDS-matched one. Note the 4 mV of headroom of A's input pair at fs 125 C, where VREF is 1.03 V. `make equations` fails when a budget fails and is not listed in signoff/pending as asaku:budget:NAME.
+
+### Against ngspice
+
+asaku/testbench.py holds four benches of the kit's devices at the design point's sizes, with ideal sources where the block is not built yet. bench_block1 is Block I with ideal gate drive, bench_mirror the ibias mirror plain and VDS-matched, bench_pair the pair at the gate voltage of its replica, and bench_loop the replica loop of the plan's feasibility prototype with ideal coupling and the behavioural A. `make compare` runs them and holds each kind of hand figure against them. The last run made 40 comparisons with no miss.
+
+| kind | points | tolerance | largest difference |
+|---|---|---|---|
+| gain, gate-referred | 9 corners | 20% | -0.30 dB (fs_hot) |
+| bandwidth | 9 corners | 20% | +4.5% (fs_hot) |
+| worst corner of gain and of bandwidth | 9 corners | the same corner, or within 0.5 dB or 5% of ngspice's worst | fs_hot and ss_hot by both |
+| gm of M1, Rout | tt, ff_hot | 10%, 20% | -0.2%, -1.5% |
+| output CM (the pair's headroom) | tt, ff_hot | 20 mV | -1.9 mV |
+| IB error of a plain mirror | tt, ff_hot | 25% or 0.5 point | 4.64% against 4.49%, 9.64% against 8.93% |
+| pair current at the gate of its replica | tt, ff_hot | 2% | +0.005% |
+| pair current deviation, loop closed | tt, ff_hot | 0.5 point | +0.06 point |
+| T at 10 kHz | tt, ff_hot | 25% | -0.8% |
+| CMRR at 10 kHz | tt, ff_hot | 3 dB | -0.12 dB |
+| VBC at input CM 0.35 and 0.8 V | tt, ff_hot | 30 mV | +0.5 mV |
+
+A miss is printed and must stand in signoff/pending as asaku:compare:KIND:POINT, and a listed row that no longer misses fails too. build/compare/report.md holds the whole table of the last run.
+
+Two known misses are kept as strict expected failures in the tests.
+
+- The 3% coupling limit cannot see swapped MIM plates (tests/test_coupling.py). The 0.5% bar does.
+- The plan's diode-ratio CMRR, ((gm3 + gm3d) / gm3d)(1 + T), reads 4.5 to 7.3 dB above bench_loop at this design point, because gds1 + gds3 + gds3d + 1/RCM is 0.8 to 1.8 times gm3d (tests/test_testbench.py). The equations use the whole conductance.
 
 ## Repository
 
 | folder | what it holds |
 |---|---|
-| asaku/ | the package: design point reader, netlist templates, layout generators, the project rule deck, command line |
+| asaku/ | the package: design point reader, netlist templates, layout generators, the project rule deck, the ngspice runner, device characterisation, coupling model, hand equations, their benches and comparisons, command line |
+| asaku/data/ | the device tables and the parasitic table of fgquad, each generated by the script its header names |
 | designs/ | design points, one TOML file per block |
 | signoff/ | fgamp.toml, the locked fgamp.limits.toml (copied unchanged) and pending |
 | tests/ | pytest, with our own inputs in tests/cases, files from elsewhere in tests/fixtures and the planted faults in tests/faults |
