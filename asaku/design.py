@@ -55,6 +55,7 @@ class Design:
     ea: dict | None = None
     ibias_ua: float | None = None
     mirror: str | None = None
+    vref_ua: float | None = None
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -174,6 +175,7 @@ def _read_bias(data, design):
     if table is None:
         return
     design.ibias_ua = _number(table, "ibias_ua", where)
+    design.vref_ua = _number(table, "vref_ua", where)
     if table.get("mirror") not in MIRRORS:
         raise DesignError(f"{where}: 'mirror' must be one of {', '.join(sorted(MIRRORS))}, not {table.get('mirror')!r}")
     design.mirror = table["mirror"]

@@ -138,14 +138,6 @@ def load_split(table, corner, design, i_side):
     return Load(vsg, i3, i3d, p3, p3d)
 
 
-def reference_current(design):
-    """Current of the VREF diode (a copy of M3d), in uA: M3d's share of one side by W/L."""
-    side = design.ipair_nominal_ua / 2
-    source = design["M3"].fingers * design["M3"].w / design["M3"].l
-    diode_ratio = design["M3d"].fingers * design["M3d"].w / design["M3d"].l
-    return side * diode_ratio / (source + diode_ratio)
-
-
 # figures
 
 def mirror_error(table, corner, design, vdd):
@@ -230,7 +222,7 @@ def corner_figures(design, table, corner, parasitics=None, weights=None, cload_f
 
     # VREF: a pfet diode at M3d's density, so it sits at the output CM
     m3d = design["M3d"]
-    reference = diode(table, name, PFET, m3d.l, reference_current(design) / (m3d.w * m3d.fingers), w=m3d.w)
+    reference = diode(table, name, PFET, m3d.l, design.vref_ua / (m3d.w * m3d.fingers), w=m3d.w)
     vref = vdd - reference.vgs
     rep_fingers = design["M1r"].fingers + design["M2r"].fingers
     prep = table.mos(name, NFET, rep.l, design.ib_ua / (rep_fingers * rep.w), vref, w=rep.w)
@@ -252,7 +244,7 @@ def corner_figures(design, table, corner, parasitics=None, weights=None, cload_f
     bw = 1 / (2 * math.pi * rout * cout * 1e-15)
 
     # common mode: M3 acts as a diode, RCM carries nothing, and the replica loop divides by 1 + T
-    r_ref = 1 / (reference.gm_id * reference_current(design) * 1e-6)
+    r_ref = 1 / (reference.gm_id * design.vref_ua * 1e-6)
     t = loop_gain(design, prep.gm_id * design.ib_ua * 1e-6, prep.gds_id * design.ib_ua * 1e-6, rx, w_bc, r_ref)
     acm = w_in_cm * gm1 / ((gm3 + gm3d + gds1 + gds3 + gds3d) * abs(1 + t))
     cmrr = adm / acm

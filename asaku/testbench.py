@@ -6,7 +6,7 @@ from pathlib import Path
 import jinja2
 
 from . import design as design_module
-from . import equations, spice
+from . import spice
 
 TEMPLATES = Path(__file__).parent / "templates"
 CLOAD = 100e-15
@@ -64,8 +64,10 @@ def require(point, types, why):
 
 
 def reference_current(point):
-    """M3d's share of one side's load current at the nominal point, in A."""
-    return equations.reference_current(point) * 1e-6
+    """Current of the VREF diode that the design point states, in A."""
+    if point.vref_ua is None:
+        raise design_module.DesignError(f"{point.path}: missing table [bias], which the VREF diode needs")
+    return point.vref_ua * 1e-6
 
 
 def bench_block1(point, corner, folder, target_ua=None, cload=CLOAD):

@@ -380,3 +380,14 @@ def test_run_corners_names_every_failed_corner_and_log(tmp_path):
 def test_run_corners_with_no_corners(tmp_path):
     with pytest.raises(testbench.BenchError, match="no corners"):
         testbench.run_corners(fake_bench, [], tmp_path, scale=1)
+
+
+def test_generated_cases_match_the_design_point():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("bench_cases", CASES / "bench_cases.py")
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    text = script.SOURCE.read_text()
+    for name, table in script.CASES.items():
+        committed = (CASES / name).read_text().split("\n", 1)[1]
+        assert committed == script.without(text, table), f"{name} is stale: run tests/cases/bench_cases.py"

@@ -119,3 +119,4 @@ input_density_ratio = 20.0
 [bias]
 ibias_ua = 2.0
 mirror = "vds_matched"
+vref_ua = 1.75
