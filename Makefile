@@ -22,12 +22,12 @@ test: extract
 rules: build
 	$(PYTHON) -m asaku rules build/gds/fgquad.gds --design $(DESIGN)
 
-# device tables at the nine corners (asaku/data); `devices-check` re-runs tt against them
+# device tables at the nine corners (asaku/data); `devices-check` re-runs every corner against them
 devices:
 	$(PYTHON) -m asaku.characterise --design $(DESIGN) --out build/characterise
 
 devices-check:
-	$(PYTHON) -m asaku.characterise --check tt --design $(DESIGN) --out build/characterise-check
+	$(PYTHON) -m asaku.characterise --check all --jobs 2 --design $(DESIGN) --out build/characterise-check
 
 parasitics: extract
 	$(PYTHON) -m asaku.parasitics --check build/extracted/fgquad.spice

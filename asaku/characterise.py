@@ -329,7 +329,7 @@ def arguments(argv):
     parser.add_argument("--data", default=str(devices.DATA), help="folder of the tables")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once, at most 3")
     parser.add_argument("--limits", default=str(spice.LIMITS), help="limits file that names the corners")
-    parser.add_argument("--check", metavar="NAME", help="re-run one corner and compare with the tables in --data")
+    parser.add_argument("--check", metavar="NAME", help="re-run one corner, or all, and compare with the tables in --data")
     return parser.parse_args(argv)
 
 
@@ -345,20 +345,27 @@ def main(argv=None):
 
 
 def check(options):
-    corner = spice.corner(options.check, options.limits)
+    """Re-runs one corner, or every corner for 'all', and compares with the committed tables."""
+    if options.check == "all":
+        corners = spice.corners(options.limits)
+    else:
+        corners = [spice.corner(options.check, options.limits)]
     sizes = geometries(load_design(options.design))
     table = devices.load(options.data)
-    mismatch = geometry_mismatch(sizes, table.geometries(corner.name))
-    if mismatch:
-        print(f"characterise: {table.paths[0]} was not made for the sizes of {options.design} at {corner.name}\n"
-              + "\n".join(mismatch) + f"\n{devices.RECHARACTERISE}", file=sys.stderr)
-        return 1
-    rows = run_corners([corner], list(sizes), options.out, 1)
+    for corner in corners:
+        mismatch = geometry_mismatch(sizes, table.geometries(corner.name))
+        if mismatch:
+            print(f"characterise: {table.paths[0]} was not made for the sizes of {options.design} at {corner.name}\n"
+                  + "\n".join(mismatch) + f"\n{devices.RECHARACTERISE}", file=sys.stderr)
+            return 1
+    rows = run_corners(corners, list(sizes), options.out, options.jobs)
     first = compare(rows, options.data)
+    names = " ".join(corner.name for corner in corners)
     if first:
-        print(f"characterise: {corner.name} does not match the tables\n{first}", file=sys.stderr)
+        print(f"characterise: {names}: does not match the tables\n{first}", file=sys.stderr)
         return 1
-    print(f"characterise: {corner.name} matches the tables in {options.data}")
+    verb = "matches" if len(corners) == 1 else "match"
+    print(f"characterise: {names} {verb} the tables in {options.data}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""Hand figures against ngspice: each kind at one point, gain and bandwidth at every corner."""
+"""Hand figures against ngspice benches at every corner, and the worst corners of both."""
 
 import argparse
 import math
@@ -10,27 +10,31 @@ from . import design as design_module
 from . import coupling, devices, equations, parasitics, pending, spice, testbench
 
 KEY = "asaku:compare"
+JOBS = 3
 
-# (relative, absolute) tolerance of each kind; a point holds within either
+# (relative, absolute) tolerance of each kind; a point holds within either. Each lies well inside
+# the margin of the budget it protects.
 TOLERANCE = {
-    "current": (0.02, 0.0),
-    "gm": (0.10, 0.0),
-    "rout": (0.20, 0.0),
-    "gain": (0.20, 0.0),
-    "bandwidth": (0.20, 0.0),
+    "current": (0.01, 0.0),
+    "gm": (0.05, 0.0),
+    "rout": (0.10, 0.0),
+    "gain": (0.0, 0.5),
+    "bandwidth": (0.08, 0.0),
+    "headroom": (0.0, 0.01),
+    "mirror_error": (0.15, 0.3),
+    "loop_gain": (0.10, 0.0),
+    "cmrr": (0.0, 1.5),
+    "vref": (0.0, 0.01),
+    "vbc": (0.0, 0.01),
+    "deviation": (0.0, 0.3),
     "worst_gain": (0.0, 0.5),
     "worst_bandwidth": (0.05, 0.0),
-    "mirror_error": (0.25, 0.5),
-    "loop_gain": (0.25, 0.0),
-    "cmrr": (0.0, 3.0),
-    "headroom": (0.0, 0.02),
-    "deviation": (0.0, 0.5),
-    "vbc": (0.0, 0.03),
+    "worst_cmrr": (0.0, 1.0),
+    "worst_vbc": (0.0, 0.01),
 }
-UNITS = {"current": "uA", "gm": "uS", "rout": "kOhm", "gain": "dB", "bandwidth": "MHz",
-         "worst_gain": "dB", "worst_bandwidth": "MHz",
-         "mirror_error": "%", "loop_gain": "", "cmrr": "dB", "vbc": "V", "headroom": "V", "deviation": "%"}
-POINT_CORNERS = ("tt", "ff_hot")
+UNITS = {"current": "uA", "gm": "uS", "rout": "kOhm", "gain": "dB", "bandwidth": "MHz", "headroom": "V",
+         "mirror_error": "%", "loop_gain": "", "cmrr": "dB", "vref": "V", "vbc": "V", "deviation": "%",
+         "worst_gain": "dB", "worst_bandwidth": "MHz", "worst_cmrr": "dB", "worst_vbc": "V"}
 
 
 class CompareError(RuntimeError):
@@ -59,45 +63,23 @@ class Row:
         relative, absolute = TOLERANCE[self.kind]
         if any(math.isnan(value) or math.isinf(value) for value in (self.hand, self.simulated)):
             return False
-        if self.kind == "gain":
-            # a gain holds within the ratio 1 + relative either way
-            return abs(self.difference) <= 20 * math.log10(1 + relative)
         return abs(self.difference) <= max(relative * abs(self.simulated), absolute)
 
-
-# comparisons
 
 def gain_db(linear):
     return 20 * math.log10(linear)
 
 
-def block_rows(hand, simulated, corner, run, w_in):
-    """Block I at one corner: gate-referred gain and bandwidth; current, gm and Rout at the point corners."""
-    rows = [Row("gain", corner, hand.adm_db - gain_db(w_in), simulated["adm_db"], run),
-            Row("bandwidth", corner, hand.bw_mhz, simulated["bw_mhz"], run)]
-    if corner in POINT_CORNERS:
-        # the output CM is the drain voltage that the pair's headroom is taken from
-        rows += [Row("gm", corner, hand.gm1_us, simulated["gm1_us"], run),
-                 Row("rout", corner, hand.rout_kohm, simulated["rout_kohm"], run),
-                 Row("headroom", corner, hand.vout_cm_v, simulated["vout_cm_v"], run, "output CM")]
-    return rows
+# rows of one corner
 
-
-def worst_rows(hand, simulated):
-    """The worst corner of gain and of bandwidth by the equations against ngspice at all corners.
-
-    The row holds when ngspice's figure at the equations' worst corner lies within a tie band of
-    ngspice's own worst, so that a near tie between two corners is no miss."""
-    rows = []
-    for kind, field in (("worst_gain", "adm_db"), ("worst_bandwidth", "bw_mhz")):
-        corner, _ = equations.worst(hand, lambda figure: getattr(figure, field))
-        # ngspice's gain is gate-referred: add each corner's own w_in
-        measured = {name: figures[field] + (gain_db(hand[name].w_in_dm) if field == "adm_db" else 0.0)
-                    for name, figures in simulated.items()}
-        simulated_corner = min(measured, key=measured.get)
-        note = f"equations {corner}, ngspice {simulated_corner}"
-        rows.append(Row(kind, "all", measured[corner], measured[simulated_corner], "block1", note))
-    return rows
+def block_rows(hand, simulated, corner, run):
+    """Block I: gate-referred gain and bandwidth, gm, Rout, and the output CM that the pair's headroom
+    is taken from."""
+    return [Row("gain", corner, hand.adm_db - gain_db(hand.w_in_dm), simulated["adm_db"], run, "gate-referred"),
+            Row("bandwidth", corner, hand.bw_mhz, simulated["bw_mhz"], run),
+            Row("gm", corner, hand.gm1_us, simulated["gm1_us"], run),
+            Row("rout", corner, hand.rout_kohm, simulated["rout_kohm"], run),
+            Row("headroom", corner, hand.vout_cm_v, simulated["vout_cm_v"], run, "output CM")]
 
 
 def mirror_rows(hand, simulated, corner, run):
@@ -108,18 +90,59 @@ def pair_rows(design, hand, simulated, corner, run):
     """N times IB, moved by channel-length modulation for the drain difference that the bench applies."""
     gds_id = hand.gds1_us / (design.ipair_nominal_ua / 2)
     expected = design.ratio * design.ib_ua * (1 + gds_id * (simulated["vds_pair_v"] - simulated["vds_rep_v"]))
-    return [Row("current", corner, expected, simulated["ipair_ua"], run)]
+    return [Row("current", corner, expected, simulated["ipair_ua"], run, "pair at its replica's gate")]
 
 
-def loop_rows(design, hand, simulated, corner, run):
-    # pair current against its stated nominal with the loop closed, at the reset CM
-    deviation = abs(simulated["ipair_ua"] / design.ipair_nominal_ua - 1) * 100
+def loop_rows(hand, simulated, corner, run):
+    """The replica loop: T, CMRR, VREF, the pair current at the reset CM, its deviation over the CM range
+    (reset at 0.625 V, as the bench runs it) and VBC at both ends of the range."""
     rows = [Row("loop_gain", corner, hand.t_10k, simulated["t_10k"], run),
             Row("cmrr", corner, hand.cmrr_db, simulated["cmrr_db"], run),
-            Row("deviation", corner, hand.pair_deviation_pct, deviation, run, "pair current at the reset CM")]
+            Row("vref", corner, hand.vref_v, simulated["vref_v"], run),
+            Row("current", f"{corner}:loop", hand.ipair_ua, simulated["ipair_ua"], run, "loop closed, reset CM"),
+            Row("deviation", corner, hand.pair_deviation_reset_pct, simulated["ipair_dev_pct"], run,
+                "over the CM range")]
     for vcm, name in ((0.35, "vbc_cm035_v"), (0.8, "vbc_cm080_v")):
         rows.append(Row("vbc", f"{corner}:{vcm}", hand.vbc_v[(equations.VCM_RESET, vcm)], simulated[name], run))
     return rows
+
+
+# worst corners
+
+def worst_row(kind, hand, measured, key, lowest=True, run="", point="all"):
+    """The corner where the equations find a figure worst, against ngspice's worst.
+
+    The row holds when ngspice's figure at the equations' worst corner lies within a tie band of
+    ngspice's own worst, so that a near tie between two corners is no miss."""
+    if set(hand) != set(measured):
+        raise CompareError(f"{kind}: the hand figures and ngspice cover different corners")
+    corner, _ = equations.worst(hand, key, lowest)
+    pick = min if lowest else max
+    simulated_corner = pick(measured, key=measured.get)
+    note = f"equations {corner}, ngspice {simulated_corner}"
+    return Row(kind, point, measured[corner], measured[simulated_corner], run, note)
+
+
+def worst_rows(hand, simulated):
+    """Worst gain and bandwidth of Block I. ngspice's gain is gate-referred, so each corner's own w_in
+    is added to it."""
+    gains = {name: figures["adm_db"] + gain_db(hand[name].w_in_dm) for name, figures in simulated.items()}
+    bandwidths = {name: figures["bw_mhz"] for name, figures in simulated.items()}
+    return [worst_row("worst_gain", hand, gains, lambda figure: figure.adm_db, run="block1"),
+            worst_row("worst_bandwidth", hand, bandwidths, lambda figure: figure.bw_mhz, run="block1")]
+
+
+def worst_loop_rows(hand, simulated):
+    """Worst CMRR and the two ends of VBC with the loop closed."""
+    def column(name):
+        return {corner: figures[name] for corner, figures in simulated.items()}
+
+    return [worst_row("worst_cmrr", hand, column("cmrr_db"), lambda figure: figure.cmrr_db, run="loop"),
+            worst_row("worst_vbc", hand, column("vbc_cm080_v"),
+                      lambda figure: figure.vbc_v[(equations.VCM_RESET, 0.8)], run="loop", point="cm0.8"),
+            worst_row("worst_vbc", hand, column("vbc_cm035_v"),
+                      lambda figure: figure.vbc_v[(equations.VCM_RESET, 0.35)], lowest=False, run="loop",
+                      point="cm0.35")]
 
 
 # pending rows
@@ -148,36 +171,48 @@ def table(rows):
 
 # runs
 
-def run(design, out, jobs=3):
-    """Every comparison. Returns the rows."""
-    table = devices.load()
+def loop_hand(design, table, corners, wiring, hand):
+    """Hand figures with the loop bench's own coupling: one w_in for both modes."""
+    return {corner.name: equations.corner_figures(design, table, corner, wiring, wiring_ff=0.0,
+                                                  weights=(hand[corner.name].w_in_cm,) * 2 + (hand[corner.name].w_bc,))
+            for corner in corners}
+
+
+def run(design, out, jobs=2):
+    """Every comparison at every corner. Returns the rows."""
+    table_ = devices.load()
     wiring = parasitics.read_table(parasitics.TABLE)
     corners = spice.corners()
-    # the benches carry no output wiring, so neither do the hand figures held against them
-    hand = equations.all_corners(design, table, corners, wiring, wiring_ff=0.0)
     out = Path(out)
 
+    # the benches carry no output wiring, so neither do the hand figures held against them
+    hand = equations.all_corners(design, table_, corners, wiring, wiring_ff=0.0)
     block = testbench.run_corners(testbench.bench_block1, corners, out / "block1", jobs, point=design)
+    mirror = testbench.run_corners(testbench.bench_mirror, corners, out / "mirror", jobs, point=design)
+    pair = {corner.name: testbench.bench_pair(design, corner, out / "pair" / corner.name, block[corner.name]["vout_cm_v"])
+            for corner in corners}
+    hand_loop = loop_hand(design, table_, corners, wiring, hand)
+    loop = {corner.name: testbench.bench_loop(design, corner, out / "loop" / corner.name,
+                                              hand[corner.name].w_in_cm, hand[corner.name].w_bc)
+            for corner in corners}
+
     rows = []
     for corner in corners:
-        rows += block_rows(hand[corner.name], block[corner.name], corner.name, f"block1/{corner.name}",
-                           hand[corner.name].w_in_dm)
+        name = corner.name
+        rows += block_rows(hand[name], block[name], name, f"block1/{name}")
+        rows += mirror_rows(hand[name], mirror[name], name, f"mirror/{name}")
+        rows += pair_rows(design, hand[name], pair[name], name, f"pair/{name}")
+        rows += loop_rows(hand_loop[name], loop[name], name, f"loop/{name}")
     rows += worst_rows(hand, block)
-
-    for name in POINT_CORNERS:
-        corner = spice.corner(name)
-        figures = hand[name]
-        mirror = testbench.bench_mirror(design, corner, out / "mirror" / name)
-        rows += mirror_rows(figures, mirror, name, f"mirror/{name}")
-        pair = testbench.bench_pair(design, corner, out / "pair" / name, block[name]["vout_cm_v"])
-        rows += pair_rows(design, figures, pair, name, f"pair/{name}")
-
-        # the loop bench couples ideally with one w_in, so the hand figures take the same
-        same = (figures.w_in_cm, figures.w_in_cm, figures.w_bc)
-        loop_hand = equations.corner_figures(design, table, corner, wiring, weights=same, wiring_ff=0.0)
-        loop = testbench.bench_loop(design, corner, out / "loop" / name, figures.w_in_cm, figures.w_bc)
-        rows += loop_rows(design, loop_hand, loop, name, f"loop/{name}")
+    rows += worst_loop_rows(hand_loop, loop)
     return rows
+
+
+def jobs(text):
+    value = int(text)
+    if not 1 <= value <= JOBS:
+        raise argparse.ArgumentTypeError(f"between 1 and {JOBS} ngspice runs at once, not {value}")
+    return value
 
 
 def main(argv=None):
@@ -186,7 +221,7 @@ def main(argv=None):
     parser.add_argument("--design", default="designs/fgamp.toml")
     parser.add_argument("--out", default="build/compare")
     parser.add_argument("--pending", default=str(pending.PENDING))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=jobs, default=2)
     args = parser.parse_args(argv)
 
     try:

@@ -5,6 +5,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from fractions import Fraction
 from numbers import Real
@@ -36,6 +37,8 @@ DIFFERENTIAL_GAIN = 10.0
 DRIFT_LIMIT_UV = 10.0
 # bench times in ns
 TIMES = {"release": 200, "edge": 1, "input_step": 500, "bias_step": 800, "stop": 1100, "settle": 10}
+# ngspice runs of the step check at once
+SPICE_PROCESSES = 3
 
 
 class CouplingError(ValueError):
@@ -151,8 +154,6 @@ def wiring_parts(parasitics, side, drain_gain=0.0, replica_gain=0.0, differentia
     names = SIDES[side]
     # for a differential signal the other side's drain moves by +A times this gate
     other_drain = SIDES[names.other].drain if differential else None
-    if not parasitics.get(side):
-        raise CouplingError(f"the parasitic table has no capacitance on {side}")
     to_input = to_bias = mutual = 0.0
     held = {}
     for other, value in sorted(parasitics[side].items()):
@@ -179,7 +180,8 @@ def gate(design, corner, table, parasitics=None, side="fg1", drain_gain=0.0, rep
     step the wiring to the other side's drain is held. With differential the other gate and the
     other drain move against this side, so the mutual capacitance counts twice and the wiring to
     the other drain takes (1 - A). The switch is taken with its drawn diffusion when the parasitic
-    table is given, because the extracted netlist carries it.
+    table is given, because the extracted netlist carries it. A table made for other quad sizes
+    raises ParasiticError.
     """
     if side not in SIDES:
         raise CouplingError(f"no floating gate {side!r}; fgquad has {', '.join(SIDES)}")
@@ -189,6 +191,7 @@ def gate(design, corner, table, parasitics=None, side="fg1", drain_gain=0.0, rep
     cbc = mim_ff(design[names.cbc].w, design[names.cbc].l, corner, pdk_root)
     if parasitics is None:
         return Gate(side, cin, cbc, held)
+    parasitics_module.check_design(parasitics, design)
     to_input, to_bias, mutual, wiring = wiring_parts(parasitics, side, drain_gain, replica_gain, differential)
     return Gate(side, cin + to_input, cbc + to_bias, {**held, **wiring}, mutual, 2.0 if differential else 1.0)
 
@@ -264,24 +267,67 @@ def fgquad_parasitic_figures(design, table, parasitics, corner):
 
 # the transient check
 
-def render_step(corner, netlist, vbc, pdk_root=None, gain=0.0):
+@dataclass(frozen=True)
+class StepCase:
+    name: str
+    netlist: str
+    side: str = "fg1"
+    corner: str = "tt"
+    gain: float = 0.0
+    names: tuple = ("w_in", "w_bc")
+
+    @property
+    def folder(self):
+        return self.name.replace(" ", "_")
+
+
+# Both gates on both netlists at tt catch a capacitor of FG2 wired to the wrong net. The cap corners
+# catch a wrong sign of the MIM corner shift, which is zero at tt. The differential step has drains
+# that follow the gates and gives w_in only, because a step of vbc moves no drain there.
+STEP_CASES = (
+    StepCase("schematic", "schematic"),
+    StepCase("extracted", "extracted"),
+    StepCase("differential", "extracted", gain=DIFFERENTIAL_GAIN, names=("w_in",)),
+    StepCase("schematic fg2", "schematic", side="fg2"),
+    StepCase("extracted fg2", "extracted", side="fg2"),
+    StepCase("extracted ss_cold", "extracted", corner="ss_cold"),
+    StepCase("extracted ff_hot", "extracted", corner="ff_hot"),
+)
+
+
+def step_inputs(side, gain):
+    """Change of inp and inn at the input step: the probed gate's own input alone, or both apart."""
+    if side not in SIDES:
+        raise CouplingError(f"no floating gate {side!r}; fgquad has {', '.join(SIDES)}")
+    if gain and side != "fg1":
+        raise CouplingError("the differential step probes fg1 only")
+    if gain:
+        return {"inp": STEP_V, "inn": -STEP_V}
+    return {net: STEP_V if net == SIDES[side].input else 0.0 for net in ("inp", "inn")}
+
+
+def render_step(corner, netlist, vbc, pdk_root=None, gain=0.0, side="fg1"):
+    inputs = step_inputs(side, gain)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     template = environment.get_template("coupling_step.spice.j2")
     return template.render(header=spice.header(corner, pdk_root), netlist=Path(netlist).resolve().as_posix(),
-                           drain=DRAIN_V, vcm=VCM_RESET, vbc=round(vbc, 6), step=STEP_V, gain=gain, **TIMES)
+                           drain=DRAIN_V, vcm=VCM_RESET, vbc=round(vbc, 6), step=STEP_V, gain=gain, side=side,
+                           other=SIDES[side].other, inputs=inputs,
+                           stepped=[net for net, change in inputs.items() if change], **TIMES)
 
 
-def run_step(netlist, folder, vbc, corner=None, gain=0.0):
-    """w_in and w_bc of FG1 from the settled changes of the gate in one transient run. With a drain
+def run_step(netlist, folder, vbc, corner=None, gain=0.0, side="fg1"):
+    """w_in and w_bc of one gate from the settled changes of the gate in one transient run. With a drain
     gain the input step is differential and w_in is the differential weight."""
     if not Path(netlist).is_file():
         raise CouplingError(f"{netlist}: no netlist to step (build it first)")
     names = ["w_in", "w_bc", "drift_uv"] + (["w_dm"] if gain else [])
-    found = spice.run(render_step(corner or spice.corner("tt"), netlist, vbc, gain=gain), folder, expect=names)
+    deck = render_step(corner or spice.corner("tt"), netlist, vbc, gain=gain, side=side)
+    found = spice.run(deck, folder, expect=names)
     if abs(found["drift_uv"]) > DRIFT_LIMIT_UV:
-        raise CouplingError(f"{folder}: FG1 drifted {found['drift_uv']:.3g} uV while held, over {DRIFT_LIMIT_UV:g} uV,"
-                            " so the steps do not measure the coupling alone")
+        raise CouplingError(f"{folder}: {side.upper()} drifted {found['drift_uv']:.3g} uV while held, over"
+                            f" {DRIFT_LIMIT_UV:g} uV, so the steps do not measure the coupling alone")
     return {"w_in": found["w_dm"] if gain else found["w_in"], "w_bc": found["w_bc"]}
 
 
@@ -291,53 +337,68 @@ def bias_level(design, table, corner):
     return table.mos(corner.name, m1.type, m1.l, pair_density(design), DRAIN_V, w=m1.w).vgs
 
 
+def run_case(design, table, case, netlist, folder):
+    corner = spice.corner(case.corner)
+    return run_step(netlist, Path(folder) / case.folder, bias_level(design, table, corner), corner, case.gain,
+                    case.side)
+
+
 def step_weights(design, table, folder=RUNS / "step", schematic=SCHEMATIC, extracted=EXTRACTED):
-    """Transient w_in and w_bc at tt, {"schematic": {...}, "extracted": {...}, "differential": {...}}."""
-    corner = spice.corner("tt")
-    vbc = bias_level(design, table, corner)
-    found = {name: run_step(netlist, Path(folder) / name, vbc, corner)
-             for name, netlist in (("schematic", schematic), ("extracted", extracted))}
-    found["differential"] = run_step(extracted, Path(folder) / "differential", vbc, corner, DIFFERENTIAL_GAIN)
-    return found
+    """Transient w_in and w_bc of every step case, {case name: {"w_in": ..., "w_bc": ...}}."""
+    netlists = {"schematic": schematic, "extracted": extracted}
+    with ThreadPoolExecutor(SPICE_PROCESSES) as pool:
+        jobs = {case.name: pool.submit(run_case, design, table, case, netlists[case.netlist], folder)
+                for case in STEP_CASES}
+    return {name: job.result() for name, job in jobs.items()}
 
 
-def _figure(figures, name, where):
+def _figure(figures, name, where, positive=True):
     value = figures.get(name) if isinstance(figures, dict) else None
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value) or value <= 0:
+    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+        raise CouplingError(f"{where}: {name} must be a {'positive' if positive else 'finite'} number, not {value!r}")
+    if positive and value <= 0:
         raise CouplingError(f"{where}: {name} must be a positive number, not {value!r}")
     return value
+
+
+def relative(model, measured):
+    # A miswired gate can measure zero coupling, which is a miss and not a division by zero.
+    return model / measured - 1 if measured else math.inf
 
 
 def misses(model, transient, limit=TOLERANCE, names=("w_in", "w_bc")):
     """Each weight where model and transient differ by more than the limit, relative to the transient."""
     found = []
     for name in names:
-        expected, measured = _figure(model, name, "model"), _figure(transient, name, "transient")
-        difference = expected / measured - 1
+        expected, measured = _figure(model, name, "model"), _figure(transient, name, "transient", positive=False)
+        difference = relative(expected, measured)
         # the limit itself passes; the margin absorbs the rounding of a difference taken at exactly the limit
-        if abs(difference) > limit + 1e-12:
+        if not abs(difference) <= limit + 1e-12:
             found.append(f"{name}: model {expected:.5f}, transient {measured:.5f}, {100 * difference:+.2f}%"
                          f" against {100 * limit:g}%")
     return found
 
 
+def model_weights(design, table, parasitics, case):
+    point = gate(design, spice.corner(case.corner), table, parasitics if case.netlist == "extracted" else None,
+                 side=case.side, drain_gain=case.gain, differential=bool(case.gain))
+    return {name: getattr(point, name) for name in case.names}
+
+
 def check_step(design, table, parasitics, transient, limit=TOLERANCE, plate_limit=PLATE_TOLERANCE):
-    """Model against transient at tt: both netlists with held drains, and the extracted one with a
-    differential step and drains that follow it (w_in only, as vbc moves no drain there). Returns rows
-    (case, name, model, transient, %) and misses."""
-    corner = spice.corner("tt")
+    """Model against transient for every step case, with the wide limit and then the plate bar. Returns
+    rows (case, name, model, transient, %) and misses. A case without transient figures fails."""
     rows, found = [], []
-    cases = [("schematic", None, {}, ("w_in", "w_bc")), ("extracted", parasitics, {}, ("w_in", "w_bc")),
-             ("differential", parasitics, {"drain_gain": DIFFERENTIAL_GAIN, "differential": True}, ("w_in",))]
-    for case, wiring, options, names in cases:
-        point = gate(design, corner, table, wiring, **options)
-        model = {name: getattr(point, name) for name in names}
-        measured = transient.get(case)
-        found += [f"{case} {miss}" for miss in misses(model, measured, limit, names)]
-        found += [f"{case} plate bar {miss}" for miss in misses(model, measured, plate_limit, names)
-                  if not misses(model, measured, limit, names)]
-        for name in names:
-            rows.append((case, name, model[name], measured[name], 100 * (model[name] / measured[name] - 1)))
+    for case in STEP_CASES:
+        if not isinstance(transient, dict) or case.name not in transient:
+            raise CouplingError(f"no transient figures for the step case '{case.name}'")
+        model, measured = model_weights(design, table, parasitics, case), transient[case.name]
+        wide = misses(model, measured, limit, case.names)
+        found += [f"{case.name} {miss}" for miss in wide]
+        if not wide:
+            found += [f"{case.name} plate bar {miss}" for miss in misses(model, measured, plate_limit, case.names)]
+        rows += [(case.name, name, model[name], measured[name], 100 * relative(model[name], measured[name]))
+                 for name in case.names]
     return rows, found
 
 
@@ -391,7 +452,7 @@ def corner_table(schematic, extracted):
 
 
 def step_table(rows):
-    return text_table(("netlist", "weight", "model", "transient", "difference %"),
+    return text_table(("case", "weight", "model", "transient", "difference %"),
                       [(case, name, f"{model:.5f}", f"{measured:.5f}", f"{difference:+.3f}")
                        for case, name, model, measured, difference in rows])
 
@@ -401,7 +462,7 @@ def main(argv=None):
     parser.add_argument("--design", default=str(DESIGN))
     parser.add_argument("--parasitics", default=str(parasitics_module.TABLE))
     parser.add_argument("--devices", help="device table (default: the package's)")
-    parser.add_argument("--step", action="store_true", help="also run the transient check at tt (two ngspice runs)")
+    parser.add_argument("--step", action="store_true", help="also run the transient check (seven ngspice runs, three at once)")
     parser.add_argument("--out", default=str(RUNS / "step"), help="run folder of the transient check")
     args = parser.parse_args(argv)
 
@@ -409,6 +470,7 @@ def main(argv=None):
         point = design_module.load(args.design)
         table = devices.load(args.devices)
         wiring = parasitics_module.read_table(args.parasitics)
+        parasitics_module.check_design(wiring, point)
         print("Kim et al., three-input neuron-MOSFET (Section II.2, Equations 1 and 2)\n")
         print(kim_table())
         print("\nHorita et al. parasitics (Section 6, Tables 2 and 3) beside fgquad\n")
@@ -418,7 +480,7 @@ def main(argv=None):
         if not args.step:
             return 0
         rows, found = check_step(point, table, wiring, step_weights(point, table, args.out))
-        print(f"\nTransient steps of inp and vbc at tt against the model ({args.out})\n")
+        print(f"\nTransient steps of each gate's input and of vbc against the model ({args.out})\n")
         print(step_table(rows))
         for miss in found:
             print(f"coupling: miss: {miss}", file=sys.stderr)

@@ -72,6 +72,7 @@ class Figures:
     pair_deviation_pct: float
     vbc_v: dict
     headroom_v: dict
+    pair_deviation_reset_pct: float = math.nan
     w_in_dm: float = math.nan
     w_in_cm: float = math.nan
     w_bc: float = math.nan
@@ -159,6 +160,18 @@ def vbc_range(vfg, w_in, w_bc, resets=(VCM_RESET - VCM_RESET_TOLERANCE, VCM_RESE
     """VBC = VFG* - (w_in / w_bc)(Vcm - Vcm,reset) at both ends of the CM range, for each reset level."""
     ratio = w_in / w_bc
     return {(reset, vcm): vfg - ratio * (vcm - reset) for reset in resets for vcm in VCM_RANGE}
+
+
+def pair_deviation(design, ipair, gm_id, w_bc, ranges, resets=None):
+    """Largest deviation of the pair current from its nominal over the CM range, in %, for the reset
+    levels given (all of the VBC table by default). A VBC that A cannot reach leaves the gates off by
+    the shortfall times w_bc."""
+    low, high = design.ea["out_low_v"], design.ea["out_high_v"]
+    chosen = [v for (reset, vcm), v in ranges.items() if resets is None or reset in resets]
+    if not chosen:
+        raise EquationError("no VBC at the reset levels asked for")
+    shortfall = max(max(low - v, v - high, 0.0) for v in chosen)
+    return abs(ipair / design.ipair_nominal_ua - 1) * 100 + 100 * gm_id * w_bc * shortfall
 
 
 def loop_gain(design, gm_rep, gds_rep, rx, w_bc, r_ref=0.0, frequency=FREQUENCY_HZ):
@@ -251,11 +264,10 @@ def corner_figures(design, table, corner, parasitics=None, weights=None, cload_f
 
     mirror = mirror_error(table, name, design, vdd)
     ranges = vbc_range(prep.vgs, w_in_cm, w_bc)
-    shortfall = max(max(design.ea["out_low_v"] - v, v - design.ea["out_high_v"], 0.0) for v in ranges.values())
     # N x IB, with the mirror's error on IB and the pair's drains at the output CM against the replicas' at VREF
     ipair = design.ratio * design.ib_ua * (1 + mirror[design.mirror] / 100) * (1 + p1.gds_id * (vout - vref))
-    # a VBC that A cannot reach leaves the gates off by the shortfall times w_bc
-    deviation = abs(ipair / design.ipair_nominal_ua - 1) * 100 + 100 * p1.gm_id * w_bc * shortfall
+    deviation = pair_deviation(design, ipair, p1.gm_id, w_bc, ranges)
+    deviation_reset = pair_deviation(design, ipair, p1.gm_id, w_bc, ranges, (VCM_RESET,))
 
     # A's input pair at a lower density than the loads
     density_in = (load.i3 / (m3.w * m3.fingers)) / design.ea["input_density_ratio"]
@@ -268,7 +280,8 @@ def corner_figures(design, table, corner, parasitics=None, weights=None, cload_f
         rcm_kohm=rcm / 1e3, rx_kohm=rx / 1e3, rout_kohm=rout / 1e3, cout_ff=cout,
         adm_db=20 * math.log10(adm), bw_mhz=bw / 1e6, t_10k=abs(t),
         acm_db=20 * math.log10(acm), cmrr_db=20 * math.log10(cmrr),
-        mirror_error_pct=mirror, pair_deviation_pct=deviation, vbc_v=ranges, headroom_v=margins,
+        mirror_error_pct=mirror, pair_deviation_pct=deviation, pair_deviation_reset_pct=deviation_reset,
+        vbc_v=ranges, headroom_v=margins,
         w_in_dm=w_in, w_in_cm=w_in_cm, w_bc=w_bc)
 
 

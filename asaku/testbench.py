@@ -1,6 +1,7 @@
 """ngspice benches of fgamp's blocks that the hand equations are compared with."""
 
 from concurrent.futures import ThreadPoolExecutor
+from numbers import Real
 from pathlib import Path
 
 import jinja2
@@ -31,6 +32,18 @@ LOOP_FIGURES = ["vfg_reset_v", "ipair_ua", "irep_ua", "vbc_v", "vout_cm_v", "vre
                 "t_phase_deg", "rx_kohm", "rcm_kohm", "vbc_cm035_v", "ipair_cm035_ua", "vbc_cm080_v",
                 "ipair_cm080_ua", "ipair_dev_pct"]
 PAIR_FIGURES = ["ipair_ua", "irep_ua", "vds_pair_v", "vds_rep_v", "vfg_v", "gds1_us", "id1_ua"]
+FGBLOCK1_FIGURES = ["ipair_ua", "adm_signed", "adm_db", "wdm", "gate_gain", "fg1_drift_uv", "fg2_drift_uv",
+                    "settling_ppm"]
+
+LOAD_DEVICES = {name: BLOCK1_DEVICES[name] for name in ("M3", "M4", "M3d", "M4d", "RCM1", "RCM2")}
+FGQUAD_PORTS = ["d1", "d2", "vsp", "x", "inp", "inn", "vbc", "rst", "vss"]
+# half of the differential step on each input, in V
+FGBLOCK1_HALF_STEP = 2.5e-3
+# bench times in ns: supply ramp, release of rst, the step, and the two reads that show the outputs settled
+FGBLOCK1_TIMES = {"ramp": 100, "release": 300, "fall": 10, "step": 500, "edge": 1, "settle": 10,
+                  "early": 620, "late": 660}
+FGBLOCK1_PAIR_TOLERANCE = 0.02
+FGBLOCK1_SETTLE_TOLERANCE = 1e-3
 
 
 class BenchError(spice.SpiceError):
@@ -102,13 +115,53 @@ def bench_loop(point, corner, folder, w_in, w_bc, vcm_reset=VCM_RESET, ea_gain=1
     return _run(deck, folder, LOOP_FIGURES)
 
 
+def inside_supply(bench, name, level, corner):
+    if isinstance(level, bool) or not isinstance(level, Real) or not 0 < level < corner.vdd:
+        raise BenchError(f"{bench}: {name} = {level} V lies outside the supply at {corner.name}")
+
+
 def bench_pair(point, corner, folder, vout_cm):
     require(point, {"M1": NFET, "M2": NFET, "M3": PFET, "M3d": PFET} | REPLICA_DEVICES, "bench_pair")
-    if not 0 < vout_cm < corner.vdd:
-        raise BenchError(f"bench_pair: vout_cm = {vout_cm} V lies outside the supply at {corner.name}")
+    inside_supply("bench_pair", "vout_cm", vout_cm, corner)
     deck = render("bench_pair", point, corner, vout_cm=vout_cm, ib=point.ib_ua * 1e-6,
                   iref=reference_current(point))
     return _run(deck, folder, PAIR_FIGURES)
+
+
+def fgquad_netlist(path):
+    """Absolute path of a netlist whose fgquad has the ports that bench_fgblock1 wires, in that order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"{path}: cannot read the fgquad netlist ({error}); build it first") from None
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "fgquad"]:
+            if words[2:] != FGQUAD_PORTS:
+                raise BenchError(f"{path}: fgquad has the ports {' '.join(words[2:]) or '(none)'}, "
+                                 f"not {' '.join(FGQUAD_PORTS)}")
+            return path.resolve()
+    raise BenchError(f"{path}: no .subckt fgquad in the netlist")
+
+
+def fgblock1_deck(point, corner, netlist, vbc, vref, target_ua=None, cload=CLOAD, times=None,
+                  settle_tolerance=FGBLOCK1_SETTLE_TOLERANCE):
+    """The bench_fgblock1 deck. times and settle_tolerance override the bench's own for the tests of its checks."""
+    require(point, LOAD_DEVICES, "bench_fgblock1")
+    inside_supply("bench_fgblock1", "vbc", vbc, corner)
+    inside_supply("bench_fgblock1", "vref", vref, corner)
+    path = fgquad_netlist(netlist)
+    target = (point.ipair_nominal_ua if target_ua is None else target_ua) * 1e-6
+    return render("bench_fgblock1", point, corner, netlist=path.as_posix(), vbc=round(vbc, 9),
+                  vref=round(vref, 9), target=target, cload=cload, vcm=VCM_RESET, half_step=FGBLOCK1_HALF_STEP,
+                  pair_tolerance=FGBLOCK1_PAIR_TOLERANCE, settle_tolerance=settle_tolerance,
+                  **(FGBLOCK1_TIMES | (times or {})))
+
+
+def bench_fgblock1(point, corner, folder, netlist, vbc, vref, target_ua=None, cload=CLOAD):
+    deck = fgblock1_deck(point, corner, netlist, vbc, vref, target_ua, cload)
+    return _run(deck, folder, FGBLOCK1_FIGURES)
 
 
 def run_corners(function, corners, folder, jobs=3, **arguments):

@@ -223,19 +223,20 @@ def test_check_passes_on_committed_tables(tmp_path, capsys):
 
 
 @ngspice
-def test_check_fails_on_a_changed_copy(tmp_path, capsys):
+@pytest.mark.parametrize("checked, changed", [("tt", "tt"), ("all", "fs_hot")])
+def test_check_fails_on_a_changed_copy(tmp_path, capsys, checked, changed):
     copy = tmp_path / "data"
     copy.mkdir()
     for name in (devices.MOS_FILE, devices.RESISTOR_FILE, devices.SWITCH_FILE):
         shutil.copy(DATA / name, copy / name)
     lines = (copy / devices.MOS_FILE).read_text().splitlines(keepends=True)
-    start = f"tt,pfet_01v8_lvt,0.8,0.7,{characterise.DRAINS[-1]:g},1,"
+    start = f"{changed},pfet_01v8_lvt,0.8,0.7,{characterise.DRAINS[-1]:g},1,"
     number = next(index for index, line in enumerate(lines) if line.startswith(start))
     fields = lines[number].rstrip("\n").split(",")
     fields[7] = f"{float(fields[7]) * 1.01:.5g}"
     lines[number] = ",".join(fields) + "\n"
     (copy / devices.MOS_FILE).write_text("".join(lines))
-    assert characterise.main(["--check", "tt", "--out", str(tmp_path / "run"), "--data", str(copy),
+    assert characterise.main(["--check", checked, "--out", str(tmp_path / "run"), "--data", str(copy),
                               "--limits", str(LIMITS), "--design", str(DESIGN)]) == 1
     error = capsys.readouterr().err
     assert "gm_id differs" in error and ",".join(fields) in error

@@ -11,32 +11,32 @@ from test_equations import figure
 # tolerances at and just past their limits
 
 @pytest.mark.parametrize("kind, hand, simulated, holds", [
-    ("gm", 110.0, 100.0, True),
-    ("gm", 110.1, 100.0, False),
-    ("gm", 89.9, 100.0, False),
-    ("current", 28.56, 28.0, True),
-    ("current", 28.57, 28.0, False),
-    ("cmrr", 63.0, 60.0, True),
-    ("cmrr", 56.99, 60.0, False),
-    ("vbc", 0.23, 0.2, True),
-    ("vbc", 0.2301, 0.2, False),
-    ("headroom", 0.7799, 0.76, True),
-    ("headroom", 0.7401, 0.76, True),
-    ("headroom", 0.7399, 0.76, False),
-    # small errors: the absolute 0.5 point holds where 25% would not
-    ("mirror_error", 0.5, 0.0, True),
-    ("mirror_error", 0.51, 0.0, False),
-    ("mirror_error", 12.5, 10.0, True),
-    ("mirror_error", 12.6, 10.0, False),
+    ("gm", 104.99, 100.0, True),
+    ("gm", 105.01, 100.0, False),
+    ("gm", 94.99, 100.0, False),
+    ("current", 28.279, 28.0, True),
+    ("current", 28.281, 28.0, False),
+    ("cmrr", 61.49, 60.0, True),
+    ("cmrr", 58.49, 60.0, False),
+    ("gain", 20.49, 20.0, True),
+    ("gain", 19.49, 20.0, False),
+    ("vbc", 0.2099, 0.2, True),
+    ("vbc", 0.2101, 0.2, False),
+    ("headroom", 0.7699, 0.76, True),
+    ("headroom", 0.7501, 0.76, True),
+    ("headroom", 0.7499, 0.76, False),
+    # small errors: the absolute 0.3 point holds where 15% would not
+    ("mirror_error", 0.3, 0.0, True),
+    ("mirror_error", 0.31, 0.0, False),
+    ("mirror_error", 11.49, 10.0, True),
+    ("mirror_error", 11.51, 10.0, False),
 ])
 def test_tolerance_edges(kind, hand, simulated, holds):
     assert Row(kind, "tt", hand, simulated, "").holds is holds
 
 
-@pytest.mark.parametrize("difference_db, holds", [(20 * math.log10(1.2) - 1e-9, True), (1.6, False),
-                                                 (-20 * math.log10(1.2) + 1e-9, True), (-1.6, False)])
-def test_gain_is_held_as_a_ratio(difference_db, holds):
-    assert Row("gain", "tt", 20.0 + difference_db, 20.0, "").holds is holds
+def test_every_kind_has_a_unit():
+    assert set(compare.TOLERANCE) == set(compare.UNITS)
 
 
 @pytest.mark.parametrize("hand, simulated", [(math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0)])
@@ -120,5 +120,33 @@ def test_command_without_design_fails(tmp_path, capsys):
 
 def test_table_marks_misses():
     text = compare.table([Row("gm", "tt", 100.0, 100.0, "block1/tt"), Row("gm", "ff_hot", 150.0, 100.0, "block1/ff_hot")])
-    assert "| gm | tt | 100 | 100 | +0 | 10% | holds | block1/tt |" in text
+    assert "| gm | tt | 100 | 100 | +0 | 5% | holds | block1/tt |" in text
     assert "| miss |" in text.splitlines()[-1]
+
+
+# worst corners of the loop, both orders
+
+@pytest.mark.parametrize("order", [("sf_hot", "ff_hot"), ("ff_hot", "sf_hot")])
+def test_worst_vbc_low_and_high(order):
+    low = {"sf_hot": 0.16, "ff_hot": 0.17}
+    high = {"sf_hot": 0.85, "ff_hot": 0.84}
+    hand = {name: figure(name, vbc_v={(0.625, 0.8): low[name], (0.625, 0.35): high[name]}) for name in order}
+    bench = {name: {"cmrr_db": 60.0, "vbc_cm080_v": low[name] + 0.001, "vbc_cm035_v": high[name]} for name in order}
+    cmrr, bottom, top = compare.worst_loop_rows(hand, bench)
+    assert bottom.note == "equations sf_hot, ngspice sf_hot" and bottom.holds
+    assert top.note == "equations sf_hot, ngspice sf_hot" and top.holds
+    assert bottom.key != top.key
+
+
+def test_worst_rows_need_the_same_corners():
+    hand = {"tt": figure("tt"), "ff_hot": figure("ff_hot")}
+    with pytest.raises(compare.CompareError, match="different corners"):
+        compare.worst_row("worst_cmrr", hand, {"tt": 60.0}, lambda f: f.cmrr_db)
+
+
+@pytest.mark.parametrize("text", ["0", "4", "-1"])
+def test_jobs_outside_the_machine_rule_fail(text, capsys):
+    with pytest.raises(SystemExit) as caught:
+        compare.main(["--jobs", text])
+    assert caught.value.code == 2
+    assert "between 1 and 3" in capsys.readouterr().err

@@ -21,6 +21,7 @@ def figure(corner="tt", **changes):
 
 
 class Point:
+    ipair_nominal_ua = 28.0
     ea = {"a0_db": 60.0, "gbw_mhz": 1.6, "out_low_v": 0.1, "out_high_v": 1.25, "input_density_ratio": 20.0}
 
 
@@ -256,3 +257,17 @@ def test_listed_budget_that_holds_is_stale(tmp_path, capsys):
     listed.write_text("asaku:budget:bw_mhz  listed by mistake\n")
     assert equations.main(["--pending", str(listed)]) == 1
     assert "asaku:budget:bw_mhz: listed" in capsys.readouterr().out
+
+
+def test_pair_deviation_by_hand():
+    # 0.05 V short of A's low end at the 0.60 V reset: 100 x 20 /V x 0.37 x 0.05 = 37 points
+    ranges = {(0.6, 0.8): 0.05, (0.6, 0.35): 0.8, (0.625, 0.8): 0.15, (0.625, 0.35): 0.85}
+    everything = equations.pair_deviation(Point, 28.28, 20.0, 0.37, ranges)
+    nominal_reset = equations.pair_deviation(Point, 28.28, 20.0, 0.37, ranges, (0.625,))
+    assert everything == pytest.approx(1.0 + 37.0)
+    assert nominal_reset == pytest.approx(1.0)
+
+
+def test_pair_deviation_at_an_unknown_reset_fails():
+    with pytest.raises(EquationError, match="no VBC"):
+        equations.pair_deviation(Point, 28.0, 20.0, 0.37, {(0.625, 0.8): 0.2}, (0.7,))

@@ -14,14 +14,15 @@ let {{ vector }} = {{ vector }} + {{ scale }} * @m.x{{ (name or device.name) | l
 {%- endfor %}
 {%- endmacro %}
 
-{#- Block I: the pair, the split loads and the common-mode sense. The 0 V
-    sources beside RCM1 and RCM2 read the resistor current in AC. -#}
-{% macro block1(devices, gate1, gate2, cload) -%}
+{% macro pair(devices, gate1, gate2) -%}
 * input pair, sources on vsp
 {{- fingers(devices.M1, "outn", gate1, "vsp", "0") }}
 {{- fingers(devices.M2, "outp", gate2, "vsp", "0") }}
 Vsp vsp 0 0
+{%- endmacro %}
 
+{#- The 0 V sources beside RCM1 and RCM2 read the resistor current in AC. -#}
+{% macro loads(devices, cload) -%}
 * loads: current-source part on the sense midpoint, diode part beside it
 {{- fingers(devices.M3, "outn", "cm", "vdd", "vdd") }}
 {{- fingers(devices.M3d, "outn", "outn", "vdd", "vdd") }}
@@ -36,6 +37,13 @@ Vrcm2 rcm2 cm 0
 
 Cloadn outn 0 {{ cload }}
 Cloadp outp 0 {{ cload }}
+{%- endmacro %}
+
+{#- Block I: the pair, the split loads and the common-mode sense. -#}
+{% macro block1(devices, gate1, gate2, cload) -%}
+{{ pair(devices, gate1, gate2) }}
+
+{{ loads(devices, cload) }}
 {%- endmacro %}
 
 {#- VREF: a diode-connected pfet of the M3d size at the load current density. -#}
