@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -178,6 +179,16 @@ def loop_hand(design, table, corners, wiring, hand):
             for corner in corners}
 
 
+def each_corner(function, corners, jobs):
+    """function(corner) at every corner, at most jobs at once. Returns {corner name: result}."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {corner.name: pool.submit(function, corner) for corner in corners}
+    failed = [f"{name}: {future.exception()}" for name, future in futures.items() if future.exception()]
+    if failed:
+        raise CompareError("; ".join(failed))
+    return {name: future.result() for name, future in futures.items()}
+
+
 def run(design, out, jobs=2):
     """Every comparison at every corner. Returns the rows."""
     table_ = devices.load()
@@ -189,12 +200,12 @@ def run(design, out, jobs=2):
     hand = equations.all_corners(design, table_, corners, wiring, wiring_ff=0.0)
     block = testbench.run_corners(testbench.bench_block1, corners, out / "block1", jobs, point=design)
     mirror = testbench.run_corners(testbench.bench_mirror, corners, out / "mirror", jobs, point=design)
-    pair = {corner.name: testbench.bench_pair(design, corner, out / "pair" / corner.name, block[corner.name]["vout_cm_v"])
-            for corner in corners}
+    pair = each_corner(lambda corner: testbench.bench_pair(design, corner, out / "pair" / corner.name,
+                                                           block[corner.name]["vout_cm_v"]), corners, jobs)
     hand_loop = loop_hand(design, table_, corners, wiring, hand)
-    loop = {corner.name: testbench.bench_loop(design, corner, out / "loop" / corner.name,
-                                              hand[corner.name].w_in_cm, hand[corner.name].w_bc)
-            for corner in corners}
+    loop = each_corner(lambda corner: testbench.bench_loop(design, corner, out / "loop" / corner.name,
+                                                           hand[corner.name].w_in_cm, hand[corner.name].w_bc),
+                       corners, jobs)
 
     rows = []
     for corner in corners:

@@ -1,11 +1,12 @@
 import math
+import re
 import shutil
 from fractions import Fraction
 from pathlib import Path
 
 import pytest
 
-from asaku import coupling, devices, parasitics, spice
+from asaku import coupling, devices, kit, parasitics, spice
 from asaku import design as design_module
 from asaku.coupling import CouplingError
 
@@ -181,10 +182,23 @@ def test_second_gate(design, stand_in, wiring, tt):
     assert gate.held["wiring to vss"] == 6.0 and gate.mutual == 4.0
 
 
-def test_unknown_side_and_missing_wiring_fail(design, stand_in, tt):
+def test_unknown_side_fails(design, stand_in, tt):
     assert "no floating gate 'fg3'" in failure(coupling.gate, design, tt, stand_in, side="fg3")
-    message = failure(coupling.gate, design, tt, stand_in, {"fg2": {"vss": 1.0}})
-    assert "no capacitance on fg1" in message
+
+
+def test_wiring_without_its_quad_sizes_fails(design, stand_in, tt):
+    with pytest.raises(parasitics.ParasiticError, match="no quad size line"):
+        coupling.gate(design, tt, stand_in, {"fg1": {"vss": 1.0}, "fg2": {"vss": 1.0}})
+
+
+def test_stale_wiring_fails(write_variant, stand_in, wiring, tt):
+    path = write_variant({"device": {"Cin1": {"w": 16.0, "l": 16.0}, "Cin2": {"w": 16.0, "l": 16.0}}})
+    with pytest.raises(parasitics.ParasiticError) as caught:
+        coupling.gate(design_module.load(path), tt, stand_in, wiring)
+    message = str(caught.value)
+    assert "made for Cin1 cap_mim_m3_1 14/14" in message and "rerun python3 -m asaku.parasitics" in message
+    # the schematic gate of the same point needs no table
+    assert coupling.gate(design_module.load(path), tt, stand_in).cin > CIN_NOM
 
 
 def two_gate_response(first, second, first_source, second_source):
@@ -243,16 +257,24 @@ def test_past_the_limit_misses_with_both_figures(name, factor):
 
 @pytest.mark.parametrize("model, transient, fragment", [
     ({"w_in": 0.5}, TRANSIENT, "model: w_bc must be a positive number, not None"),
-    (TRANSIENT, {"w_in": 0.5, "w_bc": "0.4"}, "transient: w_bc must be a positive number, not '0.4'"),
-    (TRANSIENT, {"w_in": 0.0, "w_bc": 0.4}, "transient: w_in must be a positive number, not 0.0"),
-    (TRANSIENT, {"w_in": math.nan, "w_bc": 0.4}, "transient: w_in must be a positive number, not nan"),
-    (TRANSIENT, None, "transient: w_in must be a positive number, not None"),
+    (TRANSIENT, {"w_in": 0.5, "w_bc": "0.4"}, "transient: w_bc must be a finite number, not '0.4'"),
+    ({"w_in": 0.0, "w_bc": 0.4}, TRANSIENT, "model: w_in must be a positive number, not 0.0"),
+    (TRANSIENT, {"w_in": math.nan, "w_bc": 0.4}, "transient: w_in must be a finite number, not nan"),
+    (TRANSIENT, {"w_in": True, "w_bc": 0.4}, "transient: w_in must be a finite number, not True"),
+    (TRANSIENT, None, "transient: w_in must be a finite number, not None"),
 ])
 def test_missing_or_garbled_figure_fails(model, transient, fragment):
     assert fragment in failure(coupling.misses, model, transient)
 
 
-# the transient check at tt: two ngspice runs on the real device table
+@pytest.mark.parametrize("measured", [0.0, -0.001, 1e-6])
+def test_no_coupling_is_a_miss(measured):
+    # a miswired gate measures about zero, which is a miss with both figures and not an error
+    found = coupling.misses(TRANSIENT, {"w_in": measured, "w_bc": 0.4})
+    assert len(found) == 1 and found[0].startswith(f"w_in: model 0.50000, transient {measured:.5f}")
+
+
+# the transient check: one ngspice run per step case, on the real device table
 
 @pytest.fixture(scope="module")
 def real():
@@ -274,6 +296,67 @@ def test_step_agrees_with_the_model(design, real, committed_wiring, transient):
     rows, found = coupling.check_step(design, real, committed_wiring, transient)
     print("\n" + coupling.step_table(rows))
     assert found == []
+    assert [row[:2] for row in rows] == [(case.name, name) for case in coupling.STEP_CASES for name in case.names]
+
+
+def test_step_covers_both_gates_and_the_cap_corners():
+    cases = {(case.netlist, case.side, case.corner, bool(case.gain)) for case in coupling.STEP_CASES}
+    assert cases == {("schematic", "fg1", "tt", False), ("extracted", "fg1", "tt", False),
+                     ("extracted", "fg1", "tt", True), ("schematic", "fg2", "tt", False),
+                     ("extracted", "fg2", "tt", False), ("extracted", "fg1", "ss_cold", False),
+                     ("extracted", "fg1", "ff_hot", False)}
+    assert (spice.corner("ss_cold").cap, spice.corner("ff_hot").cap) == ("high", "low")
+
+
+@pytest.mark.parametrize("name", [case.name for case in coupling.STEP_CASES])
+def test_missing_step_case_fails(design, real, committed_wiring, transient, name):
+    partial = {case: figures for case, figures in transient.items() if case != name}
+    assert f"no transient figures for the step case '{name}'" in failure(
+        coupling.check_step, design, real, committed_wiring, partial)
+
+
+def test_step_sees_the_corners(transient):
+    # cap high at ss_cold puts more of the gate on Cin, cap low at ff_hot less
+    w_in = {case: transient[case]["w_in"] for case in ("extracted ss_cold", "extracted", "extracted ff_hot")}
+    assert w_in["extracted ss_cold"] > w_in["extracted"] > w_in["extracted ff_hot"]
+
+
+def flipped_corner_parameter(text, name, path):
+    """kit.corner_parameter with the corner shift taken the wrong way."""
+    number = kit.NUMBER
+    pattern = rf"^\.param\s+{name}\s*=\s*\{{\s*{number}\s*\+\s*corner_factor\s*\*\s*{number}"
+    found = [re.match(pattern, line.strip()) for line in text.splitlines()]
+    base, shift = next((match.group(1), match.group(2)) for match in found if match)
+    return float(base) - float(shift)
+
+
+def test_wrong_sign_of_the_cap_corner_shows_at_the_cap_corners(design, real, committed_wiring, transient, monkeypatch):
+    monkeypatch.setattr(kit, "corner_parameter", flipped_corner_parameter)
+    rows, found = coupling.check_step(design, real, committed_wiring, transient)
+    shifts = {(case, name): difference for case, name, model, measured, difference in rows}
+    print("\nflipped cap shift: " + ", ".join(f"{case} {name} {shifts[case, name]:+.2f}%" for case in
+                                             ("extracted ss_cold", "extracted ff_hot") for name in ("w_in", "w_bc")))
+    # the shift is zero at tt, so only the plate bar at the cap corners sees it
+    assert sorted(miss.split(":")[0] for miss in found) == [
+        "extracted ff_hot plate bar w_bc", "extracted ff_hot plate bar w_in",
+        "extracted ss_cold plate bar w_bc", "extracted ss_cold plate bar w_in"]
+
+
+@pytest.mark.parametrize("wiring_line, wrong_line, missed", [
+    ("XCin2 fg2 inn ", "XCin2 fg2 inp ", "schematic fg2 w_in"),
+    ("XCbc2 fg2 vbc ", "XCbc2 fg2 rst ", "schematic fg2 w_bc"),
+])
+def test_miswired_second_gate_misses(design, real, committed_wiring, transient, tmp_path, wiring_line, wrong_line,
+                                     missed):
+    text = (ROOT / coupling.SCHEMATIC).read_text()
+    assert wiring_line in text
+    netlist = tmp_path / "fgquad.spice"
+    netlist.write_text(text.replace(wiring_line, wrong_line))
+    case = next(case for case in coupling.STEP_CASES if case.name == "schematic fg2")
+    found_case = coupling.run_case(design, real, case, netlist, RUNS / "miswired" / wrong_line.split()[0])
+    rows, found = coupling.check_step(design, real, committed_wiring, dict(transient, **{case.name: found_case}))
+    print(f"\n{wrong_line.strip()}: {found}")
+    assert [miss.split(":")[0] for miss in found] == [missed]
 
 
 def test_step_sees_the_parasitics(transient):
@@ -313,16 +396,23 @@ def test_swapped_plates_miss_the_plate_bar(design, real, committed_wiring, trans
     assert [miss.split(":")[0] for miss in found] == ["w_in", "w_bc"]
 
 
-@pytest.mark.parametrize("factor, missed", [(1.0049, False), (1.0051, True), (0.9951, False), (0.9949, True)])
-def test_plate_bar_edges(design, stand_in, tt, factor, missed):
-    gate = coupling.gate(design, tt, stand_in)
-    model = {"w_in": gate.w_in, "w_bc": gate.w_bc}
-    differential = coupling.gate(design, tt, stand_in, drain_gain=coupling.DIFFERENTIAL_GAIN, differential=True)
-    transient = {"schematic": {"w_in": gate.w_in / factor, "w_bc": gate.w_bc}, "extracted": model,
-                 "differential": {"w_in": differential.w_in}}
-    rows, found = coupling.check_step(design, stand_in, None, transient)
-    assert bool(found) is missed
-    assert all("plate bar" in miss for miss in found)
+def model_transient(design, table, wiring):
+    """Transient figures equal to the model's, for every step case."""
+    return {case.name: coupling.model_weights(design, table, wiring, case) for case in coupling.STEP_CASES}
+
+
+@pytest.mark.parametrize("case, name", [("schematic", "w_in"), ("extracted fg2", "w_bc"),
+                                        ("extracted ff_hot", "w_in"), ("differential", "w_in")])
+@pytest.mark.parametrize("factor, missed", [(1.0049, None), (1.005, None), (1.0051, "plate bar"),
+                                            (0.9951, None), (0.995, None), (0.9949, "plate bar"),
+                                            (1.029, "plate bar"), (1.03, "plate bar"), (1.031, ""),
+                                            (0.971, "plate bar"), (0.97, "plate bar"), (0.969, "")])
+def test_bar_edges_of_each_case(design, real, committed_wiring, case, name, factor, missed):
+    transient = model_transient(design, real, committed_wiring)
+    transient[case] = dict(transient[case], **{name: transient[case][name] / factor})
+    rows, found = coupling.check_step(design, real, committed_wiring, transient)
+    expected = [] if missed is None else [" ".join(part for part in (case, missed, name) if part)]
+    assert [miss.split(":")[0] for miss in found] == expected
 
 
 @pytest.fixture
@@ -383,9 +473,62 @@ def test_drift_at_the_limit_counts(monkeypatch, tmp_path):
 def test_step_deck_steps_inp_then_vbc(tt):
     deck = coupling.render_step(tt, ROOT / coupling.SCHEMATIC, 0.5267)
     assert "Vinp inp 0 PWL(0 0.625 500n 0.625 501n 0.635)" in deck
+    assert "\nVinn inn 0 0.625\n" in deck
     assert "Vbc vbc 0 PWL(0 0.5267 800n 0.5267 801n 0.5367)" in deck
     assert "Vrst rst 0 PWL(0 {vdd} 200n {vdd} 201n 0)" in deck
-    assert spice.header(tt) in deck and "v(xq.fg1)" in deck
+    assert spice.header(tt) in deck and "v(xq.fg1)" in deck and "fg2" not in deck
+
+
+def test_step_deck_of_the_second_gate(tt):
+    deck = coupling.render_step(tt, ROOT / coupling.SCHEMATIC, 0.5267, side="fg2")
+    assert "Vinn inn 0 PWL(0 0.625 500n 0.625 501n 0.635)" in deck and "\nVinp inp 0 0.625\n" in deck
+    assert "find v(xq.fg2) at=490n" in deck and "v(xq.fg1)" not in deck
+
+
+def test_differential_deck_steps_both_inputs_apart(tt):
+    deck = coupling.render_step(tt, ROOT / coupling.EXTRACTED, 0.5267, gain=10.0)
+    assert "Vinp inp 0 PWL(0 0.625 500n 0.625 501n 0.635)" in deck
+    assert "Vinn inn 0 PWL(0 0.625 500n 0.625 501n 0.615)" in deck
+    assert "find v(xq.fg1) at=490n" in deck and "other_input find v(xq.fg2)" in deck
+
+
+@pytest.mark.parametrize("side, gain, fragment", [("fg3", 0.0, "no floating gate 'fg3'"),
+                                                   ("fg2", 10.0, "the differential step probes fg1 only")])
+def test_step_deck_of_an_unknown_case_fails(tt, side, gain, fragment):
+    assert fragment in failure(coupling.render_step, tt, ROOT / coupling.SCHEMATIC, 0.5, gain=gain, side=side)
+
+
+def test_each_case_runs_once_at_its_own_corner_and_bias(design, real, monkeypatch, tmp_path):
+    decks = {}
+
+    def record(deck, folder, expect):
+        decks[Path(folder).name] = deck
+        return {"w_in": 0.5, "w_bc": 0.4, "drift_uv": 0.0, "w_dm": 0.45}
+
+    monkeypatch.setattr(spice, "run", record)
+    found = coupling.step_weights(design, real, tmp_path, ROOT / coupling.SCHEMATIC, ROOT / coupling.EXTRACTED)
+    assert list(found) == [case.name for case in coupling.STEP_CASES]
+    assert sorted(decks) == sorted(case.folder for case in coupling.STEP_CASES)
+    assert found["differential"] == {"w_in": 0.45, "w_bc": 0.4}
+    for case in coupling.STEP_CASES:
+        corner = spice.corner(case.corner)
+        level = round(coupling.bias_level(design, real, corner), 6)
+        assert spice.header(corner) in decks[case.folder] and f"Vbc vbc 0 PWL(0 {level:g} " in decks[case.folder]
+        assert str((ROOT / getattr(coupling, case.netlist.upper())).resolve()) in decks[case.folder]
+    # the cap corners sit at their own gate voltage, not at tt's
+    levels = {name: coupling.bias_level(design, real, spice.corner(name)) for name in ("tt", "ss_cold", "ff_hot")}
+    assert levels["ss_cold"] > levels["tt"] > levels["ff_hot"]
+
+
+def test_a_failed_case_fails_the_step(design, real, monkeypatch, tmp_path):
+    def fail_one(deck, folder, expect):
+        if Path(folder).name == "extracted_ff_hot":
+            raise spice.SpiceError(f"{folder}/run.log: no figure w_bc")
+        return {"w_in": 0.5, "w_bc": 0.4, "drift_uv": 0.0, "w_dm": 0.45}
+
+    monkeypatch.setattr(spice, "run", fail_one)
+    with pytest.raises(spice.SpiceError, match="extracted_ff_hot/run.log"):
+        coupling.step_weights(design, real, tmp_path, ROOT / coupling.SCHEMATIC, ROOT / coupling.EXTRACTED)
 
 
 # the command
@@ -409,10 +552,25 @@ def test_command_fails_without_parasitic_table(tmp_path, capsys):
     assert str(missing) in capsys.readouterr().err
 
 
-def test_command_reports_a_miss(monkeypatch, capsys):
-    off = {"schematic": {"w_in": 0.5, "w_bc": 0.37}, "extracted": {"w_in": 0.55, "w_bc": 0.37},
-           "differential": {"w_in": 0.51}}
+def test_command_reports_a_miss(design, real, committed_wiring, monkeypatch, capsys):
+    off = model_transient(design, real, committed_wiring)
+    off["extracted ss_cold"] = dict(off["extracted ss_cold"], w_bc=0.3)
     monkeypatch.setattr(coupling, "step_weights", lambda design, table, folder: off)
     assert coupling.main(["--design", str(ROOT / "designs" / "fgamp.toml"), "--step"]) == 1
     err = capsys.readouterr().err
-    assert "schematic w_in: model 0.56" in err and "transient 0.50000" in err
+    assert "extracted ss_cold w_bc: model 0.37" in err and "transient 0.30000" in err
+
+
+def test_command_fails_on_a_missing_case(design, real, committed_wiring, monkeypatch, capsys):
+    partial = model_transient(design, real, committed_wiring)
+    del partial["schematic fg2"]
+    monkeypatch.setattr(coupling, "step_weights", lambda design, table, folder: partial)
+    assert coupling.main(["--design", str(ROOT / "designs" / "fgamp.toml"), "--step"]) == 2
+    assert "no transient figures for the step case 'schematic fg2'" in capsys.readouterr().err
+
+
+def test_command_fails_on_a_stale_table(write_variant, capsys):
+    stale = write_variant({"device": {"Cin1": {"w": 16.0, "l": 16.0}, "Cin2": {"w": 16.0, "l": 16.0}}})
+    assert coupling.main(["--design", str(stale)]) == 2
+    err = capsys.readouterr().err
+    assert "fgquad_parasitics.csv was made for Cin1 cap_mim_m3_1 14/14" in err and str(stale) in err

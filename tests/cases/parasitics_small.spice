@@ -12,4 +12,9 @@ C5 fg2 inn 0.75e-15
 C6 inp vss 4e-15
 C7 vbc__label6xt2 vss 2e-15
 C8 vbc__label6xt3 vss 2.5e-15
+C9 fg1 vbc__label6xt2 0.25e-15
+C10 d1 fg1__a_1t0 0.5e-15
+C11 fg2__b_2t1 vss 1e-15
+C12 fg2 vbc 0.5e-15
+C13 fg2 d2 0.25e-15
 .ends fgquad
