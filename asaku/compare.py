@@ -20,6 +20,9 @@ TOLERANCE = {
     "gm": (0.05, 0.0),
     "rout": (0.10, 0.0),
     "gain": (0.0, 0.5),
+    "gain_fg": (0.0, 0.5),
+    "w_in_dm": (0.02, 0.0),
+    "sign": (0.0, 0.0),
     "bandwidth": (0.08, 0.0),
     "headroom": (0.0, 0.01),
     "mirror_error": (0.15, 0.3),
@@ -33,7 +36,7 @@ TOLERANCE = {
     "worst_cmrr": (0.0, 1.0),
     "worst_vbc": (0.0, 0.01),
 }
-UNITS = {"current": "uA", "gm": "uS", "rout": "kOhm", "gain": "dB", "bandwidth": "MHz", "headroom": "V",
+UNITS = {"current": "uA", "gm": "uS", "rout": "kOhm", "gain": "dB", "gain_fg": "dB", "w_in_dm": "", "sign": "", "bandwidth": "MHz", "headroom": "V",
          "mirror_error": "%", "loop_gain": "", "cmrr": "dB", "vref": "V", "vbc": "V", "deviation": "%",
          "worst_gain": "dB", "worst_bandwidth": "MHz", "worst_cmrr": "dB", "worst_vbc": "V"}
 
@@ -64,6 +67,8 @@ class Row:
         relative, absolute = TOLERANCE[self.kind]
         if any(math.isnan(value) or math.isinf(value) for value in (self.hand, self.simulated)):
             return False
+        if self.kind == "sign":
+            return self.simulated != 0 and math.copysign(1, self.hand) == math.copysign(1, self.simulated)
         return abs(self.difference) <= max(relative * abs(self.simulated), absolute)
 
 
@@ -106,6 +111,14 @@ def loop_rows(hand, simulated, corner, run):
     for vcm, name in ((0.35, "vbc_cm035_v"), (0.8, "vbc_cm080_v")):
         rows.append(Row("vbc", f"{corner}:{vcm}", hand.vbc_v[(equations.VCM_RESET, vcm)], simulated[name], run))
     return rows
+
+
+def fgblock1_rows(hand, simulated, corner, run):
+    """Block I on the extracted quad: the gain with the drains moving, the differential weight and the
+    sense of (outp - outn) against (inp - inn)."""
+    return [Row("gain_fg", corner, hand.adm_db, simulated["adm_db"], run, "extracted fgquad"),
+            Row("w_in_dm", corner, hand.w_in_dm, simulated["wdm"], run, "extracted fgquad"),
+            Row("sign", corner, 1.0, simulated["adm_signed"], run, "outp - outn over inp - inn")]
 
 
 # worst corners
@@ -163,6 +176,8 @@ def table(rows):
         relative, absolute = TOLERANCE[row.kind]
         tolerance = " or ".join(part for part in (f"{relative:.0%}" if relative else "",
                                                   f"{absolute:g} {UNITS[row.kind]}" if absolute else "") if part)
+        if row.kind == "sign":
+            tolerance = "same sign"
         result = "holds" if row.holds else "miss"
         note = f" ({row.note})" if row.note else ""
         lines.append(f"| {row.kind} | {row.corner}{note} | {row.hand:.4g} | {row.simulated:.4g} | "
@@ -207,10 +222,16 @@ def run(design, out, jobs=2):
                                                            hand[corner.name].w_in_cm, hand[corner.name].w_bc),
                        corners, jobs)
 
+    # the floating gates held at the gate voltage of the nominal current, x at VREF
+    fgblock = each_corner(lambda corner: testbench.bench_fgblock1(
+        design, corner, out / "fgblock1" / corner.name, coupling.EXTRACTED, block[corner.name]["vg_v"],
+        loop[corner.name]["vref_v"]), corners, jobs)
+
     rows = []
     for corner in corners:
         name = corner.name
         rows += block_rows(hand[name], block[name], name, f"block1/{name}")
+        rows += fgblock1_rows(hand[name], fgblock[name], name, f"fgblock1/{name}")
         rows += mirror_rows(hand[name], mirror[name], name, f"mirror/{name}")
         rows += pair_rows(design, hand[name], pair[name], name, f"pair/{name}")
         rows += loop_rows(hand_loop[name], loop[name], name, f"loop/{name}")

@@ -22,7 +22,7 @@ BLOCK1_DEVICES = {"M1": NFET, "M2": NFET, "M3": PFET, "M4": PFET, "M3d": PFET, "
 REPLICA_DEVICES = {"M1r": NFET, "M2r": NFET}
 
 BLOCK1_FIGURES = ["ipair_ua", "vg_v", "vout_cm_v", "gm1_us", "gds1_us", "gm3_us", "gds3_us",
-                  "gm3d_us", "gds3d_us", "cdev1_ff", "cdev3_ff", "cdev3d_ff", "adm_db", "bw_mhz",
+                  "gm3d_us", "gds3d_us", "cdev1_ff", "cdev3_ff", "cdev3d_ff", "adm_db", "adm_re", "bw_mhz",
                   "rout_kohm", "rcm_kohm", "cout_ff"]
 MIRROR_FIGURES = ["idiode_ua", "ib_plain_ua", "ib_matched_ua", "vds_diode_v", "vds_plain_v",
                   "vds_matched_v", "error_plain_pct", "error_matched_pct", "gds_plain_us"]
@@ -32,17 +32,21 @@ LOOP_FIGURES = ["vfg_reset_v", "ipair_ua", "irep_ua", "vbc_v", "vout_cm_v", "vre
                 "t_phase_deg", "rx_kohm", "rcm_kohm", "vbc_cm035_v", "ipair_cm035_ua", "vbc_cm080_v",
                 "ipair_cm080_ua", "ipair_dev_pct"]
 PAIR_FIGURES = ["ipair_ua", "irep_ua", "vds_pair_v", "vds_rep_v", "vfg_v", "gds1_us", "id1_ua"]
-FGBLOCK1_FIGURES = ["ipair_ua", "adm_signed", "adm_db", "wdm", "gate_gain", "fg1_drift_uv", "fg2_drift_uv",
-                    "settling_ppm"]
+FGBLOCK1_FIGURES = ["ipair_ua", "adm_signed", "adm_db", "wdm", "gate_gain", "fg_reset_uv", "fg_offset_mv",
+                    "fg1_drift_uv", "fg2_drift_uv", "settling_ppm"]
 
-LOAD_DEVICES = {name: BLOCK1_DEVICES[name] for name in ("M3", "M4", "M3d", "M4d", "RCM1", "RCM2")}
+BLOCK1_LOADS = {name: BLOCK1_DEVICES[name] for name in ("M3", "M4", "M3d", "M4d", "RCM1", "RCM2")}
 FGQUAD_PORTS = ["d1", "d2", "vsp", "x", "inp", "inn", "vbc", "rst", "vss"]
 # half of the differential step on each input, in V
 FGBLOCK1_HALF_STEP = 2.5e-3
-# bench times in ns: supply ramp, release of rst, the step, and the two reads that show the outputs settled
-FGBLOCK1_TIMES = {"ramp": 100, "release": 300, "fall": 10, "step": 500, "edge": 1, "settle": 10,
-                  "early": 620, "late": 660}
-FGBLOCK1_PAIR_TOLERANCE = 0.02
+# bench times in ns: supply ramp, release of rst, the step, and the two reads that show the outputs settled.
+# The reset is long because the standard-Vt switch is only weakly on at ss and fs -40 C with vbc near 0.6 V,
+# and there it pulls the gates back from the supply ramp with a time constant of up to 0.45 us.
+FGBLOCK1_TIMES = {"ramp": 100, "release": 3000, "fall": 10, "step": 3200, "edge": 1, "settle": 10,
+                  "early": 3320, "late": 3360, "longest_step": 2}
+# With vbc held and no loop, the release leaves the gates about 1 mV below vbc on the extracted quad
+# (rst feedthrough), which is 2 to 2.5% of pair current; the gain barely moves with it.
+FGBLOCK1_PAIR_TOLERANCE = 0.05
 FGBLOCK1_SETTLE_TOLERANCE = 1e-3
 
 
@@ -148,7 +152,7 @@ def fgquad_netlist(path):
 def fgblock1_deck(point, corner, netlist, vbc, vref, target_ua=None, cload=CLOAD, times=None,
                   settle_tolerance=FGBLOCK1_SETTLE_TOLERANCE):
     """The bench_fgblock1 deck. times and settle_tolerance override the bench's own for the tests of its checks."""
-    require(point, LOAD_DEVICES, "bench_fgblock1")
+    require(point, BLOCK1_LOADS, "bench_fgblock1")
     inside_supply("bench_fgblock1", "vbc", vbc, corner)
     inside_supply("bench_fgblock1", "vref", vref, corner)
     path = fgquad_netlist(netlist)

@@ -35,6 +35,11 @@ def test_tolerance_edges(kind, hand, simulated, holds):
     assert Row(kind, "tt", hand, simulated, "").holds is holds
 
 
+@pytest.mark.parametrize("simulated, holds", [(6.5, True), (1e-9, True), (-6.5, False), (0.0, False)])
+def test_sign_holds_only_for_the_same_sense(simulated, holds):
+    assert Row("sign", "tt", 1.0, simulated, "").holds is holds
+
+
 def test_every_kind_has_a_unit():
     assert set(compare.TOLERANCE) == set(compare.UNITS)
 

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
+from asaku import coupling
 from asaku import design as design_module
-from asaku import spice, testbench
+from asaku import devices, netlist, spice, testbench
 from asaku.design import DesignError
 
 HERE = Path(__file__).resolve().parent
@@ -119,6 +120,13 @@ def test_block1_sense_resistor_at_tt(block1, point):
 def test_block1_gate_and_output_match_the_other_benches(block1, loop, pair, name):
     assert block1[name]["vg_v"] == pytest.approx(pair[name]["vfg_v"], abs=2e-3)
     assert block1[name]["vout_cm_v"] == pytest.approx(loop[name]["vout_cm_v"], abs=5e-3)
+
+
+def test_block1_gain_has_the_sign_of_the_drive(block1):
+    figures = block1["tt"]
+    assert figures["adm_re"] > 0
+    # at 10 kHz the gain is real, so the real part is the magnitude
+    assert figures["adm_re"] == pytest.approx(10 ** (figures["adm_db"] / 20), rel=1e-3)
 
 
 def test_block1_unreachable_target_prints_nothing(point):
@@ -296,6 +304,145 @@ def test_pair_drain_outside_the_supply(point, vout_cm, tmp_path):
         testbench.bench_pair(point, spice.corner("tt"), tmp_path, vout_cm=vout_cm)
 
 
+# Block I on the fgquad netlist
+
+@pytest.fixture(scope="module")
+def quad_netlist(point):
+    path = RUNS / "fgquad.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write(point, "fgquad", path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def levels(block1, loop):
+    """vbc at the gate voltage of the nominal current and x at VREF, both at tt."""
+    return {"vbc": block1["tt"]["vg_v"], "vref": loop["tt"]["vref_v"]}
+
+
+@pytest.fixture(scope="module")
+def fgblock1(point, quad_netlist, levels):
+    return testbench.bench_fgblock1(point, spice.corner("tt"), RUNS / "fgblock1" / "tt", quad_netlist, **levels)
+
+
+def run_fgblock1_deck(deck, name):
+    return spice.run(deck, RUNS / name / "tt", expect=testbench.FGBLOCK1_FIGURES)
+
+
+def test_fgblock1_gain_has_the_sign_of_the_input(fgblock1):
+    assert fgblock1["adm_signed"] > 0
+    assert fgblock1["gate_gain"] > 0
+    assert fgblock1["adm_db"] == pytest.approx(db(fgblock1["adm_signed"]), abs=1e-6)
+    assert fgblock1["adm_signed"] == pytest.approx(fgblock1["wdm"] * fgblock1["gate_gain"], rel=1e-5)
+
+
+def test_fgblock1_gate_gain_matches_block1(fgblock1, block1):
+    assert fgblock1["gate_gain"] == pytest.approx(block1["tt"]["adm_re"], rel=0.02)
+
+
+def test_fgblock1_weight_below_the_held_drain_weight(fgblock1, point):
+    held = coupling.gate(point, spice.corner("tt"), devices.load())
+    assert fgblock1["wdm"] < 0.95 * held.w_in
+
+
+def test_fgblock1_weight_from_the_coupling_model(fgblock1, point):
+    model = coupling.gate(point, spice.corner("tt"), devices.load(), drain_gain=fgblock1["gate_gain"],
+                          differential=True)
+    assert fgblock1["wdm"] == pytest.approx(model.w_in, rel=0.01)
+
+
+def test_fgblock1_pair_current_from_the_release_offset(fgblock1, block1, point):
+    # both sides move with the held offset of the gates from vbc
+    slope = 2 * block1["tt"]["gm1_us"] / point.ipair_nominal_ua
+    hand = point.ipair_nominal_ua * (1 + slope * fgblock1["fg_offset_mv"] * 1e-3)
+    assert fgblock1["fg_offset_mv"] < 0
+    assert fgblock1["ipair_ua"] == pytest.approx(hand, rel=2e-3)
+
+
+def test_fgblock1_settled(fgblock1):
+    assert abs(fgblock1["settling_ppm"]) < 10
+
+
+def test_fgblock1_swapped_drains_turn_the_sign(fgblock1, point, quad_netlist, levels):
+    deck = testbench.fgblock1_deck(point, spice.corner("tt"), quad_netlist, **levels)
+    assert deck.count("\nXq outn outp ") == 1
+    swapped = run_fgblock1_deck(deck.replace("\nXq outn outp ", "\nXq outp outn "), "fgblock1_swapped")
+    assert swapped["adm_signed"] < 0
+    assert swapped["gate_gain"] < 0
+    assert swapped["adm_db"] == pytest.approx(fgblock1["adm_db"], abs=0.01)
+
+
+def test_fgblock1_pair_off_prints_nothing(point, quad_netlist, levels):
+    folder = RUNS / "fgblock1_off" / "tt"
+    with pytest.raises(spice.SpiceError, match="pair current after release") as caught:
+        testbench.bench_fgblock1(point, spice.corner("tt"), folder, quad_netlist, 0.2, levels["vref"])
+    assert str(folder / "run.log") in str(caught.value)
+    assert not set(spice.figures((folder / "run.log").read_text())) & set(testbench.FGBLOCK1_FIGURES)
+
+
+@pytest.mark.parametrize("side", [-1, 1], ids=["low", "high"])
+@pytest.mark.parametrize("error, passes", [(testbench.FGBLOCK1_PAIR_TOLERANCE * (1 - 1e-7), True),
+                                           (testbench.FGBLOCK1_PAIR_TOLERANCE * 1.005, False)],
+                         ids=["at_limit", "past_limit"])
+def test_fgblock1_pair_current_limit(fgblock1, point, quad_netlist, levels, side, error, passes, tmp_path):
+    # a target that puts the bench's own current this far off it, below or above
+    target = fgblock1["ipair_ua"] / (1 + side * error)
+    run = lambda: testbench.bench_fgblock1(point, spice.corner("tt"), tmp_path, quad_netlist, **levels,
+                                           target_ua=target)
+    if passes:
+        assert run()["ipair_ua"] == fgblock1["ipair_ua"]
+    else:
+        with pytest.raises(spice.SpiceError, match="pair current after release"):
+            run()
+
+
+@pytest.fixture(scope="module")
+def early_settling(point, quad_netlist, levels):
+    """Settling 20 ns after the step, about four time constants, with the check opened."""
+    times = {"early": testbench.FGBLOCK1_TIMES["step"] + 20}
+    deck = testbench.fgblock1_deck(point, spice.corner("tt"), quad_netlist, **levels, times=times,
+                                   settle_tolerance=1.0)
+    return times, abs(run_fgblock1_deck(deck, "fgblock1_early")["settling_ppm"]) * 1e-6
+
+
+@pytest.mark.parametrize("scale, passes", [(1 + 1e-6, True), (1 - 1e-3, False)], ids=["at_limit", "past_limit"])
+def test_fgblock1_settling_limit(early_settling, point, quad_netlist, levels, scale, passes):
+    times, settling = early_settling
+    assert settling > 10 * testbench.FGBLOCK1_SETTLE_TOLERANCE
+    deck = testbench.fgblock1_deck(point, spice.corner("tt"), quad_netlist, **levels, times=times,
+                                   settle_tolerance=settling * scale)
+    if passes:
+        run_fgblock1_deck(deck, "fgblock1_settle_limit")
+    else:
+        with pytest.raises(spice.SpiceError, match="have not settled"):
+            run_fgblock1_deck(deck, "fgblock1_settle_past")
+
+
+def test_fgblock1_default_settling_check_sees_an_early_read(early_settling, point, quad_netlist, levels):
+    deck = testbench.fgblock1_deck(point, spice.corner("tt"), quad_netlist, **levels, times=early_settling[0])
+    with pytest.raises(spice.SpiceError, match="have not settled"):
+        run_fgblock1_deck(deck, "fgblock1_settle_default")
+
+
+def test_fgblock1_without_netlist(point, tmp_path):
+    with pytest.raises(testbench.BenchError, match="cannot read the fgquad netlist"):
+        testbench.bench_fgblock1(point, spice.corner("tt"), tmp_path, tmp_path / "fgquad.spice", 0.5, 0.75)
+    assert not (tmp_path / "run.sp").exists()
+
+
+@pytest.mark.parametrize("case, message", [("bench_fgquad_ports.spice", "fgquad has the ports d2 d1 vsp"),
+                                           ("bench_fgquad_none.spice", "no .subckt fgquad")])
+def test_fgblock1_wrong_netlist(point, case, message, tmp_path):
+    with pytest.raises(testbench.BenchError, match=re.escape(message)):
+        testbench.bench_fgblock1(point, spice.corner("tt"), tmp_path, CASES / case, 0.5, 0.75)
+
+
+@pytest.mark.parametrize("vbc, vref", [(0.0, 0.75), (0.5, 1.4), (-0.1, 0.75), (float("nan"), 0.75), (0.5, None)])
+def test_fgblock1_levels_outside_the_supply(point, quad_netlist, vbc, vref, tmp_path):
+    with pytest.raises(testbench.BenchError, match="outside the supply"):
+        testbench.bench_fgblock1(point, spice.corner("tt"), tmp_path, quad_netlist, vbc, vref)
+
+
 # design entries
 
 BENCHES = {
@@ -303,6 +450,9 @@ BENCHES = {
     "bench_mirror": lambda point, folder: testbench.bench_mirror(point, spice.corner("tt"), folder),
     "bench_loop": lambda point, folder: testbench.bench_loop(point, spice.corner("tt"), folder, W_IN, W_BC),
     "bench_pair": lambda point, folder: testbench.bench_pair(point, spice.corner("tt"), folder, 0.75),
+    "bench_fgblock1": lambda point, folder: testbench.bench_fgblock1(point, spice.corner("tt"), folder,
+                                                                     ROOT / "build" / "spice" / "fgquad.spice",
+                                                                     0.5, 0.75),
 }
 
 

@@ -61,7 +61,10 @@ else
   ac dec 50 1k 10g
   let adm = (v(outp) - v(outn)) / (v(g1) - v(g2))
   let adm_sweep = db(adm)
+  * db() drops the sign, so the real part is read as well
+  let adm_real = real(adm)
   meas ac adm_db find adm_sweep at=10e3
+  meas ac adm_re find adm_real at=10e3
   let edge = adm_db - 3
   meas ac bw_hz when adm_sweep=$&edge fall=1
   let bw_mhz = bw_hz / 1e6

@@ -115,7 +115,7 @@ Note that ngspice leaves out the body temperature coefficients of res_xhigh_po, 
 
 ### Coupling
 
-Each floating gate is a weighted sum of its inputs, w_i = C_i / (C0 + sum C_i) (asaku/coupling.py). Cin and Cbc come from the kit's cap_mim_m3_1 model, whose density and edge growth are read from the kit's parameter files for each cap corner. C0 holds the gate capacitance of M1 and M1r (from the device table at the pair's current density), the off switch and the extracted wiring. Wiring to the gate's own input or to vbc counts as fringe of Cin or Cbc, and wiring to a drain takes the Miller factor. The capacitance between the two gates counts once for a step of one input, twice for a differential step and not at all for a step of vbc. The wiring comes from signoff's extraction of fgquad, summed per net by `python3 -m asaku.parasitics` into asaku/data/fgquad_parasitics.csv, and CI checks that table against a fresh extraction within 1%.
+Each floating gate is a weighted sum of its inputs, w_i = C_i / (C0 + sum C_i) (asaku/coupling.py). Cin and Cbc come from the kit's cap_mim_m3_1 model, whose density and edge growth are read from the kit's parameter files for each cap corner. C0 holds the gate capacitance of M1 and M1r (from the device table at the pair's current density), the off switch and the extracted wiring. Wiring to the gate's own input or to vbc counts as fringe of Cin or Cbc, and wiring to a drain takes the Miller factor. The capacitance between the two gates counts once for a step of one input, twice for a differential step and not at all for a step of vbc. The wiring comes from signoff's extraction of fgquad, summed per net by `python3 -m asaku.parasitics` into asaku/data/fgquad_parasitics.csv, and CI checks that table against a fresh extraction within 1%. The table's header lists the quad sizes it was made for. The model refuses a table made for other sizes, and one that lacks a gate's capacitance to vss, to its own input, to vbc, to its own drain or to the other gate.
 
 FG1 at tt, from `python3 -m asaku.coupling`:
 
@@ -129,17 +129,25 @@ FG1 at tt, from `python3 -m asaku.coupling`:
 
 Over the nine corners the extracted w_in / w_bc lies between 1.485 and 1.491. With the drains swinging by the gate-referred gain (about 13 at tt), the Miller part of M1's gate-drain capacitance adds about 70 fF to C0. The differential w_in then falls to 0.50, which costs about 0.9 dB of Adm.
 
-The model is checked against transients of fgquad at tt (`make coupling`). The bench resets the gates, releases them and steps inp by 10 mV and then vbc by 10 mV with the drains held. On the extracted netlist a third run steps the inputs differentially while the drains are driven at 10 times the difference of the gates.
+The model is checked against transients of fgquad (`make coupling`). The bench resets the gates, releases them and steps the gate's own input by 10 mV and then vbc by 10 mV with the drains held. This is done for FG1 and FG2 on both netlists at tt, and for FG1 on the extracted netlist at ss_cold (cap high) and ff_hot (cap low), with vbc at the gate voltage of the nominal current at each corner (0.526, 0.600 and 0.437 V). On the extracted netlist a further run at tt steps the inputs differentially while the drains are driven at 10 times the difference of the gates.
 
-| netlist | weight | model | transient | difference |
+| case | weight | model | transient | difference |
 |---|---|---|---|---|
-| schematic | w_in | 0.56207 | 0.56198 | +0.016% |
-| schematic | w_bc | 0.37449 | 0.37431 | +0.048% |
-| extracted | w_in | 0.55236 | 0.55237 | -0.002% |
-| extracted | w_bc | 0.37119 | 0.37111 | +0.023% |
+| schematic, FG1 | w_in | 0.56207 | 0.56198 | +0.016% |
+| schematic, FG1 | w_bc | 0.37449 | 0.37431 | +0.048% |
+| extracted, FG1 | w_in | 0.55236 | 0.55237 | -0.002% |
+| extracted, FG1 | w_bc | 0.37119 | 0.37111 | +0.023% |
 | extracted, differential, drain gain 10 | w_in | 0.51054 | 0.51099 | -0.090% |
+| schematic, FG2 | w_in | 0.56207 | 0.56198 | +0.016% |
+| schematic, FG2 | w_bc | 0.37449 | 0.37431 | +0.048% |
+| extracted, FG2 | w_in | 0.55249 | 0.55249 | -0.001% |
+| extracted, FG2 | w_bc | 0.37156 | 0.37147 | +0.023% |
+| extracted, FG1, ss_cold | w_in | 0.55624 | 0.55624 | +0.000% |
+| extracted, FG1, ss_cold | w_bc | 0.37456 | 0.37448 | +0.022% |
+| extracted, FG1, ff_hot | w_in | 0.54739 | 0.54704 | +0.064% |
+| extracted, FG1, ff_hot | w_bc | 0.36716 | 0.36673 | +0.118% |
 
-The limit is 3%, and each weight is also held to 0.5%. The tighter bar is there for a swap of the MIM plates. The met3 bottom plates carry only about 1% of Cin to the substrate (4.1 fF for inp), so a model that puts them on the gate moves the weights by about 1%, which the 3% limit cannot see. A doubled C0 moves the weights by 6 to 7%, and a model without the Miller factor reads the differential w_in 8% high. Both fail.
+The limit is 3%, and each weight is also held to 0.5%. The tighter bar is there for a swap of the MIM plates. The met3 bottom plates carry only about 1% of Cin to the substrate (4.1 fF for inp), so a model that puts them on the gate moves the weights by about 1%, which the 3% limit cannot see. A doubled C0 moves the weights by 6 to 7%, and a model without the Miller factor reads the differential w_in 8% high. Both fail. A capacitor of FG2 wired to the wrong net reads zero coupling on that gate, and a wrong sign of the kit's MIM corner shift, which is zero at tt, moves the weights by 1.8 to 2.3% at the cap corners, where the 0.5% bar sees it.
 
 The coupling ratio of the Kim et al. study ("Characterization and design guideline for neuron-MOSFET inverters", Section II.2) is reproduced exactly. Thresholds of 0.72 V and 2 V give 0.36, and the 1/2, 1/3, 1/6 split gives weights of 0.18, 0.12 and 0.06 (a test, in exact fractions). The model's V1 threshold intercept of 4.00 V is printed beside the study's measured 3.9 V and is not asserted. `python3 -m asaku.coupling` also prints the parasitic figures of Horita et al. (Section 6, Tables 2 and 3) beside ours, again without asserting them. Their floating gate carries 15.48 fF to the substrate and the bottom plate of their input capacitor 148 fF (20% of Ce). FG1 carries 5.17 fF to vss, and the met3 plate of Cin 4.11 fF (1.0%).
 
