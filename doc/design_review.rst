@@ -21,7 +21,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - RCM runs from 0.68 times its tt value at ff 125 C (low R) to 1.36 times at ss -40 C (high R). Meeting the bandwidth row into 130 fF at ss -40 C limits Rout to about 61 kOhm, which leaves about 30 kOhm at ff 125 C, where gm/ID has also fallen to about 0.8 of its tt value. The gain there is 5 to 10 dB against the diff_gain row, and meeting it would need a pair current of 44 uA, which is above the supply limit. The first plan closed the budget at ss 125 C, where the resistor is high.
      - critical
      - Each load is split into a current-source part (M3/M4, gates on the RCM midpoint) and a diode-connected part (M3d/M4d). The differential gain becomes the ratio w_in gm1 / gm3d and tracks over the corners. Current moves from the replica to the pair (N = 8, about 37 uA in all). The budget is closed at the worst corners found by simulation, which for the split load are the hot ones (the plan, section Operating budget), and every finished design point is checked at all nine corners.
-     - asaku/equations.py closes the gain and bandwidth budgets at the corners where it finds them worst (``make equations``). For the design point these are fs_hot (13.3 dB) and ss_hot (22.3 MHz into 130 fF), the hot corners that the plan's first sizing found. ``make compare`` runs bench_block1 at all nine corners and finds the same two worst corners, with the gate-referred gain within 0.3 dB and the bandwidth within 4.5% at every corner. The comparison of the worst corners and its near-tie band are tested in tests/test_compare.py, both orders included. Note that ngspice leaves out the body tc of res_xhigh_po (skywater-pdk issue 169), so the simulated RCM spreads 0.85 to 1.15 and not 0.68 to 1.36. ``python3 -m asaku.equations --body-tc`` applies the kit's tc by hand (worst gain 13.2 dB at fs_hot), and the item is held as ``asaku:kit:res_xhigh_tc``. The diff_gain and bandwidth rows at all nine corners come in the benches step and are held as ``fgamp:spec:diff_gain`` and ``fgamp:spec:bandwidth``.
+     - asaku/equations.py closes the gain and bandwidth budgets at the corners where it finds them worst (``make equations``). For the design point these are fs_hot (13.3 dB) and ss_hot (22.3 MHz into 130 fF), the hot corners that the plan's first sizing found. ``make compare`` runs bench_block1 at all nine corners and finds the same two worst corners, with the gate-referred gain within 0.3 dB and the bandwidth within 4.5% at every corner. bench_fgblock1 puts the same loads on the extracted fgquad, and its gain with the floating gates and moving drains agrees within 0.25 dB at every corner. The comparison of the worst corners and its near-tie band are tested in tests/test_compare.py, both orders included. Note that ngspice leaves out the body tc of res_xhigh_po (skywater-pdk issue 169), so the simulated RCM spreads 0.85 to 1.15 and not 0.68 to 1.36. ``python3 -m asaku.equations --body-tc`` applies the kit's tc by hand (worst gain 13.2 dB at fs_hot), and the item is held as ``asaku:kit:res_xhigh_tc``. The diff_gain and bandwidth rows at all nine corners come in the benches step and are held as ``fgamp:spec:diff_gain`` and ``fgamp:spec:bandwidth``.
    * - R3 The held-reset operating point
      - A weak-on rst level that makes the switch 11 GOhm at tt makes it 10 MOhm at ff 125 C. Each gate is then a high-pass filter at tens of kHz and Adm reads about 30 dB low. At -40 C the same level leaves the channel below the junction leakage of the switch and gmin, the gate drifts toward the leakage value and the pair is off. A cross-check at tt alone sees neither.
      - critical
@@ -36,12 +36,12 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - The pair_current row compares with the stated nominal of N times IB, and any error of IB counts against it. A plain nfet mirror has its diode at VGS (0.54 V at tt) and its outputs at VDD minus a pfet VSG (0.77 V). With 0.23 to 0.27 /V of channel-length modulation this gives +5.5% at tt and +14% or more at ff 125 C before the input CM has moved at all.
      - major
      - The mirror is cascoded or has its diode VDS matched to its outputs, with long devices, and equations.py carries the IB error at all nine corners. The nominal stays the one stated in the design point (ipair_nominal_ua), because a nominal taken from the measured replica current would let cbc_quarter pass.
-     - asaku/equations.py carries the IB error of a plain and of a VDS-matched mirror at all nine corners and puts the design point's choice into the predicted pair current. ``make compare`` holds the plain mirror's error against bench_mirror at tt (4.64% by hand, 4.49% in ngspice) and ff 125 C (9.64% and 8.93%), and the VDS-matched mirror reads below 0.01% in the bench. The design point states a VDS-matched mirror, with which the hand deviation of the pair current is at most 0.45% (sf_cold). The pair_current row at all nine corners comes in the benches step and is held as ``fgamp:spec:pair_current``.
+     - asaku/equations.py carries the IB error of a plain and of a VDS-matched mirror at all nine corners and puts the design point's choice into the predicted pair current. ``make compare`` holds the plain mirror's error against bench_mirror at all nine corners within 15% or 0.3 point, for example at tt (4.64% by hand, 4.49% in ngspice) and ff 125 C (9.64% and 8.93%), and the VDS-matched mirror reads below 0.01% in the bench. The design point states a VDS-matched mirror, with which the hand deviation of the pair current is at most 0.45% (sf_cold). The pair_current row at all nine corners comes in the benches step and is held as ``fgamp:spec:pair_current``.
    * - R6 CMRR frequency, loop gain and sweep rate
      - The locked rows take Adm and CMRR at 10 kHz, while the first plan budgeted at 1 kHz. Above the dominant pole of the loop T falls as 1/f, and at ss -40 C a CMRR of 69 dB at 1 kHz becomes about 49 dB at 10 kHz. gm3 Rout is about 3.5 at tt and 1.7 at ff 125 C rather than 5, and the cmrr row then needs 1 + T of about 330 at ff 125 C. A cmsweep ramp over 20 us also leaves about 4 mV on the gates at ss -40 C, which is 8% of the pair current.
      - major
      - Adm and CMRR are measured at 10 kHz as locked. T is budgeted at 10 kHz per corner from simulated transconductances, and the two-stage A supplies it. The cmsweep ramp takes about 200 us, and a one-time run at half the ramp rate must give the same figure within 0.2%.
-     - asaku/equations.py takes T at 10 kHz from A's one-pole response and the front end from VBC to X at every corner, and CMRR with it. ``make compare`` holds T and CMRR against bench_loop (the plan's prototype loop with ideal coupling and the behavioural A) at tt and ff 125 C. T agrees within 0.8% and CMRR within 0.12 dB, and the worst hand CMRR is 59.0 dB at ff_hot. The plan's diode-ratio shortcut for CMRR reads 4.5 to 7.3 dB high at this design point and stays a strict expected failure in tests/test_testbench.py. The cmrr row at all nine corners and the half-rate check of cmsweep come in the benches step. They are held as ``fgamp:spec:cmrr`` and ``asaku:bench:cmsweep_half_rate``.
+     - asaku/equations.py takes T at 10 kHz from A's one-pole response and the front end from VBC to X at every corner, and CMRR with it. ``make compare`` holds T and CMRR against bench_loop (the plan's prototype loop with ideal coupling and the behavioural A) at all nine corners. T agrees within 1.2% and CMRR within 0.3 dB, and both find the worst CMRR at ff_hot (59.0 dB by hand with the extracted weights). The plan's diode-ratio shortcut for CMRR reads 4.5 to 7.3 dB high at this design point and stays a strict expected failure in tests/test_testbench.py. The cmrr row at all nine corners and the half-rate check of cmsweep come in the benches step. They are held as ``fgamp:spec:cmrr`` and ``asaku:bench:cmsweep_half_rate``.
    * - R7 Model loading in CI and in the optimiser
      - The design review gives about 4.4 s for one load of the model section of the kit on an idle machine and about 30 s on a busy one. Sign-off makes about a hundred ngspice runs, and faults that change the design point also rebuild the layout. On a busy 2-core machine this takes most of the 60-minute CI budget, and an optimiser trial at three corners spends most of its time loading models.
      - major

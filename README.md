@@ -184,23 +184,40 @@ The worst gain and bandwidth sit at fs 125 C and ss 125 C, where the plan's firs
 
 ### Against ngspice
 
-asaku/testbench.py holds four benches of the kit's devices at the design point's sizes, with ideal sources where the block is not built yet. bench_block1 is Block I with ideal gate drive, bench_mirror the ibias mirror plain and VDS-matched, bench_pair the pair at the gate voltage of its replica, and bench_loop the replica loop of the plan's feasibility prototype with ideal coupling and the behavioural A. `make compare` runs them and holds each kind of hand figure against them. The last run made 40 comparisons with no miss.
+asaku/testbench.py holds five benches of the kit's devices at the design point's sizes, with ideal sources where the block is not built yet.
 
-| kind | points | tolerance | largest difference |
-|---|---|---|---|
-| gain, gate-referred | 9 corners | 20% | -0.30 dB (fs_hot) |
-| bandwidth | 9 corners | 20% | +4.5% (fs_hot) |
-| worst corner of gain and of bandwidth | 9 corners | the same corner, or within 0.5 dB or 5% of ngspice's worst | fs_hot and ss_hot by both |
-| gm of M1, Rout | tt, ff_hot | 10%, 20% | -0.2%, -1.5% |
-| output CM (the pair's headroom) | tt, ff_hot | 20 mV | -1.9 mV |
-| IB error of a plain mirror | tt, ff_hot | 25% or 0.5 point | 4.64% against 4.49%, 9.64% against 8.93% |
-| pair current at the gate of its replica | tt, ff_hot | 2% | +0.005% |
-| pair current deviation, loop closed | tt, ff_hot | 0.5 point | +0.06 point |
-| T at 10 kHz | tt, ff_hot | 25% | -0.8% |
-| CMRR at 10 kHz | tt, ff_hot | 3 dB | -0.12 dB |
-| VBC at input CM 0.35 and 0.8 V | tt, ff_hot | 30 mV | +0.5 mV |
+| bench | circuit |
+|---|---|
+| bench_block1 | Block I with ideal gate drive, the gate found by the deck for the nominal pair current |
+| bench_fgblock1 | Block I on the extracted fgquad itself: reset with vbc held at bench_block1's gate voltage and x at VREF, release, a differential step of 5 mV, read with the drains moving |
+| bench_mirror | the ibias mirror, plain and VDS-matched |
+| bench_pair | the pair at the gate voltage of its replica |
+| bench_loop | the replica loop of the plan's feasibility prototype, with ideal coupling and the behavioural A |
+
+`make compare` runs every bench at every corner and holds each kind of hand figure against them. Each tolerance lies well inside the margin of the budget it protects. The last run made 158 comparisons with no miss.
+
+| kind | tolerance | largest difference over the nine corners |
+|---|---|---|
+| gain, gate-referred (bench_block1) | 0.5 dB | -0.30 dB (fs_hot) |
+| gain with the floating gates and moving drains (bench_fgblock1) | 0.5 dB | -0.23 dB (fs_hot) |
+| differential weight w_in,dm (bench_fgblock1) | 2% | -0.22% (fs_cold) |
+| sense of (outp - outn) against (inp - inn) | same sign | positive at every corner |
+| bandwidth | 8% | +4.5% (fs_hot) |
+| gm of M1 | 5% | -0.2% (ss_hot) |
+| Rout | 10% | -3.4% (fs_hot) |
+| output CM (the pair's headroom) | 10 mV | -3.0 mV (fs_hot) |
+| VREF | 10 mV | -4.6 mV (fs_hot) |
+| IB error of a plain mirror | 15% or 0.3 point | -0.10 point (sf_cold), 9.64% against 8.93% at ff_hot |
+| pair current, at its replica's gate and with the loop closed | 1% | -0.06% (ff_hot, loop) |
+| deviation of the pair current over the CM range, loop closed | 0.3 point | -0.15 point (fs_cold) |
+| T at 10 kHz | 10% | -1.2% (fs_hot) |
+| CMRR at 10 kHz | 1.5 dB | -0.29 dB (fs_hot) |
+| VBC at input CM 0.35 and 0.8 V | 10 mV | +0.5 mV (ff_hot) |
+| worst corner of gain, bandwidth, CMRR and both ends of VBC | the same corner, or a tie within 0.5 dB, 5%, 1 dB or 10 mV | the same corner by both: fs_hot, ss_hot, ff_hot, sf_hot and fs_cold |
 
 A miss is printed and must stand in signoff/pending as asaku:compare:KIND:POINT, and a listed row that no longer misses fails too. build/compare/report.md holds the whole table of the last run.
+
+bench_fgblock1 holds vbc without the loop, so the release leaves the gates about 1 mV below vbc on the extracted quad (rst feedthrough), and the pair runs 2 to 2.5% below nominal. The gain barely moves with it, and the bench refuses a run more than 5% off. The same bench found that the standard-Vt reset switch settles the gates with a time constant of up to 0.45 us at ss and fs -40 C, so its reset lasts 3 us (asaku:case:reset_switch_time).
 
 Two known misses are kept as strict expected failures in the tests.
 
