@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -185,8 +184,8 @@ def ngspice_version(out, corner):
     return match.group(0)
 
 
-def kit_path(pdk_root=None):
-    return Path(pdk_root or os.environ.get("PDK_ROOT", "")) / "sky130A"
+# named by variable, so that the table does not carry this machine's path
+KIT = "$PDK_ROOT/sky130A"
 
 
 TABLES = {
@@ -375,7 +374,7 @@ def build(options):
         corners = [spice.corner(name, options.limits) for name in options.corner]
     sizes = geometries(load_design(options.design))
     rows = run_corners(corners, list(sizes), options.out, options.jobs)
-    provenance = Provenance(options.design, sizes, corners, ngspice_version(options.out, corners[0]), kit_path(),
+    provenance = Provenance(options.design, sizes, corners, ngspice_version(options.out, corners[0]), KIT,
                             options.limits)
     write_tables(rows, options.data, lambda kind: header(kind, provenance))
     devices.load(options.data)

@@ -6,6 +6,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .text import read as read_text
+
 # Models that the generators can draw, and the kinds of entry each needs.
 MOS_TYPES = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"}
 CAP_TYPES = {"cap_mim_m3_1"}
@@ -91,12 +93,7 @@ def kit_root(kit):
 
 def load(path, check_kit=True):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"{path}: cannot read the design point ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise DesignError(f"{path}: the design point is not UTF-8 text") from None
+    text = read_text(path, "design point", DesignError)
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

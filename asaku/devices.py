@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .design import LEAST
+from .text import read as read_text
 
 DATA = Path(__file__).parent / "data"
 MOS_FILE = "sky130_devices.csv"
@@ -46,12 +47,7 @@ class MosPoint:
 def read(path, keys, values):
     """Rows of one table as {key tuple: values}, checked for form, numbers and duplicates."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TableError(f"{path}: cannot read the table ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise TableError(f"{path}: not a text table") from None
+    text = read_text(path, "table", TableError)
     numbered = [(number, line) for number, line in enumerate(text.splitlines(), 1)
                 if line.strip() and not line.lstrip().startswith("#")]
     if not numbered:

@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from . import design as design_module
+from .text import read as read_text
 
 NETLIST = Path("build/extracted/fgquad.spice")
 TABLE = Path(__file__).parent / "data" / "fgquad_parasitics.csv"
@@ -73,12 +74,7 @@ def logical_lines(text):
 def read_capacitors(path):
     """(net, net, farads) of every capacitor line, pieces merged into their nets."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ParasiticError(f"{path}: cannot read the extracted netlist ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise ParasiticError(f"{path}: the extracted netlist is not text") from None
+    text = read_text(path, "extracted netlist", ParasiticError)
 
     capacitors = []
     for number, line in logical_lines(text):
@@ -163,12 +159,7 @@ def read_quad(path, number, line):
 def read_table(path=TABLE):
     """{net: {other: fF}} from a parasitic table, with the quad sizes of its header."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ParasiticError(f"{path}: cannot read the parasitic table ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise ParasiticError(f"{path}: the parasitic table is not text") from None
+    text = read_text(path, "parasitic table", ParasiticError)
 
     numbered = list(enumerate(text.splitlines(), 1))
     rows = [(number, line) for number, line in numbered if line.strip() and not line.startswith("#")]
