@@ -2,8 +2,6 @@
 
 import argparse
 import math
-import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass

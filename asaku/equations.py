@@ -1,6 +1,5 @@
 """Hand equations of fgamp at each corner, from the device table and the coupling weights."""
 
-import cmath
 import math
 from dataclasses import dataclass
 

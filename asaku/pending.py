@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+from .text import read as read_text
+
 PENDING = Path("signoff/pending")
 
 
@@ -10,13 +12,7 @@ class PendingError(RuntimeError):
 
 
 def keys(path=PENDING):
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise PendingError(f"{path}: cannot read the pending list ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise PendingError(f"{path}: the pending list is not UTF-8 text") from None
+    lines = read_text(path, "pending list", PendingError).splitlines()
     return {line.split()[0] for line in lines if line.strip() and not line.lstrip().startswith("#")}
 
 
