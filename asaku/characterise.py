@@ -4,7 +4,6 @@ import argparse
 import math
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -167,8 +166,8 @@ def measure(corner, sizes, out, pdk_root=None):
 
 
 def run_corners(corners, sizes, out, jobs, pdk_root=None):
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
-        results = list(pool.map(lambda corner: measure(corner, sizes, out, pdk_root), corners))
+    results = spice.each(lambda corner: measure(corner, sizes, out, pdk_root), corners, jobs, "characterise",
+                         error=CharacteriseError).values()
     merged = {"mos": [], "resistors": [], "switches": []}
     for result in results:
         for kind, rows in result.items():

@@ -3,7 +3,6 @@
 import argparse
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,7 +10,7 @@ from . import design as design_module
 from . import coupling, devices, equations, parasitics, pending, spice, testbench
 
 KEY = "asaku:compare"
-JOBS = 3
+JOBS = spice.MOST_AT_ONCE
 
 # (relative, absolute) tolerance of each kind; a point holds within either. Each lies well inside
 # the margin of the budget it protects.
@@ -195,13 +194,7 @@ def loop_hand(design, table, corners, wiring, hand):
 
 
 def each_corner(function, corners, jobs):
-    """function(corner) at every corner, at most jobs at once. Returns {corner name: result}."""
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {corner.name: pool.submit(function, corner) for corner in corners}
-    failed = [f"{name}: {future.exception()}" for name, future in futures.items() if future.exception()]
-    if failed:
-        raise CompareError("; ".join(failed))
-    return {name: future.result() for name, future in futures.items()}
+    return spice.each(function, corners, jobs, getattr(function, "__name__", "bench"), error=CompareError)
 
 
 def run(design, out, jobs=2):

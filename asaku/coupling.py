@@ -3,7 +3,6 @@
 import argparse
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from fractions import Fraction
 from numbers import Real
@@ -35,8 +34,6 @@ DIFFERENTIAL_GAIN = 10.0
 DRIFT_LIMIT_UV = 10.0
 # bench times in ns
 TIMES = {"release": 200, "edge": 1, "input_step": 500, "bias_step": 800, "stop": 1100, "settle": 10}
-# ngspice runs of the step check at once
-SPICE_PROCESSES = 3
 
 
 class CouplingError(ValueError):
@@ -344,10 +341,8 @@ def run_case(design, table, case, netlist, folder):
 def step_weights(design, table, folder=RUNS / "step", schematic=SCHEMATIC, extracted=EXTRACTED):
     """Transient w_in and w_bc of every step case, {case name: {"w_in": ..., "w_bc": ...}}."""
     netlists = {"schematic": schematic, "extracted": extracted}
-    with ThreadPoolExecutor(SPICE_PROCESSES) as pool:
-        jobs = {case.name: pool.submit(run_case, design, table, case, netlists[case.netlist], folder)
-                for case in STEP_CASES}
-    return {name: job.result() for name, job in jobs.items()}
+    return spice.each(lambda case: run_case(design, table, case, netlists[case.netlist], folder), STEP_CASES,
+                      spice.MOST_AT_ONCE, "coupling step")
 
 
 def _figure(figures, name, where, positive=True):

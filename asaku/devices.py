@@ -202,13 +202,17 @@ class Table:
         return drains[0], drains[-1]
 
     def resistance(self, corner, model, l):
+        return sum(self.resistance_parts(corner, model, l))
+
+    def resistance_parts(self, corner, model, l):
+        """(body, both ends) in ohm."""
         self.known(corner, model, self.resistors, self.paths[1])
         least = LEAST.get(model, {}).get("l", 0.0)
         if not isinstance(l, (int, float)) or not math.isfinite(l) or l < least or l <= 0:
             raise TableError(f"{corner} {model}: length {l!r} um is below the least drawn length "
                              f"({least:g} um) or not a number")
         per_um, end = self.resistors[(corner, model)]
-        return per_um * l + end
+        return per_um * l, end
 
     def switch(self, corner, model, w, l, drawn=False):
         self.known(corner, model, self.switches, self.paths[2])

@@ -209,11 +209,8 @@ def corner_weights(design, table, corner, parasitics, gate_gain):
 def resistance(table, corner, length, body_tc=False):
     """res_xhigh_po of one length. With body_tc the kit's tc1 and tc2 act on the body, as they would in
     silicon and do not in ngspice (skywater-pdk issue 169)."""
-    total = table.resistance(corner.name, RES, length)
-    if not body_tc:
-        return total
-    body = (table.resistance(corner.name, RES, length + 1.0) - total) * length
-    return total + body * (kit.xhigh_tc_factor(corner) - 1)
+    body, ends = table.resistance_parts(corner.name, RES, length)
+    return body * (kit.xhigh_tc_factor(corner) if body_tc else 1.0) + ends
 
 
 def corner_figures(design, table, corner, parasitics=None, weights=None, cload_ff=CLOAD_FF,

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -16,6 +17,8 @@ set ngbehavior=hsa
 """
 # kit file names for the res and cap corners
 RES = {"typical": "nom", "high": "high", "low": "low"}
+# ngspice processes at once on this machine
+MOST_AT_ONCE = 3
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|failed|could not find|no such|unknown", re.IGNORECASE)
 # lines that ngspice prints on a good run and that ERROR would take for failures
@@ -134,3 +137,17 @@ def run(deck, folder, expect=(), timeout=900):
     if missing:
         raise SpiceError(f"{folder / 'run.log'}: no figure {', '.join(missing)}")
     return found
+
+
+def each(function, items, jobs, what, key=lambda item: item.name, error=SpiceError):
+    """function(item) for every item, at most jobs (and never more than MOST_AT_ONCE) at a time.
+    Returns {key(item): result} in the order given; raises error naming every item that failed."""
+    items = list(items)
+    if not items:
+        raise error(f"{what}: nothing to run")
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, MOST_AT_ONCE))) as pool:
+        futures = {key(item): pool.submit(function, item) for item in items}
+    failed = [f"{name}: {future.exception()}" for name, future in futures.items() if future.exception()]
+    if failed:
+        raise error(f"{what} failed at {len(failed)} of {len(items)}: " + "; ".join(failed))
+    return {name: future.result() for name, future in futures.items()}

@@ -1,20 +1,18 @@
 """ngspice benches of fgamp's blocks that the hand equations are compared with."""
 
-from concurrent.futures import ThreadPoolExecutor
 from numbers import Real
 from pathlib import Path
 
 import jinja2
 
 from . import design as design_module
-from . import spice
+from . import equations, spice
 
 TEMPLATES = Path(__file__).parent / "templates"
 CLOAD = 100e-15
-VCM_RESET = 0.625
-
-# long ibias mirror unit until the bias is drawn
-MIRROR_W, MIRROR_L, MIRROR_FINGERS = 2.5, 1.0, 1
+VCM_RESET = equations.VCM_RESET
+# the ibias mirror unit of the equations, one finger, until the bias is drawn
+MIRROR_FINGERS = 1
 
 NFET, PFET, RES = "nfet_01v8_lvt", "pfet_01v8_lvt", "res_xhigh_po_0p35"
 BLOCK1_DEVICES = {"M1": NFET, "M2": NFET, "M3": PFET, "M4": PFET, "M3d": PFET, "M4d": PFET,
@@ -98,7 +96,7 @@ def bench_mirror(point, corner, folder):
     require(point, {"M3d": PFET}, "bench_mirror")
     if point.ibias_ua is None:
         raise design_module.DesignError(f"{point.path}: missing table [bias], which bench_mirror needs")
-    mirror = design_module.Device("Mmirror", NFET, MIRROR_W, MIRROR_L, MIRROR_FINGERS)
+    mirror = design_module.Device("Mmirror", NFET, equations.MIRROR_W, equations.MIRROR_L, MIRROR_FINGERS)
     deck = render("bench_mirror", point, corner, mirror=mirror, ibias=point.ibias_ua * 1e-6)
     return _run(deck, folder, MIRROR_FIGURES)
 
@@ -174,20 +172,5 @@ def run_corners(function, corners, folder, jobs=3, **arguments):
     corners = list(corners)
     if not corners:
         raise BenchError(f"{function.__name__}: no corners to run")
-
-    def one(corner):
-        return function(corner=corner, folder=folder / corner.name, **arguments)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {corner.name: pool.submit(one, corner) for corner in corners}
-    results, failed = {}, []
-    for name, future in futures.items():
-        error = future.exception()
-        if error is None:
-            results[name] = future.result()
-        else:
-            failed.append(f"{name}: {error}")
-    if failed:
-        raise BenchError(f"{function.__name__} failed at {len(failed)} of {len(corners)} corners: "
-                         + "; ".join(failed))
-    return results
+    return spice.each(lambda corner: function(corner=corner, folder=folder / corner.name, **arguments), corners,
+                      jobs, function.__name__, error=BenchError)

@@ -521,7 +521,7 @@ def test_run_corners_names_every_failed_corner_and_log(tmp_path):
     with pytest.raises(testbench.BenchError) as caught:
         testbench.run_corners(fake_bench, spice.corners(), tmp_path, scale=1)
     message = str(caught.value)
-    assert "fake_bench failed at 2 of 9 corners" in message
+    assert "fake_bench failed at 2 of 9:" in message
     for name in ("ss_hot", "fs_cold"):
         assert f"{name}: {tmp_path / name / 'run.log'}: error: timestep too small" in message
     assert "tt:" not in message
