@@ -2,7 +2,7 @@ PYTHON ?= python3
 DESIGN ?= designs/fgamp.toml
 CONFIG := signoff/fgamp.toml
 
-.PHONY: all install build extract test rules devices devices-check parasitics coupling equations compare signoff check clean
+.PHONY: all install build extract test rules devices devices-check parasitics coupling equations compare block signoff check clean
 
 all: install build
 
@@ -41,10 +41,14 @@ equations:
 compare:
 	$(PYTHON) -m asaku.compare --design $(DESIGN) --out build/compare
 
+# whole fgamp netlist: start-up at nine corners, loop gain in both phases, VBC range
+block:
+	$(PYTHON) -m asaku.block --design $(DESIGN) --out build/block --jobs 2
+
 signoff: build
 	signoff run $(CONFIG) -v
 
-check: build test rules devices-check parasitics coupling equations compare signoff
+check: build test rules devices-check parasitics coupling equations compare block signoff
 
 clean:
 	rm -rf build

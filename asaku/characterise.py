@@ -65,9 +65,11 @@ def size(value):
 
 
 def geometries(design):
-    """{(model, W, L): names of the devices} for the design point's lvt devices and the ibias mirror unit."""
+    """{(model, W, L): names of the devices} for the lvt devices of the hand model (the quad and the Block I
+    loads) and the ibias mirror unit. The error amplifier and the bias are not in the hand model."""
     found = {}
-    for device in design.devices.values():
+    modelled = design_module.QUAD_DEVICES + design_module.LOAD_DEVICES
+    for device in (design.devices[name] for name in modelled if name in design.devices):
         if device.type in MOS_MODELS:
             found.setdefault((device.type, size(device.w), size(device.l)), []).append(device.name)
     found.setdefault((MOS_MODELS[0], size(MIRROR_W), size(MIRROR_L)), []).append(MIRROR)

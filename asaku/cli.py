@@ -8,7 +8,7 @@ from . import design as design_module
 from . import netlist
 from .layout import fgquad, rules
 
-CELLS = ["fgquad"]
+CELLS = ["fgquad", "fgamp"]
 
 
 def build(design_path, out):

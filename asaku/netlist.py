@@ -4,18 +4,41 @@ from pathlib import Path
 
 import jinja2
 
+from . import design as design_module
+
 TEMPLATES = Path(__file__).parent / "templates"
 
+NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
+CAP, RES = "cap_mim_m3_1", "res_xhigh_po_0p35"
+# fgamp around the quad, with the type each template line is written for
+FGAMP_TYPES = {
+    "M3": PFET, "M4": PFET, "M3d": PFET, "M4d": PFET, "RCM1": RES, "RCM2": RES, "RX": RES,
+    "RRST": RES, "MTN": NFET, "MTP": PFET, "MIN": NFET, "MIP": PFET,
+    "MA1": PFET, "MA2": PFET, "MA3": NFET, "MA4": NFET, "MA5": PFET, "MA6": NFET, "MA7": PFET, "CC": CAP, "RZ": RES,
+    "MB1": NFET, "MB2": NFET, "MB3": NFET, "MB4": NFET, "MB5": NFET, "MB6": NFET, "RB": RES,
+    "MREF": PFET, "MIB": PFET, "MBP": PFET,
+}
+FGAMP_DEVICES = [*design_module.QUAD_DEVICES, *FGAMP_TYPES]
+CELL_DEVICES = {"fgquad": design_module.QUAD_DEVICES, "fgamp": FGAMP_DEVICES}
+CELL_TYPES = {"fgquad": {}, "fgamp": FGAMP_TYPES}
 
-def render(design, cell):
+
+def render(design, cell, loop_break=False):
+    if cell not in CELL_DEVICES:
+        raise design_module.DesignError(f"no template for cell {cell!r}")
+    design_module.require(design, CELL_DEVICES[cell], f"the {cell} netlist")
+    for name, kind in CELL_TYPES[cell].items():
+        if design[name].type != kind:
+            raise design_module.DesignError(
+                f"{design.path}: [device.{name}] must be {kind} in the {cell} netlist, not {design[name].type}")
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
     template = environment.get_template(f"{cell}.spice.j2")
-    return template.render(source=design.path.as_posix(), **design.devices)
+    return template.render(source=design.path.as_posix(), loop_break=loop_break, **design.devices)
 
 
-def write(design, cell, path):
-    Path(path).write_text(render(design, cell))
+def write(design, cell, path, loop_break=False):
+    Path(path).write_text(render(design, cell, loop_break))

@@ -1,0 +1,426 @@
+"""Benches of the whole fgamp netlist: start-up, loop gain in both phases and the VBC range."""
+
+import math
+from pathlib import Path
+
+import jinja2
+
+from . import design as design_module
+from . import netlist, spice
+
+TEMPLATES = Path(__file__).parent / "templates"
+CLOAD = 100e-15
+VCM_RESET = 0.625
+# bench times in ns
+STARTUP_TIMES = {"ramp": 100, "release": 2000, "fall": 10, "read": 5000, "stop": 5000, "step": 2}
+SETTLE_BAND = 0.01
+# supply branches: name, then the devices whose drain current it sums
+BRANCHES = {
+    "loads": ["M3", "M3d", "M4", "M4d"],
+    "replica": ["MIB"],
+    "ea_first": ["MA5"],
+    "ea_second": ["MA7"],
+    "ea_bias": ["MBP"],
+    "vref": ["MREF"],
+    "inverter": ["MIP"],
+}
+# nodes whose reset-state values start the loop benches' operating points
+NODES = ["xdut.vbc", "xdut.x", "xdut.vref", "xdut.vbp", "outp", "outn", "xdut.cm", "xdut.xquad.fg1",
+         "xdut.xquad.fg2", "xdut.a1", "xdut.a2", "xdut.tail", "xdut.cz", "xdut.xr", "xdut.rstgb", "ibias",
+         "xdut.bg", "xdut.bs1", "xdut.bs2", "xdut.bs3"]
+STARTUP_FIGURES = ["ipair_ua", "ipair_reset_ua", "ipair_dev_pct", "idd_ua", "idd_reset_ua", "vbc_v",
+                   "vbc_reset_v", "fg_reset_mv", "settle_us", "reset_needed_us",
+                   *(f"{group}_ua" for group in BRANCHES)]
+
+
+class BlockError(spice.SpiceError):
+    pass
+
+
+def _environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def node_key(node):
+    return "node_" + node.replace(".", "_")
+
+
+def instances(point, name, where="fgamp"):
+    """(instance path below xdut, model) of every finger of a device."""
+    device = point[name]
+    prefix = "xquad.x" if name in design_module.QUAD_DEVICES else "x"
+    count = device.fingers if device.type in design_module.MOS_TYPES else 1
+    return [(f"{prefix}{name}_{i + 1}", device.model) for i in range(count)]
+
+
+def write_netlist(point, folder, loop_break=False):
+    """The fgamp netlist rendered into the run folder; returns its absolute path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / ("fgamp_loop.spice" if loop_break else "fgamp.spice")
+    netlist.write(point, "fgamp", path, loop_break)
+    return path.resolve()
+
+
+def startup_deck(point, corner, netlist_path, times=None, vcm_reset=VCM_RESET, cload=CLOAD):
+    times = STARTUP_TIMES | (times or {})
+    branches = {group: [part for name in names for part in instances(point, name)]
+                for group, names in BRANCHES.items()}
+    return _environment().get_template("bench_startup.spice.j2").render(
+        source=point.path.as_posix(), corner=corner.name, header=spice.header(corner),
+        netlist=Path(netlist_path).as_posix(), ibias=point.ibias_ua * 1e-6, vcm_reset=vcm_reset,
+        cload=cload, nominal_ua=point.ipair_nominal_ua, band=SETTLE_BAND, branches=branches,
+        nodes=NODES, **times)
+
+
+def run_startup(point, corner, folder, times=None):
+    folder = Path(folder)
+    path = write_netlist(point, folder)
+    deck = startup_deck(point, corner, path, times)
+    found = spice.run(deck, folder, expect=STARTUP_FIGURES + [node_key(node) for node in NODES])
+    figures = {name: found[name] for name in STARTUP_FIGURES}
+    figures["nodes"] = {node: found[node_key(node)] for node in NODES}
+    return figures
+
+
+# loop gain, opened at VBC
+
+SWITCH = "@m.xdut.xquad.xs1.m{model}"
+# the held-reset switch resistance and its window, in Ohm
+HOLD_SWITCH_OHM = 20e9
+SWITCH_WINDOW_OHM = (3e9, 100e9)
+PAIR_WINDOW = 0.10
+FG_WINDOW_MV = 50.0
+SWEEP = {"low": 0.0, "sweep_step": 0.002}
+AC = {"points": 40, "start": 1e3, "stop": 1e9}
+PM_MIN_DEG = 60.0
+# summed over fingers for the hand crossover: vector, devices, operating-point value
+SUMS = {
+    "gm_in_us": (["MA2"], "gm"),
+    "gm_rep_us": (["M1r", "M2r"], "gm"),
+    "gds_rep_us": (["M1r", "M2r"], "gds"),
+    "gm_ib_us": (["MIB"], "gm"),
+    "gds_ib_us": (["MIB"], "gds"),
+    "gm_ref_us": (["MREF"], "gm"),
+    "gds_ref_us": (["MREF", "MB4"], "gds"),
+}
+LOOP_FIGURES = ["vbc_v", "ipair_ua", "fg_offset_mv", "rsw_gohm", "fc_hz", "pm_deg", "fc_mhz", "t10k", *SUMS]
+LOOP_CORNERS = ["ss_cold", "ff_hot"]
+MODES = ["reset", "hold"]
+
+
+def loop_nodes(nodes):
+    """Reset-state values renamed for the opened loop, where vbc and vbca are top-level nets."""
+    renamed = {("vbc" if node == "xdut.vbc" else node): value for node, value in nodes.items()}
+    renamed["vbca"] = renamed["nb"] = renamed["vbc"]
+    return renamed
+
+
+def switch_vector(point):
+    return SWITCH.format(model=point["S1"].model)
+
+
+def _render(name, point, corner, **values):
+    return _environment().get_template(f"{name}.spice.j2").render(
+        source=point.path.as_posix(), corner=corner.name, header=spice.header(corner),
+        ibias=point.ibias_ua * 1e-6, vcm_reset=VCM_RESET, cload=CLOAD, switch=switch_vector(point), **values)
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise BlockError(f"{path}: cannot read ({error.strerror})") from None
+    if not lines:
+        raise BlockError(f"{path}: empty")
+    heads = lines[0].split()
+    missing = [name for name in names if name not in heads]
+    if missing:
+        raise BlockError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BlockError(f"{path}:{number}: not a row of numbers") from None
+        if len(values) != len(heads):
+            raise BlockError(f"{path}:{number}: {len(values)} numbers, {len(heads)} columns")
+        rows.append(values)
+    if not rows:
+        raise BlockError(f"{path}: no rows")
+    return {name: [row[heads.index(name)] for row in rows] for name in heads}
+
+
+def hold_level(columns, nodes, target=HOLD_SWITCH_OHM):
+    """rst where the switch first reaches target on the way down, and the node values there,
+    interpolated in log resistance."""
+    rst, resistance = columns["v-sweep"], columns["rsw_ohm"]
+    for index in range(1, len(rst)):
+        low, high = resistance[index - 1], resistance[index]
+        if low > 0 and high > 0 and low < target <= high:
+            share = (math.log(target) - math.log(low)) / (math.log(high) - math.log(low))
+            level = rst[index - 1] + share * (rst[index] - rst[index - 1])
+            values = {node: columns[f"v({node})"][index - 1] + share
+                      * (columns[f"v({node})"][index] - columns[f"v({node})"][index - 1]) for node in nodes}
+            return level, values
+    raise BlockError(f"the switch never reaches {target:.3g} Ohm over the rst sweep")
+
+
+def crossings(frequency, real, imag):
+    """Unity crossings of |T| as (frequency, phase margin), by interpolation in log frequency and log
+    magnitude, with the phase unwrapped from the first point."""
+    found, phase, previous = [], [], None
+    for re_part, im_part in zip(real, imag):
+        angle = math.degrees(math.atan2(im_part, re_part))
+        if previous is not None:
+            while angle - previous > 180:
+                angle -= 360
+            while angle - previous < -180:
+                angle += 360
+        phase.append(angle)
+        previous = angle
+    magnitude = [math.hypot(a, b) for a, b in zip(real, imag)]
+    for index in range(1, len(frequency)):
+        before, after = magnitude[index - 1], magnitude[index]
+        if (before - 1) * (after - 1) < 0:
+            share = math.log(before) / (math.log(before) - math.log(after))
+            log_f = math.log(frequency[index - 1]) + share * (math.log(frequency[index]) - math.log(frequency[index - 1]))
+            angle = phase[index - 1] + share * (phase[index] - phase[index - 1])
+            found.append((math.exp(log_f), 180 + angle))
+    return found
+
+
+def loop_from_file(path):
+    columns = read_columns(path, ["frequency", "loop_re", "loop_im"])
+    return crossings(columns["frequency"], columns["loop_re"], columns["loop_im"])
+
+
+def run_loop(point, corner, folder, nodes, mode):
+    """One mode at one corner: figures of the bench, its own crossings read from loop.txt, and the
+    reasons the operating point is void (empty when it is good)."""
+    if mode not in MODES:
+        raise BlockError(f"no loop mode {mode!r}")
+    folder = Path(folder)
+    netlist_path = write_netlist(point, folder, loop_break=True)
+    start = loop_nodes(nodes)
+    sums = {vector: [(f"{instance}.m{model}", value) for name in names for instance, model in instances(point, name)]
+            for vector, (names, value) in SUMS.items()}
+    values = {"netlist": netlist_path.as_posix(), "nodes": list(start), "mode": mode, "sums": sums, **AC}
+    if mode == "reset":
+        deck = _render("bench_loopgain", point, corner, rst="vrst_level", rstg="{vdd}", nodeset=start, **values)
+        level = corner.vdd
+    else:
+        sweep = folder / "sweep"
+        deck = _render("bench_loopsweep", point, corner, nodeset=start, netlist=values["netlist"],
+                       nodes=list(start), top=corner.vdd, **SWEEP)
+        spice.run(deck, sweep)
+        level, held = hold_level(read_columns(sweep / "sweep.txt", ["v-sweep", "rsw_ohm"]), start)
+        deck = _render("bench_loopgain", point, corner, rst=f"{level:.6f}", rstg="0", nodeset=held, **values)
+    found = spice.run(deck, folder / mode, expect=LOOP_FIGURES)
+    figures = {name: found[name] for name in LOOP_FIGURES}
+    figures["rst_v"] = level
+    figures["crossings"] = loop_from_file(folder / mode / "loop.txt")
+    figures["void"] = void_reasons(point, figures, mode)
+    return figures
+
+
+def void_reasons(point, figures, mode):
+    reasons = []
+    if abs(figures["ipair_ua"] / point.ipair_nominal_ua - 1) > PAIR_WINDOW:
+        reasons.append(f"pair current {figures['ipair_ua']:.2f} uA is over {PAIR_WINDOW:.0%} from nominal")
+    if abs(figures["fg_offset_mv"]) > FG_WINDOW_MV:
+        reasons.append(f"FG1 sits {figures['fg_offset_mv']:.1f} mV from VBC")
+    low, high = SWITCH_WINDOW_OHM
+    if mode == "hold" and not low <= figures["rsw_gohm"] * 1e9 <= high:
+        reasons.append(f"switch at {figures['rsw_gohm']:.3g} GOhm, outside {low / 1e9:g} to {high / 1e9:g}")
+    return reasons
+
+
+# VBC range: reset at one end of the reset tolerance, read at the far end of the CM range
+
+RANGE_CASES = [("sf_hot", 0.60, 0.80), ("ff_hot", 0.60, 0.80), ("fs_cold", 0.65, 0.35)]
+RANGE_TIMES = {"ramp": 100, "release": 2000, "fall": 10, "move": 2500, "edge": 100, "early": 6000,
+               "read": 7000, "stop": 7000, "step": 2}
+RANGE_FIGURES = ["ipair_reset_ua", "vbc_reset_v", "ipair_ua", "ipair_early_ua", "vbc_v", "ipair_dev_pct",
+                 "settled_pct"]
+DEVIATION_MAX_PCT = 5.0
+# the read is void unless the pair current moved by less than this between the early and the late read
+SETTLED_MAX_PCT = 0.1
+
+
+def range_deck(point, corner, netlist_path, vcm_reset, vcm_read, times=None):
+    for name, level in (("vcm_reset", vcm_reset), ("vcm_read", vcm_read)):
+        if isinstance(level, bool) or not 0 < level < corner.vdd:
+            raise BlockError(f"bench_range: {name} = {level} V lies outside the supply at {corner.name}")
+    return _environment().get_template("bench_range.spice.j2").render(
+        source=point.path.as_posix(), corner=corner.name, header=spice.header(corner),
+        netlist=Path(netlist_path).as_posix(), ibias=point.ibias_ua * 1e-6, vcm_reset=vcm_reset,
+        vcm_read=vcm_read, cload=CLOAD, nominal_ua=point.ipair_nominal_ua, **(RANGE_TIMES | (times or {})))
+
+
+def run_range(point, corner, folder, vcm_reset, vcm_read):
+    folder = Path(folder)
+    path = write_netlist(point, folder)
+    found = spice.run(range_deck(point, corner, path, vcm_reset, vcm_read), folder, expect=RANGE_FIGURES)
+    return {name: found[name] for name in RANGE_FIGURES}
+
+
+# checks and report
+
+SUPPLY_MAX_UA = 40.0
+STARTUP_DEVIATION_MAX_PCT = 5.0
+FG_RESET_MAX_MV = 1.0
+# the reset must have settled this long before rst falls
+RESET_SLACK_US = 0.2
+BRANCH_TOLERANCE = 0.01
+# agreement of ngspice's reading of the crossover with this module's
+CROSSOVER_TOLERANCE = 0.01
+PHASE_TOLERANCE_DEG = 0.5
+KEY = "asaku:block"
+
+
+def startup_results(point, figures, release_us=STARTUP_TIMES["release"] / 1e3):
+    """{key: holds} for the start-up figures of every corner."""
+    results = {}
+    for corner, f in figures.items():
+        results[f"{KEY}:startup_current:{corner}"] = f["ipair_dev_pct"] <= STARTUP_DEVIATION_MAX_PCT
+        results[f"{KEY}:supply_current:{corner}"] = f["idd_ua"] <= SUPPLY_MAX_UA
+        results[f"{KEY}:supply_current_reset:{corner}"] = f["idd_reset_ua"] <= SUPPLY_MAX_UA
+        results[f"{KEY}:reset_length:{corner}"] = (f["reset_needed_us"] <= release_us - RESET_SLACK_US
+                                                   and abs(f["fg_reset_mv"]) <= FG_RESET_MAX_MV)
+    return results
+
+
+def branch_sum(point, figures):
+    """Supply branches and the ibias reference, against the measured total: (sum, total)."""
+    total = sum(figures[f"{group}_ua"] for group in BRANCHES) + point.ibias_ua
+    return total, figures["idd_ua"]
+
+
+def check_crossings(corner, mode, figures):
+    """The bench's crossover and phase margin against this module's reading of its loop.txt."""
+    found = figures["crossings"]
+    if len(found) != 1:
+        raise BlockError(f"{corner} {mode}: |T| crosses unity {len(found)} times, not once")
+    frequency, margin = found[0]
+    if abs(frequency / figures["fc_hz"] - 1) > CROSSOVER_TOLERANCE or abs(margin - figures["pm_deg"]) > PHASE_TOLERANCE_DEG:
+        raise BlockError(f"{corner} {mode}: ngspice reads {figures['fc_hz'] / 1e6:.3f} MHz and {figures['pm_deg']:.2f} deg,"
+                         f" loop.txt {frequency / 1e6:.3f} MHz and {margin:.2f} deg")
+
+
+def loop_results(figures):
+    results = {}
+    for (corner, mode), f in figures.items():
+        if f["void"]:
+            raise BlockError(f"{corner} {mode}: operating point void: {'; '.join(f['void'])}")
+        check_crossings(corner, mode, f)
+        results[f"{KEY}:phase_margin:{mode}:{corner}"] = f["pm_deg"] >= PM_MIN_DEG
+    return results
+
+
+def range_results(figures):
+    results = {}
+    for corner, f in figures.items():
+        if f["settled_pct"] > SETTLED_MAX_PCT:
+            raise BlockError(f"{corner}: the pair current still moved {f['settled_pct']:.3f}% before the read")
+        results[f"{KEY}:range_deviation:{corner}"] = f["ipair_dev_pct"] <= DEVIATION_MAX_PCT
+    return results
+
+
+def table(heads, rows):
+    lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def startup_table(figures):
+    heads = ["corner", "ipair uA", "deviation %", "VBC V", "idd uA", "idd reset uA", "reset needed us", "settle us"]
+    rows = [[corner, f"{f['ipair_ua']:.2f}", f"{f['ipair_dev_pct']:.2f}", f"{f['vbc_v']:.3f}", f"{f['idd_ua']:.2f}",
+             f"{f['idd_reset_ua']:.2f}", f"{f['reset_needed_us']:.2f}", f"{f['settle_us']:.2f}"]
+            for corner, f in figures.items()]
+    return table(heads, rows)
+
+
+def branch_table(point, figures):
+    rows = [[group, f"{figures[f'{group}_ua']:.3f}"] for group in BRANCHES]
+    rows.append(["ibias reference", f"{point.ibias_ua:.3f}"])
+    total, measured = branch_sum(point, figures)
+    rows += [["sum", f"{total:.3f}"], ["measured supply current", f"{measured:.3f}"]]
+    return table(["branch", "uA"], rows)
+
+
+def loop_table(figures):
+    rows = [[corner, mode, f"{f['rst_v']:.3f}", f"{f['fc_mhz']:.2f}", f"{f['pm_deg']:.1f}", f"{f['t10k']:.0f}"]
+            for (corner, mode), f in figures.items()]
+    return table(["corner", "phase", "rst V", "crossover MHz", "phase margin deg", "T at 10 kHz"], rows)
+
+
+def range_table(figures, cases=RANGE_CASES):
+    levels = {corner: (reset, read) for corner, reset, read in cases}
+    rows = [[corner, f"{levels[corner][0]:.2f}", f"{levels[corner][1]:.2f}", f"{f['vbc_reset_v']:.3f}",
+             f"{f['vbc_v']:.3f}", f"{f['ipair_ua']:.2f}", f"{f['ipair_dev_pct']:.2f}"] for corner, f in figures.items()]
+    return table(["corner", "reset CM V", "read CM V", "VBC at reset V", "VBC at read V", "ipair uA", "deviation %"], rows)
+
+
+def run_all(point, out, jobs):
+    out = Path(out)
+    corners = spice.corners()
+    startup = spice.each(lambda corner: run_startup(point, corner, out / "startup" / corner.name), corners,
+                         jobs, "bench_startup", error=BlockError)
+    by_name = {corner.name: corner for corner in corners}
+    pairs = [(name, mode) for name in LOOP_CORNERS for mode in MODES]
+    loops = spice.each(lambda pair: run_loop(point, by_name[pair[0]], out / "loop" / pair[0],
+                                             startup[pair[0]]["nodes"], pair[1]),
+                       pairs, jobs, "bench_loopgain", key=lambda pair: pair, error=BlockError)
+    ranges = spice.each(lambda case: run_range(point, by_name[case[0]], out / "range" / case[0], case[1], case[2]),
+                        RANGE_CASES, jobs, "bench_range", key=lambda case: case[0], error=BlockError)
+    return startup, loops, ranges
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from . import pending
+
+    parser = argparse.ArgumentParser(prog="python3 -m asaku.block",
+                                     description="start-up, loop gain and VBC range of the fgamp netlist")
+    parser.add_argument("--design", default="designs/fgamp.toml")
+    parser.add_argument("--out", default="build/block")
+    parser.add_argument("--pending", default=str(pending.PENDING))
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
+    try:
+        listed = pending.keys(args.pending)
+        point = design_module.load(args.design)
+        startup, loops, ranges = run_all(point, args.out, args.jobs)
+        results = startup_results(point, startup) | loop_results(loops) | range_results(ranges)
+        total, measured = branch_sum(point, startup["tt"])
+        if abs(total / measured - 1) > BRANCH_TOLERANCE:
+            raise BlockError(f"tt: the supply branches sum to {total:.3f} uA against {measured:.3f} uA measured")
+    except (design_module.DesignError, spice.SpiceError, pending.PendingError) as error:
+        print(f"block: {error}", file=sys.stderr)
+        return 2
+    print(f"Start-up, inputs at {VCM_RESET} V, reset {STARTUP_TIMES['release'] / 1e3:g} us, read at "
+          f"{STARTUP_TIMES['read'] / 1e3:g} us (runs {args.out}/startup/CORNER)\n")
+    print(startup_table(startup))
+    print(f"Supply branches at tt, read at {STARTUP_TIMES['read'] / 1e3:g} us\n")
+    print(branch_table(point, startup["tt"]))
+    print(f"Loop gain opened at VBC (runs {args.out}/loop/CORNER/MODE)\n")
+    print(loop_table(loops))
+    print(f"VBC range (runs {args.out}/range/CORNER)\n")
+    print(range_table(ranges), end="")
+    unlisted, stale = pending.verdict(results, listed, KEY + ":")
+    for key in unlisted:
+        print(f"block: {key}: fails and is not listed in {args.pending}")
+    for key in stale:
+        print(f"block: {key}: listed in {args.pending} but holds")
+    return 1 if unlisted or stale else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

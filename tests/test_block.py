@@ -1,0 +1,317 @@
+import math
+import re
+import subprocess
+import sys
+from collections import Counter
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from asaku import block, coupling, design as design_module, devices, equations, netlist, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vsp", "ibias", "rst", "rstg"]
+
+
+def subcircuit(text, name):
+    """Lines of one .subckt, header included."""
+    lines = text.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    end = next(i for i in range(start, len(lines)) if lines[i].split()[:2] == [".ends", name])
+    return lines[start:end + 1]
+
+
+def element_lines(lines):
+    return [line for line in lines if line and line[0] not in "*.+"]
+
+
+@pytest.fixture
+def rendered(design):
+    return netlist.render(design, "fgamp")
+
+
+# template
+
+def test_ports(rendered):
+    assert subcircuit(rendered, "fgamp")[0].split()[2:] == PORTS
+
+
+def test_quad_defined_once_and_placed_once(rendered):
+    assert sum(line.split()[:2] == [".subckt", "fgquad"] for line in rendered.splitlines()) == 1
+    quads = [line for line in element_lines(subcircuit(rendered, "fgamp")) if line.split()[-1] == "fgquad"]
+    assert [line.split()[1:-1] for line in quads] == [["outn", "outp", "vsp", "x", "inp", "inn", "vbc", "rst", "vss"]]
+
+
+def test_every_device_once_per_finger(design, rendered):
+    names = Counter(line.split()[0][1:].rsplit("_", 1)[0] for line in element_lines(subcircuit(rendered, "fgamp"))
+                    if line.split()[-1] != "fgquad")
+    expected = {name: (design[name].fingers if design[name].type in design_module.MOS_TYPES else 1)
+                for name in netlist.FGAMP_TYPES}
+    assert names == expected
+
+
+def test_sizes_and_models(design, rendered):
+    for line in element_lines(subcircuit(rendered, "fgamp")):
+        words = line.split()
+        if words[-1] == "fgquad":
+            continue
+        device = design[words[0][1:].rsplit("_", 1)[0]]
+        parameters = dict(word.split("=") for word in words if "=" in word)
+        model = [word for word in words if "=" not in word][-1]
+        assert model == device.model, line
+        if device.type in design_module.RES_TYPES:
+            assert float(parameters["l"]) == device.l, line
+        else:
+            assert (float(parameters["W"]), float(parameters["L"])) == (device.w, device.l), line
+
+
+def test_only_kit_devices_and_no_multiplier(rendered):
+    for line in element_lines(rendered.splitlines()):
+        assert line[0] in "Xx", line
+        assert not re.search(r"\bm\s*=", line, re.IGNORECASE), line
+
+
+def test_error_amplifier_polarity(rendered):
+    # x on the output side of A's pair, so vbc rises with x and the loop through the replicas is negative
+    lines = {line.split()[0]: line.split() for line in element_lines(subcircuit(rendered, "fgamp"))}
+    assert lines["XMA2_1"][1:3] == ["a2", "x"]
+    assert lines["XMA1_1"][1:3] == ["a1", "vref"]
+    assert lines["XMA4_1"][1:3] == ["a2", "a1"]
+    assert lines["XMA6_1"][1:3] == ["vbc", "a2"]
+
+
+def test_loop_break_variant(design, rendered):
+    opened = netlist.render(design, "fgamp", loop_break=True)
+    assert subcircuit(opened, "fgamp")[0].split()[2:] == PORTS + ["vbca", "vbc"]
+    driven = {line.split()[0] for line in element_lines(subcircuit(opened, "fgamp")) if "vbca" in line.split()}
+    assert driven == {f"XMA6_{i + 1}" for i in range(design["MA6"].fingers)} | {
+        f"XMA7_{i + 1}" for i in range(design["MA7"].fingers)} | {"XRZ"}
+    assert "vbca" not in rendered
+
+
+def test_missing_device_named(design):
+    del design.devices["MA6"]
+    with pytest.raises(design_module.DesignError, match=r"missing device entry \[device.MA6\], which the fgamp netlist needs"):
+        netlist.render(design, "fgamp")
+
+
+def test_wrong_type_named(design):
+    design.devices["CC"] = replace(design["MA1"], name="CC")
+    with pytest.raises(design_module.DesignError, match=r"\[device.CC\] must be cap_mim_m3_1"):
+        netlist.render(design, "fgamp")
+
+
+def test_unknown_cell(design):
+    with pytest.raises(design_module.DesignError, match="no template for cell 'fgampx'"):
+        netlist.render(design, "fgampx")
+
+
+def test_nokit_build_fails(tmp_path):
+    text = (ROOT / "designs" / "fgamp.toml").read_text().replace('kit = "sky130A"', 'kit = "nokit"')
+    path = tmp_path / "nokit.toml"
+    path.write_text(text)
+    done = subprocess.run([sys.executable, "-m", "asaku", "build", str(path), "--out", str(tmp_path / "out")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "kit 'nokit' is not a SKY130 kit" in done.stderr
+    assert not (tmp_path / "out" / "spice" / "fgamp.spice").exists()
+
+
+# reading the benches' files
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "t.txt"
+    path.write_text(" frequency loop_re loop_im\n 1e3 2.0 -1.0\n 1e4 1.0 -0.5\n")
+    assert block.read_columns(path, ["loop_re"])["loop_im"] == [-1.0, -0.5]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" frequency loop_re\n 1e3 2.0\n", "no column loop_im"),
+    (" frequency loop_re loop_im\n", "no rows"),
+    (" frequency loop_re loop_im\n 1e3 2.0 nan?\n", "not a row of numbers"),
+    (" frequency loop_re loop_im\n 1e3 2.0\n", "2 numbers, 3 columns"),
+])
+def test_read_columns_refuses(tmp_path, text, message):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(block.BlockError, match=message):
+        block.read_columns(path, ["frequency", "loop_re", "loop_im"])
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(block.BlockError, match="cannot read"):
+        block.read_columns(tmp_path / "none.txt", ["frequency"])
+
+
+def sweep(resistances, node=None):
+    rst = [1.4 - 0.1 * i for i in range(len(resistances))]
+    return {"v-sweep": rst, "rsw_ohm": resistances, "v(vbc)": node or [0.5 + 0.01 * i for i in range(len(rst))]}
+
+
+def test_hold_level_interpolates_in_log():
+    level, values = block.hold_level(sweep([1e5, 2e9, 2e11, 1e12]), ["vbc"])
+    # 20 GOhm lies halfway between 2e9 and 2e11 in log
+    assert level == pytest.approx(1.25)
+    assert values["vbc"] == pytest.approx(0.515)
+
+
+def test_hold_level_takes_the_first_crossing_down():
+    level, _ = block.hold_level(sweep([1e5, 2e11, 1e5, 2e11]), ["vbc"])
+    assert level == pytest.approx(1.4 - 0.1 * math.log(2e10 / 1e5) / math.log(2e11 / 1e5))
+
+
+def test_hold_level_refuses_a_switch_that_never_opens():
+    with pytest.raises(block.BlockError, match="never reaches"):
+        block.hold_level(sweep([1e5, 1e6, 1e7]), ["vbc"])
+
+
+def two_poles(t0, p1, p2, points=40):
+    frequency = [1e3 * 10 ** (i / points) for i in range(6 * points + 1)]
+    loop = [t0 / ((1 + 1j * f / p1) * (1 + 1j * f / p2)) for f in frequency]
+    return frequency, [t.real for t in loop], [t.imag for t in loop]
+
+
+def test_crossings_against_two_poles():
+    t0, p1, p2 = 1e3, 1e3, 2e6
+    # |T| = 1 solved exactly for two real poles
+    x = (-(1 / p1 ** 2 + 1 / p2 ** 2) + math.sqrt((1 / p1 ** 2 + 1 / p2 ** 2) ** 2 + 4 * (t0 ** 2 - 1) / (p1 * p2) ** 2)) / (2 / (p1 * p2) ** 2)
+    fc = math.sqrt(x)
+    margin = 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2))
+    found = block.crossings(*two_poles(t0, p1, p2))
+    assert len(found) == 1
+    assert found[0][0] == pytest.approx(fc, rel=2e-3)
+    assert found[0][1] == pytest.approx(margin, abs=0.2)
+
+
+def test_crossings_unwrap_past_180():
+    frequency, real, imag = two_poles(1e4, 1e3, 1e5)
+    # a third pole drives the phase past -180 before the crossing
+    loop = [complex(a, b) / (1 + 1j * f / 3e5) for f, a, b in zip(frequency, real, imag)]
+    found = block.crossings(frequency, [t.real for t in loop], [t.imag for t in loop])
+    assert len(found) == 1 and found[0][1] < 0
+
+
+# checks, each just past its limit
+
+def startup_figures(**changes):
+    base = {"ipair_dev_pct": 1.0, "idd_ua": 38.0, "idd_reset_ua": 38.0, "reset_needed_us": 1.0, "fg_reset_mv": 0.0}
+    return {"tt": base | changes}
+
+
+@pytest.mark.parametrize("changes, failing", [
+    ({}, None),
+    ({"ipair_dev_pct": 5.0}, None),
+    ({"ipair_dev_pct": 5.01}, "startup_current"),
+    ({"idd_ua": 40.01}, "supply_current"),
+    ({"idd_reset_ua": 40.0}, None),
+    ({"idd_reset_ua": 40.01}, "supply_current_reset"),
+    ({"reset_needed_us": 1.8}, None),
+    ({"reset_needed_us": 1.81}, "reset_length"),
+    ({"fg_reset_mv": -1.01}, "reset_length"),
+])
+def test_startup_results(design, changes, failing):
+    results = block.startup_results(design, startup_figures(**changes), release_us=2.0)
+    assert [key.split(":")[2] for key, holds in results.items() if not holds] == ([failing] if failing else [])
+
+
+def loop_figures(**changes):
+    base = {"void": [], "crossings": [(1e6, 70.0)], "fc_hz": 1e6, "pm_deg": 70.0}
+    return base | changes
+
+
+@pytest.mark.parametrize("margin, holds", [(60.0, True), (59.99, False)])
+def test_loop_results_margin(margin, holds):
+    figures = loop_figures(pm_deg=margin, crossings=[(1e6, margin)])
+    assert block.loop_results({("ss_cold", "reset"): figures}) == {"asaku:block:phase_margin:reset:ss_cold": holds}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"void": ["pair current 40 uA is over 10% from nominal"]}, "void"),
+    ({"crossings": []}, "0 times"),
+    ({"crossings": [(1e6, 70.0), (5e6, 20.0)]}, "2 times"),
+    ({"crossings": [(1.02e6, 70.0)]}, "loop.txt 1.020 MHz"),
+    ({"crossings": [(1e6, 70.6)]}, "70.60 deg"),
+])
+def test_loop_results_refuse(changes, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.loop_results({("ff_hot", "hold"): loop_figures(**changes)})
+
+
+@pytest.mark.parametrize("changes, reasons", [
+    ({}, 0),
+    ({"ipair_ua": 28.0 * 1.1001}, 1),
+    ({"ipair_ua": 28.0 * 0.8999}, 1),
+    ({"fg_offset_mv": 50.01}, 1),
+    ({"rsw_gohm": 2.99}, 1),
+    ({"rsw_gohm": 100.01}, 1),
+])
+def test_void_reasons(design, changes, reasons):
+    figures = {"ipair_ua": 28.0, "fg_offset_mv": 0.2, "rsw_gohm": 20.0} | changes
+    assert len(block.void_reasons(design, figures, "hold")) == reasons
+
+
+def test_reset_mode_has_no_switch_window(design):
+    assert block.void_reasons(design, {"ipair_ua": 28.0, "fg_offset_mv": 0.0, "rsw_gohm": 4e-5}, "reset") == []
+
+
+@pytest.mark.parametrize("deviation, settled, outcome", [
+    (5.0, 0.0, True), (5.01, 0.0, False), (1.0, 0.11, "still moved"),
+])
+def test_range_results(deviation, settled, outcome):
+    figures = {"sf_hot": {"ipair_dev_pct": deviation, "settled_pct": settled}}
+    if isinstance(outcome, str):
+        with pytest.raises(block.BlockError, match=outcome):
+            block.range_results(figures)
+    else:
+        assert block.range_results(figures) == {"asaku:block:range_deviation:sf_hot": outcome}
+
+
+def test_range_levels_inside_the_supply(design):
+    with pytest.raises(block.BlockError, match="vcm_read = 1.5 V lies outside"):
+        block.range_deck(design, spice.corner("tt"), "x.spice", 0.6, 1.5)
+
+
+def test_branch_sum(design):
+    figures = {f"{group}_ua": 1.0 for group in block.BRANCHES} | {"idd_ua": 9.0}
+    assert block.branch_sum(design, figures) == (len(block.BRANCHES) + design.ibias_ua, 9.0)
+
+
+# against ngspice at tt, after release
+
+@pytest.fixture(scope="module")
+def hold_tt(tmp_path_factory):
+    point = design_module.load(ROOT / "designs" / "fgamp.toml")
+    corner = spice.corner("tt", ROOT / spice.LIMITS)
+    folder = tmp_path_factory.mktemp("block")
+    startup = block.run_startup(point, corner, folder / "startup")
+    return point, corner, startup, block.run_loop(point, corner, folder, startup["nodes"], "hold")
+
+
+def test_hold_crossover_against_hand(hold_tt):
+    """The crossover is A's gain-bandwidth times the front end from VBC to X - VREF. Replica current that
+    leaves X through RX lifts VREF, and with it the IB source's gate, so the front end is divided by
+    about 1 + gm_ib / G_ref."""
+    point, corner, _, figures = hold_tt
+    table = devices.load()
+    w_bc = coupling.gate(point, corner, table).w_bc
+    rx = equations.resistance(table, corner, point["RX"].l)
+    g_ref = (figures["gm_ref_us"] + figures["gds_ref_us"]) * 1e-6
+    g_x = (figures["gds_rep_us"] + figures["gds_ib_us"]) * 1e-6
+    r_eff = rx * g_ref / (g_x * (1 + rx * g_ref) + g_ref + figures["gm_ib_us"] * 1e-6)
+    front_end = w_bc * figures["gm_rep_us"] * 1e-6 * r_eff
+    cc = coupling.mim_ff(point["CC"].w, point["CC"].l, corner) * 1e-15
+    crossover = figures["gm_in_us"] * 1e-6 / (2 * math.pi * cc) * front_end
+    print(f"crossover {figures['fc_hz'] / 1e6:.3f} MHz, by hand {crossover / 1e6:.3f} MHz")
+    assert figures["fc_hz"] == pytest.approx(crossover, rel=0.25)
+    assert not figures["void"]
+    block.check_crossings("tt", "hold", figures)
+
+
+def test_startup_branches_add_up(hold_tt):
+    point, _, startup, _ = hold_tt
+    total, measured = block.branch_sum(point, startup)
+    assert total == pytest.approx(measured, rel=block.BRANCH_TOLERANCE)
+    assert startup["loads_ua"] == pytest.approx(startup["ipair_ua"], rel=1e-3)
