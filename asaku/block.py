@@ -108,6 +108,10 @@ SUMS = {
 LOOP_FIGURES = ["vbc_v", "ipair_ua", "fg_offset_mv", "rsw_gohm", "fc_hz", "pm_deg", "fc_mhz", "t10k", *SUMS]
 LOOP_CORNERS = ["ss_cold", "ff_hot"]
 MODES = ["reset", "hold"]
+# held reset with rstg high: RRST must switch in and lower T by at least this factor
+RSTG_MODE = "hold_rstg"
+RSTG_CORNER = "ss_cold"
+RSTG_LEAST_DROP = 3.0
 
 
 def loop_nodes(nodes):
@@ -202,7 +206,7 @@ def loop_from_file(path):
 def run_loop(point, corner, folder, nodes, mode):
     """One mode at one corner: figures of the bench, its own crossings read from loop.txt, and the
     reasons the operating point is void (empty when it is good)."""
-    if mode not in MODES:
+    if mode not in MODES + [RSTG_MODE]:
         raise BlockError(f"no loop mode {mode!r}")
     folder = Path(folder)
     netlist_path = write_netlist(point, folder, loop_break=True)
@@ -219,7 +223,8 @@ def run_loop(point, corner, folder, nodes, mode):
                        nodes=list(start), top=corner.vdd, **SWEEP)
         spice.run(deck, sweep)
         level, held = hold_level(read_columns(sweep / "sweep.txt", ["v-sweep", "rsw_ohm"]), start)
-        deck = _render("bench_loopgain", point, corner, rst=f"{level:.6f}", rstg="0", nodeset=held, **values)
+        rstg = "{vdd}" if mode == RSTG_MODE else "0"
+        deck = _render("bench_loopgain", point, corner, rst=f"{level:.6f}", rstg=rstg, nodeset=held, **values)
     found = spice.run(deck, folder / mode, expect=LOOP_FIGURES)
     figures = {name: found[name] for name in LOOP_FIGURES}
     figures["rst_v"] = level
@@ -235,7 +240,7 @@ def void_reasons(point, figures, mode):
     if abs(figures["fg_offset_mv"]) > FG_WINDOW_MV:
         reasons.append(f"FG1 sits {figures['fg_offset_mv']:.1f} mV from VBC")
     low, high = SWITCH_WINDOW_OHM
-    if mode == "hold" and not low <= figures["rsw_gohm"] * 1e9 <= high:
+    if mode != "reset" and not low <= figures["rsw_gohm"] * 1e9 <= high:
         reasons.append(f"switch at {figures['rsw_gohm']:.3g} GOhm, outside {low / 1e9:g} to {high / 1e9:g}")
     return reasons
 
@@ -313,10 +318,17 @@ def check_crossings(corner, mode, figures):
 
 
 def loop_results(figures):
+    """Phase margin in reset and after release; with rstg high in the held reset, T at 10 kHz must fall."""
     results = {}
     for (corner, mode), f in figures.items():
         if f["void"]:
             raise BlockError(f"{corner} {mode}: operating point void: {'; '.join(f['void'])}")
+        if mode == RSTG_MODE:
+            held = figures.get((corner, "hold"))
+            if held is None:
+                raise BlockError(f"{corner}: a {RSTG_MODE} run needs the hold run of the same corner")
+            results[f"{KEY}:rstg_port:{corner}"] = held["t10k"] >= RSTG_LEAST_DROP * f["t10k"]
+            continue
         check_crossings(corner, mode, f)
         results[f"{KEY}:phase_margin:{mode}:{corner}"] = f["pm_deg"] >= PM_MIN_DEG
     return results
@@ -359,6 +371,12 @@ def loop_table(figures):
     return table(["corner", "phase", "rst V", "crossover MHz", "phase margin deg", "T at 10 kHz"], rows)
 
 
+def rstg_line(figures, corner=RSTG_CORNER):
+    held, switched = figures[(corner, "hold")], figures[(corner, RSTG_MODE)]
+    return (f"Held reset at {corner} with rstg high: T at 10 kHz {switched['t10k']:.0f} against {held['t10k']:.0f}"
+            f" with rstg low ({held['t10k'] / switched['t10k']:.1f} times lower, at least {RSTG_LEAST_DROP:g} required)\n")
+
+
 def range_table(figures, cases=RANGE_CASES):
     levels = {corner: (reset, read) for corner, reset, read in cases}
     rows = [[corner, f"{levels[corner][0]:.2f}", f"{levels[corner][1]:.2f}", f"{f['vbc_reset_v']:.3f}",
@@ -372,7 +390,7 @@ def run_all(point, out, jobs):
     startup = spice.each(lambda corner: run_startup(point, corner, out / "startup" / corner.name), corners,
                          jobs, "bench_startup", error=BlockError)
     by_name = {corner.name: corner for corner in corners}
-    pairs = [(name, mode) for name in LOOP_CORNERS for mode in MODES]
+    pairs = [(name, mode) for name in LOOP_CORNERS for mode in MODES] + [(RSTG_CORNER, RSTG_MODE)]
     loops = spice.each(lambda pair: run_loop(point, by_name[pair[0]], out / "loop" / pair[0],
                                              startup[pair[0]]["nodes"], pair[1]),
                        pairs, jobs, "bench_loopgain", key=lambda pair: pair, error=BlockError)
@@ -411,7 +429,8 @@ def main(argv=None):
     print(f"Supply branches at tt, read at {STARTUP_TIMES['read'] / 1e3:g} us\n")
     print(branch_table(point, startup["tt"]))
     print(f"Loop gain opened at VBC (runs {args.out}/loop/CORNER/MODE)\n")
-    print(loop_table(loops))
+    print(loop_table({pair: f for pair, f in loops.items() if pair[1] in MODES}))
+    print(rstg_line(loops))
     print(f"VBC range (runs {args.out}/range/CORNER)\n")
     print(range_table(ranges), end="")
     unlisted, stale = pending.verdict(results, listed, KEY + ":")

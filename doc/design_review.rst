@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan and the two cases C1 and C2 of the second review, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, and the cases C1 and C2 and the findings R8 to R11 of the second review, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At tt 27 C, with X at the drains of the replica and the IB source, the gain from VBC to X is 17 to 20 and the X pole lies at 6 to 10 MHz. A 1 uA single-stage A driving about 150 fF on VBC then crosses over at 200 to 300 MHz with about 10 degrees of phase margin. Compensation on VBC would take 5 pF at tt and 120 pF at ss -40 C. In reset VBC drives the whole gates (about 0.47 pF) and needs about 0.5 us at ss -40 C, while the first plan allowed 300 ns. A gate released 0.1 V short moves VBC by a further 0.2 V and uses up the CM range.
      - critical
      - RX (about 50 to 100 kOhm of res_xhigh_po) ties X to VREF and carries no current at balance. The front end then has a gain of 2 to 3 and a pole above 50 MHz, and a two-stage Miller-compensated A supplies the loop gain. The phase margin must be at least 60 degrees in reset and after release at ss -40 C and ff 125 C. The reset lasts until VBC has settled at ss -40 C (the plan, section Reset).
-     - The loop-gain bench on the schematic, with the loop broken at VBC in both modes at ss -40 C and ff 125 C, and the start-up transient at tt come in step 4 (issue 5). The startup bench, which prints the settled VBC at all nine corners, and the startup_current row come in the benches step. The pending list holds them as ``asaku:bench:loop_gain``, ``asaku:bench:startup`` and ``fgamp:spec:startup_current``.
+     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. The phase margin is 62.3 and 84.4 degrees at ss -40 C and 80.9 and 81.0 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. bench_startup prints the settled VBC and the reset each corner needed at all nine corners (0.42 to 1.54 us against a 2 us reset). The sign-off startup bench under benches/ and the startup_current row on the extracted block come in the benches step and are held as ``asaku:bench:startup`` and ``fgamp:spec:startup_current``.
    * - R2 Gain and bandwidth with the resistor spread
      - RCM runs from 0.68 times its tt value at ff 125 C (low R) to 1.36 times at ss -40 C (high R). Meeting the bandwidth row into 130 fF at ss -40 C limits Rout to about 61 kOhm, which leaves about 30 kOhm at ff 125 C, where gm/ID has also fallen to about 0.8 of its tt value. The gain there is 5 to 10 dB against the diff_gain row, and meeting it would need a pair current of 44 uA, which is above the supply limit. The first plan closed the budget at ss 125 C, where the resistor is high.
      - critical
@@ -36,7 +36,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - The pair_current row compares with the stated nominal of N times IB, and any error of IB counts against it. A plain nfet mirror has its diode at VGS (0.54 V at tt) and its outputs at VDD minus a pfet VSG (0.77 V). With 0.23 to 0.27 /V of channel-length modulation this gives +5.5% at tt and +14% or more at ff 125 C before the input CM has moved at all.
      - major
      - The mirror is cascoded or has its diode VDS matched to its outputs, with long devices, and equations.py carries the IB error at all nine corners. The nominal stays the one stated in the design point (ipair_nominal_ua), because a nominal taken from the measured replica current would let cbc_quarter pass.
-     - asaku/equations.py carries the IB error of a plain and of a VDS-matched mirror at all nine corners and puts the design point's choice into the predicted pair current. ``make compare`` holds the plain mirror's error against bench_mirror at all nine corners within 15% or 0.3 point, for example at tt (4.64% by hand, 4.49% in ngspice) and ff 125 C (9.64% and 8.93%), and the VDS-matched mirror reads below 0.01% in the bench. The design point states a VDS-matched mirror, with which the hand deviation of the pair current is at most 0.45% (sf_cold). The pair_current row at all nine corners comes in the benches step and is held as ``fgamp:spec:pair_current``.
+     - asaku/equations.py carries the IB error of a plain and of a VDS-matched mirror at all nine corners and puts the design point's choice into the predicted pair current. ``make compare`` holds the plain mirror's error against bench_mirror at all nine corners within 15% or 0.3 point, for example at tt (4.64% by hand, 4.49% in ngspice) and ff 125 C (9.64% and 8.93%), and the VDS-matched mirror reads below 0.01% in the bench. The design point states a VDS-matched mirror, with which the hand deviation of the pair current is at most 0.45% (sf_cold). In the drawn block the mirror is cascoded (MB1 to MB6, biased by RB), and IB comes from two copies of the VREF diode on its gate, so IB's VDS equals the diode's. bench_startup of ``make block`` reads 3.505 uA of replica current at tt and a pair current within 0.46% of 28 uA at all nine corners after release. The pair_current row at all nine corners comes in the benches step and is held as ``fgamp:spec:pair_current``.
    * - R6 CMRR frequency, loop gain and sweep rate
      - The locked rows take Adm and CMRR at 10 kHz, while the first plan budgeted at 1 kHz. Above the dominant pole of the loop T falls as 1/f, and at ss -40 C a CMRR of 69 dB at 1 kHz becomes about 49 dB at 10 kHz. gm3 Rout is about 3.5 at tt and 1.7 at ff 125 C rather than 5, and the cmrr row then needs 1 + T of about 330 at ff 125 C. A cmsweep ramp over 20 us also leaves about 4 mV on the gates at ss -40 C, which is 8% of the pair current.
      - major
@@ -50,14 +50,34 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
    * - C1 Reset input common mode
      - The CM range holds only if the gates are reset at mid range, but the ports put no condition on inp and inn while rst is high. A user who resets at 0.35 V and reads at 0.8 V stays inside the specified range, yet at ff 125 C VBC would have to reach 0.44 - 1.5 x 0.45 = -0.24 V. A stops near 0.1 V, the gates sit about 0.12 V high and the pair current rises to several times its nominal. A differential input held during reset is also subtracted from every later reading. The benches always reset with equal inputs at mid range, and no row sees the case.
      - critical
-     - inp and inn must both sit at the reset common mode until rst has fallen. The second review (R9) set the level to 0.625 V within 25 mV, above the middle of the CM range, so that VBC stays within reach of A at the hot corners. The rule is in the reset conditions of the README and belongs in the port description of fgamp, and cmsweep is run with the reset at 0.60 and 0.65 V. The cmsweep runs are not built yet.
-     - The cmsweep run at both ends of the tolerance comes in the benches step and is held as ``asaku:case:reset_input_cm``.
+     - inp and inn must both sit at the reset common mode until rst has fallen. The second review (R9) set the level to 0.625 V within 25 mV, above the middle of the CM range, so that VBC stays within reach of A at the hot corners. The rule is in the ports and reset conditions of fgamp in the README, and signoff/fgamp.toml carries the row pair_current_reset_cm (cmsweep at vcm_reset 0.60 and 0.65 V).
+     - bench_range of ``make block`` resets at 0.60 V and reads at input CM 0.8 V at sf 125 C and ff 125 C, and resets at 0.65 V and reads at 0.35 V at fs -40 C. The pair current stays within 0.99% of nominal. The cmsweep bench, and with it the row at all nine corners, comes in the benches step and is held as ``fgamp:spec:pair_current_reset_cm``.
    * - C2 Supply current during reset
      - In reset the coupling of VBC to the gates rises from about 0.37 to 1, and at tt the front-end gain of about 2.2 becomes about 6. With the 1.6 MHz gain-bandwidth of A the loop crosses near 10 MHz while VBC drives at least 0.8 pF. A 1 uA output stage (at most 30 uS) puts its pole near 6 MHz and leaves about 35 degrees of phase margin. Reaching 60 degrees takes about 5 uA in that stage and about 41 uA in all. The plan allows more current in A while rst is high, but idd_ua is read only in the sweep after reset, and such a design passes the supply_current row.
      - major
-     - A resistor (about RX/4) is switched across RX while rst is high. It lowers the front-end gain in reset, and the current of A stays as it is after release. The settled supply current during reset is checked against 40 uA. Neither is built yet.
-     - The switched resistor comes with the template of the whole block in step 4 (issue 5), where the loop-gain bench shows its phase margin in reset. The check of the settled supply current during reset comes in the benches step. The case is held as ``asaku:case:reset_supply_current``.
+     - A resistor is switched across RX while rstg is high. It lowers the front-end gain in reset, and the current of A stays as it is after release. The settled supply current during reset is checked against 40 uA by the row supply_current_reset of signoff/fgamp.toml. In the drawn block RRST is 1 um of res_xhigh_po (7 kOhm at tt) behind a two-finger transmission gate, so x sees about 10 kOhm in reset, less than the RX/4 of the plan, because the reset switch adds its own pole and zero at ss -40 C.
+     - bench_startup of ``make block`` reads the supply current settled with rst high at all nine corners, 37.50 to 38.22 uA, and fails above 40 uA. The reset-mode phase margin is under R1 and R11. The sign-off startup bench and the row on the extracted block come in the benches step and are held as ``fgamp:spec:supply_current_reset``. In reset an offset of A moves the pair current by about 0.8 uA per mV, and A's random offset is not simulated yet (``asaku:case:reset_offset_current``).
+   * - R8 RRST in the held-reset benches
+     - With the gate of RRST driven from an inverter on rst, the weak-on levels of the held-reset servo (0.78 to 1.08 V) already turn the gate on. The loop gain falls by 6 to 12 dB, CMRR reads that much low, the inverter draws 3 to 14 uA of shoot-through current, and neither void condition of the bench sees it.
+     - critical
+     - The gate has its own full-swing port, rstg, tied to rst in use and held low by the held-reset benches.
+     - fgamp has the port rstg, and its inverter (MIN/MIP) is driven from rstg only (tests/test_block.py holds the template's ports and devices). The loop bench after release holds rstg low. ``make block`` also runs the held reset at ss -40 C with rstg high, which reads T at 10 kHz of 38 against 437 with rstg low, and fails unless T falls by at least 3 times. The transient cross-check of the held-reset smallsig figures comes in the benches step and is held as ``asaku:bench:transient_check``.
+   * - R9 The reset tolerance against the VBC range
+     - With w_in / w_bc = 1.48 and a reset at 0.55 V, an input CM of 0.8 V needs VBC at 0.063 V at sf and ff 125 C, 37 mV below what A can reach. The gates then sit about 14 mV high and the pair current is about 26% high.
+     - major
+     - The reset level is 0.625 V within 25 mV, so that VBC stays between about 0.14 and 1.06 V at every corner.
+     - bench_range of ``make block`` on the drawn A: VBC reaches 0.129 V at sf 125 C and 0.137 V at ff 125 C (reset at 0.60 V, CM 0.8 V), and 1.061 V at fs -40 C (reset at 0.65 V, CM 0.35 V), with the pair current within 0.99% of nominal. The run fails on a deviation over 5% that is not listed. The cmsweep printing VBC at both ends at every corner comes in the benches step (``fgamp:spec:pair_current_reset_cm``).
+   * - R10 The servo and the operating point
+     - After an alter, ngspice starts op from its default guess. A bisection over alter and op landed at ss -40 C on rst = 0.09 V with VBC at the supply and the pair off, and the 10% void then blanked smallsig and noise there on a correct design.
+     - major
+     - The servo sweeps rst down from the supply with .dc, reads the level where the switch reaches 20 GOhm, and starts the analyses there from nodesets taken from the sweep. Both voids stay.
+     - bench_loopgain after release does exactly this, with the sweep started from nodesets of the start-up transient's reset state. It prints the switch resistance, pair current and gate-to-VBC difference and is void outside 3 to 100 GOhm, 10% or 50 mV. tests/test_block.py starts the sweep from a wrong state (VBC at the supply, x at 0 V) at ss -40 C and requires a point inside the window or a void. The smallsig and noise benches come in the benches step and are held as ``asaku:bench:smallsig`` and ``asaku:bench:noise``.
+   * - R11 The transmission gate's on-resistance
+     - A minimum gate (0.42/0.35 each) has 25 to 37 kOhm at the VREF of tt and ss -40 C, as large as RRST, so the reset loop gain falls by 2.6 to 3 instead of 5 and the reset crossover is about twice what was assumed.
+     - minor
+     - Each device of the gate is about 2.5/0.35, and the reset-mode loop bench carries its on-resistance and capacitance on X.
+     - Each device of the gate is two fingers of 2.5/0.35. bench_loopgain in reset carries the gate as drawn in the netlist, and reads 62.3 degrees at ss -40 C and 80.9 degrees at ff 125 C.
 
-Only the vsp port of fgquad exists so far. Of the amplifier only bench-level circuits have been simulated (Block I, the ibias mirror and the prototype loop with ideal coupling, see the README's hand model), and each covering test of the block stays on the pending list under the key named above until its step lands.
+fgquad is drawn and signed off on its own. fgamp exists as a netlist and has been simulated on the schematic by ``make block`` (start-up at nine corners, loop gain at ss -40 C and ff 125 C in both phases, VBC range at three corners). Its layout, the sign-off benches and the rows on the extracted block come in later steps, and each covering test of those stays on the pending list under the key named above until its step lands.
 
 The review also found that the two layout faults of the quad fail LVS and the project rule deck as planned. Both are now planted on every sign-off run. open_fg_strap leaves out the strap from M1r's gate to the FG1 track and is caught by LVS of fgquad. no_guard_ring leaves the tap ring out and is caught by ``make rules``, which prints ``ring: no tap ring around the quad``. The rule deck's own tests are in tests/test_rules.py.

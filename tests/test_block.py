@@ -315,3 +315,40 @@ def test_startup_branches_add_up(hold_tt):
     total, measured = block.branch_sum(point, startup)
     assert total == pytest.approx(measured, rel=block.BRANCH_TOLERANCE)
     assert startup["loads_ua"] == pytest.approx(startup["ipair_ua"], rel=1e-3)
+
+
+@pytest.mark.parametrize("ratio, holds", [(3.0, True), (2.99, False)])
+def test_rstg_port_must_lower_the_loop_gain(ratio, holds):
+    figures = {("ss_cold", "hold"): loop_figures(t10k=300.0),
+               ("ss_cold", "hold_rstg"): loop_figures(t10k=300.0 / ratio, crossings=[])}
+    assert block.loop_results(figures)["asaku:block:rstg_port:ss_cold"] is holds
+
+
+def test_rstg_run_needs_its_hold_run():
+    with pytest.raises(block.BlockError, match="needs the hold run"):
+        block.loop_results({("ss_cold", "hold_rstg"): loop_figures()})
+
+
+def test_servo_from_a_wrong_state_lands_or_voids(tmp_path):
+    """Second review, R10: the rst sweep started from a wrong state (VBC at the supply, X low) must land in
+    the switch window or void the run."""
+    point = design_module.load(ROOT / "designs" / "fgamp.toml")
+    corner = spice.corner("ss_cold", ROOT / spice.LIMITS)
+    startup = block.run_startup(point, corner, tmp_path / "startup")
+    wrong = startup["nodes"] | {"xdut.vbc": 1.4, "xdut.x": 0.0, "xdut.xquad.fg1": 1.4, "xdut.xquad.fg2": 1.4,
+                                "xdut.vref": 1.2, "xdut.a2": 1.3}
+    figures = block.run_loop(point, corner, tmp_path, wrong, "hold")
+    landed = 3 <= figures["rsw_gohm"] <= 100 and abs(figures["ipair_ua"] / 28.0 - 1) <= 0.1
+    assert landed or figures["void"]
+    if figures["void"]:
+        with pytest.raises(block.BlockError, match="void"):
+            block.loop_results({("ss_cold", "hold"): figures})
+
+
+def test_rstg_alone_drives_the_gate_of_rrst(rendered):
+    """Second review, R8: rst reaches only the reset switches, so a weak-on rst cannot switch RRST in."""
+    lines = {line.split()[0]: line.split() for line in element_lines(subcircuit(rendered, "fgamp"))}
+    gates = {name: words[2] for name, words in lines.items() if words[-1] != "fgquad" and words[0][1] == "M"}
+    assert gates["XMTN_1"] == gates["XMIN_1"] == gates["XMIP_1"] == "rstg"
+    assert gates["XMTP_1"] == "rstgb"
+    assert [name for name, words in lines.items() if "rst" in words[1:-1] and words[-1] != "fgquad"] == []

@@ -2,18 +2,136 @@
 
 Asaku is a Python sizing tool for analog blocks. Given a fixed specification it looks for the device sizes with the least drawn area, and it renders the netlist and the layout of a design point from one file. We prove it on SKY130 with fgamp, the read-out amplifier of a charge-domain compute-in-memory column. fgamp is a 1.4 V differential amplifier with floating-gate inputs, no tail device and replica bias control, after the low-voltage, high-CMRR amplifier of Horita et al. ("A Study on Low-Voltage and High-CMRR Differential Amplifier Using Multiple-Input FG-MOSFETs").
 
-The first cell that exists is fgquad, the heart of fgamp. Beside it stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. The rest of the block, the optimiser and the benches follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
+fgamp exists as a netlist of the kit's devices, with its start-up, loop gain and VBC range simulated at the corners that bound them. Its heart, fgquad, is drawn and signed off on its own. Beside them stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. The layout of the whole block, the optimiser and the sign-off benches follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
 
 ## Getting started
 
 On a fresh machine, from the repository's root:
 
     make          # installs the package and builds every netlist and layout from designs/fgamp.toml
-    make check    # runs the tests, the project rule deck, the hand-model checks and sign-off
+    make check    # runs the tests, the project rule deck, the hand-model checks, the block's benches and sign-off
 
 `make size`, which sizes fgamp against the specification, arrives with the optimiser.
 
 The machine needs Python 3.11, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice and `signoff`. `signoff` is the project's sign-off tool. It runs the kit's DRC in KLayout and Magic, Magic and Netgen LVS, Magic RC extraction and the benches on the extracted netlists, and holds every figure against the locked specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends in `SIGNOFF OPEN`. The Python packages (Jinja2, the klayout module and pytest) come from PyPI. Everything else is the standard library.
+
+## fgamp
+
+fgamp is built as a netlist of the kit's devices (asaku/templates/fgamp.spice.j2, rendered to build/spice/fgamp.spice by `make`). Its layout and xschem schematic come in later steps.
+
+The input pair M1/M2 has its sources on vsp and no tail. Each output is loaded by a pfet current source (M3, M4) whose gate sits on the midpoint of RCM1/RCM2, beside a diode-connected pfet (M3d, M4d). For a differential signal the midpoint is quiet and the gain is w_in gm1 / gm3d. For a common-mode signal M3 and M4 act as diodes, and the replica loop takes the rest out. The replicas M1r/M2r share the floating gates of the pair, and their drains meet at x, which the IB source feeds with 3.5 uA. RX (about 100 kOhm) ties x to VREF and carries no current at balance. The error amplifier A compares x with VREF and drives vbc, which couples into both floating gates through Cbc. When the input common mode rises, the replica current rises, x falls, vbc falls and the gates come back down, so the pair current stays at 8 times the replica current.
+
+While rst is high, S1 and S2 tie the gates to vbc, and the loop closes through the switches with unity coupling. The front end from vbc to x then has about 2.7 times the gain it has after release, and vbc drives both whole gates. While rstg is high, the transmission gate MTN/MTP switches RRST across RX, which lowers the reset loop gain and keeps A's current the same in both phases. The inverter MIN/MIP makes the pfet's gate drive from rstg.
+
+A is a two-stage Miller amplifier. Its pfet pair (MA1 on VREF, MA2 on x) runs at about 1/50 of the loads' current density, which leaves the tail device 0.30 to 0.42 V over the nine corners (start-up bench). The nfet mirror MA3/MA4 loads the pair, MA6 is the common-source second stage and MA7 its load, and CC with RZ in series sets the crossover. The ibias reference (2 uA) enters a cascoded nfet mirror that RB biases (MB1 to MB6). Seven of its eight units feed the VREF diode MREF, a copy of M3d at M3d's current, so VREF follows the output CM. One unit feeds MBP, the bias diode of A's tail and second-stage load. The IB source MIB is two copies of MREF on VREF's gate, so its VDS equals that of the diode and IB is twice the VREF current.
+
+### Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd | supply | 1.4 V |
+| vss | supply | ground and substrate |
+| inp, inn | input | couple into FG1 and FG2 through Cin |
+| outp, outn | output | drains of M2 and M1, so (outp - outn) has the sign of (inp - inn) |
+| vsp | supply | common source of M1 and M2 only, tied to vss outside the block through a 0 V source that reads the pair current |
+| ibias | input | 2 uA into the mirror, from the 1.4 V supply |
+| rst | input | reset, active high, full swing |
+| rstg | input | switches RRST across RX while high, full swing; tied to rst in use |
+
+Reset conditions:
+
+- inp and inn must both sit at 0.625 V within 25 mV until rst has fallen. The charge left on each gate is set by its input at that moment. A reset at another level moves the point about which vbc swings by w_in / w_bc (about 1.5) times the difference and uses up A's output range, and a differential input at reset is subtracted from every later reading.
+- rstg is tied to rst in use. The held-reset benches hold rst at a weak-on level and rstg low, so that RRST stays out while the switches are barely on.
+- The benches hold rst high for 2 us from the start of the supply ramp. The reset needs up to 1.5 us at fs -40 C, where the standard-Vt reset switch is weakest.
+
+### Devices
+
+The design point is designs/fgamp.toml. The quad's devices are listed under fgquad.
+
+| device | model | W / L (um) or size | fingers | role |
+|---|---|---|---|---|
+| M3, M4 | pfet_01v8_lvt | 4 / 0.5 | 1 | loads on the RCM midpoint |
+| M3d, M4d | pfet_01v8_lvt | 0.8 / 0.7 | 1 | diode-connected loads |
+| RCM1, RCM2 | res_xhigh_po_0p35 | 120 long | | output CM sense |
+| RX | res_xhigh_po_0p35 | 13.5 long | | x to VREF, 99 kOhm at tt |
+| RRST | res_xhigh_po_0p35 | 1.0 long | | across RX in reset, 7 kOhm at tt |
+| MTN, MTP | nfet_01v8_lvt, pfet_01v8_lvt | 2.5 / 0.35 | 2 each | transmission gate of RRST |
+| MIN, MIP | nfet_01v8_lvt, pfet_01v8_lvt | 0.42 / 0.35 | 1 each | inverter of rstg |
+| MA1, MA2 | pfet_01v8_lvt | 2.5 / 0.5 | 2 each | A's input pair, bodies on the tail |
+| MA3, MA4 | nfet_01v8_lvt | 1 / 1 | 1 each | A's mirror load |
+| MA5 | pfet_01v8_lvt | 0.5 / 1 | 2 | A's tail, 0.48 uA at tt |
+| MA6 | nfet_01v8_lvt | 1 / 1 | 8 | A's second stage |
+| MA7 | pfet_01v8_lvt | 0.5 / 1 | 7 | its load, 1.87 uA at tt |
+| CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 7 x 7, 14 long | | Miller compensation, about 100 fF and 100 kOhm |
+| MB1, MB2, MB5 | nfet_01v8_lvt | 2.5 / 1 | 8, 7, 1 | mirror: reference, VREF output, vbp output |
+| MB3, MB4, MB6 | nfet_01v8_lvt | 2.5 / 0.5 | 8, 7, 1 | their cascodes |
+| RB | res_xhigh_po_0p35 | 15 long | | cascode bias |
+| MREF | pfet_01v8_lvt | 0.8 / 0.7 | 1 | VREF diode, 1.75 uA |
+| MIB | pfet_01v8_lvt | 0.8 / 0.7 | 2 | IB source, 3.5 uA |
+| MBP | pfet_01v8_lvt | 0.5 / 1 | 1 | bias diode of MA5 and MA7 |
+
+Four choices came from the loop and start-up benches while the block was sized.
+
+- MA5 and MA7 take their gate from vbp, not from VREF. The current that the replica error sends through RX moves VREF, and with MA7 on VREF that movement reached vbc directly, against the path through CC. It acted as a right-half-plane zero near 3 MHz, and the loop bench of that sizing read 37 to 48 degrees of phase margin in reset.
+- The IB source stays on VREF, because that keeps its VDS equal to the diode's. The same movement of VREF turns IB down as the replica current rises, which divides the front end by about 1 + gm_ib / G_ref (near 3 at tt). A's gain-bandwidth (CC of 7 x 7 um) makes up for it.
+- RRST is at its least length and the gate has two fingers, so x sees about 10 kOhm in reset instead of the plan's RX/4. At ss -40 C the reset switch is about 290 kOhm, and with the whole gate behind it that puts a pole and a zero near 0.8 and 2 MHz by hand. The reset crossover has to stay below them, and RZ of about 100 kOhm adds a little phase there.
+- MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. With about 10 kOhm at x in reset, every mV of offset moves the pair current by about 0.8 uA, and with seven fingers the start-up bench read 39.9 uA in reset at fs 125 C.
+
+The transient benches start with `uic`, from every node at 0 V before the supply ramp. A DC solution at t = 0 landed at ff 125 C on a state with VREF near 17 V and x below ground. It is not a state of the circuit. res_xhigh_po's voltage coefficient turns its body resistance negative past about 20 V across a short resistor, and the solver found that branch.
+
+### Results
+
+`make block` (asaku/block.py) runs the start-up bench at the nine corners, the loop-gain bench at ss -40 C and ff 125 C in both phases, and the VBC range bench, all on the schematic netlist with the kit's models. The figures below are from its last run (run folders build/block/startup, loop and range). The supply current includes the 2 uA of ibias.
+
+Start-up: supply ramp over 100 ns with rst and rstg high, inputs at 0.625 V, release at 2 us, read at 5 us. The reset needed is the last time before release at which the pair current leaves 1% of its reset value. The settling time counts from the start of the ramp, so it contains the whole reset.
+
+| corner | pair current uA | deviation from 28 uA | VBC V | supply uA | supply in reset uA | reset needed us | settling us |
+|---|---|---|---|---|---|---|---|
+| tt | 28.07 | 0.24% | 0.527 | 37.93 | 37.65 | 0.61 | 2.03 |
+| ss_cold | 28.10 | 0.37% | 0.603 | 37.82 | 37.66 | 1.25 | 2.04 |
+| ss_hot | 28.10 | 0.34% | 0.498 | 37.98 | 37.50 | 0.73 | 2.06 |
+| ff_cold | 28.02 | 0.09% | 0.542 | 37.89 | 37.77 | 0.53 | 2.02 |
+| ff_hot | 28.02 | 0.08% | 0.437 | 38.10 | 38.05 | 0.46 | 2.09 |
+| sf_cold | 28.13 | 0.46% | 0.533 | 37.85 | 37.91 | 0.42 | 2.04 |
+| sf_hot | 28.12 | 0.42% | 0.428 | 38.01 | 37.64 | 0.56 | 2.05 |
+| fs_cold | 28.00 | 0.01% | 0.612 | 37.86 | 37.58 | 1.54 | 2.03 |
+| fs_hot | 28.00 | 0.01% | 0.507 | 38.17 | 38.22 | 0.67 | 2.09 |
+
+Supply current by branch at tt, read at 5 us. The bench sums each branch's drain currents and fails when the sum misses the measured total by more than 1%.
+
+| branch | uA |
+|---|---|
+| loads (the pair's current) | 28.067 |
+| IB source (the replicas' current) | 3.505 |
+| A, first stage (MA5) | 0.479 |
+| A, second stage (MA7) | 1.874 |
+| A's bias diode (MBP) | 0.251 |
+| VREF diode | 1.752 |
+| rstg inverter | 0.000 |
+| ibias reference | 2.000 |
+| sum | 37.927 |
+| measured | 37.929 |
+
+Loop gain, with the loop opened at vbc between A's output and the quad by a series voltage source and a current source (Tian's method, both injections). In reset rst and rstg are at the supply. After release rst is held at the weak-on level where S1 is 20 GOhm, found by sweeping rst down from the supply, and rstg is low.
+
+| corner | phase | rst V | crossover MHz | phase margin | T at 10 kHz |
+|---|---|---|---|---|---|
+| ss_cold | reset | 1.400 | 0.90 | 62.3 deg | 101 |
+| ss_cold | after release | 1.041 | 6.22 | 84.4 deg | 437 |
+| ff_hot | reset | 1.400 | 0.81 | 80.9 deg | 58 |
+| ff_hot | after release | 0.438 | 3.31 | 81.0 deg | 232 |
+
+The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. It read 4.87 MHz against 5.72 MHz by hand on its last run, and the test allows 25%. The same bench at ss -40 C with rstg high reads T at 10 kHz of 38 against 437 with rstg low, so the port switches RRST in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 3 to 100 GOhm after release. A test starts the rst sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
+
+VBC range: a reset with the inputs at one end of the reset tolerance, then the input common mode moved over 100 ns at 2.5 us to the far end of the CM range and read at 7 us.
+
+| corner | reset at | read at | VBC at reset | VBC at read | pair current | deviation from 28 uA |
+|---|---|---|---|---|---|---|
+| sf_hot | 0.60 V | 0.80 V | 0.428 V | 0.129 V | 28.28 uA | 0.99% |
+| ff_hot | 0.60 V | 0.80 V | 0.437 V | 0.137 V | 28.21 uA | 0.74% |
+| fs_cold | 0.65 V | 0.35 V | 0.612 V | 1.061 V | 27.80 uA | 0.70% |
+
+`make block` fails on a phase margin under 60 degrees, a range deviation over 5%, a start-up deviation over 5%, a supply current over 40 uA in either phase, or a reset that settles less than 0.2 us before release, unless the item stands in signoff/pending as asaku:block:CHECK:CORNER. None is listed. These are not sign-off figures. The locked rows are measured by the smallsig, cmsweep and startup benches under benches/, which come in the benches step, on the extracted block.
 
 ## fgquad
 
@@ -30,11 +148,6 @@ fgquad holds the four matched transistors of fgamp, the two floating gates they 
 | rst | input | reset, active high, full swing |
 | vss | supply | replica sources, dummies, guard ring and substrate |
 
-Two conditions of the reset phase bind fgamp, which is not built yet.
-
-- inp and inn must both sit at the reset common mode, 0.625 V within 25 mV, until rst has fallen. A reset at another common mode moves the point about which VBC swings by (w_in / w_bc) times the difference, which uses up the output range of the error amplifier, and a differential voltage at reset is subtracted from every later reading. The level lies above the middle of the CM range so that VBC stays within reach of the error amplifier at the hot corners. The tolerance is not measured yet. It will come from cmsweep runs with the reset at 0.60 and 0.65 V (asaku:case:reset_input_cm).
-- The supply current with rst high must also stay within the 40 uA of the supply_current row. To keep the reset loop stable without more current in the error amplifier, a resistor of about RX/4 is switched across RX while rst is high, which lowers the loop gain (asaku:case:reset_supply_current).
-
 The design point (designs/fgamp.toml) is sized by hand from the plan's operating budget. N = 8 sets the pair current at 28 uA for a replica current IB of 3.5 uA.
 
 | device | model | size (um) | fingers |
@@ -47,16 +160,12 @@ The design point (designs/fgamp.toml) is sized by hand from the plan's operating
 
 With the kit's typical MIM density this gives about 400 fF for Cin and 267 fF for Cbc, so w_in / w_bc is close to 1.5.
 
-The same file holds the first sizing of Block I from the plan (the split loads and RCM), RX, the behavioural targets of the error amplifier and the bias. No template or layout draws these yet, and only the hand equations and their benches use them.
+The hand equations read the quad, the Block I loads, RCM and RX of the same file, and two tables that stand in for the drawn error amplifier and bias.
 
-| device or table | model | size (um) or value |
-|---|---|---|
-| M3, M4 (loads on the RCM midpoint) | pfet_01v8_lvt | 4 / 0.5 |
-| M3d, M4d (diode-connected loads) | pfet_01v8_lvt | 0.8 / 0.7 |
-| RCM1, RCM2 | res_xhigh_po_0p35 | 120 long |
-| RX | res_xhigh_po_0p35 | 13.5 long, about 100 kOhm |
-| [ea] | behavioural A | 60 dB, 1.6 MHz gain-bandwidth, output 0.1 to 1.25 V, input pair at 1/20 of the loads' current density |
-| [bias] | ibias mirror | 2 uA, VDS-matched |
+| table | value |
+|---|---|
+| [ea] | behavioural A: 60 dB, 1.6 MHz gain-bandwidth, output 0.1 to 1.25 V, input pair at 1/20 of the loads' current density |
+| [bias] | ibias 2 uA, VDS-matched mirror, 1.75 uA in the VREF diode |
 
 ### Layout
 
@@ -217,7 +326,7 @@ asaku/testbench.py holds five benches of the kit's devices at the design point's
 
 A miss is printed and must stand in signoff/pending as asaku:compare:KIND:POINT, and a listed row that no longer misses fails too. build/compare/report.md holds the whole table of the last run.
 
-bench_fgblock1 holds vbc without the loop, so the release leaves the gates about 1 mV below vbc on the extracted quad (rst feedthrough), and the pair runs 2 to 2.5% below nominal. The gain barely moves with it, and the bench refuses a run more than 5% off. The same bench found that the standard-Vt reset switch settles the gates with a time constant of up to 0.45 us at ss and fs -40 C, so its reset lasts 3 us (asaku:case:reset_switch_time).
+bench_fgblock1 holds vbc without the loop, so the release leaves the gates about 1 mV below vbc on the extracted quad (rst feedthrough), and the pair runs 2 to 2.5% below nominal. The gain barely moves with it, and the bench refuses a run more than 5% off. The same bench found that the standard-Vt reset switch settles the gates with a time constant of up to 0.45 us at ss and fs -40 C, so its reset lasts 3 us. In the whole block the loop drives vbc, and the reset needs up to 1.5 us (fgamp, Results).
 
 Two known misses are kept as strict expected failures in the tests.
 
