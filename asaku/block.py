@@ -384,13 +384,13 @@ def range_table(figures, cases=RANGE_CASES):
     return table(["corner", "reset CM V", "read CM V", "VBC at reset V", "VBC at read V", "ipair uA", "deviation %"], rows)
 
 
-def run_all(point, out, jobs):
+def run_all(point, out, jobs, loop_corners=LOOP_CORNERS):
     out = Path(out)
     corners = spice.corners()
     startup = spice.each(lambda corner: run_startup(point, corner, out / "startup" / corner.name), corners,
                          jobs, "bench_startup", error=BlockError)
     by_name = {corner.name: corner for corner in corners}
-    pairs = [(name, mode) for name in LOOP_CORNERS for mode in MODES] + [(RSTG_CORNER, RSTG_MODE)]
+    pairs = [(name, mode) for name in loop_corners for mode in MODES] + [(RSTG_CORNER, RSTG_MODE)]
     loops = spice.each(lambda pair: run_loop(point, by_name[pair[0]], out / "loop" / pair[0],
                                              startup[pair[0]]["nodes"], pair[1]),
                        pairs, jobs, "bench_loopgain", key=lambda pair: pair, error=BlockError)
@@ -410,12 +410,20 @@ def main(argv=None):
     parser.add_argument("--design", default="designs/fgamp.toml")
     parser.add_argument("--out", default="build/block")
     parser.add_argument("--pending", default=str(pending.PENDING))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=spice.jobs, default=2)
+    parser.add_argument("--loop-corners", default=",".join(LOOP_CORNERS),
+                        help="corners of the loop-gain bench, comma-separated, or all")
     args = parser.parse_args(argv)
     try:
         listed = pending.keys(args.pending)
         point = design_module.load(args.design)
-        startup, loops, ranges = run_all(point, args.out, args.jobs)
+        names = [corner.name for corner in spice.corners()]
+        loop_corners = names if args.loop_corners == "all" else args.loop_corners.split(",")
+        unknown = [name for name in loop_corners if name not in names]
+        if unknown or RSTG_CORNER not in loop_corners:
+            raise BlockError(f"--loop-corners: {', '.join(unknown) or 'no ' + RSTG_CORNER} "
+                             f"(the corners are {', '.join(names)}, and {RSTG_CORNER} is needed)")
+        startup, loops, ranges = run_all(point, args.out, args.jobs, loop_corners)
         results = startup_results(point, startup) | loop_results(loops) | range_results(ranges)
         total, measured = branch_sum(point, startup["tt"])
         if abs(total / measured - 1) > BRANCH_TOLERANCE:
@@ -433,11 +441,7 @@ def main(argv=None):
     print(rstg_line(loops))
     print(f"VBC range (runs {args.out}/range/CORNER)\n")
     print(range_table(ranges), end="")
-    unlisted, stale = pending.verdict(results, listed, KEY + ":")
-    for key in unlisted:
-        print(f"block: {key}: fails and is not listed in {args.pending}")
-    for key in stale:
-        print(f"block: {key}: listed in {args.pending} but holds")
+    unlisted, stale = pending.report(results, listed, KEY + ":", "block", args.pending)
     return 1 if unlisted or stale else 0
 
 

@@ -10,7 +10,6 @@ from . import design as design_module
 from . import coupling, devices, equations, parasitics, pending, spice, testbench
 
 KEY = "asaku:compare"
-JOBS = spice.MOST_AT_ONCE
 
 # (relative, absolute) tolerance of each kind; a point holds within either. Each lies well inside
 # the margin of the budget it protects.
@@ -233,20 +232,13 @@ def run(design, out, jobs=2):
     return rows
 
 
-def jobs(text):
-    value = int(text)
-    if not 1 <= value <= JOBS:
-        raise argparse.ArgumentTypeError(f"between 1 and {JOBS} ngspice runs at once, not {value}")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m asaku.compare",
                                      description="hand figures against ngspice benches")
     parser.add_argument("--design", default="designs/fgamp.toml")
     parser.add_argument("--out", default="build/compare")
     parser.add_argument("--pending", default=str(pending.PENDING))
-    parser.add_argument("--jobs", type=jobs, default=2)
+    parser.add_argument("--jobs", type=spice.jobs, default=2)
     args = parser.parse_args(argv)
 
     try:
@@ -262,12 +254,8 @@ def main(argv=None):
     Path(args.out).mkdir(parents=True, exist_ok=True)
     (Path(args.out) / "report.md").write_text(report)
     print(report, end="")
-    unlisted, stale = pending.verdict(results(rows), listed, KEY + ":")
+    unlisted, stale = pending.report(results(rows), listed, KEY + ":", "compare", args.pending)
     misses = [row for row in rows if not row.holds]
-    for key in unlisted:
-        print(f"compare: {key}: miss not listed in {args.pending}")
-    for key in stale:
-        print(f"compare: {key}: listed in {args.pending} but nothing misses there")
     print(f"compare: {len(rows)} comparisons, {len(misses)} misses, {len(misses) - len(unlisted)} of them listed")
     return 1 if unlisted or stale else 0
 

@@ -395,12 +395,8 @@ def main(argv=None):
     if args.body_tc:
         # sign-off simulates without the body tc, so these budgets gate nothing
         return 0
-    unlisted, stale = pending.verdict({f"{BUDGET_KEY}:{name}": entry[3] for name, entry in closed.items()},
-                                      listed, BUDGET_KEY + ":")
-    for key in unlisted:
-        print(f"equations: {key}: budget fails and is not listed in {args.pending}")
-    for key in stale:
-        print(f"equations: {key}: listed in {args.pending} but the budget holds")
+    unlisted, stale = pending.report({f"{BUDGET_KEY}:{name}": entry[3] for name, entry in closed.items()},
+                                     listed, BUDGET_KEY + ":", "equations", args.pending)
     return 1 if unlisted or stale else 0
 
 

@@ -23,3 +23,14 @@ def verdict(results, listed, prefix):
     unlisted = sorted(key for key, holds in results.items() if not holds and key not in listed)
     stale = sorted(key for key in listed if key.startswith(prefix) and results.get(key, True))
     return unlisted, stale
+
+
+def report(results, listed, prefix, who, path):
+    """Prints each failing key that is not listed and each listed key under prefix that holds.
+    Returns (unlisted, stale)."""
+    unlisted, stale = verdict(results, listed, prefix)
+    for key in unlisted:
+        print(f"{who}: {key}: fails and is not listed in {path}")
+    for key in stale:
+        print(f"{who}: {key}: listed in {path} but holds")
+    return unlisted, stale

@@ -1,5 +1,6 @@
 """ngspice runs at the specification's corners: one folder and one thread per run."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -137,6 +138,14 @@ def run(deck, folder, expect=(), timeout=900):
     if missing:
         raise SpiceError(f"{folder / 'run.log'}: no figure {', '.join(missing)}")
     return found
+
+
+def jobs(text):
+    """argparse type of a --jobs option: 1 to MOST_AT_ONCE ngspice runs."""
+    value = int(text)
+    if not 1 <= value <= MOST_AT_ONCE:
+        raise argparse.ArgumentTypeError(f"between 1 and {MOST_AT_ONCE} ngspice runs at once, not {value}")
+    return value
 
 
 def each(function, items, jobs, what, key=lambda item: item.name, error=SpiceError):

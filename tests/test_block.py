@@ -352,3 +352,31 @@ def test_rstg_alone_drives_the_gate_of_rrst(rendered):
     assert gates["XMTN_1"] == gates["XMIN_1"] == gates["XMIP_1"] == "rstg"
     assert gates["XMTP_1"] == "rstgb"
     assert [name for name, words in lines.items() if "rst" in words[1:-1] and words[-1] != "fgquad"] == []
+
+
+@pytest.mark.parametrize("corners, message", [("ss_cold,tt_cold", "tt_cold"), ("ff_hot", "no ss_cold")])
+def test_loop_corners_refused_before_any_run(tmp_path, capsys, corners, message):
+    code = block.main(["--design", str(ROOT / "designs" / "fgamp.toml"), "--out", str(tmp_path / "out"),
+                       "--pending", str(ROOT / "signoff" / "pending"), "--loop-corners", corners])
+    assert code == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "out").exists()
+
+
+def test_range_against_hand(tmp_path):
+    """VBC after a reset at 0.60 V and a move to input CM 0.8 V at sf 125 C, against
+    VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights."""
+    point = design_module.load(ROOT / "designs" / "fgamp.toml")
+    corner = spice.corner("sf_hot", ROOT / spice.LIMITS)
+    figures = block.run_range(point, corner, tmp_path, 0.60, 0.80)
+    hand = equations.corner_figures(point, devices.load(), corner).vbc_v[(0.60, 0.8)]
+    print(f"VBC {figures['vbc_v']:.4f} V, by hand {hand:.4f} V")
+    assert figures["vbc_v"] == pytest.approx(hand, abs=0.01)
+    assert figures["vbc_v"] < figures["vbc_reset_v"] - 0.25
+
+
+@pytest.mark.parametrize("text", ["0", "4"])
+def test_jobs_outside_the_machine_rule_fail(text, capsys):
+    with pytest.raises(SystemExit):
+        block.main(["--jobs", text])
+    assert "ngspice runs at once" in capsys.readouterr().err

@@ -247,7 +247,7 @@ def test_failing_budget_must_be_listed(tmp_path, capsys, monkeypatch):
     listed.write_text("")
     monkeypatch.setitem(equations.WORST, "adm_db", (lambda design, f: f.adm_db, True, 30.0))
     assert equations.main(["--pending", str(listed)]) == 1
-    assert "asaku:budget:adm_db: budget fails" in capsys.readouterr().out
+    assert "asaku:budget:adm_db: fails and is not listed" in capsys.readouterr().out
     listed.write_text("asaku:budget:adm_db  gain under 30 dB\n")
     assert equations.main(["--pending", str(listed)]) == 0
 

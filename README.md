@@ -121,6 +121,8 @@ Loop gain, with the loop opened at vbc between A's output and the quad by a seri
 | ff_hot | reset | 1.400 | 0.81 | 80.9 deg | 58 |
 | ff_hot | after release | 0.438 | 3.31 | 81.0 deg | 232 |
 
+The same bench at all nine corners (`python3 -m asaku.block --loop-corners all`, run once outside CI) has its least margins in reset at ss_cold (62.3 degrees) and fs_cold (62.9 degrees), and after release at ff_cold (80.6 degrees). T at 10 kHz after release runs from 232 (ff_hot) to 437 (ss_cold).
+
 The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. It read 4.87 MHz against 5.72 MHz by hand on its last run, and the test allows 25%. The same bench at ss -40 C with rstg high reads T at 10 kHz of 38 against 437 with rstg low, so the port switches RRST in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 3 to 100 GOhm after release. A test starts the rst sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
 
 VBC range: a reset with the inputs at one end of the reset tolerance, then the input common mode moved over 100 ns at 2.5 us to the far end of the CM range and read at 7 us.
@@ -130,6 +132,8 @@ VBC range: a reset with the inputs at one end of the reset tolerance, then the i
 | sf_hot | 0.60 V | 0.80 V | 0.428 V | 0.129 V | 28.28 uA | 0.99% |
 | ff_hot | 0.60 V | 0.80 V | 0.437 V | 0.137 V | 28.21 uA | 0.74% |
 | fs_cold | 0.65 V | 0.35 V | 0.612 V | 1.061 V | 27.80 uA | 0.70% |
+
+tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights. It read 0.129 V against 0.125 V by hand on its last run, and the test allows 10 mV.
 
 `make block` fails on a phase margin under 60 degrees, a range deviation over 5%, a start-up deviation over 5%, a supply current over 40 uA in either phase, or a reset that settles less than 0.2 us before release, unless the item stands in signoff/pending as asaku:block:CHECK:CORNER. None is listed. These are not sign-off figures. The locked rows are measured by the smallsig, cmsweep and startup benches under benches/, which come in the benches step, on the extracted block.
 
