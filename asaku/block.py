@@ -3,12 +3,10 @@
 import math
 from pathlib import Path
 
-import jinja2
 
 from . import design as design_module
 from . import netlist, spice
 
-TEMPLATES = Path(__file__).parent / "templates"
 CLOAD = 100e-15
 VCM_RESET = 0.625
 # bench times in ns
@@ -37,16 +35,11 @@ class BlockError(spice.SpiceError):
     pass
 
 
-def _environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-
-
 def node_key(node):
     return "node_" + node.replace(".", "_")
 
 
-def instances(point, name, where="fgamp"):
+def instances(point, name):
     """(instance path below xdut, model) of every finger of a device."""
     device = point[name]
     prefix = "xquad.x" if name in design_module.QUAD_DEVICES else "x"
@@ -67,7 +60,7 @@ def startup_deck(point, corner, netlist_path, times=None, vcm_reset=VCM_RESET, c
     times = STARTUP_TIMES | (times or {})
     branches = {group: [part for name in names for part in instances(point, name)]
                 for group, names in BRANCHES.items()}
-    return _environment().get_template("bench_startup.spice.j2").render(
+    return netlist.environment().get_template("bench_startup.spice.j2").render(
         source=point.path.as_posix(), corner=corner.name, header=spice.header(corner),
         netlist=Path(netlist_path).as_posix(), ibias=point.ibias_ua * 1e-6, vcm_reset=vcm_reset,
         cload=cload, nominal_ua=point.ipair_nominal_ua, band=SETTLE_BAND, branches=branches,
@@ -126,7 +119,7 @@ def switch_vector(point):
 
 
 def _render(name, point, corner, **values):
-    return _environment().get_template(f"{name}.spice.j2").render(
+    return netlist.environment().get_template(f"{name}.spice.j2").render(
         source=point.path.as_posix(), corner=corner.name, header=spice.header(corner),
         ibias=point.ibias_ua * 1e-6, vcm_reset=VCM_RESET, cload=CLOAD, switch=switch_vector(point), **values)
 
@@ -261,7 +254,7 @@ def range_deck(point, corner, netlist_path, vcm_reset, vcm_read, times=None):
     for name, level in (("vcm_reset", vcm_reset), ("vcm_read", vcm_read)):
         if isinstance(level, bool) or not 0 < level < corner.vdd:
             raise BlockError(f"bench_range: {name} = {level} V lies outside the supply at {corner.name}")
-    return _environment().get_template("bench_range.spice.j2").render(
+    return netlist.environment().get_template("bench_range.spice.j2").render(
         source=point.path.as_posix(), corner=corner.name, header=spice.header(corner),
         netlist=Path(netlist_path).as_posix(), ibias=point.ibias_ua * 1e-6, vcm_reset=vcm_reset,
         vcm_read=vcm_read, cload=CLOAD, nominal_ua=point.ipair_nominal_ua, **(RANGE_TIMES | (times or {})))

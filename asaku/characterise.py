@@ -7,13 +7,12 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 
 from . import design as design_module
 from . import devices, spice
+from .netlist import environment
 from .equations import MIRROR_L, MIRROR_W
 
-TEMPLATES = Path(__file__).parent / "templates"
 TEMPLATE = "devices.spice.j2"
 PREFIX = "sky130_fd_pr__"
 
@@ -108,10 +107,8 @@ def switch_entries():
 
 
 def render(corner, sizes, pdk_root=None):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     steps = [{"index": step(index), "density": density} for index, density in enumerate(densities())]
-    return environment.get_template(TEMPLATE).render(
+    return environment().get_template(TEMPLATE).render(
         corner=corner, header=spice.header(corner, pdk_root), grid=grid_entries(sizes), densities=steps,
         resistors=resistor_entries(), switches=switch_entries(), iterations=ITERATIONS,
         frequency=f"{FREQUENCY:g}", omega=f"{2 * math.pi * FREQUENCY:.10g}")

@@ -8,14 +8,13 @@ from fractions import Fraction
 from numbers import Real
 from pathlib import Path
 
-import jinja2
 
 from . import design as design_module
 from . import devices, kit
 from . import parasitics as parasitics_module
 from . import spice
+from .netlist import environment
 
-TEMPLATES = Path(__file__).parent / "templates"
 DESIGN = Path("designs/fgamp.toml")
 SCHEMATIC = Path("build/spice/fgquad.spice")
 EXTRACTED = Path("build/extracted/fgquad.spice")
@@ -303,9 +302,7 @@ def step_inputs(side, gain):
 
 def render_step(corner, netlist, vbc, pdk_root=None, gain=0.0, side="fg1"):
     inputs = step_inputs(side, gain)
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    template = environment.get_template("coupling_step.spice.j2")
+    template = environment().get_template("coupling_step.spice.j2")
     return template.render(header=spice.header(corner, pdk_root), netlist=Path(netlist).resolve().as_posix(),
                            drain=DRAIN_V, vcm=VCM_RESET, vbc=round(vbc, 6), step=STEP_V, gain=gain, side=side,
                            other=SIDES[side].other, inputs=inputs,

@@ -23,6 +23,12 @@ CELL_DEVICES = {"fgquad": design_module.QUAD_DEVICES, "fgamp": FGAMP_DEVICES}
 CELL_TYPES = {"fgquad": {}, "fgamp": FGAMP_TYPES}
 
 
+def environment():
+    """The templates under asaku/templates, with every name required."""
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
 def render(design, cell, loop_break=False):
     if cell not in CELL_DEVICES:
         raise design_module.DesignError(f"no template for cell {cell!r}")
@@ -31,12 +37,7 @@ def render(design, cell, loop_break=False):
         if design[name].type != kind:
             raise design_module.DesignError(
                 f"{design.path}: [device.{name}] must be {kind} in the {cell} netlist, not {design[name].type}")
-    environment = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-    )
-    template = environment.get_template(f"{cell}.spice.j2")
+    template = environment().get_template(f"{cell}.spice.j2")
     return template.render(source=design.path.as_posix(), loop_break=loop_break, **design.devices)
 
 

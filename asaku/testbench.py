@@ -3,12 +3,11 @@
 from numbers import Real
 from pathlib import Path
 
-import jinja2
 
 from . import design as design_module
 from . import equations, spice
+from .netlist import environment
 
-TEMPLATES = Path(__file__).parent / "templates"
 CLOAD = 100e-15
 VCM_RESET = equations.VCM_RESET
 # the ibias mirror unit of the equations, one finger, until the bias is drawn
@@ -52,13 +51,8 @@ class BenchError(spice.SpiceError):
     pass
 
 
-def _environment():
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
-                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-
-
 def render(name, point, corner, **values):
-    template = _environment().get_template(f"{name}.spice.j2")
+    template = environment().get_template(f"{name}.spice.j2")
     return template.render(source=point.path.as_posix(), corner=corner.name,
                            header=spice.header(corner), vdd=corner.vdd, devices=point.devices,
                            **values)
