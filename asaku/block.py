@@ -47,6 +47,14 @@ def instances(point, name):
     return [(f"{prefix}{name}_{i + 1}", device.model) for i in range(count)]
 
 
+def render(name, point, corner, **values):
+    """A bench deck of this module; values replace the defaults."""
+    common = {"source": point.path.as_posix(), "corner": corner.name, "header": spice.header(corner),
+              "ibias": point.ibias_ua * 1e-6, "vcm_reset": VCM_RESET, "cload": CLOAD,
+              "nominal_ua": point.ipair_nominal_ua}
+    return netlist.environment().get_template(f"{name}.spice.j2").render(**(common | values))
+
+
 def write_netlist(point, folder, loop_break=False):
     """The fgamp netlist rendered into the run folder; returns its absolute path."""
     folder = Path(folder)
@@ -60,11 +68,8 @@ def startup_deck(point, corner, netlist_path, times=None, vcm_reset=VCM_RESET, c
     times = STARTUP_TIMES | (times or {})
     branches = {group: [part for name in names for part in instances(point, name)]
                 for group, names in BRANCHES.items()}
-    return netlist.environment().get_template("bench_startup.spice.j2").render(
-        source=point.path.as_posix(), corner=corner.name, header=spice.header(corner),
-        netlist=Path(netlist_path).as_posix(), ibias=point.ibias_ua * 1e-6, vcm_reset=vcm_reset,
-        cload=cload, nominal_ua=point.ipair_nominal_ua, band=SETTLE_BAND, branches=branches,
-        nodes=NODES, **times)
+    return render("bench_startup", point, corner, netlist=Path(netlist_path).as_posix(), vcm_reset=vcm_reset,
+                  cload=cload, band=SETTLE_BAND, branches=branches, nodes=NODES, **times)
 
 
 def run_startup(point, corner, folder, times=None):
@@ -118,10 +123,6 @@ def switch_vector(point):
     return SWITCH.format(model=point["S1"].model)
 
 
-def _render(name, point, corner, **values):
-    return netlist.environment().get_template(f"{name}.spice.j2").render(
-        source=point.path.as_posix(), corner=corner.name, header=spice.header(corner),
-        ibias=point.ibias_ua * 1e-6, vcm_reset=VCM_RESET, cload=CLOAD, switch=switch_vector(point), **values)
 
 
 def read_columns(path, names):
@@ -196,28 +197,30 @@ def loop_from_file(path):
     return crossings(columns["frequency"], columns["loop_re"], columns["loop_im"])
 
 
+def sweep_level(point, corner, folder, values, start):
+    """The weak-on rst level and the node values there, from rst swept down from the supply."""
+    deck = render("bench_loopsweep", point, corner, nodeset=start, top=corner.vdd, **values, **SWEEP)
+    spice.run(deck, folder)
+    return hold_level(read_columns(folder / "sweep.txt", ["v-sweep", "rsw_ohm"]), start)
+
+
 def run_loop(point, corner, folder, nodes, mode):
     """One mode at one corner: figures of the bench, its own crossings read from loop.txt, and the
     reasons the operating point is void (empty when it is good)."""
     if mode not in MODES + [RSTG_MODE]:
         raise BlockError(f"no loop mode {mode!r}")
     folder = Path(folder)
-    netlist_path = write_netlist(point, folder, loop_break=True)
     start = loop_nodes(nodes)
     sums = {vector: [(f"{instance}.m{model}", value) for name in names for instance, model in instances(point, name)]
             for vector, (names, value) in SUMS.items()}
-    values = {"netlist": netlist_path.as_posix(), "nodes": list(start), "mode": mode, "sums": sums, **AC}
+    values = {"netlist": write_netlist(point, folder, loop_break=True).as_posix(), "nodes": list(start),
+              "mode": mode, "sums": sums, "switch": switch_vector(point), **AC}
     if mode == "reset":
-        deck = _render("bench_loopgain", point, corner, rst="vrst_level", rstg="{vdd}", nodeset=start, **values)
-        level = corner.vdd
+        level, held, rst, rstg = corner.vdd, start, "vdd", "vdd"
     else:
-        sweep = folder / "sweep"
-        deck = _render("bench_loopsweep", point, corner, nodeset=start, netlist=values["netlist"],
-                       nodes=list(start), top=corner.vdd, **SWEEP)
-        spice.run(deck, sweep)
-        level, held = hold_level(read_columns(sweep / "sweep.txt", ["v-sweep", "rsw_ohm"]), start)
-        rstg = "{vdd}" if mode == RSTG_MODE else "0"
-        deck = _render("bench_loopgain", point, corner, rst=f"{level:.6f}", rstg=rstg, nodeset=held, **values)
+        level, held = sweep_level(point, corner, folder / "sweep", values, start)
+        rst, rstg = f"{level:.6f}", "vdd" if mode == RSTG_MODE else "0"
+    deck = render("bench_loopgain", point, corner, rst=rst, rstg=rstg, nodeset=held, **values)
     found = spice.run(deck, folder / mode, expect=LOOP_FIGURES)
     figures = {name: found[name] for name in LOOP_FIGURES}
     figures["rst_v"] = level
@@ -254,10 +257,8 @@ def range_deck(point, corner, netlist_path, vcm_reset, vcm_read, times=None):
     for name, level in (("vcm_reset", vcm_reset), ("vcm_read", vcm_read)):
         if isinstance(level, bool) or not 0 < level < corner.vdd:
             raise BlockError(f"bench_range: {name} = {level} V lies outside the supply at {corner.name}")
-    return netlist.environment().get_template("bench_range.spice.j2").render(
-        source=point.path.as_posix(), corner=corner.name, header=spice.header(corner),
-        netlist=Path(netlist_path).as_posix(), ibias=point.ibias_ua * 1e-6, vcm_reset=vcm_reset,
-        vcm_read=vcm_read, cload=CLOAD, nominal_ua=point.ipair_nominal_ua, **(RANGE_TIMES | (times or {})))
+    return render("bench_range", point, corner, netlist=Path(netlist_path).as_posix(), vcm_reset=vcm_reset,
+                  vcm_read=vcm_read, **(RANGE_TIMES | (times or {})))
 
 
 def run_range(point, corner, folder, vcm_reset, vcm_read):

@@ -2,13 +2,12 @@
     Vmb from nb to the quad's vbc. All three are zero at DC, so the loop is closed there. -#}
 {% macro circuit(netlist, ibias, vcm_reset, cload, rst, rstg, nodes, nodeset) -%}
 .include {{ netlist }}
-.param vrst_level = {vdd}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vsp vsp 0 0
 Iibias vdd ibias {{ ibias }}
-Vrst rst 0 {{ '{' }}{{ rst }}{{ '}' }}
-Vrstg rstg 0 {{ rstg }}
+Vrst rst 0 {{ "{%s}" % rst }}
+Vrstg rstg 0 {{ "{%s}" % rstg }}
 Vinp inp 0 {{ vcm_reset }}
 Vinn inn 0 {{ vcm_reset }}
 Coutp outp 0 {{ cload }}

@@ -2,7 +2,7 @@
 * Rendered by asaku/block.py from {{ source }} for corner {{ corner }}; do not edit.
 {% import "bench_loop_parts.spice.j2" as loop -%}
 {{ header }}
-{{ loop.circuit(netlist, ibias, vcm_reset, cload, "vrst_level", "0", nodes, nodeset) }}
+{{ loop.circuit(netlist, ibias, vcm_reset, cload, "vdd", "0", nodes, nodeset) }}
 
 .control
 set wr_singlescale
