@@ -193,15 +193,18 @@ def crossings(frequency, real, imag):
 
 
 def loop_from_file(path):
+    """Unity crossings of the bench's loop.txt and the phase of T at its first frequency, in degrees."""
     columns = read_columns(path, ["frequency", "loop_re", "loop_im"])
-    return crossings(columns["frequency"], columns["loop_re"], columns["loop_im"])
+    start = math.degrees(math.atan2(columns["loop_im"][0], columns["loop_re"][0]))
+    return crossings(columns["frequency"], columns["loop_re"], columns["loop_im"]), start
 
 
 def sweep_level(point, corner, folder, values, start):
     """The weak-on rst level and the node values there, from rst swept down from the supply."""
     deck = render("bench_loopsweep", point, corner, nodeset=start, top=corner.vdd, **values, **SWEEP)
     spice.run(deck, folder)
-    return hold_level(read_columns(folder / "sweep.txt", ["v-sweep", "rsw_ohm"]), start)
+    names = ["v-sweep", "rsw_ohm", *(f"v({node})" for node in start)]
+    return hold_level(read_columns(folder / "sweep.txt", names), start)
 
 
 def run_loop(point, corner, folder, nodes, mode):
@@ -224,7 +227,7 @@ def run_loop(point, corner, folder, nodes, mode):
     found = spice.run(deck, folder / mode, expect=LOOP_FIGURES)
     figures = {name: found[name] for name in LOOP_FIGURES}
     figures["rst_v"] = level
-    figures["crossings"] = loop_from_file(folder / mode / "loop.txt")
+    figures["crossings"], figures["start_phase_deg"] = loop_from_file(folder / mode / "loop.txt")
     figures["void"] = void_reasons(point, figures, mode)
     return figures
 
@@ -301,7 +304,10 @@ def branch_sum(point, figures):
 
 
 def check_crossings(corner, mode, figures):
-    """The bench's crossover and phase margin against this module's reading of its loop.txt."""
+    """The loop's sense, and the bench's crossover and phase margin against this module's reading of its
+    loop.txt. A positive loop starts near 180 degrees, and both readings would then show a large margin."""
+    if abs(figures["start_phase_deg"]) >= 90:
+        raise BlockError(f"{corner} {mode}: T starts at {figures['start_phase_deg']:.0f} deg, so the loop is not negative")
     found = figures["crossings"]
     if len(found) != 1:
         raise BlockError(f"{corner} {mode}: |T| crosses unity {len(found)} times, not once")

@@ -163,6 +163,18 @@ def test_hold_level_takes_the_first_crossing_down():
     assert level == pytest.approx(1.4 - 0.1 * math.log(2e10 / 1e5) / math.log(2e11 / 1e5))
 
 
+def test_loop_sense_from_the_file(tmp_path):
+    frequency, real, imag = two_poles(1e3, 1e3, 2e6)
+    path = tmp_path / "loop.txt"
+    rows = [" frequency loop_re loop_im"] + [f" {f} {-a} {-b}" for f, a, b in zip(frequency, real, imag)]
+    path.write_text("\n".join(rows) + "\n")
+    found, start = block.loop_from_file(path)
+    assert abs(start) > 90
+    with pytest.raises(block.BlockError, match="not negative"):
+        block.check_crossings("tt", "hold", {"crossings": found, "fc_hz": found[0][0], "pm_deg": found[0][1],
+                                              "start_phase_deg": start})
+
+
 def test_hold_level_refuses_a_switch_that_never_opens():
     with pytest.raises(block.BlockError, match="never reaches"):
         block.hold_level(sweep([1e5, 1e6, 1e7]), ["vbc"])
@@ -218,7 +230,7 @@ def test_startup_results(design, changes, failing):
 
 
 def loop_figures(**changes):
-    base = {"void": [], "crossings": [(1e6, 70.0)], "fc_hz": 1e6, "pm_deg": 70.0}
+    base = {"void": [], "crossings": [(1e6, 70.0)], "fc_hz": 1e6, "pm_deg": 70.0, "start_phase_deg": -20.0}
     return base | changes
 
 
@@ -234,6 +246,8 @@ def test_loop_results_margin(margin, holds):
     ({"crossings": [(1e6, 70.0), (5e6, 20.0)]}, "2 times"),
     ({"crossings": [(1.02e6, 70.0)]}, "loop.txt 1.020 MHz"),
     ({"crossings": [(1e6, 70.6)]}, "70.60 deg"),
+    ({"start_phase_deg": 90.0}, "not negative"),
+    ({"start_phase_deg": -90.0}, "not negative"),
 ])
 def test_loop_results_refuse(changes, message):
     with pytest.raises(block.BlockError, match=message):
