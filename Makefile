@@ -2,7 +2,7 @@ PYTHON ?= python3
 DESIGN ?= designs/fgamp.toml
 CONFIG := signoff/fgamp.toml
 
-.PHONY: all install build extract test rules devices devices-check parasitics coupling equations compare block signoff check clean
+.PHONY: all install build views schematic extract test rules devices devices-check parasitics coupling equations compare block signoff check clean
 
 all: install build
 
@@ -11,6 +11,15 @@ install:
 
 build:
 	$(PYTHON) -m asaku build $(DESIGN) --out build
+
+# copies the built xschem views and schematic picture over the committed ones; signoff's rebuilt check compares them
+views: build
+	cp build/xschem/xschemrc build/xschem/*.sch build/xschem/*.sym xschem/
+	cp build/xschem/fgamp.svg doc/fgamp_schematic.svg
+
+# the built schematics netlisted by xschem and matched to the Jinja2 netlists by netgen
+schematic: build
+	$(PYTHON) -m asaku schematic --design $(DESIGN) --views build/xschem --netlists build/spice --out build/schematic
 
 # flat netlist of the drawn quad, for the coupling check and the parasitic table
 extract: build
@@ -48,7 +57,7 @@ block:
 signoff: build
 	signoff run $(CONFIG) -v
 
-check: build test rules devices-check parasitics coupling equations compare block signoff
+check: build test schematic rules devices-check parasitics coupling equations compare block signoff
 
 clean:
 	rm -rf build

@@ -29,14 +29,19 @@ def environment():
                               keep_trailing_newline=True)
 
 
-def render(design, cell, loop_break=False):
+def check(design, cell, view="netlist"):
+    """Raises unless the design point has every device of the cell, each of the type it is drawn for."""
     if cell not in CELL_DEVICES:
-        raise design_module.DesignError(f"no template for cell {cell!r}")
-    design_module.require(design, CELL_DEVICES[cell], f"the {cell} netlist")
+        raise design_module.DesignError(f"no {'template' if view == 'netlist' else view} for cell {cell!r}")
+    design_module.require(design, CELL_DEVICES[cell], f"the {cell} {view}")
     for name, kind in CELL_TYPES[cell].items():
         if design[name].type != kind:
             raise design_module.DesignError(
-                f"{design.path}: [device.{name}] must be {kind} in the {cell} netlist, not {design[name].type}")
+                f"{design.path}: [device.{name}] must be {kind} in the {cell} {view}, not {design[name].type}")
+
+
+def render(design, cell, loop_break=False):
+    check(design, cell)
     template = environment().get_template(f"{cell}.spice.j2")
     return template.render(source=design.path.as_posix(), loop_break=loop_break, **design.devices)
 

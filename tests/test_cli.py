@@ -27,6 +27,7 @@ def test_committed_point_builds(tmp_path):
     assert result.returncode == 0, result.stderr
     assert ".subckt fgquad" in (tmp_path / "spice" / "fgquad.spice").read_text()
     assert ".subckt fgamp " in (tmp_path / "spice" / "fgamp.spice").read_text()
+    assert (tmp_path / "xschem" / "fgamp.svg").is_file()
     layout = kdb.Layout()
     layout.read(str(tmp_path / "gds" / "fgquad.gds"))
     assert layout.top_cell().name == "fgquad"
