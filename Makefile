@@ -1,4 +1,6 @@
-PYTHON ?= python3
+# each checkout has its own environment; the kit's Python packages come from the system's
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
 DESIGN ?= designs/fgamp.toml
 CONFIG := signoff/fgamp.toml
 
@@ -6,10 +8,13 @@ CONFIG := signoff/fgamp.toml
 
 all: install build
 
-install:
+$(PYTHON):
+	python3 -m venv --system-site-packages $(VENV)
+
+install: | $(PYTHON)
 	$(PYTHON) -m pip install --quiet --root-user-action=ignore --no-cache-dir --disable-pip-version-check -e '.[test]'
 
-build:
+build: | $(PYTHON)
 	$(PYTHON) -m asaku build $(DESIGN) --out build
 
 # copies the built xschem views and schematic picture over the committed ones; signoff's rebuilt check compares them
@@ -32,10 +37,10 @@ rules: build
 	$(PYTHON) -m asaku rules build/gds/fgquad.gds --design $(DESIGN)
 
 # device tables at the nine corners (asaku/data); `devices-check` re-runs every corner against them
-devices:
+devices: | $(PYTHON)
 	$(PYTHON) -m asaku.characterise --design $(DESIGN) --out build/characterise
 
-devices-check:
+devices-check: | $(PYTHON)
 	$(PYTHON) -m asaku.characterise --check all --jobs 2 --design $(DESIGN) --out build/characterise-check
 
 parasitics: extract
@@ -44,14 +49,14 @@ parasitics: extract
 coupling: extract
 	$(PYTHON) -m asaku.coupling --step
 
-equations:
+equations: | $(PYTHON)
 	$(PYTHON) -m asaku.equations --design $(DESIGN)
 
-compare:
+compare: | $(PYTHON)
 	$(PYTHON) -m asaku.compare --design $(DESIGN) --out build/compare
 
 # whole fgamp netlist: start-up at nine corners, loop gain in both phases, VBC range
-block:
+block: | $(PYTHON)
 	$(PYTHON) -m asaku.block --design $(DESIGN) --out build/block --jobs 2
 
 signoff: build
