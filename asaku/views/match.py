@@ -51,8 +51,9 @@ def call(command, folder, what, env=None):
     return done
 
 
-def xschem(views, folder, *arguments):
-    """xschem without a window, with the views' xschemrc and a HOME of its own in folder."""
+def xschem(views, folder, *arguments, tcl=""):
+    """xschem without a window, with the views' xschemrc and a HOME of its own in folder.
+    xschem keeps one --tcl option, so every setting goes into tcl."""
     folder = Path(folder).resolve()
     home = folder / "home"
     # xschem exits 1 without output when HOME has no .xschem
@@ -61,7 +62,7 @@ def xschem(views, folder, *arguments):
     if not rcfile.is_file():
         raise MatchError(f"{rcfile}: no xschemrc beside the views")
     env = dict(os.environ, HOME=str(home))
-    command = ["xschem", "-q", "-x", "--rcfile", str(rcfile), "--tcl", "set undo_type memory", *arguments]
+    command = ["xschem", "-q", "-x", "--rcfile", str(rcfile), "--tcl", f"set undo_type memory; {tcl}", *arguments]
     return call(command, folder, "xschem", env)
 
 
@@ -71,7 +72,7 @@ def export_svg(views, cell, path, folder):
     path.unlink(missing_ok=True)
     schematic = Path(views).resolve() / f"{cell}.sch"
     Path(folder).mkdir(parents=True, exist_ok=True)
-    done = xschem(views, folder, "--tcl", "set dark_colorscheme 0", "--svg", "--plotfile", str(path), str(schematic))
+    done = xschem(views, folder, "--svg", "--plotfile", str(path), str(schematic), tcl="set dark_colorscheme 0")
     if done.returncode != 0 or not path.is_file():
         raise MatchError(f"{Path(folder) / 'xschem.log'}: xschem did not export {schematic.name} (exit status {done.returncode})")
     return path
@@ -86,8 +87,8 @@ def netlist_schematic(views, cell, folder):
         raise MatchError(f"{schematic}: no schematic")
     path = folder / f"{cell}.spice"
     path.unlink(missing_ok=True)
-    done = xschem(views, folder, "-n", "-s", "--tcl", "set lvs_netlist 1; set top_subckt 1",
-                  "-o", str(folder.resolve()), "-N", path.name, str(schematic))
+    done = xschem(views, folder, "-n", "-s", "-o", str(folder.resolve()), "-N", path.name, str(schematic),
+                  tcl="set lvs_netlist 1; set top_subckt 1")
     if done.returncode != 0 or not path.is_file():
         raise MatchError(f"{folder / 'xschem.log'}: xschem did not netlist {schematic.name} (exit status {done.returncode})")
     text = path.read_text()

@@ -1,23 +1,25 @@
 # Asaku
 
-Asaku is a Python sizing tool for analog blocks. Given a fixed specification it looks for the device sizes with the least drawn area, and it renders the netlist and the layout of a design point from one file. We prove it on SKY130 with fgamp, the read-out amplifier of a charge-domain compute-in-memory column. fgamp is a 1.4 V differential amplifier with floating-gate inputs, no tail device and replica bias control, after the low-voltage, high-CMRR amplifier of Horita et al. ("A Study on Low-Voltage and High-CMRR Differential Amplifier Using Multiple-Input FG-MOSFETs").
+Asaku is a Python sizing tool for analog blocks. Given a fixed specification it looks for the device sizes with the least drawn area, and it renders the netlist, the schematic and the layout of a design point from one file. We prove it on SKY130 with fgamp, the read-out amplifier of a charge-domain compute-in-memory column. fgamp is a 1.4 V differential amplifier with floating-gate inputs, no tail device and replica bias control, after the low-voltage, high-CMRR amplifier of Horita et al. ("A Study on Low-Voltage and High-CMRR Differential Amplifier Using Multiple-Input FG-MOSFETs").
 
-fgamp exists as a netlist of the kit's devices, with its start-up, loop gain and VBC range simulated at the corners that bound them. Its heart, fgquad, is drawn and signed off on its own. Beside them stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. The layout of the whole block, the optimiser and the sign-off benches follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
+fgamp exists as a netlist of the kit's devices and as an xschem schematic of the same circuit, with its start-up, loop gain and VBC range simulated at the corners that bound them. Its heart, fgquad, is drawn and signed off on its own. Beside them stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. The layout of the whole block, the optimiser and the sign-off benches follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
 
 ## Getting started
 
 On a fresh machine, from the repository's root:
 
-    make          # installs the package and builds every netlist and layout from designs/fgamp.toml
-    make check    # runs the tests, the project rule deck, the hand-model checks, the block's benches and sign-off
+    make          # installs the package and builds every netlist, schematic and layout from designs/fgamp.toml
+    make check    # runs the tests, the schematic match, the project rule deck, the hand-model checks, the block's benches and sign-off
+
+`make` installs the package into .venv, a virtual environment of the checkout's own that sees the system's site packages, so a second checkout never changes this one. `make views` copies the built schematics, symbols and schematic picture over the committed ones after a change of the design point.
 
 `make size`, which sizes fgamp against the specification, arrives with the optimiser.
 
-The machine needs Python 3.11, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice and `signoff`. `signoff` is the project's sign-off tool. It runs the kit's DRC in KLayout and Magic, Magic and Netgen LVS, Magic RC extraction and the benches on the extracted netlists, and holds every figure against the locked specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends in `SIGNOFF OPEN`. The Python packages (Jinja2, the klayout module and pytest) come from PyPI. Everything else is the standard library.
+The machine needs Python 3.11, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice, xschem and `signoff`. `signoff` is the project's sign-off tool. It runs the kit's DRC in KLayout and Magic, Magic and Netgen LVS, Magic RC extraction and the benches on the extracted netlists, and holds every figure against the locked specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends in `SIGNOFF OPEN`. The Python packages (Jinja2, the klayout module and pytest) come from PyPI. Everything else is the standard library.
 
 ## fgamp
 
-fgamp is built as a netlist of the kit's devices (asaku/templates/fgamp.spice.j2, rendered to build/spice/fgamp.spice by `make`). Its layout and xschem schematic come in later steps.
+fgamp is built as a netlist of the kit's devices (asaku/templates/fgamp.spice.j2, rendered to build/spice/fgamp.spice by `make`) and as an xschem schematic and symbol of the same circuit (xschem/, see Schematic and symbol below). Its layout comes in a later step.
 
 The input pair M1/M2 has its sources on vsp and no tail. Each output is loaded by a pfet current source (M3, M4) whose gate sits on the midpoint of RCM1/RCM2, beside a diode-connected pfet (M3d, M4d). For a differential signal the midpoint is quiet and the gain is w_in gm1 / gm3d. For a common-mode signal M3 and M4 act as diodes, and the replica loop takes the rest out. The replicas M1r/M2r share the floating gates of the pair, and their drains meet at x, which the IB source feeds with 3.5 uA. RX (about 100 kOhm) ties x to VREF and carries no current at balance. The error amplifier A compares x with VREF and drives vbc, which couples into both floating gates through Cbc. When the input common mode rises, the replica current rises, x falls, vbc falls and the gates come back down, so the pair current stays at 8 times the replica current.
 
@@ -136,6 +138,21 @@ VBC range: a reset with the inputs at one end of the reset tolerance, then the i
 tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights. It read 0.129 V against 0.125 V by hand on its last run, and the test allows 10 mV.
 
 `make block` fails on a phase margin under 60 degrees, a range deviation over 5%, a start-up deviation over 5%, a supply current over 40 uA in either phase, or a reset that settles less than 0.2 us before release, unless the item stands in signoff/pending as asaku:block:CHECK:CORNER. None is listed. These are not sign-off figures. The locked rows are measured by the smallsig, cmsweep and startup benches under benches/, which come in the benches step, on the extracted block.
+
+### Schematic and symbol
+
+![fgamp schematic, exported by xschem](doc/fgamp_schematic.svg)
+
+The schematics and symbols of fgquad and fgamp (xschem/fgquad.sch, fgquad.sym, fgamp.sch and fgamp.sym) are typed out from designs/fgamp.toml by asaku/views/xschem.py, which `make` runs into build/xschem. To open them, run `xschem fgamp.sch` in xschem/, whose xschemrc sources the kit's and adds the folder for fgquad.sym. The devices are the kit's own symbols from its xschem library, one instance per device entry. A transistor's fingers are the symbol's mult, and its body net is the body attribute of the kit's three-pin symbol. Each net is a label at the end of a short stub, grouped as in the device table above. The symbols carry their pins in the template's port order.
+
+`make check` proves the schematic and the template to be the same circuit (`make schematic`, asaku/views/match.py). xschem netlists each schematic headless with the views' xschemrc (lvs_netlist and top_subckt set). netgen then compares that netlist with the Jinja2 one under the kit's set-up, with the size tolerance tightened from 1% to exact. Both netlists are wrapped in a cell that places CELL by position in the template's port order, so a symbol whose pins are swapped or reordered fails the match, which a comparison by port names alone would pass. The last run gave:
+
+| cell | schematic | template | netgen |
+|---|---|---|---|
+| fgquad | build/xschem/fgquad.sch | build/spice/fgquad.spice | circuits match uniquely, 10 devices and 11 nets after parallel merging, no property errors |
+| fgamp | build/xschem/fgamp.sch | build/spice/fgamp.spice | circuits match uniquely, 32 devices and 25 nets after parallel merging, no property errors |
+
+signoff's rebuilt check holds the committed views (xschem/ and doc/fgamp_schematic.svg) equal to the ones `make` just built. tests/test_views.py holds the match on copies that must fail: one size changed by one 5 nm grid step, a finger count changed, two symbol pins swapped or reordered, MIM plates swapped, a gate, a body or a resistor body on another net, and a missing schematic, xschemrc, netlist, xschem or netgen. Note that netgen treats a transistor's source and drain, and a resistor's two ends, as interchangeable, as it does in layout LVS.
 
 ## fgquad
 
@@ -341,12 +358,13 @@ Two known misses are kept as strict expected failures in the tests.
 
 | folder | what it holds |
 |---|---|
-| asaku/ | the package: design point reader, netlist templates, layout generators, the project rule deck, the ngspice runner, device characterisation, coupling model, hand equations, their benches and comparisons, command line |
+| asaku/ | the package: design point reader, netlist templates, layout generators, xschem views and their netgen match, the project rule deck, the ngspice runner, device characterisation, coupling model, hand equations, their benches and comparisons, command line |
 | asaku/data/ | the device tables and the parasitic table of fgquad, each generated by the script its header names |
 | designs/ | design points, one TOML file per block |
+| xschem/ | the schematics and symbols of fgquad and fgamp, with their xschemrc, generated by asaku/views/xschem.py |
 | signoff/ | fgamp.toml, the locked fgamp.limits.toml (copied unchanged) and pending |
 | tests/ | pytest, with our own inputs in tests/cases, files from elsewhere in tests/fixtures and the planted faults in tests/faults |
-| doc/ | design_review.rst, the review findings and the tests or runs that cover them |
+| doc/ | design_review.rst, the review findings and the tests or runs that cover them, and the schematic picture |
 | .ci/run | the landing check |
 
-Built files go to build/, which is not committed.
+Built files go to build/ and the environment to .venv/, and neither is committed.
