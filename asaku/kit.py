@@ -56,3 +56,35 @@ def xhigh_tc_factor(corner, pdk_root=None):
     tc1, tc2, tnom = xhigh_body_tc(corner, pdk_root)
     delta = corner.temp - tnom
     return 1 + tc1 * delta + tc2 * delta ** 2
+
+
+# geometry parameters that the kit's xschem symbols write on every transistor line
+FET_GEOMETRY = ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd")
+
+
+def fet_defaults(model, width, pdk_root=None):
+    """{parameter: value} of FET_GEOMETRY that a line without them gets from the kit's subcircuit of model
+    (a number, or {K/w} at the finger width)."""
+    path = model_file("models_fet.spice", pdk_root)
+    lines = path.read_text().splitlines()
+    start = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", model]]
+    if len(start) != 1:
+        raise KitError(f"{path}: no single subcircuit {model}")
+    text = ""
+    for line in lines[start[0] + 1:]:
+        if not (line.startswith("+") or line.startswith(".param")):
+            break
+        text += " " + line.lstrip("+").replace(".param", "", 1)
+    found = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", text))
+    values = {}
+    for name in FET_GEOMETRY:
+        value = found.get(name)
+        number = re.fullmatch(NUMBER, value or "")
+        over_width = re.fullmatch(rf"\{{\s*{NUMBER}\s*/\s*w\s*\}}", value or "")
+        if number:
+            values[name] = float(value)
+        elif over_width:
+            values[name] = float(over_width.group(1)) / width
+        else:
+            raise KitError(f"{path}: {model} gives {name} as {value!r}, neither a number nor K/w")
+    return values

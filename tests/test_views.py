@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -6,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from asaku import design as design_module
-from asaku import netlist
+from asaku import netlist, spice
 from asaku.views import match, xschem
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -104,7 +105,11 @@ def test_resized_point_fails_against_the_committed_netlist(resized, netlists, tm
     ("fgamp", "name=M3 L=0.5 W=4 ", "name=M3 L=0.5 W=4.005 ", "M3 W 4.005 against M3_1 W 4.0"),
     ("fgamp", "name=RX L=13.5 ", "name=RX L=13.6 ", "RX L 13.6 against RX l 13.5"),
     ("fgquad", "name=Cbc1 W=11.4 L=11.4 ", "name=Cbc1 W=11.4 L=11.5 ", "Cbc1 L 11.5 against Cbc1 L 11.4"),
-    ("fgquad", "name=M1 L=0.35 W=2.5 nf=1 mult=8 ", "name=M1 L=0.35 W=2.5 nf=1 mult=7 ", "M1 W 17.5 against M1_1 W 20.0"),
+    ("fgquad", "name=M1 L=0.35 W=2.5 nf=1 mult=8 ", "name=M1 L=0.35 W=2.5 nf=1 mult=7 ", "M1 m 7 against M1_1 M 8"),
+    # the same total width as other fingers, or as more gates on one finger
+    ("fgquad", "name=M1 L=0.35 W=2.5 nf=1 mult=8 ", "name=M1 L=0.35 W=20 nf=1 mult=1 ", "M1 m 1 W 20.0 against M1_1 M 8 W 2.5"),
+    ("fgamp", "name=MA6 L=1 W=1 nf=1 mult=8 ", "name=MA6 L=1 W=4 nf=1 mult=2 ", "MA6 m 2 W 4.0 against MA6_1 M 8 W 1.0"),
+    ("fgquad", "name=M1 L=0.35 W=2.5 nf=1 mult=8 ", "name=M1 L=0.35 W=2.5 nf=2 mult=8 ", "XM1: nf=2"),
 ])
 def test_size_change_fails(netlists, views_copy, tmp_path, cell, old, new, reason):
     edit(views_copy / f"{cell}.sch", old, new)
@@ -198,7 +203,7 @@ def test_command_line_fails_on_a_mismatch(netlists, views_copy, tmp_path):
                            str(netlists), "--out", str(tmp_path / "out")], cwd=ROOT, capture_output=True, text=True,
                           timeout=300)
     assert done.returncode == 1
-    assert "schematic: fgamp: fgamp: MA6 W 7.0 against MA6_1 W 8.0" in done.stdout
+    assert "schematic: fgamp: fgamp: MA6 m 7 against MA6_1 M 8" in done.stdout
 
 
 # netgen's verdict from its report and JSON
@@ -230,7 +235,11 @@ def test_verdict_clean():
     (MATCHED, [dict(CLEAN[0], badelements=[["e"]]), CLEAN[1]], "1 badelements"),
     (MATCHED, [dict(CLEAN[0], properties=[[["a:M1", [["W", "2.5"]]], ["b:M1_1", [["W", "2.4"]]]]]), CLEAN[1]],
      "M1 W 2.5 against M1_1 W 2.4"),
-    (MATCHED, [dict(CLEAN[0], devices="garbled"), CLEAN[1]], "no device or net count"),
+    (MATCHED, [dict(CLEAN[0], devices="garbled"), CLEAN[1]], "garbled cell"),
+    (MATCHED, [dict(CLEAN[0], properties=[[[3, [["W", "2.5"]]], ["b:M1_1", [["W", "2.4"]]]]]), CLEAN[1]], "garbled cell"),
+    (MATCHED, [dict(CLEAN[0], badnets=4), CLEAN[1]], "garbled cell"),
+    (MATCHED, [dict(CLEAN[0], name=7), CLEAN[1]], "garbled cell"),
+    (MATCHED, [dict(CLEAN[0], pins=[["d1", "d2"], ["d1"]]), CLEAN[1]], "garbled cell"),
 ])
 def test_verdict_fails(report, data, reason):
     result = match.verdict("fgquad", report, data)
@@ -305,3 +314,52 @@ def test_rewired_schematic_fails(design, netlists, tmp_path, monkeypatch, cell, 
     views = tmp_path / "views"
     xschem.write(design, views)
     assert not compare(views, netlists, tmp_path, cell).matched
+
+
+# the schematic simulates as the template does
+
+QUAD_BENCH = """* fgquad at one operating point, switches on
+{header}
+.include {netlist}
+Vd1 d1 0 0.7 ac 1
+Vd2 d2 0 0.7
+Vvsp vsp 0 0
+Vx x 0 0.5
+Vinp inp 0 0.6
+Vinn inn 0 0.6
+Vvbc vbc 0 0.55
+Vrst rst 0 1.8
+Xquad d1 d2 vsp x inp inn vbc rst 0 fgquad
+.control
+op
+let id1 = -i(vd1)
+print id1
+ac lin 1 1meg 1meg
+let cd1 = -imag(i(vd1)) / (2 * pi * 1e6)
+print cd1
+.endc
+.end
+"""
+
+
+def quad_figures(netlist_path, folder):
+    corner = spice.corner("tt", ROOT / "signoff" / "fgamp.limits.toml")
+    deck = QUAD_BENCH.format(header=spice.header(corner), netlist=netlist_path.resolve())
+    return spice.run(deck, folder, expect=("id1", "cd1"))
+
+
+@pytest.mark.ngspice
+def test_schematic_simulates_as_the_template(design, netlists, views_copy, tmp_path):
+    match.netlist_schematic(views_copy, "fgquad", tmp_path / "drawn", lvs=False)
+    schematic = quad_figures(tmp_path / "drawn" / "fgquad.spice", tmp_path / "run-schematic")
+    template = quad_figures(netlists / "fgquad.spice", tmp_path / "run-template")
+    assert schematic["id1"] == pytest.approx(template["id1"], rel=1e-6)
+    assert schematic["cd1"] == pytest.approx(template["cd1"], rel=1e-6)
+    assert 10e-6 < template["id1"] and 1e-15 < template["cd1"] < 1e-12
+
+    # the kit symbol's own junction estimates, which the views replace, add drain capacitance
+    sheet = views_copy / "fgquad.sch"
+    sheet.write_text(re.sub(r" ad=\S+ as=\S+ pd=\S+ ps=\S+ nrd=\S+ nrs=\S+ sa=\S+ sb=\S+ sd=\S+", "", sheet.read_text()))
+    match.netlist_schematic(views_copy, "fgquad", tmp_path / "estimated", lvs=False)
+    estimated = quad_figures(tmp_path / "estimated" / "fgquad.spice", tmp_path / "run-estimated")
+    assert estimated["cd1"] > 1.1 * template["cd1"]

@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,12 +16,18 @@ PROPERTY_ERRORS = "property errors"
 NO_PIN = "(no matching pin)"
 
 
-# The kit's set-up lets sizes differ by 1%. Both views come from the same design point, so
-# anything but equal sizes (after parallel merging) is a fault.
+# The kit's set-up lets sizes differ by 1% and adds the widths of parallel devices. Both views
+# come from the same design point, so sizes must be equal and only equal fingers may merge.
 SETUP = """source {kit}
 foreach dev $cells1 {{
     if {{[string match sky130_fd_pr__* $dev]}} {{
         property "-circuit1 $dev" tolerance {{w 1e-6}} {{l 1e-6}}
+        property "-circuit1 $dev" parallel {{w critical}}
+    }}
+}}
+foreach dev $cells2 {{
+    if {{[string match sky130_fd_pr__* $dev]}} {{
+        property "-circuit2 $dev" parallel {{w critical}}
     }}
 }}
 """
@@ -78,8 +85,8 @@ def export_svg(views, cell, path, folder):
     return path
 
 
-def netlist_schematic(views, cell, folder):
-    """The LVS netlist of views/CELL.sch, with the top level as a subcircuit."""
+def netlist_schematic(views, cell, folder, lvs=True):
+    """The netlist of views/CELL.sch for LVS (or for simulation), with the top level as a subcircuit."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     schematic = Path(views).resolve() / f"{cell}.sch"
@@ -88,10 +95,16 @@ def netlist_schematic(views, cell, folder):
     path = folder / f"{cell}.spice"
     path.unlink(missing_ok=True)
     done = xschem(views, folder, "-n", "-s", "-o", str(folder.resolve()), "-N", path.name, str(schematic),
-                  tcl="set lvs_netlist 1; set top_subckt 1")
+                  tcl=f"set lvs_netlist {int(lvs)}; set top_subckt 1")
     if done.returncode != 0 or not path.is_file():
         raise MatchError(f"{folder / 'xschem.log'}: xschem did not netlist {schematic.name} (exit status {done.returncode})")
     text = path.read_text()
+    if not lvs:
+        # xschem comments out the top level's .subckt and .ends outside LVS mode
+        lines = [line[2:] if line.startswith(("**.subckt ", "**.ends")) else line
+                 for line in text.splitlines() if line.strip() != ".end"]
+        text = "\n".join(lines) + "\n"
+        path.write_text(text)
     ports(text, cell, path)
     return text
 
@@ -113,51 +126,72 @@ def wrapper(cell, names):
 
 def property_difference(pair):
     """'M3 W 4.5 against M3_1 W 4.0' from one netgen property error."""
-    try:
-        sides = [f"{device.split(':')[-1]} " + " ".join(f"{key} {value}" for key, value in values)
-                 for device, values in pair]
-    except (TypeError, ValueError):
-        return f"property error {pair!r}"
-    return " against ".join(sides)
+    return " against ".join(f"{device.split(':')[-1]} " + " ".join(f"{key} {value}" for key, value in values)
+                            for device, values in pair)
+
+
+def folded(text):
+    """Transistor lines with more than one gate finger. The kit's set-up drops nf, and the
+    templates draw every finger as its own instance."""
+    found = []
+    for line in text.splitlines():
+        fingers = re.search(r"\bnf\s*=\s*(\S+)", line)
+        if line[:1] in "Xx" and fingers and fingers.group(1) != "1":
+            found.append(f"{line.split()[0]}: nf={fingers.group(1)}, where the template has one gate per instance")
+    return found
+
+
+def final_reasons(report):
+    """What the final result of netgen's report says is wrong."""
+    if FINAL not in report:
+        return ["netgen wrote no final result"]
+    final = " ".join(report[report.rindex(FINAL) + len(FINAL):].split())
+    reasons = []
+    if not final.startswith(MATCH):
+        reasons.append(f"netgen: {final.rstrip('.').strip() or 'no verdict'}")
+    if PROPERTY_ERRORS in final.lower():
+        reasons.append("netgen: property errors")
+    return reasons
+
+
+def cell_reasons(entry):
+    """What one compared cell of netgen's JSON shows wrong."""
+    name = entry["name"][0]
+    reasons = [f"{name}: {len(entry[key])} {key}" for key in ("badnets", "badelements") if entry.get(key)]
+    pins = entry.get("pins") or [[], []]
+    if len(pins) != 2 or len(pins[0]) != len(pins[1]):
+        raise ValueError("pin lists of unequal length")
+    for first, second in zip(*pins):
+        if NO_PIN in (first, second):
+            reasons.append(f"{name}: pin {second if first == NO_PIN else first} has no match")
+    reasons += [f"{name}: {property_difference(pair)}" for pair in entry.get("properties") or []]
+    return reasons
+
+
+def counts(entry):
+    """Devices and nets of the first circuit of a compared cell."""
+    return sum(count for _, count in entry["devices"][0]), int(entry["nets"][0])
 
 
 def verdict(cell, report, data):
     """Result of one netgen run from its report text and its JSON."""
     top = f"{cell}_ports"
-    reasons = []
-    if FINAL not in report:
-        return Result(cell, False, ["netgen wrote no final result"])
-    final = report[report.rindex(FINAL) + len(FINAL):].split()
-    final = " ".join(final)
-    if not final.startswith(MATCH):
-        reasons.append(f"netgen: {final.rstrip('.').strip() or 'no verdict'}")
-    if PROPERTY_ERRORS in final.lower():
-        reasons.append("netgen: property errors")
+    reasons = final_reasons(report)
     if not isinstance(data, list):
         return Result(cell, False, reasons + ["netgen's JSON is not a list of cells"])
     compared = [entry for entry in data if isinstance(entry, dict) and "name" in entry]
-    if not any(entry.get("name") == [top, top] for entry in compared):
-        reasons.append(f"netgen did not compare {top}")
+    names = [entry["name"] for entry in compared]
+    for wanted in (top, cell):
+        if [wanted, wanted] not in names:
+            reasons.append(f"netgen did not compare {wanted}")
     devices = nets = 0
     for entry in compared:
-        names = entry.get("name")
-        for key in ("badnets", "badelements"):
-            if entry.get(key):
-                reasons.append(f"{names[0]}: {len(entry[key])} {key}")
-        pins = entry.get("pins") or []
-        for name, other in zip(*pins) if len(pins) == 2 else []:
-            if NO_PIN in (name, other):
-                reasons.append(f"{names[0]}: pin {other if name == NO_PIN else name} has no match")
-        for pair in entry.get("properties") or []:
-            reasons.append(f"{names[0]}: {property_difference(pair)}")
-        if names == [cell, cell]:
-            try:
-                devices = sum(count for _, count in entry["devices"][0])
-                nets = int(entry["nets"][0])
-            except (KeyError, TypeError, ValueError, IndexError):
-                reasons.append(f"{cell}: no device or net count in netgen's JSON")
-    if not reasons and not devices:
-        reasons.append(f"netgen did not compare {cell}")
+        try:
+            reasons += cell_reasons(entry)
+            if entry["name"] == [cell, cell]:
+                devices, nets = counts(entry)
+        except (KeyError, TypeError, ValueError, IndexError, AttributeError):
+            reasons.append(f"garbled cell in netgen's JSON: {str(entry)[:80]}")
     return Result(cell, not reasons, reasons, devices, nets)
 
 
@@ -188,4 +222,9 @@ def compare(views, cell, template, folder, kit):
         raise MatchError(f"{folder}: netgen left no report ({error.strerror})") from None
     except json.JSONDecodeError as error:
         raise MatchError(f"{folder / 'comp.json'}: not JSON ({error})") from None
-    return verdict(cell, report, data)
+    result = verdict(cell, report, data)
+    reasons = folded(schematic)
+    if reasons:
+        result.matched = False
+        result.reasons += reasons
+    return result
