@@ -143,7 +143,7 @@ tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm -
 
 ![fgamp schematic, exported by xschem](doc/fgamp_schematic.svg)
 
-The schematics and symbols of fgquad and fgamp (xschem/fgquad.sch, fgquad.sym, fgamp.sch and fgamp.sym) are typed out from designs/fgamp.toml by asaku/views/xschem.py, which `make` runs into build/xschem. To open them, run `xschem fgamp.sch` in xschem/, whose xschemrc sources the kit's and adds the folder for fgquad.sym. The devices are the kit's own symbols from its xschem library, one instance per device entry. A transistor's fingers are the symbol's mult, and its body net is the body attribute of the kit's three-pin symbol. Each transistor carries the kit subcircuit's own defaults for ad, as, pd, ps, nrd, nrs, sa, sb and sd, which is what the template's lines get, in place of the symbol's junction estimates. The schematic therefore simulates as the template does. tests/test_views.py runs fgquad from both netlists at tt with the switches on and finds the same drain current and drain capacitance of M1 (22.9 uA and 32.9 fF, within 1e-6). With the symbol's estimates the capacitance reads 40.0 fF. Each net is a label at the end of a short stub, grouped as in the device table above. The symbols carry their pins in the template's port order.
+The schematics and symbols of fgquad and fgamp (xschem/fgquad.sch, fgquad.sym, fgamp.sch and fgamp.sym) are typed out from designs/fgamp.toml by asaku/views/xschem.py, which `make` runs into build/xschem. To open them, run `xschem fgamp.sch` in xschem/, whose xschemrc sources the kit's and adds the folder for fgquad.sym. The devices are the kit's own symbols from its xschem library, one instance per device entry. A transistor's fingers are the symbol's mult, and its body net is the body attribute of the kit's three-pin symbol. Each transistor carries the kit subcircuit's own defaults for ad, as, pd, ps, nrd, nrs, sa, sb and sd, which is what the template's lines get, in place of the symbol's junction estimates. The schematic therefore simulates as the template does. tests/test_views.py (test_schematic_simulates_as_the_template) runs fgquad from both netlists at tt with the switches on and finds the same drain current and drain capacitance of M1 (22.9 uA and 32.9 fF, within 1e-6). With the symbol's estimates the capacitance reads 40.0 fF. Each net is a label at the end of a short stub, grouped as in the device table above. The symbols carry their pins in the template's port order.
 
 `make check` proves the schematic and the template to be the same circuit (`make schematic`, asaku/views/match.py). xschem netlists each schematic headless with the views' xschemrc (lvs_netlist and top_subckt set). netgen then compares that netlist with the Jinja2 one under the kit's set-up, with two changes. Sizes must be equal, where the kit allows 1%, and only fingers of equal width merge in parallel, where the kit adds the widths. A transistor line with more than one gate (nf) is refused as well, because the kit's set-up drops nf. Both netlists are wrapped in a cell that places CELL by position in the template's port order, so a symbol whose pins are swapped or reordered fails the match, which a comparison by port names alone would pass. The last run gave:
 
