@@ -1,5 +1,6 @@
 """Numbers read from the kit's own model files."""
 
+import functools
 import os
 import re
 from pathlib import Path
@@ -58,6 +59,11 @@ def xhigh_tc_factor(corner, pdk_root=None):
     return 1 + tc1 * delta + tc2 * delta ** 2
 
 
+@functools.lru_cache(maxsize=4)
+def model_lines(path):
+    return path.read_text().splitlines()
+
+
 # geometry parameters that the kit's xschem symbols write on every transistor line
 FET_GEOMETRY = ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd")
 
@@ -66,7 +72,7 @@ def fet_defaults(model, width, pdk_root=None):
     """{parameter: value} of FET_GEOMETRY that a line without them gets from the kit's subcircuit of model
     (a number, or {K/w} at the finger width)."""
     path = model_file("models_fet.spice", pdk_root)
-    lines = path.read_text().splitlines()
+    lines = model_lines(path)
     start = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", model]]
     if len(start) != 1:
         raise KitError(f"{path}: no single subcircuit {model}")

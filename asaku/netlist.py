@@ -32,7 +32,7 @@ def environment():
 def check(design, cell, view="netlist"):
     """Raises unless the design point has every device of the cell, each of the type it is drawn for."""
     if cell not in CELL_DEVICES:
-        raise design_module.DesignError(f"no {'template' if view == 'netlist' else view} for cell {cell!r}")
+        raise design_module.DesignError(f"no {view} for cell {cell!r}")
     design_module.require(design, CELL_DEVICES[cell], f"the {cell} {view}")
     for name, kind in CELL_TYPES[cell].items():
         if design[name].type != kind:

@@ -3,11 +3,12 @@
 import argparse
 import os
 import re
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+
+from . import tools
 
 LIMITS = Path("signoff/fgamp.limits.toml")
 SPICEINIT = """set num_threads=1
@@ -120,15 +121,8 @@ def run(deck, folder, expect=(), timeout=900):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{folder}: ngspice did not finish in {timeout} s") from None
+    done = tools.call(["ngspice", "-b", "run.sp"], folder, "run.log", timeout, SpiceError, env)
     log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
     bad = failures(log)
     if done.returncode != 0 or bad:
         first = bad[0] if bad else f"exit status {done.returncode}"

@@ -104,7 +104,7 @@ def test_wrong_type_named(design):
 
 
 def test_unknown_cell(design):
-    with pytest.raises(design_module.DesignError, match="no template for cell 'fgampx'"):
+    with pytest.raises(design_module.DesignError, match="no netlist for cell 'fgampx'"):
         netlist.render(design, "fgampx")
 
 

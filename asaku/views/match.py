@@ -3,11 +3,11 @@
 import json
 import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import design as design_module
+from .. import tools
 
 TIMEOUT = 300
 FINAL = "Final result:"
@@ -46,18 +46,6 @@ class Result:
     nets: int = 0
 
 
-def call(command, folder, what, env=None):
-    """Runs a tool in folder, with its output in folder/NAME.log. Raises on a missing tool or a time-out."""
-    try:
-        done = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise MatchError(f"{command[0]} is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise MatchError(f"{folder}: {what} did not finish in {TIMEOUT} s") from None
-    (Path(folder) / f"{what}.log").write_text(done.stdout + done.stderr)
-    return done
-
-
 def xschem(views, folder, *arguments, tcl=""):
     """xschem without a window, with the views' xschemrc and a HOME of its own in folder.
     xschem keeps one --tcl option, so every setting goes into tcl."""
@@ -70,7 +58,7 @@ def xschem(views, folder, *arguments, tcl=""):
         raise MatchError(f"{rcfile}: no xschemrc beside the views")
     env = dict(os.environ, HOME=str(home))
     command = ["xschem", "-q", "-x", "--rcfile", str(rcfile), "--tcl", f"set undo_type memory; {tcl}", *arguments]
-    return call(command, folder, "xschem", env)
+    return tools.call(command, folder, "xschem.log", TIMEOUT, MatchError, env)
 
 
 def export_svg(views, cell, path, folder):
@@ -213,8 +201,8 @@ def compare(views, cell, template, folder, kit):
     for name in ("comp.out", "comp.json"):
         (folder / name).unlink(missing_ok=True)
     top = f"{cell}_ports"
-    call(["netgen", "-batch", "lvs", f"schematic.spice {top}", f"template.spice {top}", "setup.tcl", "comp.out",
-          "-json"], folder, "netgen")
+    tools.call(["netgen", "-batch", "lvs", f"schematic.spice {top}", f"template.spice {top}", "setup.tcl", "comp.out",
+                "-json"], folder, "netgen.log", TIMEOUT, MatchError)
     try:
         report = (folder / "comp.out").read_text()
         data = json.loads((folder / "comp.json").read_text())
