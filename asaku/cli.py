@@ -19,6 +19,7 @@ def build(design_path, out):
     (out / "gds").mkdir(parents=True, exist_ok=True)
     for cell in CELLS:
         netlist.write(design, cell, out / "spice" / f"{cell}.spice")
+    netlist.write_point(design, out / "spice" / "fgamp_point.spice")
     fgquad.write(design, out / "gds" / "fgquad.gds")
     xschem.write(design, out / "xschem")
     match.export_svg(out / "xschem", "fgamp", out / "xschem" / "fgamp.svg", out / "xschem" / "svg")

@@ -48,3 +48,16 @@ def render(design, cell, loop_break=False):
 
 def write(design, cell, path, loop_break=False):
     Path(path).write_text(render(design, cell, loop_break))
+
+
+def render_point(design):
+    """The bench parameters of a design point (benches/*.sp include them)."""
+    check(design, "fgquad")
+    switch = design["S1"]
+    return environment().get_template("fgamp_point.spice.j2").render(
+        source=design.path.as_posix(), ipair_nominal_ua=f"{design.ipair_nominal_ua:g}",
+        ibias_ua=f"{design.ibias_ua:g}", sw_w=f"{switch.w:g}", sw_l=f"{switch.l:g}")
+
+
+def write_point(design, path):
+    Path(path).write_text(render_point(design))

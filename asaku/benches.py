@@ -1,0 +1,44 @@
+"""The decks under benches/, rendered with the project's header for runs outside signoff."""
+
+import re
+from pathlib import Path
+
+from . import spice
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+POINT = "fgamp_point.spice"
+INCLUDE = re.compile(r"(?im)^\.include\s+(\S+)\s*$")
+
+
+class BenchError(spice.SpiceError):
+    pass
+
+
+def deck_path(name, folder=BENCHES):
+    path = Path(folder) / f"{name}.sp"
+    if not path.is_file():
+        raise BenchError(f"no bench deck {path}")
+    return path
+
+
+def render(name, corner, netlist, point, params=None, folder=BENCHES):
+    """Title, the corner's header, the cell netlist, the deck with its point include pointed at point,
+    then params, which win over the deck's defaults as signoff's do."""
+    path = deck_path(name, folder)
+    title, _, body = path.read_text().partition("\n")
+    includes = INCLUDE.findall(body)
+    if [Path(each).name for each in includes] != [POINT]:
+        raise BenchError(f"{path}: includes {', '.join(includes) or 'nothing'}, not only the design point's {POINT}")
+    body = INCLUDE.sub(lambda _: f".include {Path(point).resolve().as_posix()}", body)
+    lines = [title, spice.header(corner), f".include {Path(netlist).resolve().as_posix()}", body.rstrip()]
+    end = lines[-1].rsplit("\n", 1)
+    if end[-1].strip().lower() != ".end":
+        raise BenchError(f"{path}: the deck does not end with .end")
+    lines[-1] = end[0]
+    lines += [f".param {key}={value}" for key, value in (params or {}).items()]
+    return "\n".join(lines + [".end", ""])
+
+
+def run(name, corner, netlist, point, folder, params=None, expect=()):
+    """One bench at one corner in its own folder; its figures."""
+    return spice.run(render(name, corner, netlist, point, params), folder, expect)
