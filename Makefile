@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 DESIGN ?= designs/fgamp.toml
 CONFIG := signoff/fgamp.toml
 
-.PHONY: all install build views schematic extract test rules devices devices-check parasitics coupling equations compare block signoff check clean
+.PHONY: all install build views schematic extract test rules devices devices-check parasitics coupling equations compare block crosscheck signoff check clean
 
 all: install build
 
@@ -58,6 +58,10 @@ compare: | $(PYTHON)
 # whole fgamp netlist: start-up at nine corners, loop gain in both phases, VBC range
 block: | $(PYTHON)
 	$(PYTHON) -m asaku.block --design $(DESIGN) --out build/block --jobs 2
+
+# smallsig's held reset against a 10 kHz transient and cmsweep at half its ramp rate, run once outside check
+crosscheck: build
+	$(PYTHON) -m asaku.crosscheck --out build/crosscheck --jobs 2
 
 signoff: build
 	signoff run $(CONFIG) -v

@@ -8,6 +8,8 @@ from . import spice
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 POINT = "fgamp_point.spice"
 INCLUDE = re.compile(r"(?im)^\.include\s+(\S+)\s*$")
+# every line that ngspice reads another file by: .inc, .include, .lib, indented or not
+READ = re.compile(r"(?im)^[ \t]*\.(?:inc\w*|lib)\b[ \t]*(.*?)[ \t]*$")
 
 
 class BenchError(spice.SpiceError):
@@ -26,9 +28,9 @@ def render(name, corner, netlist, point, params=None, folder=BENCHES):
     then params, which win over the deck's defaults as signoff's do."""
     path = deck_path(name, folder)
     title, _, body = path.read_text().partition("\n")
-    includes = INCLUDE.findall(body)
-    if [Path(each).name for each in includes] != [POINT]:
-        raise BenchError(f"{path}: includes {', '.join(includes) or 'nothing'}, not only the design point's {POINT}")
+    reads, includes = READ.findall(body), INCLUDE.findall(body)
+    if len(reads) != 1 or [Path(each).name for each in includes] != [POINT]:
+        raise BenchError(f"{path}: includes {', '.join(reads) or 'nothing'}, not only the design point's {POINT}")
     body = INCLUDE.sub(lambda _: f".include {Path(point).resolve().as_posix()}", body)
     lines = [title, spice.header(corner), f".include {Path(netlist).resolve().as_posix()}", body.rstrip()]
     end = lines[-1].rsplit("\n", 1)

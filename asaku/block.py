@@ -5,13 +5,14 @@ from pathlib import Path
 
 
 from . import design as design_module
-from . import netlist, spice
+from . import benches, netlist, spice
 
 CLOAD = 100e-15
 VCM_RESET = 0.625
-# bench times in ns
-STARTUP_TIMES = {"ramp": 100, "release": 2000, "fall": 10, "read": 5000, "stop": 5000, "step": 2}
-SETTLE_BAND = 0.01
+# release and read of benches/startup.sp, in us
+# Keep them in us as the deck has them. A read at 5000n falls a rounding error past the deck's 5u stop,
+# and ngspice refuses the measure as out of interval.
+STARTUP_TIMES = {"release": 2, "read": 5}
 # supply branches: name, then the devices whose drain current it sums
 BRANCHES = {
     "loads": ["M3", "M3d", "M4", "M4d"],
@@ -64,18 +65,45 @@ def write_netlist(point, folder, loop_break=False):
     return path.resolve()
 
 
-def startup_deck(point, corner, netlist_path, times=None, vcm_reset=VCM_RESET, cload=CLOAD):
-    times = STARTUP_TIMES | (times or {})
-    branches = {group: [part for name in names for part in instances(point, name)]
+def startup_readout(point):
+    """Lines appended to the start-up deck: supply branches summed over fingers at the read and the
+    node values at the end of reset."""
+    branches = {group: [f"@m.xdut.{instance.lower()}.m{model}[id]" for name in names
+                        for instance, model in instances(point, name)]
                 for group, names in BRANCHES.items()}
-    return render("bench_startup", point, corner, netlist=Path(netlist_path).as_posix(), vcm_reset=vcm_reset,
-                  cload=cload, band=SETTLE_BAND, branches=branches, nodes=NODES, **times)
+    # Keep all on the first card. A .save card without it drops every vector the deck's own measures read.
+    lines = [".save all", *(f".save {' '.join(vectors)}" for vectors in branches.values()), "", ".control"]
+
+    release, read = STARTUP_TIMES["release"], STARTUP_TIMES["read"]
+    lines.append("* supply branches at the read")
+    for group, vectors in branches.items():
+        lines.append("let branch = 0")
+        lines += [f"let branch = branch + abs({vector})" for vector in vectors]
+        lines += [f"meas tran branch_{group} find branch at={read:g}u", f"let {group}_ua = branch_{group} * 1e6",
+                  f"print {group}_ua"]
+
+    lines.append("* operating point at the end of reset, the loop benches' starting guess")
+    lines += [f"meas tran {node_key(node)} find v({node}) at={release:g}u" for node in NODES]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
 
 
-def run_startup(point, corner, folder, times=None):
+def startup_deck(point, corner, folder, decks=benches.BENCHES):
+    """benches/startup.sp on the netlist and design point written into folder, with this module's
+    read-out added before its .end."""
     folder = Path(folder)
     path = write_netlist(point, folder)
-    deck = startup_deck(point, corner, path, times)
+    point_path = folder / benches.POINT
+    netlist.write_point(point, point_path)
+    deck = benches.render("startup", corner, path, point_path, {"vcm_reset": VCM_RESET, "cload": CLOAD},
+                          folder=decks)
+    body, end = deck.rstrip().rsplit("\n", 1)
+    return f"{body}\n\n{startup_readout(point)}{end}\n"
+
+
+def run_startup(point, corner, folder, decks=benches.BENCHES):
+    folder = Path(folder)
+    deck = startup_deck(point, corner, folder, decks)
     found = spice.run(deck, folder, expect=STARTUP_FIGURES + [node_key(node) for node in NODES])
     figures = {name: found[name] for name in STARTUP_FIGURES}
     figures["nodes"] = {node: found[node_key(node)] for node in NODES}
@@ -285,7 +313,7 @@ PHASE_TOLERANCE_DEG = 0.5
 KEY = "asaku:block"
 
 
-def startup_results(point, figures, release_us=STARTUP_TIMES["release"] / 1e3):
+def startup_results(point, figures, release_us=STARTUP_TIMES["release"]):
     """{key: holds} for the start-up figures of every corner."""
     results = {}
     for corner, f in figures.items():
@@ -388,7 +416,7 @@ def run_all(point, out, jobs, loop_corners=LOOP_CORNERS):
     out = Path(out)
     corners = spice.corners()
     startup = spice.each(lambda corner: run_startup(point, corner, out / "startup" / corner.name), corners,
-                         jobs, "bench_startup", error=BlockError)
+                         jobs, "startup", error=BlockError)
     by_name = {corner.name: corner for corner in corners}
     pairs = [(name, mode) for name in loop_corners for mode in MODES] + [(RSTG_CORNER, RSTG_MODE)]
     loops = spice.each(lambda pair: run_loop(point, by_name[pair[0]], out / "loop" / pair[0],
@@ -431,10 +459,10 @@ def main(argv=None):
     except (design_module.DesignError, spice.SpiceError, pending.PendingError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 2
-    print(f"Start-up, inputs at {VCM_RESET} V, reset {STARTUP_TIMES['release'] / 1e3:g} us, read at "
-          f"{STARTUP_TIMES['read'] / 1e3:g} us (runs {args.out}/startup/CORNER)\n")
+    print(f"Start-up, inputs at {VCM_RESET} V, reset {STARTUP_TIMES['release']:g} us, read at "
+          f"{STARTUP_TIMES['read']:g} us (runs {args.out}/startup/CORNER)\n")
     print(startup_table(startup))
-    print(f"Supply branches at tt, read at {STARTUP_TIMES['read'] / 1e3:g} us\n")
+    print(f"Supply branches at tt, read at {STARTUP_TIMES['read']:g} us\n")
     print(branch_table(point, startup["tt"]))
     print(f"Loop gain opened at VBC (runs {args.out}/loop/CORNER/MODE)\n")
     print(loop_table({pair: f for pair, f in loops.items() if pair[1] in MODES}))

@@ -1,6 +1,7 @@
 """ngspice runs at the specification's corners: one folder and one thread per run."""
 
 import argparse
+import math
 import os
 import re
 import tomllib
@@ -21,7 +22,7 @@ set ngbehavior=hsa
 RES = {"typical": "nom", "high": "high", "low": "low"}
 # ngspice processes at once on this machine
 MOST_AT_ONCE = 3
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|\berror:|failed|could not find|no such|unknown", re.IGNORECASE)
 # lines that ngspice prints on a good run and that ERROR would take for failures
 BENIGN = re.compile(r"^\s*(Note:|Warning:)|^\s*$")
@@ -104,6 +105,9 @@ def figures(text):
         if not match:
             continue
         name, value = match.group(1).lower(), float(match.group(2))
+        # an exponent past the float range
+        if not math.isfinite(value):
+            continue
         if name in found:
             raise SpiceError(f"figure {name} printed twice")
         found[name] = value

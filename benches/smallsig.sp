@@ -1,12 +1,13 @@
 * smallsig: fgamp in held reset, differential and common-mode gain at 10 kHz and the -3 dB bandwidth
-* The reset state comes from a short transient with rst high. rst is then swept down from the supply
-* with .dc, starting from nodesets taken from that state, to the level where a bench copy of the reset
-* switch reaches 20 GOhm; op and ac start from nodesets taken from the sweep there. rstg stays low.
+* The reset state comes from a short transient with rst high. The gate of a bench copy of the reset
+* switch is then swept down from the supply with .dc, the block held in that state by nodesets, to the
+* level where the copy reaches 20 GOhm; op and ac start at that rst level from nodesets taken from the
+* sweep there. rstg stays low.
 .include ../build/spice/fgamp_point.spice
 .param cload=100f vcm_reset=0.625
 * set by the control block: the rst level as a share of the supply, and the nodesets
 .csparam nominal_ua={ipair_nominal_ua}
-.param hold=1 ns_vbc=0 ns_x=0 ns_vref=0 ns_outp=0 ns_outn=0 ns_fg1=0 ns_fg2=0
+.param hold=1 sweep=1 ns_vbc=0 ns_x=0 ns_vref=0 ns_outp=0 ns_outn=0 ns_fg1=0 ns_fg2=0
 
 Vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 Vss vss 0 0
@@ -24,9 +25,11 @@ Coutp outp 0 {cload}
 Coutn outn 0 {cload}
 Xdut vdd vss inp inn outp outn vsp ibias rst rstg fgamp
 
-* bench copy of the reset switch: gate on rst, channel at VBC, no current
+* bench copy of the reset switch: gate on its own sweep, channel at VBC, no current
+Vsweep sweep 0 {sweep}
+Eswg swg 0 sweep 0 {vdd}
 Esw sw 0 xdut.vbc 0 1
-Xsw sw rst sw vss sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l}
+Xsw sw swg sw vss sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l}
 
 .nodeset v(xdut.vbc)={ns_vbc} v(xdut.x)={ns_x} v(xdut.vref)={ns_vref} v(outp)={ns_outp} v(outn)={ns_outn}
 + v(xdut.xquad.fg1)={ns_fg1} v(xdut.xquad.fg2)={ns_fg2}
@@ -49,25 +52,31 @@ alterparam ns_outp = $&outp_r
 alterparam ns_outn = $&outn_r
 alterparam ns_fg1 = $&fg1_r
 alterparam ns_fg2 = $&fg2_r
-set vbc_r = $&vbc_r
 reset
 
-* switch copy at 20 GOhm on the way down. With the gates floating at DC, ngspice falls back to gmin
-* stepping at most points and lands now and then on a false point far from the reset state; those
-* points are read as 1 Ohm, so the first rising crossing is the true one within a step.
+* switch copy at 20 GOhm on the way down. The block stays in reset: with rst itself swept, the
+* floating gates leave ngspice to gmin stepping, which passes through nonphysical points. In HSPICE
+* mode every point of the sweep still ends in gmin stepping at the cold corners (about 0.1 s a point),
+* hence a coarse sweep in steps of 1% of the supply, then a fine one in 0.05% across the crossing.
 save all @m.xsw.msky130_fd_pr__nfet_01v8[gds]
-dc vhold 1 0.2 -0.002
-let held = abs(v(xdut.vbc) - $vbc_r) lt 0.05
-let rsw = held / @m.xsw.msky130_fd_pr__nfet_01v8[gds] + 1 - held
-meas dc hold_at when rsw=20e9 rise=1
-meas dc vbc_at find v(xdut.vbc) when rsw=20e9 rise=1
-meas dc x_at find v(xdut.x) when rsw=20e9 rise=1
-meas dc vref_at find v(xdut.vref) when rsw=20e9 rise=1
-meas dc outp_at find v(outp) when rsw=20e9 rise=1
-meas dc outn_at find v(outn) when rsw=20e9 rise=1
-meas dc fg1_at find v(xdut.xquad.fg1) when rsw=20e9 rise=1
-meas dc fg2_at find v(xdut.xquad.fg2) when rsw=20e9 rise=1
+dc vsweep 1 0.2 -0.01
+let lrsw = log10(1 / @m.xsw.msky130_fd_pr__nfet_01v8[gds])
+* 10.30103 is log10(20e9)
+meas dc coarse find v(sweep) when lrsw=10.30103 rise=1
+let fine_from = coarse + 0.01
+let fine_to = coarse - 0.01
+dc vsweep $&fine_from $&fine_to -0.0005
+let lrsw = log10(1 / @m.xsw.msky130_fd_pr__nfet_01v8[gds])
+meas dc hold_at find v(sweep) when lrsw=10.30103 rise=1
+meas dc vbc_at find v(xdut.vbc) when lrsw=10.30103 rise=1
+meas dc x_at find v(xdut.x) when lrsw=10.30103 rise=1
+meas dc vref_at find v(xdut.vref) when lrsw=10.30103 rise=1
+meas dc outp_at find v(outp) when lrsw=10.30103 rise=1
+meas dc outn_at find v(outn) when lrsw=10.30103 rise=1
+meas dc fg1_at find v(xdut.xquad.fg1) when lrsw=10.30103 rise=1
+meas dc fg2_at find v(xdut.xquad.fg2) when lrsw=10.30103 rise=1
 alterparam hold = $&hold_at
+alterparam sweep = $&hold_at
 alterparam ns_vbc = $&vbc_at
 alterparam ns_x = $&x_at
 alterparam ns_vref = $&vref_at

@@ -16,7 +16,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At tt 27 C, with X at the drains of the replica and the IB source, the gain from VBC to X is 17 to 20 and the X pole lies at 6 to 10 MHz. A 1 uA single-stage A driving about 150 fF on VBC then crosses over at 200 to 300 MHz with about 10 degrees of phase margin. Compensation on VBC would take 5 pF at tt and 120 pF at ss -40 C. In reset VBC drives the whole gates (about 0.47 pF) and needs about 0.5 us at ss -40 C, while the first plan allowed 300 ns. A gate released 0.1 V short moves VBC by a further 0.2 V and uses up the CM range.
      - critical
      - RX (about 50 to 100 kOhm of res_xhigh_po) ties X to VREF and carries no current at balance. The front end then has a gain of 2 to 3 and a pole above 50 MHz, and a two-stage Miller-compensated A supplies the loop gain. The phase margin must be at least 60 degrees in reset and after release at ss -40 C and ff 125 C. The reset lasts until VBC has settled at ss -40 C (the plan, section Reset).
-     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. The phase margin is 62.3 and 84.4 degrees at ss -40 C and 80.9 and 81.0 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. bench_startup prints the settled VBC and the reset each corner needed at all nine corners (0.42 to 1.54 us against a 2 us reset). The sign-off startup bench under benches/ and the startup_current row on the extracted block come in the benches step and are held as ``asaku:bench:startup`` and ``fgamp:spec:startup_current``.
+     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. The phase margin is 62.3 and 84.4 degrees at ss -40 C and 80.9 and 81.0 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (0.42 to 1.54 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 0.46% at worst (sf_cold); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
    * - R2 Gain and bandwidth with the resistor spread
      - RCM runs from 0.68 times its tt value at ff 125 C (low R) to 1.36 times at ss -40 C (high R). Meeting the bandwidth row into 130 fF at ss -40 C limits Rout to about 61 kOhm, which leaves about 30 kOhm at ff 125 C, where gm/ID has also fallen to about 0.8 of its tt value. The gain there is 5 to 10 dB against the diff_gain row, and meeting it would need a pair current of 44 uA, which is above the supply limit. The first plan closed the budget at ss 125 C, where the resistor is high.
      - critical
@@ -26,22 +26,22 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - A weak-on rst level that makes the switch 11 GOhm at tt makes it 10 MOhm at ff 125 C. Each gate is then a high-pass filter at tens of kHz and Adm reads about 30 dB low. At -40 C the same level leaves the channel below the junction leakage of the switch and gmin, the gate drifts toward the leakage value and the pair is off. A cross-check at tt alone sees neither.
      - critical
      - A servo in the bench finds the weak-on level per corner by holding a bench copy of the switch at 20 GOhm, and the benches set gmin to 1e-15. Each held-reset bench prints the switch resistance it reached and gives no figure outside 3 to 100 GOhm. Measuring at 10 kHz widens the window.
-     - The switch resistance printed by smallsig and noise at all nine corners, and the transient cross-check of Adm and CMRR at tt, ss -40 C and ff 125 C within 0.5 dB, come in the benches step. They are held as ``asaku:bench:smallsig``, ``asaku:bench:noise`` and ``asaku:bench:transient_check``.
+     - benches/smallsig.sp prints the switch resistance it reached, 20.1 to 20.2 GOhm at all nine corners with rst at 0.40 to 1.08 V, and gives no figure outside 3 to 100 GOhm; tests/test_benches.py moves the switch to just inside and just past 3 and 100 GOhm at ff 125 C. ``make crosscheck`` holds Adm and Acm, magnitude and phase, against a 10 kHz sine after a real reset at tt, ss -40 C and ff 125 C: the magnitudes agree within 0.01 dB and the phases within 0.2 degree (README, Benches). The noise bench is not written and is held as ``asaku:bench:noise``.
    * - R4 Reading the pair current
      - In the first plan M1 and M2 shared vss with the replica, A, the bias and the substrate tie. On the extracted netlist the devices are renumbered and only labelled nets can be probed, which left the benches with the supply current alone, and it carries about 10 uA of other branches. The pair_current and startup_current rows, and three of the planted faults with them, could not be measured at sign-off.
      - major
      - The common source of M1 and M2 is its own port, vsp (n+ diffusion with no substrate tap). Each bench ties vsp to vss through a 0 V source and reads the pair current there. The port is carried in the schematic, LVS and LEF.
-     - fgquad already has vsp as a port of its own (step 1, issue 2, this change). It is the common source of M1 and M2 only and is separate from vss, which takes the replica sources, the dummies, the ring and the substrate. The reading of the vsp current in cmsweep and startup comes in the benches step, together with the half_m1r and cbc_quarter faults. They are held as ``asaku:bench:cmsweep``, ``asaku:bench:startup``, ``asaku:fault:half_m1r`` and ``asaku:fault:cbc_quarter``.
+     - fgquad already has vsp as a port of its own (step 1, issue 2, this change). It is the common source of M1 and M2 only and is separate from vss, which takes the replica sources, the dummies, the ring and the substrate. cmsweep and startup read the pair current in the 0 V source on vsp. signoff catches the planted faults half_m1r (45% at ss_cold) and cbc_quarter (281% at sf_cold) by the pair_current row on the schematic.
    * - R5 The ibias mirror
      - The pair_current row compares with the stated nominal of N times IB, and any error of IB counts against it. A plain nfet mirror has its diode at VGS (0.54 V at tt) and its outputs at VDD minus a pfet VSG (0.77 V). With 0.23 to 0.27 /V of channel-length modulation this gives +5.5% at tt and +14% or more at ff 125 C before the input CM has moved at all.
      - major
      - The mirror is cascoded or has its diode VDS matched to its outputs, with long devices, and equations.py carries the IB error at all nine corners. The nominal stays the one stated in the design point (ipair_nominal_ua), because a nominal taken from the measured replica current would let cbc_quarter pass.
-     - asaku/equations.py carries the IB error of a plain and of a VDS-matched mirror at all nine corners and puts the design point's choice into the predicted pair current. ``make compare`` holds the plain mirror's error against bench_mirror at all nine corners within 15% or 0.3 point, for example at tt (4.64% by hand, 4.49% in ngspice) and ff 125 C (9.64% and 8.93%), and the VDS-matched mirror reads below 0.01% in the bench. The design point states a VDS-matched mirror, with which the hand deviation of the pair current is at most 0.45% (sf_cold). In the drawn block the mirror is cascoded (MB1 to MB6, biased by RB), and IB comes from two copies of the VREF diode on its gate, so IB's VDS equals the diode's. bench_startup of ``make block`` reads 3.505 uA of replica current at tt and a pair current within 0.46% of 28 uA at all nine corners after release. The pair_current row at all nine corners comes in the benches step and is held as ``fgamp:spec:pair_current``.
+     - asaku/equations.py carries the IB error of a plain and of a VDS-matched mirror at all nine corners and puts the design point's choice into the predicted pair current. ``make compare`` holds the plain mirror's error against bench_mirror at all nine corners within 15% or 0.3 point, for example at tt (4.64% by hand, 4.49% in ngspice) and ff 125 C (9.64% and 8.93%), and the VDS-matched mirror reads below 0.01% in the bench. The design point states a VDS-matched mirror, with which the hand deviation of the pair current is at most 0.45% (sf_cold). In the drawn block the mirror is cascoded (MB1 to MB6, biased by RB), and IB comes from two copies of the VREF diode on its gate, so IB's VDS equals the diode's. The startup bench of ``make block`` reads 3.505 uA of replica current at tt and a pair current within 0.46% of 28 uA at all nine corners after release. signoff judges pair_current with cmsweep on the schematic at all nine corners against the stated 28 uA, 1.00% at worst (sf_hot); the row on the extracted block waits for the layout (``fgamp:spec:pair_current``).
    * - R6 CMRR frequency, loop gain and sweep rate
      - The locked rows take Adm and CMRR at 10 kHz, while the first plan budgeted at 1 kHz. Above the dominant pole of the loop T falls as 1/f, and at ss -40 C a CMRR of 69 dB at 1 kHz becomes about 49 dB at 10 kHz. gm3 Rout is about 3.5 at tt and 1.7 at ff 125 C rather than 5, and the cmrr row then needs 1 + T of about 330 at ff 125 C. A cmsweep ramp over 20 us also leaves about 4 mV on the gates at ss -40 C, which is 8% of the pair current.
      - major
      - Adm and CMRR are measured at 10 kHz as locked. T is budgeted at 10 kHz per corner from simulated transconductances, and the two-stage A supplies it. The cmsweep ramp takes about 200 us, and a one-time run at half the ramp rate must give the same figure within 0.2%.
-     - asaku/equations.py takes T at 10 kHz from A's one-pole response and the front end from VBC to X at every corner, and CMRR with it. ``make compare`` holds T and CMRR against bench_loop (the plan's prototype loop with ideal coupling and the behavioural A) at all nine corners. T agrees within 1.2% and CMRR within 0.3 dB, and both find the worst CMRR at ff_hot (59.0 dB by hand with the extracted weights). The plan's diode-ratio shortcut for CMRR reads 4.5 to 7.3 dB high at this design point and stays a strict expected failure in tests/test_testbench.py. The cmrr row at all nine corners and the half-rate check of cmsweep come in the benches step. They are held as ``fgamp:spec:cmrr`` and ``asaku:bench:cmsweep_half_rate``.
+     - asaku/equations.py takes T at 10 kHz from A's one-pole response and the front end from VBC to X at every corner, and CMRR with it. ``make compare`` holds T and CMRR against bench_loop (the plan's prototype loop with ideal coupling and the behavioural A) at all nine corners. T agrees within 1.2% and CMRR within 0.3 dB, and both find the worst CMRR at ff_hot (59.0 dB by hand with the extracted weights). The plan's diode-ratio shortcut for CMRR reads 4.5 to 7.3 dB high at this design point and stays a strict expected failure in tests/test_testbench.py. signoff judges the cmrr row with smallsig on the schematic at all nine corners, 58.73 dB at worst (ff_hot); the row on the extracted block waits for the layout (``fgamp:spec:cmrr``). cmsweep ramps over 200 us, and ``make crosscheck`` runs it at 400 us at tt, ss -40 C and ff 125 C: the deviation moves by at most 0.061 point and the currents at both ends by at most 0.017 uA, against 0.2% of 28 uA (README, Benches).
    * - R7 Model loading in CI and in the optimiser
      - The design review gives about 4.4 s for one load of the model section of the kit on an idle machine and about 30 s on a busy one. Sign-off makes about a hundred ngspice runs, and faults that change the design point also rebuild the layout. On a busy 2-core machine this takes most of the 60-minute CI budget, and an optimiser trial at three corners spends most of its time loading models.
      - major
@@ -51,27 +51,27 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - The CM range holds only if the gates are reset at mid range, but the ports put no condition on inp and inn while rst is high. A user who resets at 0.35 V and reads at 0.8 V stays inside the specified range, yet at ff 125 C VBC would have to reach 0.44 - 1.5 x 0.45 = -0.24 V. A stops near 0.1 V, the gates sit about 0.12 V high and the pair current rises to several times its nominal. A differential input held during reset is also subtracted from every later reading. The benches always reset with equal inputs at mid range, and no row sees the case.
      - critical
      - inp and inn must both sit at the reset common mode until rst has fallen. The second review (R9) set the level to 0.625 V within 25 mV, above the middle of the CM range, so that VBC stays within reach of A at the hot corners. The rule is in the ports and reset conditions of fgamp in the README, and signoff/fgamp.toml carries the row pair_current_reset_cm (cmsweep at vcm_reset 0.60 and 0.65 V).
-     - bench_range of ``make block`` resets at 0.60 V and reads at input CM 0.8 V at sf 125 C and ff 125 C, and resets at 0.65 V and reads at 0.35 V at fs -40 C. The pair current stays within 0.99% of nominal. The cmsweep bench, and with it the row at all nine corners, comes in the benches step and is held as ``fgamp:spec:pair_current_reset_cm``.
+     - bench_range of ``make block`` resets at 0.60 V and reads at input CM 0.8 V at sf 125 C and ff 125 C, and resets at 0.65 V and reads at 0.35 V at fs -40 C. The pair current stays within 0.99% of nominal. signoff judges pair_current_reset_cm with cmsweep reset at 0.60 and 0.65 V on the schematic at all nine corners, 1.12% at worst (sf_hot, reset at 0.60 V); the row on the extracted block waits for the layout.
    * - C2 Supply current during reset
      - In reset the coupling of VBC to the gates rises from about 0.37 to 1, and at tt the front-end gain of about 2.2 becomes about 6. With the 1.6 MHz gain-bandwidth of A the loop crosses near 10 MHz while VBC drives at least 0.8 pF. A 1 uA output stage (at most 30 uS) puts its pole near 6 MHz and leaves about 35 degrees of phase margin. Reaching 60 degrees takes about 5 uA in that stage and about 41 uA in all. The plan allows more current in A while rst is high, but idd_ua is read only in the sweep after reset, and such a design passes the supply_current row.
      - major
      - A resistor is switched across RX while rstg is high. It lowers the front-end gain in reset, and the current of A stays as it is after release. The settled supply current during reset is checked against 40 uA by the row supply_current_reset of signoff/fgamp.toml. In the drawn block RRST is 1 um of res_xhigh_po (7 kOhm at tt) behind a two-finger transmission gate, so x sees about 10 kOhm in reset, less than the RX/4 of the plan, because the reset switch adds its own pole and zero at ss -40 C.
-     - bench_startup of ``make block`` reads the supply current settled with rst high at all nine corners, 37.50 to 38.22 uA, and fails above 40 uA. The reset-mode phase margin is under R1 and R11. The sign-off startup bench and the row on the extracted block come in the benches step and are held as ``fgamp:spec:supply_current_reset``. In reset an offset of A moves the pair current by about 0.8 uA per mV, and A's random offset is not simulated yet (``asaku:case:reset_offset_current``).
+     - The startup bench reads the supply current settled with rst high at all nine corners, 37.50 to 38.22 uA, and signoff judges supply_current_reset with it on the schematic (38.22 uA at fs_hot); ``make block`` fails above 40 uA as well. The reset-mode phase margin is under R1 and R11. The row on the extracted block waits for the layout (``fgamp:spec:supply_current_reset``). In reset an offset of A moves the pair current by about 0.8 uA per mV, and A's random offset is not simulated yet (``asaku:case:reset_offset_current``).
    * - R8 RRST in the held-reset benches
      - With the gate of RRST driven from an inverter on rst, the weak-on levels of the held-reset servo (0.78 to 1.08 V) already turn the gate on. The loop gain falls by 6 to 12 dB, CMRR reads that much low, the inverter draws 3 to 14 uA of shoot-through current, and neither void condition of the bench sees it.
      - critical
      - The gate has its own full-swing port, rstg, tied to rst in use and held low by the held-reset benches.
-     - fgamp has the port rstg, and its inverter (MIN/MIP) is driven from rstg only (tests/test_block.py holds the template's ports and devices). The loop bench after release holds rstg low. ``make block`` also runs the held reset at ss -40 C with rstg high, which reads T at 10 kHz of 38 against 437 with rstg low, and fails unless T falls by at least 3 times. The transient cross-check of the held-reset smallsig figures comes in the benches step and is held as ``asaku:bench:transient_check``.
+     - fgamp has the port rstg, and its inverter (MIN/MIP) is driven from rstg only (tests/test_block.py holds the template's ports and devices). The loop bench after release holds rstg low. ``make block`` also runs the held reset at ss -40 C with rstg high, which reads T at 10 kHz of 38 against 437 with rstg low, and fails unless T falls by at least 3 times. smallsig holds rstg low, and ``make crosscheck`` holds its Adm and Acm against a sine after a real reset, in which rstg has fallen with rst, within 0.01 dB at tt, ss -40 C and ff 125 C.
    * - R9 The reset tolerance against the VBC range
      - With w_in / w_bc = 1.48 and a reset at 0.55 V, an input CM of 0.8 V needs VBC at 0.063 V at sf and ff 125 C, 37 mV below what A can reach. The gates then sit about 14 mV high and the pair current is about 26% high.
      - major
      - The reset level is 0.625 V within 25 mV, so that VBC stays between about 0.14 and 1.06 V at every corner.
-     - bench_range of ``make block`` on the drawn A: VBC reaches 0.129 V at sf 125 C and 0.137 V at ff 125 C (reset at 0.60 V, CM 0.8 V), and 1.061 V at fs -40 C (reset at 0.65 V, CM 0.35 V), with the pair current within 0.99% of nominal. The run fails on a deviation over 5% that is not listed. The cmsweep printing VBC at both ends at every corner comes in the benches step (``fgamp:spec:pair_current_reset_cm``).
+     - bench_range of ``make block`` on the drawn A: VBC reaches 0.129 V at sf 125 C and 0.137 V at ff 125 C (reset at 0.60 V, CM 0.8 V), and 1.061 V at fs -40 C (reset at 0.65 V, CM 0.35 V), with the pair current within 0.99% of nominal. The run fails on a deviation over 5% that is not listed. cmsweep prints VBC at both ends of the sweep at every corner (README, Benches).
    * - R10 The servo and the operating point
      - After an alter, ngspice starts op from its default guess. A bisection over alter and op landed at ss -40 C on rst = 0.09 V with VBC at the supply and the pair off, and the 10% void then blanked smallsig and noise there on a correct design.
      - major
      - The servo sweeps rst down from the supply with .dc, reads the level where the switch reaches 20 GOhm, and starts the analyses there from nodesets taken from the sweep. Both voids stay.
-     - bench_loopgain after release does exactly this, with the sweep started from nodesets of the start-up transient's reset state. It prints the switch resistance, pair current and gate-to-VBC difference and is void outside 3 to 100 GOhm, 10% or 50 mV. tests/test_block.py starts the sweep from a wrong state (VBC at the supply, x at 0 V) at ss -40 C and requires a point inside the window or a void. The smallsig and noise benches come in the benches step and are held as ``asaku:bench:smallsig`` and ``asaku:bench:noise``.
+     - bench_loopgain after release does exactly this, with the sweep started from nodesets of the start-up transient's reset state. It prints the switch resistance, pair current and gate-to-VBC difference and is void outside 3 to 100 GOhm, 10% or 50 mV. tests/test_block.py starts the sweep from a wrong state (VBC at the supply, x at 0 V) at ss -40 C and requires a point inside the window or a void. smallsig keeps both voids and the nodesets, but its sweep moves only the gate of the bench copy while the block stays in reset: with rst itself swept, the floating gates leave ngspice to gmin stepping at every point at the cold corners, and under signoff at ss -40 C one such point printed an Error and voided the run. tests/test_benches.py holds each void at its limits. The noise bench is not written (``asaku:bench:noise``).
    * - R11 The transmission gate's on-resistance
      - A minimum gate (0.42/0.35 each) has 25 to 37 kOhm at the VREF of tt and ss -40 C, as large as RRST, so the reset loop gain falls by 2.6 to 3 instead of 5 and the reset crossover is about twice what was assumed.
      - minor

@@ -8,10 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from asaku import block, coupling, design as design_module, devices, equations, netlist, spice
+from asaku import benches, block, coupling, design as design_module, devices, equations, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
+STARTUP = ROOT / "benches" / "startup.sp"
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vsp", "ibias", "rst", "rstg"]
 
 
@@ -117,6 +118,53 @@ def test_nokit_build_fails(tmp_path):
     assert done.returncode != 0
     assert "kit 'nokit' is not a SKY130 kit" in done.stderr
     assert not (tmp_path / "out" / "spice" / "fgamp.spice").exists()
+
+
+# start-up deck
+
+@pytest.fixture(scope="module")
+def startup_run(tmp_path_factory):
+    point = design_module.load(ROOT / "designs" / "fgamp.toml")
+    folder = tmp_path_factory.mktemp("startup")
+    return folder, block.startup_deck(point, spice.corner("tt", ROOT / spice.LIMITS), folder)
+
+
+def test_startup_deck_holds_the_signoff_deck(startup_run):
+    folder, deck = startup_run
+    point = (folder / benches.POINT).resolve().as_posix()
+    title, _, text = STARTUP.read_text().partition("\n")
+    body = benches.INCLUDE.sub(lambda _: f".include {point}", text).rstrip().removesuffix(".end").rstrip()
+    assert deck.startswith(title + "\n")
+    assert deck.count(body) == 1
+    assert (folder / "fgamp.spice").is_file() and (folder / benches.POINT).is_file()
+
+
+def test_startup_readout_follows_the_deck(startup_run):
+    _, deck = startup_run
+    tail = deck.split(".endc", 1)[1]
+    saves = [line for line in tail.splitlines() if line.startswith(".save")]
+    assert saves[0] == ".save all" and len(saves) == 1 + len(block.BRANCHES)
+    assert tail.index(".save") < tail.index(".control")
+    assert tail.count(".control") == 1
+    assert tail.rstrip().endswith(".endc\n.end")
+
+
+def test_startup_readout_at_the_deck_times(design):
+    times = {f"{block.STARTUP_TIMES[name]:g}u" for name in ("release", "read")}
+    assert set(re.findall(r"\bat=(\S+)", STARTUP.read_text())) == times
+    assert set(re.findall(r"\bat=(\S+)", block.startup_readout(design))) == times
+
+
+@pytest.mark.parametrize("old, new", [
+    ("let settle_us = settle_s * 1e6\n", ""),
+    ("let settle_us = settle_s * 1e6", "echo settle_us = 2.03 us"),
+], ids=["missing", "garbled"])
+def test_startup_figure_missing_or_garbled_fails(design, tmp_path, old, new):
+    text = STARTUP.read_text()
+    assert old in text
+    (tmp_path / "startup.sp").write_text(text.replace(old, new))
+    with pytest.raises(spice.SpiceError, match="no figure settle_us"):
+        block.run_startup(design, spice.corner("tt", ROOT / spice.LIMITS), tmp_path / "run", decks=tmp_path)
 
 
 # reading the benches' files

@@ -2,7 +2,7 @@
 
 Asaku is a Python sizing tool for analog blocks. Given a fixed specification it looks for the device sizes with the least drawn area, and it renders the netlist, the schematic and the layout of a design point from one file. We prove it on SKY130 with fgamp, the read-out amplifier of a charge-domain compute-in-memory column. fgamp is a 1.4 V differential amplifier with floating-gate inputs, no tail device and replica bias control, after the low-voltage, high-CMRR amplifier of Horita et al. ("A Study on Low-Voltage and High-CMRR Differential Amplifier Using Multiple-Input FG-MOSFETs").
 
-fgamp exists as a netlist of the kit's devices and as an xschem schematic of the same circuit, with its start-up, loop gain and VBC range simulated at the corners that bound them. Its heart, fgquad, is drawn and signed off on its own. Beside them stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. The layout of the whole block, the optimiser and the sign-off benches follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
+fgamp exists as a netlist of the kit's devices and as an xschem schematic of the same circuit. signoff judges its schematic against every binding row at the nine corners with the benches under benches/, and its loop gain and VBC range are simulated at the corners that bound them. Its heart, fgquad, is drawn and signed off on its own. Beside them stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. The mismatch runs, the layout of the whole block and the optimiser follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
 
 ## Getting started
 
@@ -10,6 +10,7 @@ On a fresh machine, from the repository's root:
 
     make          # installs the package and builds every netlist, schematic and layout from designs/fgamp.toml
     make check    # runs the tests, the schematic match, the project rule deck, the hand-model checks, the block's benches and sign-off
+    make crosscheck   # the one-time checks of the benches (Benches below), outside check
 
 `make` installs the package into .venv, a virtual environment of the checkout's own that sees the system's site packages, so a second checkout never changes this one. `make views` copies the built schematics, symbols and schematic picture over the committed ones after a change of the design point.
 
@@ -83,7 +84,7 @@ The transient benches start with `uic`, from every node at 0 V before the supply
 
 ### Results
 
-`make block` (asaku/block.py) runs the start-up bench at the nine corners, the loop-gain bench at ss -40 C and ff 125 C in both phases, and the VBC range bench, all on the schematic netlist with the kit's models. The figures below are from its last run (run folders build/block/startup, loop and range). The supply current includes the 2 uA of ibias.
+`make block` (asaku/block.py) runs the start-up bench (benches/startup.sp, the deck signoff runs, with supply branches and reset-state nodes added to its read-out) at the nine corners, the loop-gain bench at ss -40 C and ff 125 C in both phases, and the VBC range bench, all on the schematic netlist with the kit's models. The figures below are from its last run (run folders build/block/startup, loop and range). The supply current includes the 2 uA of ibias.
 
 Start-up: supply ramp over 100 ns with rst and rstg high, inputs at 0.625 V, release at 2 us, read at 5 us. The reset needed is the last time before release at which the pair current leaves 1% of its reset value. The settling time counts from the start of the ramp, so it contains the whole reset.
 
@@ -137,7 +138,80 @@ VBC range: a reset with the inputs at one end of the reset tolerance, then the i
 
 tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights. It read 0.129 V against 0.125 V by hand on its last run, and the test allows 10 mV.
 
-`make block` fails on a phase margin under 60 degrees, a range deviation over 5%, a start-up deviation over 5%, a supply current over 40 uA in either phase, or a reset that settles less than 0.2 us before release, unless the item stands in signoff/pending as asaku:block:CHECK:CORNER. None is listed. These are not sign-off figures. The locked rows are measured by the smallsig, cmsweep and startup benches under benches/, which come in the benches step, on the extracted block.
+`make block` fails on a phase margin under 60 degrees, a range deviation over 5%, a start-up deviation over 5%, a supply current over 40 uA in either phase, or a reset that settles less than 0.2 us before release, unless the item stands in signoff/pending as asaku:block:CHECK:CORNER. None is listed. These are not sign-off figures. The locked rows are judged by signoff with the benches below.
+
+### Benches
+
+One deck per bench under benches/, each a plain ngspice deck that includes only the design point's bench parameters (build/spice/fgamp_point.spice, written by `make`). signoff renders them with its corner header and the cell netlist, and asaku/benches.py renders the same decks with the project's header for `make block`, the one-time checks and the tests. Every bench loads each output with 100 fF, ties vsp to vss through a 0 V source that reads the pair current, feeds ibias with 2 uA and runs at gmin 1e-15.
+
+| deck | what it does | figures |
+|---|---|---|
+| smallsig.sp | held reset: a 3 us transient with rst high gives the reset state; a .dc sweep of a bench copy of the reset switch (its channel on VBC, its gate swept down from the supply) finds the rst level where the copy reaches 20 GOhm; op and ac run there from nodesets taken from the sweep, with rstg low | adm_db, acm_db (outp/vcm), cmrr_db, cmrr_dm_db (to outp - outn), bw_mhz at 10 kHz; rst_v, rsw_gohm, pair_pct, fg1_mv, fg2_mv at the op |
+| cmsweep.sp | reset with the inputs at vcm_reset (0.625 V, or the row's 0.60 and 0.65 V), the inputs moved to 0.3 V, then ramped to 0.85 V over 200 us | ipair_dev_pct over 0.35 to 0.8 V against the stated 28 uA, idd_ua (largest), ipair and VBC at 0.35 and 0.8 V |
+| startup.sp | supply ramp over 100 ns with rst and rstg high, release at 2 us, read at 5 us | ipair_dev_pct, idd_ua, idd_reset_ua, vbc_v, settle_us, reset_needed_us |
+| sine.sp | the one-time transient check: a real reset, then a 10 kHz sine on the inputs, differential or common mode | sine.dat over two whole periods, fitted by asaku/crosscheck.py |
+
+smallsig gives no figure (the run is void) when the copy lies outside 3 to 100 GOhm, the pair current is more than 10% from nominal, or a gate sits more than 50 mV from VBC. The sweep moves only the copy's gate while the block stays in reset. Sweeping rst itself leaves the floating gates to gmin stepping at every point at the cold corners (ngspice in HSPICE mode, as signoff runs it), and at ss -40 C one such point printed an Error and voided the run. The sweep runs in steps of 1% of the supply, then in 0.05% across the crossing. cmrr_dm_db reads 281 to 320 dB with nominal devices, the simulator's floor; it becomes the figure that matters under mismatch.
+
+Results of signoff on the schematic at the nine corners, from the run of 2026-12-25 (`signoff run signoff/fgamp.toml -j 3 -v`, 2 min 8 s in all, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
+
+| corner | rst V | switch GOhm | Adm dB | Acm dB | CMRR dB | CMRR to outp - outn dB | bandwidth MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 0.780 | 20.14 | 16.60 | -47.72 | 64.33 | 301 | 35.3 |
+| ss_cold | 1.042 | 20.17 | 16.95 | -49.91 | 66.86 | 320 | 39.6 |
+| ss_hot | 0.571 | 20.10 | 16.14 | -46.11 | 62.26 | 296 | 29.8 |
+| ff_cold | 0.900 | 20.19 | 16.50 | -48.03 | 64.54 | 287 | 41.9 |
+| ff_hot | 0.438 | 20.11 | 14.29 | -44.43 | 58.73 | 285 | 36.7 |
+| sf_cold | 0.865 | 20.18 | 16.39 | -49.61 | 66.00 | 299 | 42.8 |
+| sf_hot | 0.397 | 20.11 | 15.72 | -45.82 | 61.54 | 289 | 31.5 |
+| fs_cold | 1.077 | 20.18 | 17.15 | -48.42 | 65.57 | 286 | 38.6 |
+| fs_hot | 0.613 | 20.11 | 13.87 | -44.94 | 58.80 | 281 | 38.4 |
+
+| corner | deviation, reset at 0.625 V | at 0.60 V | at 0.65 V | pair current at 0.35 / 0.8 V uA | VBC at 0.35 / 0.8 V | supply uA |
+|---|---|---|---|---|---|---|
+| tt | 0.74% | 0.80% | 0.68% | 27.93 / 28.21 | 0.940 / 0.265 | 38.17 |
+| ss_cold | 0.84% | 0.89% | 0.78% | 27.97 / 28.23 | 1.014 / 0.342 | 38.06 |
+| ss_hot | 0.83% | 0.89% | 0.77% | 27.98 / 28.23 | 0.909 / 0.237 | 38.20 |
+| ff_cold | 0.68% | 0.76% | 0.64% | 27.84 / 28.19 | 0.956 / 0.280 | 38.17 |
+| ff_hot | 0.74% | 0.87% | 0.64% | 27.85 / 28.21 | 0.850 / 0.175 | 38.38 |
+| sf_cold | 0.98% | 1.05% | 0.92% | 27.97 / 28.28 | 0.946 / 0.271 | 38.12 |
+| sf_hot | 1.00% | 1.12% | 0.92% | 27.97 / 28.28 | 0.840 / 0.167 | 38.27 |
+| fs_cold | 0.54% | 0.59% | 0.61% | 27.85 / 28.15 | 1.024 / 0.350 | 38.11 |
+| fs_hot | 0.55% | 0.61% | 0.61% | 27.85 / 28.15 | 0.919 / 0.245 | 38.41 |
+
+The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 2.02 to 2.09 us, because the reset alone lasts 2 us.
+
+| row | limit | worst on the schematic | corner |
+|---|---|---|---|
+| diff_gain | at least 12 dB | 13.87 dB | fs_hot |
+| cmrr | at least 55 dB | 58.73 dB | ff_hot |
+| bandwidth | at least 20 MHz | 29.81 MHz | ss_hot |
+| pair_current | at most 5% | 1.00% | sf_hot |
+| supply_current | at most 40 uA | 38.41 uA | fs_hot |
+| startup_current | at most 5% | 0.46% | sf_cold |
+| supply_current_reset | at most 40 uA | 38.22 uA | fs_hot |
+| pair_current_reset_cm | at most 5% | 1.12% | sf_hot, reset at 0.60 V |
+
+The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt. 18 of the 30 are void, each with the pair current more than 10% from nominal in held reset, so the row is not measured; the mismatch step takes it up.
+
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project and rebuilds. The same run caught all four entries of the design point.
+
+| fault | what the patch does | caught by | figure |
+|---|---|---|---|
+| cbc_quarter | Cbc1 and Cbc2 at half their side in designs/fgamp.toml | spec:pair_current | 281% at sf_cold |
+| half_m1r | M1r's finger netlisted at half width in the fgquad template | spec:pair_current | 45% at ss_cold |
+| swapped_ea_inputs | MA1 on x and MA2 on VREF in the fgamp template | spec:startup_current | 2188% at fs_cold |
+| swapped_ea_inputs | the same patch | spec:pair_current | 2304% at fs_cold |
+
+One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 with `--jobs 3` took 25 s, run folders build/crosscheck). The held-reset Adm and Acm against a least-squares fit of a 10 kHz sine (a constant, a drift and the sine, over two whole periods after one period of settling) after a real reset, with rstg fallen: the limits are 0.5 dB, and 3.4 degrees of phase, so that a factor of 2 or a sign error in acm fails. cmsweep with the ramp over 400 us against 200 us: the limit is 0.2% of the stated 28 uA for the currents and 0.2 point for the deviation.
+
+| corner | Adm held / sine dB | Acm held / sine dB | Acm phase held / sine deg | deviation 200 / 400 us | pair current at 0.35 V, 200 / 400 us uA |
+|---|---|---|---|---|---|
+| tt | 16.604 / 16.603 | -47.723 / -47.726 | -133.58 / -133.74 | 0.741 / 0.690% | 27.926 / 27.912 |
+| ss_cold | 16.953 / 16.952 | -49.909 / -49.912 | -132.73 / -132.88 | 0.837 / 0.788% | 27.971 / 27.958 |
+| ff_hot | 14.295 / 14.294 | -44.433 / -44.441 | -135.91 / -136.07 | 0.737 / 0.676% | 27.846 / 27.829 |
+
+All 21 comparisons hold, the largest differences being 0.008 dB, 0.16 degree, 0.061 point and 0.017 uA. tests/test_crosscheck.py runs the sine check at tt in CI and holds the fit on synthetic runs with a known gain, doubled and sign-flipped.
 
 ### Schematic and symbol
 
@@ -361,6 +435,7 @@ Two known misses are kept as strict expected failures in the tests.
 | asaku/ | the package: design point reader, netlist templates, layout generators, xschem views and their netgen match, the project rule deck, the ngspice runner, device characterisation, coupling model, hand equations, their benches and comparisons, command line |
 | asaku/data/ | the device tables and the parasitic table of fgquad, each generated by the script its header names |
 | designs/ | design points, one TOML file per block |
+| benches/ | the bench decks, one per bench, run by signoff, `make block`, the one-time checks and later the sizer |
 | xschem/ | the schematics and symbols of fgquad and fgamp, with their xschemrc, generated by asaku/views/xschem.py |
 | signoff/ | fgamp.toml, the locked fgamp.limits.toml (copied unchanged) and pending |
 | tests/ | pytest, with our own inputs in tests/cases, files from elsewhere in tests/fixtures and the planted faults in tests/faults |
