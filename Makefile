@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 DESIGN ?= designs/fgamp.toml
 CONFIG := signoff/fgamp.toml
 
-.PHONY: all install build views schematic extract test rules devices devices-check parasitics coupling equations compare block crosscheck signoff check clean
+.PHONY: all install build views schematic extract test rules devices devices-check parasitics coupling equations compare block offset mismatch crosscheck signoff check clean
 
 all: install build
 
@@ -59,6 +59,14 @@ compare: | $(PYTHON)
 block: | $(PYTHON)
 	$(PYTHON) -m asaku.block --design $(DESIGN) --out build/block --jobs 2
 
+# pair and supply current against an offset injected at A's input, both phases, nominal devices
+offset: build
+	$(PYTHON) -m asaku.offset --design $(DESIGN) --out build/offset
+
+# hand mismatch figures against 30 fixed-seed samples of the start-up bench at tt
+mismatch: build
+	$(PYTHON) -m asaku.mismatch --design $(DESIGN) --out build/mismatch --jobs 2
+
 # smallsig's held reset against a 10 kHz transient and cmsweep at half its ramp rate, run once outside check
 crosscheck: build
 	$(PYTHON) -m asaku.crosscheck --out build/crosscheck --jobs 2
@@ -66,7 +74,7 @@ crosscheck: build
 signoff: build
 	signoff run $(CONFIG) -v
 
-check: build test schematic rules devices-check parasitics coupling equations compare block signoff
+check: build test schematic rules devices-check parasitics coupling equations compare block offset mismatch signoff
 
 clean:
 	rm -rf build

@@ -23,16 +23,18 @@ def deck_path(name, folder=BENCHES):
     return path
 
 
-def render(name, corner, netlist, point, params=None, folder=BENCHES):
+def render(name, corner, netlist, point, params=None, folder=BENCHES, seed=None):
     """Title, the corner's header, the cell netlist, the deck with its point include pointed at point,
-    then params, which win over the deck's defaults as signoff's do."""
+    then params, which win over the deck's defaults as signoff's do. A seed makes the run a mismatch
+    sample."""
     path = deck_path(name, folder)
     title, _, body = path.read_text().partition("\n")
     reads, includes = READ.findall(body), INCLUDE.findall(body)
     if len(reads) != 1 or [Path(each).name for each in includes] != [POINT]:
         raise BenchError(f"{path}: includes {', '.join(reads) or 'nothing'}, not only the design point's {POINT}")
     body = INCLUDE.sub(lambda _: f".include {Path(point).resolve().as_posix()}", body)
-    lines = [title, spice.header(corner), f".include {Path(netlist).resolve().as_posix()}", body.rstrip()]
+    header = spice.header(corner) if seed is None else spice.header(corner, seed=seed, mismatch=True)
+    lines = [title, header, f".include {Path(netlist).resolve().as_posix()}", body.rstrip()]
     end = lines[-1].rsplit("\n", 1)
     if end[-1].strip().lower() != ".end":
         raise BenchError(f"{path}: the deck does not end with .end")

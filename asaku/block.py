@@ -88,15 +88,15 @@ def startup_readout(point):
     return "\n".join(lines) + "\n"
 
 
-def startup_deck(point, corner, folder, decks=benches.BENCHES):
+def startup_deck(point, corner, folder, decks=benches.BENCHES, seed=None):
     """benches/startup.sp on the netlist and design point written into folder, with this module's
-    read-out added before its .end."""
+    read-out added before its .end. A seed makes it a mismatch sample."""
     folder = Path(folder)
     path = write_netlist(point, folder)
     point_path = folder / benches.POINT
     netlist.write_point(point, point_path)
     deck = benches.render("startup", corner, path, point_path, {"vcm_reset": VCM_RESET, "cload": CLOAD},
-                          folder=decks)
+                          folder=decks, seed=seed)
     body, end = deck.rstrip().rsplit("\n", 1)
     return f"{body}\n\n{startup_readout(point)}{end}\n"
 

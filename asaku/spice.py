@@ -73,8 +73,9 @@ def corner(name, limits=LIMITS):
     raise SpiceError(f"{limits}: no corner named {name!r}")
 
 
-def header(corner, pdk_root=None, seed=1):
-    """Model section of one corner, in the order signoff writes it."""
+def header(corner, pdk_root=None, seed=1, mismatch=False):
+    """Model section of one corner, in the order signoff writes it. With mismatch, the kit's mismatch
+    models are on and seed draws the sample."""
     root = Path(pdk_root or os.environ.get("PDK_ROOT", ""))
     kit = root / "sky130A" / "libs.tech" / "combined"
     if not (kit / "continuous").is_dir():
@@ -83,7 +84,7 @@ def header(corner, pdk_root=None, seed=1):
     rescap = f"res_{corner.res}__cap_{corner.cap}"
     lines = [f"* {corner.name}: {corner.process}, {corner.vdd:g} V, {corner.temp:g} C, res {corner.res}, cap {corner.cap}"]
     lines += [f".param {name}={value}" for name, value in
-              (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
+              (("MC_MM_SWITCH", int(mismatch)), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
                ("process_mc_factor", 1), ("mismatch_factor", 1))]
     files = [f"continuous/parameters_fet_{corner.process}.spice",
              f"continuous/parameters_res_{res}.spice",

@@ -5,6 +5,7 @@
 .param cload=100f vcm_reset=0.625 t_cm=200u
 .csparam nominal_ua={ipair_nominal_ua}
 .csparam t_stop={10u+t_cm}
+.csparam vcm_ref={vcm_reset}
 
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Vss vss 0 0
@@ -37,5 +38,11 @@ meas tran vbc_hi_v find v(xdut.vbc) at=$&t_hi
 let ipair_dev_pct = max(abs(ipair_max / nominal_ua - 1), abs(ipair_min / nominal_ua - 1)) * 100
 let idd_ua = idd_max
 print ipair_dev_pct idd_ua
+
+* flatness against the run's own current where the ramp passes the reset CM
+meas tran t_ref when v(inp)=$&vcm_ref rise=1 td=10u
+meas tran ipair_ref_ua find ipair at=$&t_ref
+let ipair_flat_pct = max(abs(ipair_max / ipair_ref_ua - 1), abs(ipair_min / ipair_ref_ua - 1)) * 100
+print ipair_flat_pct
 .endc
 .end

@@ -30,17 +30,21 @@ meas tran idd_reset_ua find idd at=2u
 meas tran vbc_v find v(xdut.vbc) at=5u
 meas tran vbc_reset_v find v(xdut.vbc) at=2u
 meas tran fg1_reset_v find v(xdut.xquad.fg1) at=2u
+meas tran x_v find v(xdut.x) at=5u
+meas tran vref_v find v(xdut.vref) at=5u
+let vx_offset_mv = (x_v - vref_v) * 1e3
 let fg_reset_mv = (fg1_reset_v - vbc_reset_v) * 1e3
 let ipair_dev_pct = abs(ipair_ua / nominal_ua - 1) * 100
-print ipair_dev_pct fg_reset_mv
+print ipair_dev_pct fg_reset_mv vx_offset_mv
 
 * settling: the last time the pair current leaves 1% of its value at the read
 let band = abs(ipair / ipair_ua - 1) - 0.01
 meas tran settle_s when band=0 cross=last
 let settle_us = settle_s * 1e6
-* the reset it needed: the last time before release that the pair current leaves 1% of its reset value
+* the reset it needed: the last time before release that the pair current leaves 1% of its reset value,
+* 2 us when it never settles (a lock-up)
 let band_reset = abs(ipair / ipair_reset_ua - 1) - 0.01
-meas tran reset_needed_s when band_reset=0 cross=last from=0 to=1.99u
+meas tran reset_needed_s when band_reset=0 cross=last from=0 to=2u
 let reset_needed_us = reset_needed_s * 1e6
 print settle_us reset_needed_us
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, and the cases C1 and C2 and the findings R8 to R11 of the second review, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, and the mismatch findings M1 to M6 of the third, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - In reset the coupling of VBC to the gates rises from about 0.37 to 1, and at tt the front-end gain of about 2.2 becomes about 6. With the 1.6 MHz gain-bandwidth of A the loop crosses near 10 MHz while VBC drives at least 0.8 pF. A 1 uA output stage (at most 30 uS) puts its pole near 6 MHz and leaves about 35 degrees of phase margin. Reaching 60 degrees takes about 5 uA in that stage and about 41 uA in all. The plan allows more current in A while rst is high, but idd_ua is read only in the sweep after reset, and such a design passes the supply_current row.
      - major
      - A resistor is switched across RX while rstg is high. It lowers the front-end gain in reset, and the current of A stays as it is after release. The settled supply current during reset is checked against 40 uA by the row supply_current_reset of signoff/fgamp.toml. In the drawn block RRST is 1 um of res_xhigh_po (7 kOhm at tt) behind a two-finger transmission gate, so x sees about 10 kOhm in reset, less than the RX/4 of the plan, because the reset switch adds its own pole and zero at ss -40 C.
-     - The startup bench reads the supply current settled with rst high at all nine corners, 37.50 to 38.22 uA, and signoff judges supply_current_reset with it on the schematic (38.22 uA at fs_hot); ``make block`` fails above 40 uA as well. The reset-mode phase margin is under R1 and R11. The row on the extracted block waits for the layout (``fgamp:spec:supply_current_reset``). In reset an offset of A moves the pair current by about 0.8 uA per mV, and A's random offset is not simulated yet (``asaku:case:reset_offset_current``).
+     - The startup bench reads the supply current settled with rst high at all nine corners, 37.50 to 38.22 uA, and signoff judges supply_current_reset with it on the schematic (38.22 uA at fs_hot); ``make block`` fails above 40 uA as well. The reset-mode phase margin is under R1 and R11. The row on the extracted block waits for the layout (``fgamp:spec:supply_current_reset``). In reset an offset injected at A's input moves the pair current by 2.44 uA per mV and the supply by 2.75 uA per mV at tt (``make offset``), and over 30 mismatch samples the supply at the end of reset reads 158.8 uA at mean + 3 sigma (``fgamp:spec:supply_current_reset_mc``, README, Mismatch).
    * - R8 RRST in the held-reset benches
      - With the gate of RRST driven from an inverter on rst, the weak-on levels of the held-reset servo (0.78 to 1.08 V) already turn the gate on. The loop gain falls by 6 to 12 dB, CMRR reads that much low, the inverter draws 3 to 14 uA of shoot-through current, and neither void condition of the bench sees it.
      - critical
@@ -81,3 +81,23 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
 fgquad is drawn and signed off on its own. fgamp exists as a netlist and has been simulated on the schematic by ``make block`` (start-up at nine corners, loop gain at ss -40 C and ff 125 C in both phases, VBC range at three corners). Its layout, the sign-off benches and the rows on the extracted block come in later steps, and each covering test of those stays on the pending list under the key named above until its step lands.
 
 The review also found that the two layout faults of the quad fail LVS and the project rule deck as planned. Both are now planted on every sign-off run. open_fg_strap leaves out the strap from M1r's gate to the FG1 track and is caught by LVS of fgquad. no_guard_ring leaves the tap ring out and is caught by ``make rules``, which prints ``ring: no tap ring around the quad``. The rule deck's own tests are in tests/test_rules.py.
+   * - M1 Mismatch in reset
+     - With the kit's mismatch at tt, A's offset asks for x above VREF by more than X can reach with RRST across RX, VBC and the gates fall and the pair is off for the whole reset. No row ran mismatch except the CMRR stretch row, so every row passed.
+     - critical
+     - Mismatch rows of the project's own over 30 samples at tt, and hand mismatch figures held against the samples. The reset path, A's offset and the IB chain are redesigned against them.
+     - signoff/fgamp.toml carries supply_current_mc, supply_current_reset_mc, diff_gain_mc, bandwidth_mc, pair_current_flat_mc and mismatch_witness. On the schematic five of 30 samples lock up (seeds 11, 13, 23, 29, 30), the supply reads 59.1 uA after release and 158.8 uA in reset at mean + 3 sigma, and seed 30 fails the flatness row with 49.4%. ``make mismatch`` holds the hand sigmas after release within 3% of the samples and A's offset, the replica ratio, the IB chain and the ibias mirror within 22%; the reset sigmas miss (``asaku:mismatch:pair_reset_ua``, ``supply_reset_ua``). ``make offset`` measures 2.44 uA per mV in reset and 0.257 after release. The rows stay pending for the redesign.
+   * - M2 to M4 The supply budget under mismatch
+     - At 37.9 uA nominal the supply row leaves a sigma of 0.69 uA, while the replica ratio, the IB chain, the ibias mirror and A's offset each exceed it. A conductance at x keeps the reset slope near 1 uA per mV, and a VREF diode that copies M3d cannot also be the reference that IB mirrors.
+     - critical
+     - The redesign for mismatch: the reset loop gain lowered away from x, RX returned into a node that does not set IB, VREF from a small copy of M3d, IB from its own long mirror, and the nominal point lowered.
+     - Not built yet. By hand (``make mismatch``) the pair current's sigma after release is 3.59 uA from the IB chain, 3.26 from A's offset, 2.60 from the replica ratio and 1.18 from the ibias mirror.
+   * - M5 Proof that a mismatch run had mismatch
+     - A per-sample seed after the header's own seed line gives 30 copies of one draw, and with mismatch off the design passes every row.
+     - major
+     - The mismatch_witness row (sigma of v(x) - v(vref)), and no seed or switch lines of the project's own beyond the sample's.
+     - mismatch_witness reads 11.54 mV against at least 6.7 on the schematic. asaku/spice.py writes one seed and one switch line a sample, and ``make mismatch`` fails when two samples print the same witness; tests/test_mismatch.py runs two samples with mismatch off and requires the failure.
+   * - M6 The estimator's spread
+     - Extraction renumbers devices and draws all 30 samples anew, so mean + 3 sigma moves by about 0.43 sigma between netlist orders.
+     - minor
+     - The sizer sizes to a guard of two estimator spreads, and the hand sigma is held within 30% of the run.
+     - The 30% comparison runs in ``make check``; the guard comes with the sizer.

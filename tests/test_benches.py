@@ -22,9 +22,11 @@ GAINS = ("adm_db", "acm_db", "cmrr_db", "cmrr_dm_db", "bw_mhz", "adm_phase_deg",
 # figures each deck must give at a good point
 FIGURES = {
     "smallsig": OP + GAINS,
-    "cmsweep": ("t_lo", "t_hi", "ipair_lo_ua", "ipair_hi_ua", "vbc_lo_v", "vbc_hi_v", "ipair_dev_pct", "idd_ua"),
+    "cmsweep": ("t_lo", "t_hi", "ipair_lo_ua", "ipair_hi_ua", "vbc_lo_v", "vbc_hi_v", "ipair_dev_pct", "idd_ua",
+                "t_ref", "ipair_ref_ua", "ipair_flat_pct"),
     "startup": ("ipair_ua", "ipair_reset_ua", "idd_ua", "idd_reset_ua", "vbc_v", "vbc_reset_v",
-                "fg1_reset_v", "ipair_dev_pct", "fg_reset_mv", "settle_us", "reset_needed_us"),
+                "fg1_reset_v", "x_v", "vref_v", "ipair_dev_pct", "fg_reset_mv", "vx_offset_mv", "settle_us",
+                "reset_needed_us"),
 }
 
 # lines of smallsig.sp that the patched copies change

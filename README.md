@@ -2,14 +2,14 @@
 
 Asaku is a Python sizing tool for analog blocks. Given a fixed specification it looks for the device sizes with the least drawn area, and it renders the netlist, the schematic and the layout of a design point from one file. We prove it on SKY130 with fgamp, the read-out amplifier of a charge-domain compute-in-memory column. fgamp is a 1.4 V differential amplifier with floating-gate inputs, no tail device and replica bias control, after the low-voltage, high-CMRR amplifier of Horita et al. ("A Study on Low-Voltage and High-CMRR Differential Amplifier Using Multiple-Input FG-MOSFETs").
 
-fgamp exists as a netlist of the kit's devices and as an xschem schematic of the same circuit. signoff judges its schematic against every binding row at the nine corners with the benches under benches/, and its loop gain and VBC range are simulated at the corners that bound them. Its heart, fgquad, is drawn and signed off on its own. Beside them stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. The mismatch runs, the layout of the whole block and the optimiser follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
+fgamp exists as a netlist of the kit's devices and as an xschem schematic of the same circuit. signoff judges its schematic against every binding row at the nine corners with the benches under benches/, and its loop gain and VBC range are simulated at the corners that bound them. Its heart, fgquad, is drawn and signed off on its own. Beside them stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. Under the kit's mismatch the first design fails its supply and flatness rows, and the redesign, the layout of the whole block and the optimiser follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
 
 ## Getting started
 
 On a fresh machine, from the repository's root:
 
     make          # installs the package and builds every netlist, schematic and layout from designs/fgamp.toml
-    make check    # runs the tests, the schematic match, the project rule deck, the hand-model checks, the block's benches and sign-off
+    make check    # runs the tests, the schematic match, the project rule deck, the hand-model checks, the block's benches, the offset and mismatch runs, and sign-off
     make crosscheck   # the one-time checks of the benches (Benches below), outside check
 
 `make` installs the package into .venv, a virtual environment of the checkout's own that sees the system's site packages, so a second checkout never changes this one. `make views` copies the built schematics, symbols and schematic picture over the committed ones after a change of the design point.
@@ -78,7 +78,7 @@ Four choices came from the loop and start-up benches while the block was sized.
 - MA5 and MA7 take their gate from vbp, not from VREF. The current that the replica error sends through RX moves VREF, and with MA7 on VREF that movement reached vbc directly, against the path through CC. It acted as a right-half-plane zero near 3 MHz, and the loop bench of that sizing read 37 to 48 degrees of phase margin in reset.
 - The IB source stays on VREF, because that keeps its VDS equal to the diode's. The same movement of VREF turns IB down as the replica current rises, which divides the front end by about 1 + gm_ib / G_ref (near 3 at tt). A's gain-bandwidth (CC of 7 x 7 um) makes up for it.
 - RRST is at its least length and the gate has two fingers, so x sees about 10 kOhm in reset instead of the plan's RX/4. At ss -40 C the reset switch is about 290 kOhm, and with the whole gate behind it that puts a pole and a zero near 0.8 and 2 MHz by hand. The reset crossover has to stay below them, and RZ of about 100 kOhm adds a little phase there.
-- MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. With about 10 kOhm at x in reset, every mV of offset moves the pair current by about 0.8 uA, and with seven fingers the start-up bench read 39.9 uA in reset at fs 125 C.
+- MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. An offset injected at A's input moves the pair current by 2.44 uA per mV in reset and 0.257 uA per mV after release (Mismatch below), and with seven fingers the start-up bench read 39.9 uA in reset at fs 125 C.
 
 The transient benches start with `uic`, from every node at 0 V before the supply ramp. A DC solution at t = 0 landed at ff 125 C on a state with VREF near 17 V and x below ground. It is not a state of the circuit. res_xhigh_po's voltage coefficient turns its body resistance negative past about 20 V across a short resistor, and the solver found that branch.
 
@@ -192,7 +192,7 @@ The startup bench reads the figures of the start-up table under Results at every
 | supply_current_reset | at most 40 uA | 38.22 uA | fs_hot |
 | pair_current_reset_cm | at most 5% | 1.12% | sf_hot, reset at 0.60 V |
 
-The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt. 18 of the 30 are void, each with the pair current more than 10% from nominal in held reset, so the row is not measured; the mismatch step takes it up.
+The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt. 18 of the 30 are void, each with the pair current more than 10% from nominal in held reset, so the row is not measured (Mismatch below).
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project and rebuilds. The same run caught all four entries of the design point.
 
@@ -212,6 +212,45 @@ One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 w
 | ff_hot | 14.295 / 14.294 | -44.433 / -44.441 | -135.91 / -136.07 | 0.737 / 0.676% | 27.846 / 27.829 |
 
 All 21 comparisons hold, the largest differences being 0.008 dB, 0.16 degree, 0.061 point and 0.017 uA. tests/test_crosscheck.py runs the sine check at tt in CI and holds the fit on synthetic runs with a known gain, doubled and sign-flipped.
+
+### Mismatch
+
+The locked table names nominal devices for the CMRR row alone, so every other row must hold with mismatch as well. Six rows of the project's own in signoff/fgamp.toml run the benches over 30 fixed-seed samples at tt with the kit's mismatch models (MC_MM_SWITCH=1, seeds 1 to 30). Under mismatch the pair current is judged against the sample's own current where the ramp passes the reset CM (cmsweep's ipair_flat_pct), because the stated 28 uA is only the nominal devices' current. The witness row reads v(x) - v(vref) at the read (startup's vx_offset_mv), which is A's input offset, and requires its sigma to be at least half the hand figure, so a run with mismatch off or one draw for every sample fails.
+
+Results of signoff on the schematic (`signoff run signoff/fgamp.toml -j 4 -v --only spec`, 2026-12-25). The first design meets none of the rows that bind its currents:
+
+| row | limit | statistic | figure | status |
+|---|---|---|---|---|
+| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24; 15 of 30 over 40 uA) | missed |
+| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | missed |
+| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | not measured |
+| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | not measured |
+| pair_current_flat_mc | at most 5% | every sample | 49.4% at sample 30; the other 29 read 0.46 to 1.13% | missed |
+| mismatch_witness | at least 6.7 mV | sigma | 11.54 mV | met |
+
+The smallsig samples are void because their pair current in held reset lies more than 10% from nominal. In reset an offset Vos of A sets x at VREF + Vos and drives Vos/R from x into the VREF diode, through RX and RRST. IB mirrors that diode with a gain of two, so the replicas lose 3 Vos/R and the pair 3N Vos/R. `make offset` (asaku/offset.py) injects 1 mV of offset at MA1's gate with nominal devices at tt:
+
+| phase | pair current uA/mV | by hand | supply current uA/mV | by hand |
+|---|---|---|---|---|
+| reset | -2.44 | -3.59 | -2.75 | -4.04 |
+| after release | -0.257 | -0.242 | -0.290 | -0.272 |
+
+The hand figures use RX (99.4 kOhm) after release and RX in parallel with RRST (6.68 kOhm) in reset, without the transmission gate's on-resistance, for which the project has no hand figure. The measured reset slope puts x at about 9.8 kOhm, so the gate is about 3.8 kOhm, and both reset slopes stand as listed misses (asaku:offset:reset_pair and reset_supply).
+
+`make mismatch` (asaku/mismatch.py) predicts each sigma by hand from the kit's Pelgrom constants (read from its model files: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt, each finger drawn on its own) and the gm/ID of the device tables, and holds it within 30% against 30 samples of the start-up bench at tt (the same seeds as signoff's). A's offset comes from its pfet pair and its nfet mirror referred by gm3/gm1, the replica ratio from the mean VT of the two replica fingers against the sixteen pair fingers, the IB chain from MIB against MREF, and the ibias mirror from MB2 against MB1. The run of 2026-12-25 (14 s with three ngspice runs at once):
+
+| figure | sigma by hand | sigma of the samples | hand / samples |
+|---|---|---|---|
+| A's input offset | 13.5 mV | 11.5 mV | 1.17 |
+| pair over N times replica | 9.29% | 9.62% | 0.97 |
+| IB over twice the VREF diode | 12.8% | 10.5% | 1.22 |
+| VREF sink over its share of ibias | 4.21% | 3.82% | 1.10 |
+| pair current after release | 5.63 uA | 5.69 uA | 0.99 |
+| supply current after release | 6.20 uA | 6.23 uA | 1.00 |
+| pair current at the end of reset | 48.6 uA | 32.6 uA | 1.49, a listed miss |
+| supply current at the end of reset | 54.7 uA | 36.4 uA | 1.50, a listed miss |
+
+By source, after release the pair current's sigma is 3.59 uA from the IB chain, 3.26 uA from A's offset, 2.60 uA from the replica ratio and 1.18 uA from the ibias mirror. In reset A's offset alone gives 48 uA. The hand reset figures are linear in the offset and leave out the transmission gate (a factor of about 1.47), and in the five samples that lock up (seeds 11, 13, 23, 29 and 30, with A's offsets of 8.5 to 16.0 mV) the pair current falls to 3.5 uA or less during reset and goes no lower, so the samples' sigma falls short of the hand one. The sample that fails the flatness row (seed 30) is the one with the largest offset, 16.0 mV.
 
 ### Schematic and symbol
 
