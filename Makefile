@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 DESIGN ?= designs/fgamp.toml
 CONFIG := signoff/fgamp.toml
 
-.PHONY: all install build views schematic extract test rules devices devices-check parasitics coupling equations compare block offset mismatch crosscheck signoff check clean
+.PHONY: all install build views schematic extract test rules devices devices-check parasitics coupling equations compare block offset mismatch mc crosscheck signoff check clean
 
 all: install build
 
@@ -66,6 +66,10 @@ offset: build
 # hand mismatch figures against 30 fixed-seed samples of the start-up bench at tt
 mismatch: build
 	$(PYTHON) -m asaku.mismatch --design $(DESIGN) --out build/mismatch --jobs 2
+
+# the mismatch rows over 200 samples at tt, with a table of every sample and histograms, outside check
+mc: build
+	$(PYTHON) -m asaku.mc --samples 200 --out build/mc --jobs 2
 
 # smallsig's held reset against a 10 kHz transient and cmsweep at half its ramp rate, run once outside check
 crosscheck: build

@@ -43,6 +43,6 @@ def render(name, corner, netlist, point, params=None, folder=BENCHES, seed=None)
     return "\n".join(lines + [".end", ""])
 
 
-def run(name, corner, netlist, point, folder, params=None, expect=()):
+def run(name, corner, netlist, point, folder, params=None, expect=(), seed=None):
     """One bench at one corner in its own folder; its figures."""
-    return spice.run(render(name, corner, netlist, point, params), folder, expect)
+    return spice.run(render(name, corner, netlist, point, params, seed=seed), folder, expect)

@@ -85,7 +85,7 @@ The review also found that the two layout faults of the quad fail LVS and the pr
      - With the kit's mismatch at tt, A's offset asks for x above VREF by more than X can reach with RRST across RX, VBC and the gates fall and the pair is off for the whole reset. No row ran mismatch except the CMRR stretch row, so every row passed.
      - critical
      - Mismatch rows of the project's own over 30 samples at tt, and hand mismatch figures held against the samples. The reset path, A's offset and the IB chain are redesigned against them.
-     - signoff/fgamp.toml carries supply_current_mc, supply_current_reset_mc, diff_gain_mc, bandwidth_mc, pair_current_flat_mc and mismatch_witness. On the schematic five of 30 samples lock up (seeds 11, 13, 23, 29, 30), the supply reads 59.1 uA after release and 158.8 uA in reset at mean + 3 sigma, and seed 30 fails the flatness row with 49.4%. ``make mismatch`` holds the hand sigmas after release within 3% of the samples and A's offset, the replica ratio, the IB chain and the ibias mirror within 22%; the reset sigmas miss (``asaku:mismatch:pair_reset_ua``, ``supply_reset_ua``). ``make offset`` measures 2.44 uA per mV in reset and 0.257 after release. The rows stay pending for the redesign.
+     - signoff/fgamp.toml carries supply_current_mc, supply_current_reset_mc, diff_gain_mc, bandwidth_mc, pair_current_flat_mc and mismatch_witness. On the schematic five of 30 samples lock up (seeds 11, 13, 23, 29, 30), the supply reads 59.1 uA after release and 158.8 uA in reset at mean + 3 sigma, and seed 30 fails the flatness row with 49.4%. ``make mismatch`` holds the hand sigmas after release within 3% of the samples and A's offset, the replica ratio, the IB chain and the ibias mirror within 22%; the reset sigmas miss (``asaku:mismatch:pair_reset_ua``, ``supply_reset_ua``). ``make offset`` measures 2.44 uA per mV in reset and 0.257 after release. ``make mc`` over 200 samples finds 50 lock-ups. The rows stay pending for the redesign.
    * - M2 to M4 The supply budget under mismatch
      - At 37.9 uA nominal the supply row leaves a sigma of 0.69 uA, while the replica ratio, the IB chain, the ibias mirror and A's offset each exceed it. A conductance at x keeps the reset slope near 1 uA per mV, and a VREF diode that copies M3d cannot also be the reference that IB mirrors.
      - critical

@@ -1,4 +1,6 @@
 import math
+import re
+import statistics
 from pathlib import Path
 
 import pytest
@@ -162,3 +164,32 @@ def test_two_samples_differ(tmp_path):
     found = mismatch.run_samples(POINT, corner, tmp_path, samples=2)
     assert found[1]["vx_offset_mv"] != found[2]["vx_offset_mv"]
     assert "MC_MM_SWITCH=1" in (tmp_path / "sample_2" / "run.sp").read_text()
+
+
+# second route: the VT spread of 60 instances against the kit constant
+
+def spread_deck(corner, count):
+    lines = ["* VT spread of single fingers", spice.header(corner, seed=1, mismatch=True),
+             "Vdd vdd 0 1.4", "Vg g 0 0.6", "Vgp gp 0 0.8"]
+    for index in range(count):
+        lines.append(f"Xn{index} vdd g 0 0 sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.35")
+        lines.append(f"Xp{index} 0 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5")
+    lines += [".control", "op"]
+    lines += [f"print @m.xn{index}.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xp{index}.msky130_fd_pr__pfet_01v8_lvt[vth]"
+              for index in range(count)]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+@pytest.mark.ngspice
+def test_vt_spread_of_60_instances(tmp_path, kit):
+    corner = spice.corner("tt", ROOT / spice.LIMITS)
+    spice.run(spread_deck(corner, 60), tmp_path)
+    log = (tmp_path / "run.log").read_text()
+    for prefix, model, device in (("xn", "nfet_01v8_lvt", POINT["M1r"]), ("xp", "pfet_01v8_lvt", POINT["MA1"])):
+        values = [float(value) for value in
+                  re.findall(rf"@m\.{prefix}\d+\.msky130_fd_pr__{model}\[vth\] = (\S+)", log)]
+        assert len(values) == 60
+        one_finger = design_module.Device(device.name, device.type, device.w, device.l, 1)
+        hand_v = mismatch.vt_sigma(mismatch.applied(kit, model), one_finger)
+        # 60 instances estimate sigma to about 9%
+        assert statistics.stdev(values) == pytest.approx(hand_v, rel=0.3), (model, statistics.stdev(values), hand_v)

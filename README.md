@@ -16,7 +16,7 @@ On a fresh machine, from the repository's root:
 
 `make size`, which sizes fgamp against the specification, arrives with the optimiser.
 
-The machine needs Python 3.11, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice, xschem and `signoff`. `signoff` is the project's sign-off tool. It runs the kit's DRC in KLayout and Magic, Magic and Netgen LVS, Magic RC extraction and the benches on the extracted netlists, and holds every figure against the locked specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends in `SIGNOFF OPEN`. The Python packages (Jinja2, the klayout module and pytest) come from PyPI. Everything else is the standard library.
+The machine needs Python 3.11, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic, Netgen, KLayout, ngspice, xschem and `signoff`. `signoff` is the project's sign-off tool. It runs the kit's DRC in KLayout and Magic, Magic and Netgen LVS, Magic RC extraction and the benches on the extracted netlists, and holds every figure against the locked specification. Only a last line of `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the run ends in `SIGNOFF OPEN`. The Python packages (Jinja2, the klayout module, matplotlib for the histograms of `make mc`, and pytest) come from PyPI. Everything else is the standard library.
 
 ## fgamp
 
@@ -227,6 +227,20 @@ Results of signoff on the schematic (`signoff run signoff/fgamp.toml -j 4 -v --o
 | bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | not measured |
 | pair_current_flat_mc | at most 5% | every sample | 49.4% at sample 30; the other 29 read 0.46 to 1.13% | missed |
 | mismatch_witness | at least 6.7 mV | sigma | 11.54 mV | met |
+
+`make mc` (asaku/mc.py) runs the same decks over more samples, 200 by default, and writes a table of every sample (build/mc/samples.csv) and a histogram of each row's figure (build/mc/ROW.png). Like signoff, it counts a void sample against its row, and it fails when two samples print the same witness. The run of 2026-12-25 (7 min 27 s with three ngspice runs at once) gave:
+
+| row | statistic | figure | mean | sigma | worst sample | void samples |
+|---|---|---|---|---|---|---|
+| supply_current_mc | mean + 3 sigma | 54.81 uA | 38.39 uA | 5.47 uA | 56.63 uA (seed 2) | 0 |
+| supply_current_reset_mc | mean + 3 sigma | 145.1 uA | 43.44 uA | 33.88 uA | 143.6 uA (seed 114) | 0 |
+| diff_gain_mc | mean - 3 sigma | 16.02 dB | 16.59 dB | 0.19 dB | 16.21 dB (seed 75) | 108 |
+| bandwidth_mc | mean - 3 sigma | 31.27 MHz | 35.26 MHz | 1.33 MHz | 32.51 MHz (seed 190) | 108 |
+| pair_current_flat_mc | every sample | 96.0% | 9.58% | 26.95% | 96.0% (seed 190) | 0 |
+| mismatch_witness | sigma | 13.46 mV | 0.51 mV | 13.46 mV | | 0 |
+| cmrr_mismatch (stretch) | mean - 3 sigma | 39.43 dB | 59.06 dB | 6.54 dB | 42.46 dB (seed 158) | 108 |
+
+50 of the 200 samples lock up in reset (pair current under a fifth of nominal at the end of reset), five of them among signoff's 30. Over the samples that are not void, gain and bandwidth would hold with room; the rows fail on the void samples.
 
 The smallsig samples are void because their pair current in held reset lies more than 10% from nominal. In reset an offset Vos of A sets x at VREF + Vos and drives Vos/R from x into the VREF diode, through RX and RRST. IB mirrors that diode with a gain of two, so the replicas lose 3 Vos/R and the pair 3N Vos/R. `make offset` (asaku/offset.py) injects 1 mV of offset at MA1's gate with nominal devices at tt:
 
