@@ -17,6 +17,7 @@ STARTUP_TIMES = {"release": 2, "read": 5}
 BRANCHES = {
     "loads": ["M3", "M3d", "M4", "M4d"],
     "replica": ["MIB"],
+    "ib_reference": ["MIBD"],
     "ea_first": ["MA5"],
     "ea_second": ["MA7"],
     "ea_bias": ["MBP"],
@@ -25,8 +26,8 @@ BRANCHES = {
 }
 # nodes whose reset-state values start the loop benches' operating points
 NODES = ["xdut.vbc", "xdut.x", "xdut.vref", "xdut.vbp", "outp", "outn", "xdut.cm", "xdut.xquad.fg1",
-         "xdut.xquad.fg2", "xdut.a1", "xdut.a2", "xdut.tail", "xdut.cz", "xdut.xr", "xdut.rstgb", "ibias",
-         "xdut.bg", "xdut.bs1", "xdut.bs2", "xdut.bs3"]
+         "xdut.xquad.fg2", "xdut.a1", "xdut.a2", "xdut.tail", "xdut.cz", "xdut.cz2", "xdut.rstgb", "ibias",
+         "xdut.bg", "xdut.bs1", "xdut.bs2", "xdut.bs3", "xdut.bs4", "xdut.vib"]
 STARTUP_FIGURES = ["ipair_ua", "ipair_reset_ua", "ipair_dev_pct", "idd_ua", "idd_reset_ua", "vbc_v",
                    "vbc_reset_v", "fg_reset_mv", "settle_us", "reset_needed_us",
                    *(f"{group}_ua" for group in BRANCHES)]
@@ -134,7 +135,7 @@ SUMS = {
 LOOP_FIGURES = ["vbc_v", "ipair_ua", "fg_offset_mv", "rsw_gohm", "fc_hz", "pm_deg", "fc_mhz", "t10k", *SUMS]
 LOOP_CORNERS = ["ss_cold", "ff_hot"]
 MODES = ["reset", "hold"]
-# held reset with rstg high: RRST must switch in and lower T by at least this factor
+# held reset with rstg high: CC2 must switch in and lower T by at least this factor
 RSTG_MODE = "hold_rstg"
 RSTG_CORNER = "ss_cold"
 RSTG_LEAST_DROP = 3.0

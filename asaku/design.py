@@ -9,11 +9,12 @@ from pathlib import Path
 from .text import read as read_text
 
 # Models that the generators can draw, and the kinds of entry each needs.
-MOS_TYPES = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"}
+MOS_TYPES = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"}
 CAP_TYPES = {"cap_mim_m3_1"}
 RES_TYPES = {"res_xhigh_po_0p35"}
 LEAST = {
     "nfet_01v8": {"w": 0.42, "l": 0.15},
+    "pfet_01v8": {"w": 0.42, "l": 0.15},
     "nfet_01v8_lvt": {"w": 0.42, "l": 0.35},
     "pfet_01v8_lvt": {"w": 0.42, "l": 0.35},
     "cap_mim_m3_1": {"w": 2.0, "l": 2.0},

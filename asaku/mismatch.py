@@ -24,8 +24,10 @@ FET = "models_fet.spice"
 RESISTORS = "models_resistors.spice"
 PREFIX = "sky130_fd_pr__"
 CONSTANT = re.compile(r"^\+?\s*sw_mm_(?:vth0_)?sky130_fd_pr__(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(?:;.*)?$")
-# gm/ID is read from the characterised geometry of the same type and length nearest in width
-NEAREST = {"MA1": ("pfet_01v8_lvt", 4.0, 0.5), "MA3": ("nfet_01v8_lvt", 2.5, 1.0)}
+# gm/ID is read from a characterised geometry of the same type, at the density that gives the same
+# inversion level (I L / W), for devices the tables do not hold
+NEAREST = {"MA1": ("pfet_01v8_lvt", 4.0, 0.5), "MA3": ("nfet_01v8_lvt", 2.5, 1.0),
+           "MIBD": ("pfet_01v8_lvt", 4.0, 0.5)}
 VDS = {"quad": 0.77, "mirror": 0.3}
 
 
@@ -99,6 +101,7 @@ class Hand:
 
 def gm_id(table, corner, name, device, density, vds):
     model, w, l = NEAREST.get(name, (device.type, device.w, device.l))
+    density = density * device.l / l
     least, _ = table.density_range(corner, model, w, l)
 
     # A's pair runs at the foot of the table, where gm/ID is flat
@@ -129,44 +132,59 @@ def ratio(point, table, corner, kit):
     return gm_id(table, corner, "M1", m1, density, VDS["quad"]) * difference(replica, pair)
 
 
+def reference_ua(point):
+    """The IB reference current, IB over the MIB to MIBD finger ratio."""
+    return point.ib_ua * point["MIBD"].fingers / point["MIB"].fingers
+
+
 def ib_chain(point, table, corner, kit):
-    """IB over twice the VREF diode's current: MIB against MREF, both at the diode's density."""
-    mref, mib = point["MREF"], point["MIB"]
-    constant = applied(kit, mref.type)
-    diode = equations.diode(table, corner, mref.type, mref.l, point.vref_ua / (mref.w * mref.fingers), w=mref.w)
-    return diode.gm_id * difference(vt_sigma(constant, mref), vt_sigma(constant, mib))
+    """IB over its reference current times the finger ratio: MIB against MIBD."""
+    mibd, mib = point["MIBD"], point["MIB"]
+    constant = applied(kit, mibd.type)
+    density = reference_ua(point) / (mibd.w * mibd.fingers)
+    return gm_id(table, corner, "MIBD", mibd, density, VDS["mirror"]) * difference(vt_sigma(constant, mibd),
+                                                                                   vt_sigma(constant, mib))
 
 
-def ibias_mirror(point, table, corner, kit):
-    """The VREF sink over its share of ibias: MB2 against MB1. The cascodes add nothing first-order."""
-    mb1, mb2 = point["MB1"], point["MB2"]
+def branch_error(point, table, corner, kit, output):
+    """A branch of the ibias mirror over its share of ibias: output against MB1. The cascodes add
+    nothing first-order."""
+    mb1 = point["MB1"]
     constant = applied(kit, mb1.type)
     density = point.ibias_ua / (mb1.w * mb1.fingers)
     return gm_id(table, corner, "MB1", mb1, density, VDS["mirror"]) * difference(vt_sigma(constant, mb1),
-                                                                                 vt_sigma(constant, mb2))
+                                                                                 vt_sigma(constant, point[output]))
+
+
+def ibias_mirror(point, table, corner, kit):
+    """The IB reference branch, MB7 against MB1."""
+    return branch_error(point, table, corner, kit, "MB7")
 
 
 def currents(point, errors, offset_mv, resistance):
-    """Sigma of the pair and supply currents in uA from independent errors. The VREF sink's error reaches
-    IB twice over and the pair 2N times; A's offset acts through offset.hand_slope."""
-    n, sink = point.ratio, point.vref_ua
-    ib = 2 * sink
+    """Sigma of the pair and supply currents in uA from independent errors. An error of IB reaches the
+    pair N times; the VREF sink's error moves only its own branch; A's offset acts through
+    offset.hand_slope."""
+    n, ib, reference = point.ratio, point.ib_ua, reference_ua(point)
     by_offset = {figure: abs(offset.hand_slope(n, resistance, figure)) * offset_mv for figure in ("pair", "supply")}
-    pair = {"ibias mirror": 2 * n * sink * errors["ibias_mirror"],
+    pair = {"ibias mirror": n * ib * errors["ibias_mirror"],
             "IB chain": n * ib * errors["ib_chain"],
             "replica ratio": point.ipair_nominal_ua * errors["ratio"],
-            "A offset": by_offset["pair"]}
-    supply = {"ibias mirror": (2 * n + 3) * sink * errors["ibias_mirror"],
+            "A offset": by_offset["pair"],
+            "VREF sink": 0.0}
+    supply = {"ibias mirror": ((n + 1) * ib + reference) * errors["ibias_mirror"],
               "IB chain": (n + 1) * ib * errors["ib_chain"],
               "replica ratio": point.ipair_nominal_ua * errors["ratio"],
-              "A offset": by_offset["supply"]}
+              "A offset": by_offset["supply"],
+              "VREF sink": point.vref_ua * errors["vref_sink"]}
     return pair, supply
 
 
 def hand(point, table, corner, kit):
     name = corner.name
     errors = {"ratio": ratio(point, table, name, kit), "ib_chain": ib_chain(point, table, name, kit),
-              "ibias_mirror": ibias_mirror(point, table, name, kit)}
+              "ibias_mirror": ibias_mirror(point, table, name, kit),
+              "vref_sink": branch_error(point, table, name, kit, "MB2")}
     vos_mv = input_offset(point, table, name, kit) * 1e3
     ohms = offset.resistances(point, table, corner)
     release, reset = ohms["release"], ohms["reset"]
@@ -182,7 +200,7 @@ def hand(point, table, corner, kit):
 # samples
 
 FIGURES = ["ipair_ua", "ipair_reset_ua", "idd_ua", "idd_reset_ua", "vx_offset_mv", "loads_ua", "replica_ua",
-           "vref_ua"]
+           "ib_reference_ua", "vref_ua"]
 
 
 def run_samples(point, corner, out, samples=SAMPLES, jobs=2):
@@ -215,9 +233,11 @@ def derived(point, figures, rx_ohm):
     """Per sample: the three current ratios that the hand figures predict, in percent."""
     i_rx = figures["vx_offset_mv"] * 1e-3 / rx_ohm * 1e6
     replica = figures["replica_ua"] - i_rx
+    fingers = point["MIB"].fingers / point["MIBD"].fingers
+    share = point.ibias_ua * point["MB7"].fingers / point["MB1"].fingers
     return {"ratio_pct": (figures["loads_ua"] / (point.ratio * replica) - 1) * 100,
-            "ib_chain_pct": (figures["replica_ua"] / (2 * figures["vref_ua"]) - 1) * 100,
-            "ibias_mirror_pct": ((figures["vref_ua"] + i_rx) / point.vref_ua - 1) * 100}
+            "ib_chain_pct": (figures["replica_ua"] / (fingers * figures["ib_reference_ua"]) - 1) * 100,
+            "ibias_mirror_pct": (figures["ib_reference_ua"] / share - 1) * 100}
 
 
 def measured(point, found, rx_ohm):
@@ -240,8 +260,8 @@ def measured(point, found, rx_ohm):
 
 ROWS = [("offset_mv", "A's input offset", "mV"),
         ("ratio_pct", "pair over N times replica", "%"),
-        ("ib_chain_pct", "IB over twice the VREF diode", "%"),
-        ("ibias_mirror_pct", "VREF sink over its share of ibias", "%"),
+        ("ib_chain_pct", "IB over its reference times the finger ratio", "%"),
+        ("ibias_mirror_pct", "IB reference over its share of ibias", "%"),
         ("pair_ua", "pair current after release", "uA"),
         ("supply_ua", "supply current after release", "uA"),
         ("pair_reset_ua", "pair current at the end of reset", "uA"),

@@ -20,6 +20,8 @@ CORNER = "tt"
 KEY = "asaku:offset"
 # measured slope against the hand slope, as a share of the hand slope
 TOLERANCE = 0.30
+# the plan's limit on the pair current's slope in each phase, nominal devices
+LIMIT_UA_PER_MV = 0.15
 # (phase, figure): the start-up bench's measure
 FIGURES = {
     ("reset", "pair"): "ipair_reset_ua",
@@ -141,22 +143,20 @@ def slopes(runs):
 # hand figures
 
 def hand_slope(ratio, ohm, figure):
-    """The offset drives Vos/R out of x into the VREF diode. The IB source mirrors that diode twice over
-    and the replicas lose 3 Vos/R, the pair N times that; the supply also loses the diode's and IB's share.
+    """The offset drives Vos/R out of x through RX into the VREF diode, which sets no other current, so
+    the replicas lose Vos/R and the pair N times that. The supply also loses the diode's share.
     In uA per mV."""
     if not ohm > 0:
         raise OffsetError(f"R of {ohm} Ohm")
-    sunk = {"pair": 3 * ratio, "supply": 3 * ratio + 3}[figure]
+    sunk = {"pair": ratio, "supply": ratio + 1}[figure]
     return -sunk / ohm * 1e3
 
 
 def resistances(point, table, corner):
-    """R from x to vref in each phase, in Ohm."""
-    design_module.require(point, ["RX", "RRST"], "the offset hand figures")
+    """R from x to vref in each phase, in Ohm: RX in both, since nothing at x changes with rstg."""
+    design_module.require(point, ["RX"], "the offset hand figures")
     rx = equations.resistance(table, corner, point["RX"].l)
-    rrst = equations.resistance(table, corner, point["RRST"].l)
-    # No hand figure for the on-resistance of MTN/MTP yet, so it is left out and the reset slope is an upper bound.
-    return {"reset": rx * rrst / (rx + rrst), "release": rx}
+    return {"reset": rx, "release": rx}
 
 
 def hand_slopes(point, table, corner):
@@ -212,8 +212,7 @@ def main(argv=None):
         return 2
     print(f"Offset of A at {', '.join(f'{volts * 1e3:+g}' for volts in VOLTS)} mV, {corner.name}, "
           f"{time.monotonic() - started:.0f} s (runs {', '.join(f'{args.out}/{run_name(volts)}' for volts in VOLTS)})")
-    print(f"R from x to vref: {ohms['reset'] / 1e3:.2f} kOhm in reset (RX parallel RRST, without the gate), "
-          f"{ohms['release'] / 1e3:.2f} kOhm after release; N = {point.ratio}\n")
+    print(f"R from x to vref: RX, {ohms['release'] / 1e3:.2f} kOhm in both phases; N = {point.ratio}\n")
     print(report(compared), end="")
     results = {f"{KEY}:{phase}_{figure}": entry[3] for (phase, figure), entry in compared.items()}
     unlisted, stale = pending.report(results, listed, KEY + ":", "offset", args.pending)

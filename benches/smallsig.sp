@@ -6,7 +6,6 @@
 .include ../build/spice/fgamp_point.spice
 .param cload=100f vcm_reset=0.625
 * set by the control block: the rst level as a share of the supply, and the nodesets
-.csparam nominal_ua={ipair_nominal_ua}
 .param hold=1 sweep=1 ns_vbc=0 ns_x=0 ns_vref=0 ns_outp=0 ns_outn=0 ns_fg1=0 ns_fg2=0
 
 Vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
@@ -45,6 +44,8 @@ meas tran outp_r find v(outp) at=3u
 meas tran outn_r find v(outn) at=3u
 meas tran fg1_r find v(xdut.xquad.fg1) at=3u
 meas tran fg2_r find v(xdut.xquad.fg2) at=3u
+meas tran ipair_r find i(vsp) at=3u
+set ipair_reset = $&ipair_r
 alterparam ns_vbc = $&vbc_r
 alterparam ns_x = $&x_r
 alterparam ns_vref = $&vref_r
@@ -96,7 +97,9 @@ let ipair_ua = i(vsp) * 1e6
 let vbc_v = v(xdut.vbc)
 let fg1_mv = (v(xdut.xquad.fg1) - v(xdut.vbc)) * 1e3
 let fg2_mv = (v(xdut.xquad.fg2) - v(xdut.vbc)) * 1e3
-let pair_pct = (ipair_ua / nominal_ua - 1) * 100
+* Against the reset state and not the stated nominal, so that a mismatch sample is judged against
+* its own current.
+let pair_pct = (ipair_ua / ($ipair_reset * 1e6) - 1) * 100
 print rst_v rsw_gohm ipair_ua pair_pct vbc_v fg1_mv fg2_mv
 set void = 0
 if rsw_gohm lt 3 or rsw_gohm gt 100
@@ -104,7 +107,7 @@ if rsw_gohm lt 3 or rsw_gohm gt 100
   set void = 1
 end
 if abs(pair_pct) gt 10
-  echo void: the pair current is over 10% from nominal
+  echo void: the pair current is over 10% from its reset state
   set void = 1
 end
 if abs(fg1_mv) gt 50 or abs(fg2_mv) gt 50

@@ -16,7 +16,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At tt 27 C, with X at the drains of the replica and the IB source, the gain from VBC to X is 17 to 20 and the X pole lies at 6 to 10 MHz. A 1 uA single-stage A driving about 150 fF on VBC then crosses over at 200 to 300 MHz with about 10 degrees of phase margin. Compensation on VBC would take 5 pF at tt and 120 pF at ss -40 C. In reset VBC drives the whole gates (about 0.47 pF) and needs about 0.5 us at ss -40 C, while the first plan allowed 300 ns. A gate released 0.1 V short moves VBC by a further 0.2 V and uses up the CM range.
      - critical
      - RX (about 50 to 100 kOhm of res_xhigh_po) ties X to VREF and carries no current at balance. The front end then has a gain of 2 to 3 and a pole above 50 MHz, and a two-stage Miller-compensated A supplies the loop gain. The phase margin must be at least 60 degrees in reset and after release at ss -40 C and ff 125 C. The reset lasts until VBC has settled at ss -40 C (the plan, section Reset).
-     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. The phase margin is 62.3 and 84.4 degrees at ss -40 C and 80.9 and 81.0 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (0.42 to 1.54 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 0.46% at worst (sf_cold); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
+     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. The phase margin is 90.3 and 81.5 degrees at ss -40 C and 100.7 and 84.8 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 90.3 degrees in reset and 81.5 after release, both at ss -40 C. The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (0.63 to 1.28 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 1.75% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
    * - R2 Gain and bandwidth with the resistor spread
      - RCM runs from 0.68 times its tt value at ff 125 C (low R) to 1.36 times at ss -40 C (high R). Meeting the bandwidth row into 130 fF at ss -40 C limits Rout to about 61 kOhm, which leaves about 30 kOhm at ff 125 C, where gm/ID has also fallen to about 0.8 of its tt value. The gain there is 5 to 10 dB against the diff_gain row, and meeting it would need a pair current of 44 uA, which is above the supply limit. The first plan closed the budget at ss 125 C, where the resistor is high.
      - critical
@@ -55,13 +55,13 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
    * - C2 Supply current during reset
      - In reset the coupling of VBC to the gates rises from about 0.37 to 1, and at tt the front-end gain of about 2.2 becomes about 6. With the 1.6 MHz gain-bandwidth of A the loop crosses near 10 MHz while VBC drives at least 0.8 pF. A 1 uA output stage (at most 30 uS) puts its pole near 6 MHz and leaves about 35 degrees of phase margin. Reaching 60 degrees takes about 5 uA in that stage and about 41 uA in all. The plan allows more current in A while rst is high, but idd_ua is read only in the sweep after reset, and such a design passes the supply_current row.
      - major
-     - A resistor is switched across RX while rstg is high. It lowers the front-end gain in reset, and the current of A stays as it is after release. The settled supply current during reset is checked against 40 uA by the row supply_current_reset of signoff/fgamp.toml. In the drawn block RRST is 1 um of res_xhigh_po (7 kOhm at tt) behind a two-finger transmission gate, so x sees about 10 kOhm in reset, less than the RX/4 of the plan, because the reset switch adds its own pole and zero at ss -40 C.
-     - The startup bench reads the supply current settled with rst high at all nine corners, 37.50 to 38.22 uA, and signoff judges supply_current_reset with it on the schematic (38.22 uA at fs_hot); ``make block`` fails above 40 uA as well. The reset-mode phase margin is under R1 and R11. The row on the extracted block waits for the layout (``fgamp:spec:supply_current_reset``). In reset an offset injected at A's input moves the pair current by 2.44 uA per mV and the supply by 2.75 uA per mV at tt (``make offset``), and over 30 mismatch samples the supply at the end of reset reads 158.8 uA at mean + 3 sigma (``fgamp:spec:supply_current_reset_mc``, README, Mismatch).
+     - A resistor is switched across RX while rstg is high. It lowers the front-end gain in reset, and the current of A stays as it is after release. The settled supply current during reset is checked against 40 uA by the row supply_current_reset of signoff/fgamp.toml. In the first drawn block RRST was 1 um of res_xhigh_po (7 kOhm at tt) behind a two-finger transmission gate. The mismatch redesign (M3) replaced it by CC2, which joins A's Miller capacitor while rstg is high and draws nothing from x.
+     - The startup bench reads the supply current settled with rst high at all nine corners, 38.41 to 39.22 uA, and signoff judges supply_current_reset with it on the schematic (39.22 uA at fs_hot); ``make block`` fails above 40 uA as well. The reset-mode phase margin is under R1 and R11. The row on the extracted block waits for the layout (``fgamp:spec:supply_current_reset``). In reset an offset injected at A's input moves the pair current by 0.095 uA per mV and the supply by 0.106 uA per mV at tt (``make offset``, 2.44 and 2.75 with RRST), and over 30 mismatch samples the supply at the end of reset reads 53.66 uA at mean + 3 sigma (158.8 uA with RRST; ``fgamp:spec:supply_current_reset_mc``, README, Mismatch).
    * - R8 RRST in the held-reset benches
      - With the gate of RRST driven from an inverter on rst, the weak-on levels of the held-reset servo (0.78 to 1.08 V) already turn the gate on. The loop gain falls by 6 to 12 dB, CMRR reads that much low, the inverter draws 3 to 14 uA of shoot-through current, and neither void condition of the bench sees it.
      - critical
      - The gate has its own full-swing port, rstg, tied to rst in use and held low by the held-reset benches.
-     - fgamp has the port rstg, and its inverter (MIN/MIP) is driven from rstg only (tests/test_block.py holds the template's ports and devices). The loop bench after release holds rstg low. ``make block`` also runs the held reset at ss -40 C with rstg high, which reads T at 10 kHz of 38 against 437 with rstg low, and fails unless T falls by at least 3 times. smallsig holds rstg low, and ``make crosscheck`` holds its Adm and Acm against a sine after a real reset, in which rstg has fallen with rst, within 0.01 dB at tt, ss -40 C and ff 125 C.
+     - fgamp has the port rstg, and its inverter (MIN/MIP) and the gate of CC2 (MCN/MCP), which took the place of RRST's, are driven from rstg only (tests/test_block.py holds the template's ports and devices). The loop bench after release holds rstg low. ``make block`` also runs the held reset at ss -40 C with rstg high, which reads T at 10 kHz of 164 against 717 with rstg low, and fails unless T falls by at least 3 times. smallsig holds rstg low, and ``make crosscheck`` holds its Adm and Acm against a sine after a real reset, in which rstg has fallen with rst, within 0.01 dB at tt, ss -40 C and ff 125 C.
    * - R9 The reset tolerance against the VBC range
      - With w_in / w_bc = 1.48 and a reset at 0.55 V, an input CM of 0.8 V needs VBC at 0.063 V at sf and ff 125 C, 37 mV below what A can reach. The gates then sit about 14 mV high and the pair current is about 26% high.
      - major
@@ -76,28 +76,28 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - A minimum gate (0.42/0.35 each) has 25 to 37 kOhm at the VREF of tt and ss -40 C, as large as RRST, so the reset loop gain falls by 2.6 to 3 instead of 5 and the reset crossover is about twice what was assumed.
      - minor
      - Each device of the gate is about 2.5/0.35, and the reset-mode loop bench carries its on-resistance and capacitance on X.
-     - Each device of the gate is two fingers of 2.5/0.35. bench_loopgain in reset carries the gate as drawn in the netlist, and reads 62.3 degrees at ss -40 C and 80.9 degrees at ff 125 C.
-
-fgquad is drawn and signed off on its own. fgamp exists as a netlist and has been simulated on the schematic by ``make block`` (start-up at nine corners, loop gain at ss -40 C and ff 125 C in both phases, VBC range at three corners). Its layout, the sign-off benches and the rows on the extracted block come in later steps, and each covering test of those stays on the pending list under the key named above until its step lands.
-
-The review also found that the two layout faults of the quad fail LVS and the project rule deck as planned. Both are now planted on every sign-off run. open_fg_strap leaves out the strap from M1r's gate to the FG1 track and is caught by LVS of fgquad. no_guard_ring leaves the tap ring out and is caught by ``make rules``, which prints ``ring: no tap ring around the quad``. The rule deck's own tests are in tests/test_rules.py.
+     - The mismatch redesign removed RRST and its gate from x (M3). The gate of CC2 (MCN/MCP, 1/0.35 each) sits in series with CC2 in A's Miller path, and bench_loopgain in reset carries it as drawn, reading 90.3 degrees at ss -40 C and 100.7 degrees at ff 125 C.
    * - M1 Mismatch in reset
      - With the kit's mismatch at tt, A's offset asks for x above VREF by more than X can reach with RRST across RX, VBC and the gates fall and the pair is off for the whole reset. No row ran mismatch except the CMRR stretch row, so every row passed.
      - critical
      - Mismatch rows of the project's own over 30 samples at tt, and hand mismatch figures held against the samples. The reset path, A's offset and the IB chain are redesigned against them.
-     - signoff/fgamp.toml carries supply_current_mc, supply_current_reset_mc, diff_gain_mc, bandwidth_mc, pair_current_flat_mc and mismatch_witness. On the schematic five of 30 samples lock up (seeds 11, 13, 23, 29, 30), the supply reads 59.1 uA after release and 158.8 uA in reset at mean + 3 sigma, and seed 30 fails the flatness row with 49.4%. ``make mismatch`` holds the hand sigmas after release within 3% of the samples and A's offset, the replica ratio, the IB chain and the ibias mirror within 22%; the reset sigmas miss (``asaku:mismatch:pair_reset_ua``, ``supply_reset_ua``). ``make offset`` measures 2.44 uA per mV in reset and 0.257 after release. ``make mc`` over 200 samples finds 50 lock-ups. The rows stay pending for the redesign.
+     - signoff/fgamp.toml carries supply_current_mc, supply_current_reset_mc, diff_gain_mc, bandwidth_mc, pair_current_flat_mc and mismatch_witness. With RRST at x five of 30 samples locked up (seeds 11, 13, 23, 29, 30) and ``make mc`` found 50 of 200. After the redesign (M2 to M4) none of the 30 does; the least pair current at the end of reset is 23.4 uA, and gain, bandwidth, flatness and the witness hold on the schematic (README, Mismatch). ``make mismatch`` holds every hand sigma within 30% of the 30 samples.
    * - M2 to M4 The supply budget under mismatch
      - At 37.9 uA nominal the supply row leaves a sigma of 0.69 uA, while the replica ratio, the IB chain, the ibias mirror and A's offset each exceed it. A conductance at x keeps the reset slope near 1 uA per mV, and a VREF diode that copies M3d cannot also be the reference that IB mirrors.
      - critical
      - The redesign for mismatch: the reset loop gain lowered away from x, RX returned into a node that does not set IB, VREF from a small copy of M3d, IB from its own long mirror, and the nominal point lowered.
-     - Not built yet. By hand (``make mismatch``) the pair current's sigma after release is 3.59 uA from the IB chain, 3.26 from A's offset, 2.60 from the replica ratio and 1.18 from the ibias mirror.
+     - Built in part. RX returns into the VREF diode, which sets no other current; IB comes from its own pfet mirror (MIBD and MIB, 3/3.3) fed by the ibias mirror; CC2 lowers the reset loop gain inside A. ``make offset`` reads 0.095 uA per mV of pair current in both phases, within the plan's 0.15 (tests/test_offset.py). MIB keeps its VDS above VDSAT down to 0.41 V at fs 125 C, where the pair current reads 1.99% high. The nominal point has not moved: supply_current_mc reads 53.83 uA at mean + 3 sigma, and by hand the pair's sigma is 2.60 uA from the replica ratio, 1.80 from the IB reference branch, 1.09 from A's offset and 1.08 from the IB mirror, so the quad and the nominal point come next (``fgamp:spec:supply_current_mc/schematic``).
    * - M5 Proof that a mismatch run had mismatch
      - A per-sample seed after the header's own seed line gives 30 copies of one draw, and with mismatch off the design passes every row.
      - major
      - The mismatch_witness row (sigma of v(x) - v(vref)), and no seed or switch lines of the project's own beyond the sample's.
-     - mismatch_witness reads 11.54 mV against at least 6.7 on the schematic. asaku/spice.py writes one seed and one switch line a sample, and ``make mismatch`` fails when two samples print the same witness; tests/test_mismatch.py runs two samples with mismatch off and requires the failure.
+     - mismatch_witness reads 12.28 mV against at least 6.7 on the schematic. asaku/spice.py writes one seed and one switch line a sample, and ``make mismatch`` fails when two samples print the same witness; tests/test_mismatch.py runs two samples with mismatch off and requires the failure.
    * - M6 The estimator's spread
      - Extraction renumbers devices and draws all 30 samples anew, so mean + 3 sigma moves by about 0.43 sigma between netlist orders.
      - minor
      - The sizer sizes to a guard of two estimator spreads, and the hand sigma is held within 30% of the run.
      - The 30% comparison runs in ``make check``; the guard comes with the sizer.
+
+fgquad is drawn and signed off on its own. fgamp exists as a netlist, is judged on the schematic by signoff's benches at nine corners and over 30 mismatch samples, and is simulated by ``make block`` (start-up at nine corners, loop gain at ss -40 C and ff 125 C in both phases, VBC range at three corners). Its layout and the rows on the extracted block come in later steps, and each covering test of those stays on the pending list under the key named above until its step lands.
+
+The review also found that the two layout faults of the quad fail LVS and the project rule deck as planned. Both are now planted on every sign-off run. open_fg_strap leaves out the strap from M1r's gate to the FG1 track and is caught by LVS of fgquad. no_guard_ring leaves the tap ring out and is caught by ``make rules``, which prints ``ring: no tap ring around the quad``. The rule deck's own tests are in tests/test_rules.py.

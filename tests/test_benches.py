@@ -33,9 +33,10 @@ FIGURES = {
 # log10 of 20 GOhm
 TARGET = "lrsw=10.30103"
 READING = "let {gate}_mv = (v(xdut.xquad.{gate}) - v(xdut.vbc)) * 1e3"
+PAIR_READING = "let pair_pct = (ipair_ua / ($ipair_reset * 1e6) - 1) * 100"
 
-# Each case moves the pair current (through the stated nominal), the switch (through its resistance target)
-# or the gates (by an offset added to each reading) to just past or just inside a void limit. A case
+# Each case moves the pair current or the gates (by an offset added to the reading) or the switch (through
+# its resistance target) to just past or just inside a void limit. A case
 # counts only if the printed figures land in its bands.
 HELD = {
     "pair_11_high": ({"pair": 11.0}, {"pair_pct": (10.0, 12.0)}, "pair current"),
@@ -77,23 +78,21 @@ def patched(folder, moves, nominal):
                 f"smallsig.sp does not find the switch level by {TARGET}"
             text = text.replace(TARGET, f"lrsw={math.log10(value * 1e9):.6f}")
         else:
-            line = READING.format(gate=change)
-            assert text.count(line) == 1, f"smallsig.sp no longer reads the gate as {line!r}"
-            text = text.replace(line, f"{line} + {value - nominal.figures[change + '_mv']!r}")
+            line, reading = (PAIR_READING, "pair_pct") if change == "pair" else (READING.format(gate=change),
+                                                                                change + "_mv")
+            assert text.count(line) == 1, f"smallsig.sp no longer reads {reading} as {line!r}"
+            text = text.replace(line, f"{line} + {value - nominal.figures[reading]!r}")
     folder.mkdir(parents=True)
     (folder / "smallsig.sp").write_text(text)
     return folder
 
 
-def held(name, nominal, decks):
-    moves = HELD[name][0]
+def held(name, nominal, decks, moves=None, expect=()):
+    moves = moves or HELD[name][0]
 
     # The nominal run is handed to the pool first, so a case waiting on it never blocks a queued run.
     nominal = nominal.result()
-    if "pair" in moves:
-        stated = nominal.figures["ipair_ua"] / (1 + moves["pair"] / 100)
-        return bench("smallsig", name, params={"ipair_nominal_ua": f"{stated:.6f}"})
-    return bench("smallsig", name, folder=patched(decks / name, moves, nominal))
+    return bench("smallsig", name, folder=patched(decks / name, moves, nominal), expect=expect)
 
 
 def declared(text):
@@ -116,8 +115,7 @@ def runs(tmp_path_factory):
     decks = tmp_path_factory.mktemp("decks")
     pool = ThreadPoolExecutor(max_workers=2)
     found = {name: pool.submit(bench, name, name) for name in FIGURES}
-    found["void_expect"] = pool.submit(bench, "smallsig", "void_expect", params={"ipair_nominal_ua": 14},
-                                       expect=GAINS)
+    found["void_expect"] = pool.submit(held, "void_expect", found["smallsig"], decks, {"pair": -50.0}, GAINS)
     for name in HELD:
         found[name] = pool.submit(held, name, found["smallsig"], decks)
     yield found

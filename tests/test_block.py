@@ -354,15 +354,15 @@ def hold_tt(tmp_path_factory):
 
 def test_hold_crossover_against_hand(hold_tt):
     """The crossover is A's gain-bandwidth times the front end from VBC to X - VREF. Replica current that
-    leaves X through RX lifts VREF, and with it the IB source's gate, so the front end is divided by
-    about 1 + gm_ib / G_ref."""
+    leaves X through RX lifts VREF, which sets no other current, so only RX against the VREF diode
+    divides the front end."""
     point, corner, _, figures = hold_tt
     table = devices.load()
     w_bc = coupling.gate(point, corner, table).w_bc
     rx = equations.resistance(table, corner, point["RX"].l)
     g_ref = (figures["gm_ref_us"] + figures["gds_ref_us"]) * 1e-6
     g_x = (figures["gds_rep_us"] + figures["gds_ib_us"]) * 1e-6
-    r_eff = rx * g_ref / (g_x * (1 + rx * g_ref) + g_ref + figures["gm_ib_us"] * 1e-6)
+    r_eff = rx * g_ref / (g_x * (1 + rx * g_ref) + g_ref)
     front_end = w_bc * figures["gm_rep_us"] * 1e-6 * r_eff
     cc = coupling.mim_ff(point["CC"].w, point["CC"].l, corner) * 1e-15
     crossover = figures["gm_in_us"] * 1e-6 / (2 * math.pi * cc) * front_end
@@ -407,12 +407,12 @@ def test_servo_from_a_wrong_state_lands_or_voids(tmp_path):
             block.loop_results({("ss_cold", "hold"): figures})
 
 
-def test_rstg_alone_drives_the_gate_of_rrst(rendered):
-    """Second review, R8: rst reaches only the reset switches, so a weak-on rst cannot switch RRST in."""
+def test_rstg_alone_drives_the_gate_of_cc2(rendered):
+    """Second review, R8: rst reaches only the reset switches, so a weak-on rst cannot switch CC2 in."""
     lines = {line.split()[0]: line.split() for line in element_lines(subcircuit(rendered, "fgamp"))}
     gates = {name: words[2] for name, words in lines.items() if words[-1] != "fgquad" and words[0][1] == "M"}
-    assert gates["XMTN_1"] == gates["XMIN_1"] == gates["XMIP_1"] == "rstg"
-    assert gates["XMTP_1"] == "rstgb"
+    assert gates["XMCN_1"] == gates["XMIN_1"] == gates["XMIP_1"] == "rstg"
+    assert gates["XMCP_1"] == "rstgb"
     assert [name for name, words in lines.items() if "rst" in words[1:-1] and words[-1] != "fgquad"] == []
 
 

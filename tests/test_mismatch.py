@@ -58,50 +58,54 @@ def test_vt_sigma_by_hand():
 # hand figures
 
 def test_ib_chain_by_hand(hand):
-    # MREF and MIB of 0.8/0.7 pfet: 14.55 mV a finger, sqrt(1 + 1/2) for one against two
-    sigma_mv = 10.89 / math.sqrt(0.8 * 0.7) * math.sqrt(1.5)
-    assert sigma_mv == pytest.approx(17.8, abs=0.05)
-    # gm/ID of the diode at 2.2 uA/um is near 7.2, so about 12.8%
+    # MIBD and MIB of 3.0/3.3 pfet: 3.46 mV a finger, sqrt(1 + 1/7) for one against seven
+    sigma_mv = 10.89 / math.sqrt(3.0 * 3.3) * math.sqrt(1 + 1 / 7)
+    assert sigma_mv == pytest.approx(3.70, abs=0.01)
+    # gm/ID of MIBD at 0.5 uA is near 10, so about 3.7%
     gm_id = hand.ib_chain_pct / 100 / (sigma_mv * 1e-3)
-    assert 6 < gm_id < 8.5
+    assert 8 < gm_id < 13
 
 
 def test_currents_from_one_error():
-    errors = {"ibias_mirror": 0.01, "ib_chain": 0.0, "ratio": 0.0}
+    errors = {"ibias_mirror": 0.01, "ib_chain": 0.0, "ratio": 0.0, "vref_sink": 0.02}
     pair, supply = mismatch.currents(POINT, errors, 0.0, 1e5)
-    # 2 N x 1.75 uA x 1% and (2N + 3) x 1.75 uA x 1%
+    # N x 3.5 uA x 1%, and (N + 1) x 3.5 uA plus the 0.5 uA reference, x 1%
     assert pair["ibias mirror"] == pytest.approx(0.28)
-    assert supply["ibias mirror"] == pytest.approx(0.3325)
+    assert supply["ibias mirror"] == pytest.approx(0.32)
+    # the VREF sink moves its own 1.75 uA only
+    assert (pair["VREF sink"], supply["VREF sink"]) == (0.0, pytest.approx(0.035))
     assert pair["A offset"] == 0
 
 
 def test_currents_from_an_offset():
-    errors = {"ibias_mirror": 0.0, "ib_chain": 0.0, "ratio": 0.0}
+    errors = {"ibias_mirror": 0.0, "ib_chain": 0.0, "ratio": 0.0, "vref_sink": 0.0}
     pair, supply = mismatch.currents(POINT, errors, 10.0, 1e5)
-    # 3 N / R x 10 mV = 2.4 uA, and 27 / R x 10 mV
-    assert pair["A offset"] == pytest.approx(2.4)
-    assert supply["A offset"] == pytest.approx(2.7)
+    # N / R x 10 mV = 0.8 uA, and (N + 1) / R x 10 mV
+    assert pair["A offset"] == pytest.approx(0.8)
+    assert supply["A offset"] == pytest.approx(0.9)
 
 
 def test_hand_after_release_is_the_sum_of_its_terms(hand):
     assert hand.pair_ua == pytest.approx(math.sqrt(sum(value ** 2 for value in hand.terms["pair"].values())))
-    assert hand.pair_reset_ua > hand.pair_ua
+    # nothing at x changes with rstg
+    assert hand.pair_reset_ua == pytest.approx(hand.pair_ua)
 
 
 # samples
 
 def figures(**changes):
     base = {"ipair_ua": 28.0, "ipair_reset_ua": 27.8, "idd_ua": 37.9, "idd_reset_ua": 37.6, "vx_offset_mv": 0.0,
-            "loads_ua": 28.0, "replica_ua": 3.5, "vref_ua": 1.75}
+            "loads_ua": 28.0, "replica_ua": 3.5, "ib_reference_ua": 0.5, "vref_ua": 1.75}
     return dict(base, **changes)
 
 
 def test_derived_ratios_by_hand():
     # 10 mV over 100 kOhm is 0.1 uA out of x into vref
-    found = mismatch.derived(POINT, figures(vx_offset_mv=10.0, loads_ua=27.2, replica_ua=3.5, vref_ua=1.65), 1e5)
+    found = mismatch.derived(POINT, figures(vx_offset_mv=10.0, loads_ua=27.2, replica_ua=3.5, ib_reference_ua=0.52),
+                             1e5)
     assert found["ratio_pct"] == pytest.approx((27.2 / (8 * 3.4) - 1) * 100)
-    assert found["ib_chain_pct"] == pytest.approx((3.5 / 3.3 - 1) * 100)
-    assert found["ibias_mirror_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["ib_chain_pct"] == pytest.approx((3.5 / (7 * 0.52) - 1) * 100)
+    assert found["ibias_mirror_pct"] == pytest.approx(4.0)
 
 
 def test_same_witness_fails():

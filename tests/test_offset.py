@@ -118,17 +118,16 @@ def test_slope_needs_two_runs():
 # hand figures
 
 def test_hand_slope_at_100_kohm():
-    assert offset.hand_slope(8, 100e3, "pair") == pytest.approx(-0.24, rel=1e-9)
-    assert offset.hand_slope(8, 100e3, "supply") == pytest.approx(-0.27, rel=1e-9)
+    assert offset.hand_slope(8, 100e3, "pair") == pytest.approx(-0.08, rel=1e-9)
+    assert offset.hand_slope(8, 100e3, "supply") == pytest.approx(-0.09, rel=1e-9)
 
 
 def test_hand_slopes_at_tt(design):
     table, corner = devices.load(), spice.corner("tt", ROOT / spice.LIMITS)
     rx = equations.resistance(table, corner, design["RX"].l)
-    rrst = equations.resistance(table, corner, design["RRST"].l)
     hand = offset.hand_slopes(design, table, corner)
-    assert hand[("release", "pair")] == pytest.approx(-24 / rx * 1e3, rel=1e-9)
-    assert hand[("reset", "supply")] == pytest.approx(-27 * (1 / rx + 1 / rrst) * 1e3, rel=1e-9)
+    assert hand[("release", "pair")] == pytest.approx(-8 / rx * 1e3, rel=1e-9)
+    assert hand[("reset", "supply")] == pytest.approx(-9 / rx * 1e3, rel=1e-9)
     assert rx == pytest.approx(99e3, rel=0.02)
 
 
@@ -190,8 +189,13 @@ def test_slopes_against_hand(measured, figure):
     print(f"{figure}: release {release:.3f} against {hand[('release', figure)]:.3f}, "
           f"reset {reset:.3f} against {hand[('reset', figure)]:.3f} uA/mV")
     assert release < 0 and offset.holds(release, hand[("release", figure)])
-    # the hand reset figure leaves the gate's on-resistance out, so it is the steeper one
-    assert hand[("reset", figure)] < reset < 0
+    assert reset < 0 and offset.holds(reset, hand[("reset", figure)])
+
+
+@pytest.mark.ngspice
+def test_slopes_within_the_plan_limit(measured):
+    found, _ = measured
+    assert all(abs(found[(phase, "pair")]) <= offset.LIMIT_UA_PER_MV for phase in ("reset", "release")), found
 
 
 @pytest.mark.ngspice

@@ -2,7 +2,7 @@
 
 Asaku is a Python sizing tool for analog blocks. Given a fixed specification it looks for the device sizes with the least drawn area, and it renders the netlist, the schematic and the layout of a design point from one file. We prove it on SKY130 with fgamp, the read-out amplifier of a charge-domain compute-in-memory column. fgamp is a 1.4 V differential amplifier with floating-gate inputs, no tail device and replica bias control, after the low-voltage, high-CMRR amplifier of Horita et al. ("A Study on Low-Voltage and High-CMRR Differential Amplifier Using Multiple-Input FG-MOSFETs").
 
-fgamp exists as a netlist of the kit's devices and as an xschem schematic of the same circuit. signoff judges its schematic against every binding row at the nine corners with the benches under benches/, and its loop gain and VBC range are simulated at the corners that bound them. Its heart, fgquad, is drawn and signed off on its own. Beside them stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. Under the kit's mismatch the first design fails its supply and flatness rows, and the redesign, the layout of the whole block and the optimiser follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
+fgamp exists as a netlist of the kit's devices and as an xschem schematic of the same circuit. signoff judges its schematic against every binding row at the nine corners with the benches under benches/, and its loop gain and VBC range are simulated at the corners that bound them. Its heart, fgquad, is drawn and signed off on its own. Beside them stand the first two steps of the sizing tool, the floating-gate coupling model and the hand equations, each held against ngspice. Under the kit's mismatch it meets the gain, bandwidth, flatness and CMRR rows and misses the two supply rows, which the next sizing takes up; the layout of the whole block and the optimiser follow. Every part of the plan that is not built yet, and every row of the specification that is not met yet, stands in signoff/pending, which CI prints on every landing.
 
 ## Getting started
 
@@ -24,9 +24,9 @@ fgamp is built as a netlist of the kit's devices (asaku/templates/fgamp.spice.j2
 
 The input pair M1/M2 has its sources on vsp and no tail. Each output is loaded by a pfet current source (M3, M4) whose gate sits on the midpoint of RCM1/RCM2, beside a diode-connected pfet (M3d, M4d). For a differential signal the midpoint is quiet and the gain is w_in gm1 / gm3d. For a common-mode signal M3 and M4 act as diodes, and the replica loop takes the rest out. The replicas M1r/M2r share the floating gates of the pair, and their drains meet at x, which the IB source feeds with 3.5 uA. RX (about 100 kOhm) ties x to VREF and carries no current at balance. The error amplifier A compares x with VREF and drives vbc, which couples into both floating gates through Cbc. When the input common mode rises, the replica current rises, x falls, vbc falls and the gates come back down, so the pair current stays at 8 times the replica current.
 
-While rst is high, S1 and S2 tie the gates to vbc, and the loop closes through the switches with unity coupling. The front end from vbc to x then has about 2.7 times the gain it has after release, and vbc drives both whole gates. While rstg is high, the transmission gate MTN/MTP switches RRST across RX, which lowers the reset loop gain and keeps A's current the same in both phases. The inverter MIN/MIP makes the pfet's gate drive from rstg.
+While rst is high, S1 and S2 tie the gates to vbc, and the loop closes through the switches with unity coupling. The front end from vbc to x then has about 2.7 times the gain it has after release, and vbc drives both whole gates. While rstg is high, the transmission gate MCN/MCP joins CC2 to A's Miller capacitor CC, which lowers A's gain-bandwidth by about five and with it the reset crossover. Nothing at x changes between the phases, and A's current stays the same in both. The inverter MIN/MIP makes the pfet's gate drive from rstg.
 
-A is a two-stage Miller amplifier. Its pfet pair (MA1 on VREF, MA2 on x) runs at about 1/50 of the loads' current density, which leaves the tail device 0.30 to 0.42 V over the nine corners (start-up bench). The nfet mirror MA3/MA4 loads the pair, MA6 is the common-source second stage and MA7 its load, and CC with RZ in series sets the crossover. The ibias reference (2 uA) enters a cascoded nfet mirror that RB biases (MB1 to MB6). Seven of its eight units feed the VREF diode MREF, a copy of M3d at M3d's current, so VREF follows the output CM. One unit feeds MBP, the bias diode of A's tail and second-stage load. The IB source MIB is two copies of MREF on VREF's gate, so its VDS equals that of the diode and IB is twice the VREF current.
+A is a two-stage Miller amplifier. Its pfet pair (MA1 on VREF, MA2 on x) runs at about 1/50 of the loads' current density, which leaves the tail device 0.30 to 0.42 V over the nine corners (start-up bench). The nfet mirror MA3/MA4 loads the pair, MA6 is the common-source second stage and MA7 its load, and CC with RZ in series sets the crossover. The ibias reference (2 uA) enters a cascoded nfet mirror that RB biases (MB1 to MB8). Seven of its eight units feed the VREF diode MREF, a copy of M3d at M3d's current, so VREF follows the output CM. One unit feeds MBP, the bias diode of A's tail and second-stage load. Two units feed MIBD, the reference diode of the IB source, a long pfet whose seven copies (MIB) feed x with 3.5 uA. VREF sets no current but its own, so the current that an offset of A drives through RX into VREF takes only that current from the replicas.
 
 ### Ports
 
@@ -39,13 +39,13 @@ A is a two-stage Miller amplifier. Its pfet pair (MA1 on VREF, MA2 on x) runs at
 | vsp | supply | common source of M1 and M2 only, tied to vss outside the block through a 0 V source that reads the pair current |
 | ibias | input | 2 uA into the mirror, from the 1.4 V supply |
 | rst | input | reset, active high, full swing |
-| rstg | input | switches RRST across RX while high, full swing; tied to rst in use |
+| rstg | input | joins CC2 to CC while high, full swing; tied to rst in use |
 
 Reset conditions:
 
 - inp and inn must both sit at 0.625 V within 25 mV until rst has fallen. The charge left on each gate is set by its input at that moment. A reset at another level moves the point about which vbc swings by w_in / w_bc (about 1.5) times the difference and uses up A's output range, and a differential input at reset is subtracted from every later reading.
-- rstg is tied to rst in use. The held-reset benches hold rst at a weak-on level and rstg low, so that RRST stays out while the switches are barely on.
-- The benches hold rst high for 2 us from the start of the supply ramp. The reset needs up to 1.5 us at fs -40 C, where the standard-Vt reset switch is weakest.
+- rstg is tied to rst in use. The held-reset benches hold rst at a weak-on level and rstg low, so that CC2 stays out while the switches are barely on.
+- The benches hold rst high for 2 us from the start of the supply ramp. The reset needs up to 1.3 us at fs -40 C, where the standard-Vt reset switch is weakest.
 
 ### Devices
 
@@ -57,28 +57,31 @@ The design point is designs/fgamp.toml. The quad's devices are listed under fgqu
 | M3d, M4d | pfet_01v8_lvt | 0.8 / 0.7 | 1 | diode-connected loads |
 | RCM1, RCM2 | res_xhigh_po_0p35 | 120 long | | output CM sense |
 | RX | res_xhigh_po_0p35 | 13.5 long | | x to VREF, 99 kOhm at tt |
-| RRST | res_xhigh_po_0p35 | 1.0 long | | across RX in reset, 7 kOhm at tt |
-| MTN, MTP | nfet_01v8_lvt, pfet_01v8_lvt | 2.5 / 0.35 | 2 each | transmission gate of RRST |
-| MIN, MIP | nfet_01v8_lvt, pfet_01v8_lvt | 0.42 / 0.35 | 1 each | inverter of rstg |
 | MA1, MA2 | pfet_01v8_lvt | 2.5 / 0.5 | 2 each | A's input pair, bodies on the tail |
 | MA3, MA4 | nfet_01v8_lvt | 1 / 1 | 1 each | A's mirror load |
 | MA5 | pfet_01v8_lvt | 0.5 / 1 | 2 | A's tail, 0.48 uA at tt |
 | MA6 | nfet_01v8_lvt | 1 / 1 | 8 | A's second stage |
 | MA7 | pfet_01v8_lvt | 0.5 / 1 | 7 | its load, 1.87 uA at tt |
-| CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 7 x 7, 14 long | | Miller compensation, about 100 fF and 100 kOhm |
-| MB1, MB2, MB5 | nfet_01v8_lvt | 2.5 / 1 | 8, 7, 1 | mirror: reference, VREF output, vbp output |
-| MB3, MB4, MB6 | nfet_01v8_lvt | 2.5 / 0.5 | 8, 7, 1 | their cascodes |
+| CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 10 x 10, 14 long | | Miller compensation, about 206 fF and 100 kOhm |
+| CC2 | cap_mim_m3_1 | 20 x 20 | | joins CC in reset, about 824 fF |
+| MCN, MCP | nfet_01v8_lvt, pfet_01v8_lvt | 1 / 0.35 | 1 each | transmission gate of CC2 |
+| MIN | nfet_01v8_lvt | 0.42 / 0.35 | 1 | inverter of rstg |
+| MIP | pfet_01v8 | 0.42 / 0.5 | 1 | inverter of rstg, standard Vt |
+| MB1, MB2, MB5, MB7 | nfet_01v8_lvt | 2.5 / 1 | 8, 7, 1, 2 | mirror: reference, VREF, vbp and IB reference outputs |
+| MB3, MB4, MB6, MB8 | nfet_01v8_lvt | 2.5 / 0.5 | 8, 7, 1, 2 | their cascodes |
 | RB | res_xhigh_po_0p35 | 15 long | | cascode bias |
 | MREF | pfet_01v8_lvt | 0.8 / 0.7 | 1 | VREF diode, 1.75 uA |
-| MIB | pfet_01v8_lvt | 0.8 / 0.7 | 2 | IB source, 3.5 uA |
+| MIBD | pfet_01v8_lvt | 3 / 3.3 | 1 | IB reference diode, 0.5 uA |
+| MIB | pfet_01v8_lvt | 3 / 3.3 | 7 | IB source, 3.5 uA |
 | MBP | pfet_01v8_lvt | 0.5 / 1 | 1 | bias diode of MA5 and MA7 |
 
 Four choices came from the loop and start-up benches while the block was sized.
 
 - MA5 and MA7 take their gate from vbp, not from VREF. The current that the replica error sends through RX moves VREF, and with MA7 on VREF that movement reached vbc directly, against the path through CC. It acted as a right-half-plane zero near 3 MHz, and the loop bench of that sizing read 37 to 48 degrees of phase margin in reset.
-- The IB source stays on VREF, because that keeps its VDS equal to the diode's. The same movement of VREF turns IB down as the replica current rises, which divides the front end by about 1 + gm_ib / G_ref (near 3 at tt). A's gain-bandwidth (CC of 7 x 7 um) makes up for it.
-- RRST is at its least length and the gate has two fingers, so x sees about 10 kOhm in reset instead of the plan's RX/4. At ss -40 C the reset switch is about 290 kOhm, and with the whole gate behind it that puts a pole and a zero near 0.8 and 2 MHz by hand. The reset crossover has to stay below them, and RZ of about 100 kOhm adds a little phase there.
-- MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. An offset injected at A's input moves the pair current by 2.44 uA per mV in reset and 0.257 uA per mV after release (Mismatch below), and with seven fingers the start-up bench read 39.9 uA in reset at fs 125 C.
+- IB comes from its own long pfet mirror (MIBD and MIB, 3 / 3.3) and not from VREF's gate. The first design put MIB on VREF, which turned every current through RX into twice that change of IB, so the pair moved by 3N Vos / R for an offset Vos of A, and its 0.8 / 0.7 fingers gave 12.8% of IB error under mismatch by hand. MIB keeps its VDS above VDSAT down to 0.41 V at fs 125 C, where the pair current reads at most 1.99% high. The same change took away a division of the front end by about 1 + gm_ib / G_ref, so the loop gain after release about doubled, and CC went from 7 x 7 to 10 x 10 um.
+- CC2 in A's Miller path lowers the reset loop gain in place of the first design's RRST across RX. A resistor at x raised A's offset current by RX over its own value (2.44 uA per mV of pair current in reset, and a quarter of the mismatch samples locked up), while a capacitor in A draws nothing from x.
+- MIP is standard Vt, because the lvt pfet of the first design leaked 0.84 uA at fs 125 C while rstg is high, which put the supply in reset at 40.06 uA there.
+- MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. An offset injected at A's input moves the pair current by 0.095 uA per mV in both phases (Mismatch below).
 
 The transient benches start with `uic`, from every node at 0 V before the supply ramp. A DC solution at t = 0 landed at ff 125 C on a state with VREF near 17 V and x below ground. It is not a state of the circuit. res_xhigh_po's voltage coefficient turns its body resistance negative past about 20 V across a short resistor, and the solver found that branch.
 
@@ -90,53 +93,56 @@ Start-up: supply ramp over 100 ns with rst and rstg high, inputs at 0.625 V, rel
 
 | corner | pair current uA | deviation from 28 uA | VBC V | supply uA | supply in reset uA | reset needed us | settling us |
 |---|---|---|---|---|---|---|---|
-| tt | 28.07 | 0.24% | 0.527 | 37.93 | 37.65 | 0.61 | 2.03 |
-| ss_cold | 28.10 | 0.37% | 0.603 | 37.82 | 37.66 | 1.25 | 2.04 |
-| ss_hot | 28.10 | 0.34% | 0.498 | 37.98 | 37.50 | 0.73 | 2.06 |
-| ff_cold | 28.02 | 0.09% | 0.542 | 37.89 | 37.77 | 0.53 | 2.02 |
-| ff_hot | 28.02 | 0.08% | 0.437 | 38.10 | 38.05 | 0.46 | 2.09 |
-| sf_cold | 28.13 | 0.46% | 0.533 | 37.85 | 37.91 | 0.42 | 2.04 |
-| sf_hot | 28.12 | 0.42% | 0.428 | 38.01 | 37.64 | 0.56 | 2.05 |
-| fs_cold | 28.00 | 0.01% | 0.612 | 37.86 | 37.58 | 1.54 | 2.03 |
-| fs_hot | 28.00 | 0.01% | 0.507 | 38.17 | 38.22 | 0.67 | 2.09 |
+| tt | 28.15 | 0.55% | 0.527 | 38.53 | 38.53 | 0.71 | 2.02 |
+| ss_cold | 28.18 | 0.66% | 0.603 | 38.41 | 38.41 | 1.08 | 2.02 |
+| ss_hot | 28.26 | 0.91% | 0.497 | 38.66 | 38.66 | 0.82 | 2.03 |
+| ff_cold | 28.06 | 0.23% | 0.542 | 38.43 | 38.43 | 0.63 | 2.02 |
+| ff_hot | 28.27 | 0.98% | 0.435 | 38.88 | 38.89 | 0.68 | 2.02 |
+| sf_cold | 28.19 | 0.69% | 0.534 | 38.42 | 38.42 | 0.77 | 2.02 |
+| sf_hot | 28.24 | 0.87% | 0.427 | 38.66 | 38.66 | 0.78 | 2.03 |
+| fs_cold | 28.07 | 0.24% | 0.611 | 38.43 | 38.42 | 1.28 | 2.01 |
+| fs_hot | 28.49 | 1.75% | 0.505 | 39.22 | 39.22 | 0.71 | 0.71 |
+
+At fs_hot the pair current in reset is already within 1% of its final value, so the settling time there is the reset the block needed.
 
 Supply current by branch at tt, read at 5 us. The bench sums each branch's drain currents and fails when the sum misses the measured total by more than 1%.
 
 | branch | uA |
 |---|---|
-| loads (the pair's current) | 28.067 |
-| IB source (the replicas' current) | 3.505 |
+| loads (the pair's current) | 28.155 |
+| IB source (the replicas' current) | 3.516 |
+| IB reference diode (MIBD) | 0.501 |
 | A, first stage (MA5) | 0.479 |
 | A, second stage (MA7) | 1.874 |
 | A's bias diode (MBP) | 0.251 |
 | VREF diode | 1.752 |
 | rstg inverter | 0.000 |
 | ibias reference | 2.000 |
-| sum | 37.927 |
-| measured | 37.929 |
+| sum | 38.528 |
+| measured | 38.529 |
 
 Loop gain, with the loop opened at vbc between A's output and the quad by a series voltage source and a current source (Tian's method, both injections). In reset rst and rstg are at the supply. After release rst is held at the weak-on level where S1 is 20 GOhm, found by sweeping rst down from the supply, and rstg is low.
 
 | corner | phase | rst V | crossover MHz | phase margin | T at 10 kHz |
 |---|---|---|---|---|---|
-| ss_cold | reset | 1.400 | 0.90 | 62.3 deg | 101 |
-| ss_cold | after release | 1.041 | 6.22 | 84.4 deg | 437 |
-| ff_hot | reset | 1.400 | 0.81 | 80.9 deg | 58 |
-| ff_hot | after release | 0.438 | 3.31 | 81.0 deg | 232 |
+| ss_cold | reset | 1.400 | 16.61 | 90.3 deg | 444 |
+| ss_cold | after release | 1.041 | 15.11 | 81.5 deg | 717 |
+| ff_hot | reset | 1.400 | 3.34 | 100.7 deg | 258 |
+| ff_hot | after release | 0.439 | 4.65 | 84.8 deg | 404 |
 
-The same bench at all nine corners (`python3 -m asaku.block --loop-corners all`, run once outside CI) has its least margins in reset at ss_cold (62.3 degrees) and fs_cold (62.9 degrees), and after release at ff_cold (80.6 degrees). T at 10 kHz after release runs from 232 (ff_hot) to 437 (ss_cold).
+The same bench at all nine corners (`python3 -m asaku.block --loop-corners all`, run once outside CI, run folders build/block_all) has its least margins in reset at ss_cold (90.3 degrees) and after release at ss_cold (81.5 degrees). T at 10 kHz after release runs from 404 (ff_hot) to 717 (ss_cold).
 
-The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. It read 4.87 MHz against 5.72 MHz by hand on its last run, and the test allows 25%. The same bench at ss -40 C with rstg high reads T at 10 kHz of 38 against 437 with rstg low, so the port switches RRST in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 3 to 100 GOhm after release. A test starts the rst sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
+The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. It read 7.98 MHz against 7.40 MHz by hand on its last run, and the test allows 25%. The same bench at ss -40 C with rstg high reads T at 10 kHz of 164 against 717 with rstg low, so the port switches CC2 in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 3 to 100 GOhm after release. A test starts the rst sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
 
 VBC range: a reset with the inputs at one end of the reset tolerance, then the input common mode moved over 100 ns at 2.5 us to the far end of the CM range and read at 7 us.
 
 | corner | reset at | read at | VBC at reset | VBC at read | pair current | deviation from 28 uA |
 |---|---|---|---|---|---|---|
-| sf_hot | 0.60 V | 0.80 V | 0.428 V | 0.129 V | 28.28 uA | 0.99% |
-| ff_hot | 0.60 V | 0.80 V | 0.437 V | 0.137 V | 28.21 uA | 0.74% |
-| fs_cold | 0.65 V | 0.35 V | 0.612 V | 1.061 V | 27.80 uA | 0.70% |
+| sf_hot | 0.60 V | 0.80 V | 0.427 V | 0.127 V | 28.30 uA | 1.09% |
+| ff_hot | 0.60 V | 0.80 V | 0.435 V | 0.135 V | 28.34 uA | 1.23% |
+| fs_cold | 0.65 V | 0.35 V | 0.611 V | 1.061 V | 27.99 uA | 0.04% |
 
-tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights. It read 0.129 V against 0.125 V by hand on its last run, and the test allows 10 mV.
+tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights. It read 0.127 V against 0.125 V by hand on its last run, and the test allows 10 mV.
 
 `make block` fails on a phase margin under 60 degrees, a range deviation over 5%, a start-up deviation over 5%, a supply current over 40 uA in either phase, or a reset that settles less than 0.2 us before release, unless the item stands in signoff/pending as asaku:block:CHECK:CORNER. None is listed. These are not sign-off figures. The locked rows are judged by signoff with the benches below.
 
@@ -153,118 +159,121 @@ One deck per bench under benches/, each a plain ngspice deck that includes only 
 
 smallsig gives no figure (the run is void) when the copy lies outside 3 to 100 GOhm, the pair current is more than 10% from nominal, or a gate sits more than 50 mV from VBC. The sweep moves only the copy's gate while the block stays in reset. Sweeping rst itself leaves the floating gates to gmin stepping at every point at the cold corners (ngspice in HSPICE mode, as signoff runs it), and at ss -40 C one such point printed an Error and voided the run. The sweep runs in steps of 1% of the supply, then in 0.05% across the crossing. cmrr_dm_db reads 281 to 320 dB with nominal devices, the simulator's floor; it becomes the figure that matters under mismatch.
 
-Results of signoff on the schematic at the nine corners, from the run of 2026-12-25 (`signoff run signoff/fgamp.toml -j 3 -v`, 2 min 8 s in all, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
+Results of signoff on the schematic at the nine corners, from the run of 2026-12-25 (`signoff run signoff/fgamp.toml -j 4 -v --only spec`, 109 s for the spec group, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
 
 | corner | rst V | switch GOhm | Adm dB | Acm dB | CMRR dB | CMRR to outp - outn dB | bandwidth MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 0.780 | 20.14 | 16.60 | -47.72 | 64.33 | 301 | 35.3 |
-| ss_cold | 1.042 | 20.17 | 16.95 | -49.91 | 66.86 | 320 | 39.6 |
-| ss_hot | 0.571 | 20.10 | 16.14 | -46.11 | 62.26 | 296 | 29.8 |
-| ff_cold | 0.900 | 20.19 | 16.50 | -48.03 | 64.54 | 287 | 41.9 |
-| ff_hot | 0.438 | 20.11 | 14.29 | -44.43 | 58.73 | 285 | 36.7 |
-| sf_cold | 0.865 | 20.18 | 16.39 | -49.61 | 66.00 | 299 | 42.8 |
-| sf_hot | 0.397 | 20.11 | 15.72 | -45.82 | 61.54 | 289 | 31.5 |
-| fs_cold | 1.077 | 20.18 | 17.15 | -48.42 | 65.57 | 286 | 38.6 |
-| fs_hot | 0.613 | 20.11 | 13.87 | -44.94 | 58.80 | 281 | 38.4 |
+| tt | 0.780 | 20.14 | 16.61 | -52.30 | 68.91 | 297 | 35.4 |
+| ss_cold | 1.042 | 20.17 | 16.96 | -54.26 | 71.22 | 291 | 39.7 |
+| ss_hot | 0.572 | 20.10 | 16.16 | -50.24 | 66.40 | 287 | 29.9 |
+| ff_cold | 0.901 | 20.18 | 16.51 | -53.25 | 69.75 | 299 | 41.9 |
+| ff_hot | 0.438 | 20.11 | 14.32 | -49.28 | 63.60 | 285 | 36.9 |
+| sf_cold | 0.865 | 20.18 | 16.40 | -54.30 | 70.70 | 303 | 42.8 |
+| sf_hot | 0.398 | 20.11 | 15.73 | -50.27 | 66.00 | 304 | 31.6 |
+| fs_cold | 1.077 | 20.18 | 17.15 | -53.21 | 70.36 | 290 | 38.6 |
+| fs_hot | 0.614 | 20.11 | 13.92 | -49.45 | 63.38 | 281 | 38.8 |
 
 | corner | deviation, reset at 0.625 V | at 0.60 V | at 0.65 V | pair current at 0.35 / 0.8 V uA | VBC at 0.35 / 0.8 V | supply uA |
 |---|---|---|---|---|---|---|
-| tt | 0.74% | 0.80% | 0.68% | 27.93 / 28.21 | 0.940 / 0.265 | 38.17 |
-| ss_cold | 0.84% | 0.89% | 0.78% | 27.97 / 28.23 | 1.014 / 0.342 | 38.06 |
-| ss_hot | 0.83% | 0.89% | 0.77% | 27.98 / 28.23 | 0.909 / 0.237 | 38.20 |
-| ff_cold | 0.68% | 0.76% | 0.64% | 27.84 / 28.19 | 0.956 / 0.280 | 38.17 |
-| ff_hot | 0.74% | 0.87% | 0.64% | 27.85 / 28.21 | 0.850 / 0.175 | 38.38 |
-| sf_cold | 0.98% | 1.05% | 0.92% | 27.97 / 28.28 | 0.946 / 0.271 | 38.12 |
-| sf_hot | 1.00% | 1.12% | 0.92% | 27.97 / 28.28 | 0.840 / 0.167 | 38.27 |
-| fs_cold | 0.54% | 0.59% | 0.61% | 27.85 / 28.15 | 1.024 / 0.350 | 38.11 |
-| fs_hot | 0.55% | 0.61% | 0.61% | 27.85 / 28.15 | 0.919 / 0.245 | 38.41 |
+| tt | 0.78% | 0.80% | 0.76% | 28.11 / 28.22 | 0.939 / 0.264 | 38.69 |
+| ss_cold | 0.87% | 0.89% | 0.85% | 28.14 / 28.24 | 1.014 / 0.341 | 38.58 |
+| ss_hot | 1.14% | 1.16% | 1.11% | 28.22 / 28.32 | 0.908 / 0.235 | 38.80 |
+| ff_cold | 0.49% | 0.52% | 0.46% | 28.01 / 28.14 | 0.956 / 0.279 | 38.61 |
+| ff_hot | 1.27% | 1.32% | 1.23% | 28.22 / 28.35 | 0.849 / 0.172 | 39.05 |
+| sf_cold | 0.93% | 0.95% | 0.90% | 28.14 / 28.26 | 0.946 / 0.271 | 38.60 |
+| sf_hot | 1.13% | 1.18% | 1.10% | 28.20 / 28.32 | 0.840 / 0.165 | 38.82 |
+| fs_cold | 0.47% | 0.49% | 0.44% | 28.02 / 28.13 | 1.024 / 0.349 | 38.59 |
+| fs_hot | 1.99% | 2.02% | 1.97% | 28.44 / 28.56 | 0.918 / 0.243 | 39.37 |
 
-The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 2.02 to 2.09 us, because the reset alone lasts 2 us.
+The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 2.01 to 2.03 us at eight corners, because the reset alone lasts 2 us; fs_hot reads 0.71 us.
 
 | row | limit | worst on the schematic | corner |
 |---|---|---|---|
-| diff_gain | at least 12 dB | 13.87 dB | fs_hot |
-| cmrr | at least 55 dB | 58.73 dB | ff_hot |
-| bandwidth | at least 20 MHz | 29.81 MHz | ss_hot |
-| pair_current | at most 5% | 1.00% | sf_hot |
-| supply_current | at most 40 uA | 38.41 uA | fs_hot |
-| startup_current | at most 5% | 0.46% | sf_cold |
-| supply_current_reset | at most 40 uA | 38.22 uA | fs_hot |
-| pair_current_reset_cm | at most 5% | 1.12% | sf_hot, reset at 0.60 V |
+| diff_gain | at least 12 dB | 13.92 dB | fs_hot |
+| cmrr | at least 55 dB | 63.38 dB | fs_hot |
+| bandwidth | at least 20 MHz | 29.92 MHz | ss_hot |
+| pair_current | at most 5% | 1.99% | fs_hot |
+| supply_current | at most 40 uA | 39.37 uA | fs_hot |
+| startup_current | at most 5% | 1.75% | fs_hot |
+| supply_current_reset | at most 40 uA | 39.22 uA | fs_hot |
+| pair_current_reset_cm | at most 5% | 2.02% | fs_hot, reset at 0.60 V |
 
-The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt. 18 of the 30 are void, each with the pair current more than 10% from nominal in held reset, so the row is not measured (Mismatch below).
+The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt and reads 45.77 dB at mean - 3 sigma (Mismatch below).
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project and rebuilds. The same run caught all four entries of the design point.
 
 | fault | what the patch does | caught by | figure |
 |---|---|---|---|
-| cbc_quarter | Cbc1 and Cbc2 at half their side in designs/fgamp.toml | spec:pair_current | 281% at sf_cold |
+| cbc_quarter | Cbc1 and Cbc2 at half their side in designs/fgamp.toml | spec:pair_current | 279% at sf_cold |
 | half_m1r | M1r's finger netlisted at half width in the fgquad template | spec:pair_current | 45% at ss_cold |
-| swapped_ea_inputs | MA1 on x and MA2 on VREF in the fgamp template | spec:startup_current | 2188% at fs_cold |
-| swapped_ea_inputs | the same patch | spec:pair_current | 2304% at fs_cold |
+| swapped_ea_inputs | MA1 on x and MA2 on VREF in the fgamp template | spec:startup_current | 2193% at ff_cold |
+| swapped_ea_inputs | the same patch | spec:pair_current | 2305% at fs_cold |
 
-One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 with `--jobs 3` took 25 s, run folders build/crosscheck). The held-reset Adm and Acm against a least-squares fit of a 10 kHz sine (a constant, a drift and the sine, over two whole periods after one period of settling) after a real reset, with rstg fallen: the limits are 0.5 dB, and 3.4 degrees of phase, so that a factor of 2 or a sign error in acm fails. cmsweep with the ramp over 400 us against 200 us: the limit is 0.2% of the stated 28 uA for the currents and 0.2 point for the deviation.
+One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 with `--jobs 2`, run folders build/crosscheck). The held-reset Adm and Acm against a least-squares fit of a 10 kHz sine (a constant, a drift and the sine, over two whole periods after one period of settling) after a real reset, with rstg fallen: the limits are 0.5 dB, and 3.4 degrees of phase, so that a factor of 2 or a sign error in acm fails. cmsweep with the ramp over 400 us against 200 us: the limit is 0.2% of the stated 28 uA for the currents and 0.2 point for the deviation.
 
 | corner | Adm held / sine dB | Acm held / sine dB | Acm phase held / sine deg | deviation 200 / 400 us | pair current at 0.35 V, 200 / 400 us uA |
 |---|---|---|---|---|---|
-| tt | 16.604 / 16.603 | -47.723 / -47.726 | -133.58 / -133.74 | 0.741 / 0.690% | 27.926 / 27.912 |
-| ss_cold | 16.953 / 16.952 | -49.909 / -49.912 | -132.73 / -132.88 | 0.837 / 0.788% | 27.971 / 27.958 |
-| ff_hot | 14.295 / 14.294 | -44.433 / -44.441 | -135.91 / -136.07 | 0.737 / 0.676% | 27.846 / 27.829 |
+| tt | 16.610 / 16.610 | -52.297 / -52.300 | -115.91 / -116.08 | 0.779 / 0.742% | 28.112 / 28.102 |
+| ss_cold | 16.958 / 16.958 | -54.264 / -54.266 | -115.39 / -115.55 | 0.872 / 0.835% | 28.143 / 28.133 |
+| ff_hot | 14.321 / 14.321 | -49.282 / -49.287 | -117.68 / -117.86 | 1.267 / 1.223% | 28.220 / 28.208 |
 
-All 21 comparisons hold, the largest differences being 0.008 dB, 0.16 degree, 0.061 point and 0.017 uA. tests/test_crosscheck.py runs the sine check at tt in CI and holds the fit on synthetic runs with a known gain, doubled and sign-flipped.
+All 21 comparisons hold, the largest differences being 0.004 dB, 0.18 degree, 0.044 point and 0.012 uA. tests/test_crosscheck.py runs the sine check at tt in CI and holds the fit on synthetic runs with a known gain, doubled and sign-flipped.
 
 ### Mismatch
 
 The locked table names nominal devices for the CMRR row alone, so every other row must hold with mismatch as well. Six rows of the project's own in signoff/fgamp.toml run the benches over 30 fixed-seed samples at tt with the kit's mismatch models (MC_MM_SWITCH=1, seeds 1 to 30). Under mismatch the pair current is judged against the sample's own current where the ramp passes the reset CM (cmsweep's ipair_flat_pct), because the stated 28 uA is only the nominal devices' current. The witness row reads v(x) - v(vref) at the read (startup's vx_offset_mv), which is A's input offset, and requires its sigma to be at least half the hand figure, so a run with mismatch off or one draw for every sample fails.
 
-Results of signoff on the schematic (`signoff run signoff/fgamp.toml -j 4 -v --only spec`, 2026-12-25). The first design meets none of the rows that bind its currents:
+Results of signoff on the schematic over the 30 samples, before and after the change of the reset path and the IB mirror (both `signoff run signoff/fgamp.toml -j 4 -v --only spec`, 2026-12-25):
 
-| row | limit | statistic | figure | status |
-|---|---|---|---|---|
-| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24; 15 of 30 over 40 uA) | missed |
-| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | missed |
-| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | not measured |
-| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | not measured |
-| pair_current_flat_mc | at most 5% | every sample | 49.4% at sample 30; the other 29 read 0.46 to 1.13% | missed |
-| mismatch_witness | at least 6.7 mV | sigma | 11.54 mV | met |
+| row | limit | statistic | first design | now | status now |
+|---|---|---|---|---|---|
+| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24) | 53.83 uA (mean 39.95, sigma 4.63) | missed |
+| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | 53.66 uA (mean 39.80, sigma 4.62) | missed |
+| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | 15.64 dB | met |
+| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | 26.19 MHz | met |
+| pair_current_flat_mc | at most 5% | every sample | 49.4% (seed 30) | 0.27% (seed 7) | met |
+| mismatch_witness | at least 6.7 mV | sigma | 11.54 mV | 12.28 mV | met |
+| cmrr_mismatch (stretch) | at least 45 dB | mean - 3 sigma | not measured | 45.77 dB | met |
 
-`make mc` (asaku/mc.py) runs the same decks over more samples, 200 by default, and writes a table of every sample (build/mc/samples.csv) and a histogram of each row's figure (build/mc/ROW.png). Like signoff, it counts a void sample against its row, and it fails when two samples print the same witness. The run of 2026-12-25 (7 min 27 s with three ngspice runs at once) gave:
+Five of the first design's 30 samples locked up in reset (seeds 11, 13, 23, 29 and 30, with A's offsets of 8.5 to 16.0 mV): the offset asked for x above VREF by more than x could reach with RRST across RX, VBC and the gates fell and the pair was off. None does now; the least pair current at the end of reset is 23.4 uA. smallsig voided samples whose held-reset pair current lay more than 10% from the stated nominal, which under mismatch is only the nominal devices' current, so the bench now voids against its own reset state instead.
 
-| row | statistic | figure | mean | sigma | worst sample | void samples |
-|---|---|---|---|---|---|---|
-| supply_current_mc | mean + 3 sigma | 54.81 uA | 38.39 uA | 5.47 uA | 56.63 uA (seed 2) | 0 |
-| supply_current_reset_mc | mean + 3 sigma | 145.1 uA | 43.44 uA | 33.88 uA | 143.6 uA (seed 114) | 0 |
-| diff_gain_mc | mean - 3 sigma | 16.02 dB | 16.59 dB | 0.19 dB | 16.21 dB (seed 75) | 108 |
-| bandwidth_mc | mean - 3 sigma | 31.27 MHz | 35.26 MHz | 1.33 MHz | 32.51 MHz (seed 190) | 108 |
-| pair_current_flat_mc | every sample | 96.0% | 9.58% | 26.95% | 96.0% (seed 190) | 0 |
-| mismatch_witness | sigma | 13.46 mV | 0.51 mV | 13.46 mV | | 0 |
-| cmrr_mismatch (stretch) | mean - 3 sigma | 39.43 dB | 59.06 dB | 6.54 dB | 42.46 dB (seed 158) | 108 |
-
-50 of the 200 samples lock up in reset (pair current under a fifth of nominal at the end of reset), five of them among signoff's 30. Over the samples that are not void, gain and bandwidth would hold with room; the rows fail on the void samples.
-
-The smallsig samples are void because their pair current in held reset lies more than 10% from nominal. In reset an offset Vos of A sets x at VREF + Vos and drives Vos/R from x into the VREF diode, through RX and RRST. IB mirrors that diode with a gain of two, so the replicas lose 3 Vos/R and the pair 3N Vos/R. `make offset` (asaku/offset.py) injects 1 mV of offset at MA1's gate with nominal devices at tt:
+An offset Vos of A sets x at VREF + Vos and drives Vos / RX from x into the VREF diode. VREF sets no current but its own, so the replicas lose Vos / RX and the pair N Vos / RX, in both phases. `make offset` (asaku/offset.py) injects 1 mV of offset at MA1's gate with nominal devices at tt:
 
 | phase | pair current uA/mV | by hand | supply current uA/mV | by hand |
 |---|---|---|---|---|
-| reset | -2.44 | -3.59 | -2.75 | -4.04 |
-| after release | -0.257 | -0.242 | -0.290 | -0.272 |
+| reset | -0.095 | -0.081 | -0.106 | -0.091 |
+| after release | -0.095 | -0.081 | -0.106 | -0.091 |
 
-The hand figures use RX (99.4 kOhm) after release and RX in parallel with RRST (6.68 kOhm) in reset, without the transmission gate's on-resistance, for which the project has no hand figure. The measured reset slope puts x at about 9.8 kOhm, so the gate is about 3.8 kOhm, and both reset slopes stand as listed misses (asaku:offset:reset_pair and reset_supply).
+The plan's limit is 0.15 uA per mV of pair current in each phase, held by tests/test_offset.py. In the first design the same bench read -2.44 uA per mV in reset and -0.257 after release, because IB mirrored the VREF diode with a gain of two and RRST (6.7 kOhm) stood across RX in reset.
 
-`make mismatch` (asaku/mismatch.py) predicts each sigma by hand from the kit's Pelgrom constants (read from its model files: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt, each finger drawn on its own) and the gm/ID of the device tables, and holds it within 30% against 30 samples of the start-up bench at tt (the same seeds as signoff's). A's offset comes from its pfet pair and its nfet mirror referred by gm3/gm1, the replica ratio from the mean VT of the two replica fingers against the sixteen pair fingers, the IB chain from MIB against MREF, and the ibias mirror from MB2 against MB1. The run of 2026-12-25 (14 s with three ngspice runs at once):
+`make mismatch` (asaku/mismatch.py) predicts each sigma by hand from the kit's Pelgrom constants (read from its model files: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt, each finger drawn on its own) and the gm/ID of the device tables, and holds it within 30% against 30 samples of the start-up bench at tt (the same seeds as signoff's). A's offset comes from its pfet pair and its nfet mirror referred by gm3/gm1, the replica ratio from the mean VT of the two replica fingers against the sixteen pair fingers, the IB mirror from MIB against MIBD, and the IB reference branch from MB7 against MB1. Where the tables hold no device of that size, gm/ID is read at the same inversion level (I L / W) from a characterised device of the same type. The run of 2026-12-25 (14 s with three ngspice runs at once):
 
 | figure | sigma by hand | sigma of the samples | hand / samples |
 |---|---|---|---|
-| A's input offset | 13.5 mV | 11.5 mV | 1.17 |
-| pair over N times replica | 9.29% | 9.62% | 0.97 |
-| IB over twice the VREF diode | 12.8% | 10.5% | 1.22 |
-| VREF sink over its share of ibias | 4.21% | 3.82% | 1.10 |
-| pair current after release | 5.63 uA | 5.69 uA | 0.99 |
-| supply current after release | 6.20 uA | 6.23 uA | 1.00 |
-| pair current at the end of reset | 48.6 uA | 32.6 uA | 1.49, a listed miss |
-| supply current at the end of reset | 54.7 uA | 36.4 uA | 1.50, a listed miss |
+| A's input offset | 13.5 mV | 12.3 mV | 1.10 |
+| pair over N times replica | 9.29% | 9.47% | 0.98 |
+| IB over its reference times the finger ratio | 3.87% | 3.24% | 1.19 |
+| IB reference over its share of ibias | 6.43% | 6.80% | 0.95 |
+| pair current after release | 3.52 uA | 4.34 uA | 0.81 |
+| supply current after release | 3.74 uA | 4.62 uA | 0.81 |
+| pair current at the end of reset | 3.52 uA | 4.34 uA | 0.81 |
+| supply current at the end of reset | 3.74 uA | 4.62 uA | 0.81 |
 
-By source, after release the pair current's sigma is 3.59 uA from the IB chain, 3.26 uA from A's offset, 2.60 uA from the replica ratio and 1.18 uA from the ibias mirror. In reset A's offset alone gives 48 uA. The hand reset figures are linear in the offset and leave out the transmission gate (a factor of about 1.47), and in the five samples that lock up (seeds 11, 13, 23, 29 and 30, with A's offsets of 8.5 to 16.0 mV) the pair current falls to 3.5 uA or less during reset and goes no lower, so the samples' sigma falls short of the hand one. The sample that fails the flatness row (seed 30) is the one with the largest offset, 16.0 mV.
+By source, the pair current's sigma is 2.60 uA from the replica ratio, 1.80 uA from the IB reference branch, 1.09 uA from A's offset and 1.08 uA from the IB mirror, in both phases. The supply rows need a sigma of about 0.34 uA at the 38.7 uA nominal (3 sigma plus the guard of two estimator spreads), so the replica ratio alone rules them out: the quad, the nominal point and the IB reference branch must change together, which is the next attempt (signoff/pending).
+
+`make mc` (asaku/mc.py) runs the same decks over more samples, 200 by default, and writes a table of every sample (build/mc/samples.csv) and a histogram of each row's figure (build/mc/ROW.png). Like signoff, it counts a void sample against its row, and it fails when two samples print the same witness. The runs of 2026-12-25 (about 7.5 min each with three ngspice runs at once) gave:
+
+| row | statistic | first design | now: figure | mean | sigma | worst sample |
+|---|---|---|---|---|---|---|
+| supply_current_mc | mean + 3 sigma | 54.81 uA | 50.17 uA | 39.02 uA | 3.72 uA | 51.72 uA (seed 10) |
+| supply_current_reset_mc | mean + 3 sigma | 145.1 uA | 49.99 uA | 38.86 uA | 3.71 uA | 51.54 uA (seed 10) |
+| diff_gain_mc | mean - 3 sigma | 108 of 200 void | 15.69 dB | 16.60 dB | 0.31 dB | 15.72 dB (seed 105) |
+| bandwidth_mc | mean - 3 sigma | 108 of 200 void | 27.11 MHz | 35.67 MHz | 2.85 MHz | 29.40 MHz (seed 105) |
+| pair_current_flat_mc | every sample | 96.0% (seed 190) | 0.28% | 0.23% | 0.02% | 0.28% (seed 54) |
+| mismatch_witness | sigma | 13.46 mV | 12.87 mV | -0.18 mV | 12.87 mV | |
+| cmrr_mismatch (stretch) | mean - 3 sigma | 108 of 200 void | 40.07 dB | 61.99 dB | 7.31 dB | 42.96 dB (seed 85) |
+
+The first design locked up in 50 of 200 samples (pair current under a fifth of nominal at the end of reset); none does now. cmrr_mismatch reads 45.77 dB over signoff's 30 samples and 40.07 dB over 200, so the stretch row holds on the first 30 seeds by the estimator's spread only.
 
 ### Schematic and symbol
 
