@@ -1,11 +1,12 @@
 """Benches of the whole fgamp netlist: start-up, loop gain in both phases and the VBC range."""
 
+import dataclasses
 import math
 from pathlib import Path
 
 
 from . import design as design_module
-from . import benches, netlist, spice
+from . import benches, kit, netlist, spice
 
 CLOAD = 100e-15
 VCM_RESET = 0.625
@@ -27,7 +28,7 @@ BRANCHES = {
 # nodes whose reset-state values start the loop benches' operating points
 NODES = ["xdut.vbc", "xdut.x", "xdut.vref", "xdut.vbp", "outp", "outn", "xdut.cm", "xdut.xquad.fg1",
          "xdut.xquad.fg2", "xdut.a1", "xdut.a2", "xdut.tail", "xdut.cz", "xdut.cz2", "xdut.rstgb", "ibias",
-         "xdut.bg", "xdut.bs1", "xdut.bs2", "xdut.bs3", "xdut.bs4", "xdut.vib"]
+         "xdut.bg", "xdut.bs1", "xdut.bs2", "xdut.bs3", "xdut.bs4", "xdut.vib", "xdut.vibf"]
 STARTUP_FIGURES = ["ipair_ua", "ipair_reset_ua", "ipair_dev_pct", "idd_ua", "idd_reset_ua", "vbc_v",
                    "vbc_reset_v", "fg_reset_mv", "settle_us", "reset_needed_us",
                    *(f"{group}_ua" for group in BRANCHES)]
@@ -139,6 +140,8 @@ MODES = ["reset", "hold"]
 RSTG_MODE = "hold_rstg"
 RSTG_CORNER = "ss_cold"
 RSTG_LEAST_DROP = 3.0
+# ngspice leaves out res_xhigh_po's body tc, so these loop runs scale every such resistor's length by it
+TEMPCO = "_tc"
 
 
 def loop_nodes(nodes):
@@ -259,6 +262,20 @@ def run_loop(point, corner, folder, nodes, mode):
     figures["crossings"], figures["start_phase_deg"] = loop_from_file(folder / mode / "loop.txt")
     figures["void"] = void_reasons(point, figures, mode)
     return figures
+
+
+def tempco_point(point, corner):
+    """The design point with every res_xhigh_po length scaled by the kit's body tc at the corner."""
+    factor = kit.xhigh_tc_factor(corner)
+    devices = {name: (dataclasses.replace(device, l=device.l * factor) if device.type.startswith("res_xhigh_po")
+                      else device) for name, device in point.devices.items()}
+    return dataclasses.replace(point, devices=devices)
+
+
+def loop_point(point, by_name, label):
+    """(design point, corner) of a loop run; a label ending in TEMPCO takes the tc-scaled point."""
+    corner = by_name[label.removesuffix(TEMPCO)]
+    return (tempco_point(point, corner) if label.endswith(TEMPCO) else point), corner
 
 
 def void_reasons(point, figures, mode):
@@ -420,8 +437,9 @@ def run_all(point, out, jobs, loop_corners=LOOP_CORNERS):
                          jobs, "startup", error=BlockError)
     by_name = {corner.name: corner for corner in corners}
     pairs = [(name, mode) for name in loop_corners for mode in MODES] + [(RSTG_CORNER, RSTG_MODE)]
-    loops = spice.each(lambda pair: run_loop(point, by_name[pair[0]], out / "loop" / pair[0],
-                                             startup[pair[0]]["nodes"], pair[1]),
+    pairs += [(name + TEMPCO, mode) for name in loop_corners for mode in MODES]
+    loops = spice.each(lambda pair: run_loop(*loop_point(point, by_name, pair[0]), out / "loop" / pair[0],
+                                             startup[pair[0].removesuffix(TEMPCO)]["nodes"], pair[1]),
                        pairs, jobs, "bench_loopgain", key=lambda pair: pair, error=BlockError)
     ranges = spice.each(lambda case: run_range(point, by_name[case[0]], out / "range" / case[0], case[1], case[2]),
                         RANGE_CASES, jobs, "bench_range", key=lambda case: case[0], error=BlockError)

@@ -230,6 +230,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default="build/spice/fgamp.spice")
     parser.add_argument("--point", default=f"build/spice/{benches.POINT}")
     parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--corner", default=CORNER, help="the rows bind at tt; other corners show lock-ups")
     parser.add_argument("--jobs", type=spice.jobs, default=2)
     parser.add_argument("--out", default="build/mc")
     args = parser.parse_args(argv)
@@ -241,7 +242,7 @@ def main(argv=None):
             if not Path(path).is_file():
                 raise McError(f"{path}: no such file (make build writes it)")
         rows = read_rows(args.config)
-        corner = spice.corner(CORNER)
+        corner = spice.corner(args.corner)
         nominal = crosscheck.nominal_ua(args.point)
         found = run_all(rows, corner, args.netlist, args.point, out, args.samples, args.jobs)
     except spice.SpiceError as error:
@@ -256,7 +257,7 @@ def main(argv=None):
         plot(out / f"{each.name}.png", verdict, samples)
     write_samples(out / "samples.csv", rows, found)
     locked = lockups(found, nominal)
-    print(f"Mismatch rows over {args.samples} samples at {CORNER} (runs {out}/BENCH/sample_SEED, "
+    print(f"Mismatch rows over {args.samples} samples at {corner.name} (runs {out}/BENCH/sample_SEED, "
           f"table {out}/samples.csv, histograms {out}/ROW.png)\n")
     print(table(verdicts))
     print(f"{len(locked)} of {args.samples} samples lock up in reset (pair current under {LOCKED:.0%} of "

@@ -16,7 +16,7 @@ FGAMP_TYPES = {
     "CC2": CAP, "MCN": NFET, "MCP": PFET, "MIN": NFET, "MIP": "pfet_01v8",
     "MA1": PFET, "MA2": PFET, "MA3": NFET, "MA4": NFET, "MA5": PFET, "MA6": NFET, "MA7": PFET, "CC": CAP, "RZ": RES,
     "MB1": NFET, "MB2": NFET, "MB3": NFET, "MB4": NFET, "MB5": NFET, "MB6": NFET, "MB7": NFET, "MB8": NFET, "RB": RES,
-    "MREF": PFET, "MIBD": PFET, "MIB": PFET, "MBP": PFET,
+    "MREF": PFET, "MIBD": PFET, "MIB": PFET, "RIB": RES, "MBP": PFET,
 }
 FGAMP_DEVICES = [*design_module.QUAD_DEVICES, *FGAMP_TYPES]
 CELL_DEVICES = {"fgquad": design_module.QUAD_DEVICES, "fgamp": FGAMP_DEVICES}

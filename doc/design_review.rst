@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, and the mismatch findings M1 to M6 of the third, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, and the findings B1 to B7 of the review of the changed reset path and bias, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At 37.9 uA nominal the supply row leaves a sigma of 0.69 uA, while the replica ratio, the IB chain, the ibias mirror and A's offset each exceed it. A conductance at x keeps the reset slope near 1 uA per mV, and a VREF diode that copies M3d cannot also be the reference that IB mirrors.
      - critical
      - The redesign for mismatch: the reset loop gain lowered away from x, RX returned into a node that does not set IB, VREF from a small copy of M3d, IB from its own long mirror, and the nominal point lowered.
-     - Built in part. RX returns into the VREF diode, which sets no other current; IB comes from its own pfet mirror (MIBD and MIB, 3/3.3) fed by the ibias mirror; CC2 lowers the reset loop gain inside A. ``make offset`` reads 0.095 uA per mV of pair current in both phases, within the plan's 0.15 (tests/test_offset.py). MIB keeps its VDS above VDSAT down to 0.41 V at fs 125 C, where the pair current reads 1.99% high. The nominal point has not moved: supply_current_mc reads 53.83 uA at mean + 3 sigma, and by hand the pair's sigma is 2.60 uA from the replica ratio, 1.80 from the IB reference branch, 1.09 from A's offset and 1.08 from the IB mirror, so the quad and the nominal point come next (``fgamp:spec:supply_current_mc/schematic``).
+     - Built in part. RX returns into the VREF diode, which sets no other current; IB comes from its own pfet mirror (MIBD and MIB, 3/3.3) fed by the ibias mirror; CC2 lowers the reset loop gain inside A. ``make offset`` reads 0.095 uA per mV of pair current in both phases, within the plan's 0.15 (tests/test_offset.py). MIB keeps its VDS 0.166 V above VDSAT at fs 125 C, where VREF is highest and the pair current reads 1.99% high. The nominal point has not moved: supply_current_mc reads 50.40 uA at mean + 3 sigma, and by hand the pair's sigma is 2.60 uA from the replica ratio, 1.80 from the IB reference branch, 1.09 from A's offset and 1.08 from the IB mirror, so the quad and the nominal point come next (``fgamp:spec:supply_current_mc/schematic``).
    * - M5 Proof that a mismatch run had mismatch
      - A per-sample seed after the header's own seed line gives 30 copies of one draw, and with mismatch off the design passes every row.
      - major
@@ -97,6 +97,41 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - minor
      - The sizer sizes to a guard of two estimator spreads, and the hand sigma is held within 30% of the run.
      - The 30% comparison runs in ``make check``; the guard comes with the sizer.
+   * - B1 Lock-up in reset at the cold corners under mismatch
+     - At ss -40 C 7 of 30 mismatch samples and at sf -40 C 4 of 30 did not settle in reset (x 1.24 to 1.33 V, x - VREF 177 to 203 mV, pair 5.9 to 13.7 uA), and three stayed stuck after release. IB came on abruptly 0.25 to 0.35 us into reset and x overshot. Once the current through RX passed the 1.75 uA that MB4 sinks, MREF turned off and VREF followed x up, past the 0.88 V where A's tail has no headroom left.
+     - critical
+     - RIB (res_xhigh_po 70 um, 0.52 MOhm at tt) in series with MIB's gates slows IB's turn-on. The reviewer's runs with 0.5 MOhm gave 0 of 30 at ss and sf -40 C, with the resistor tempco too.
+     - ``python3 -m asaku.mc --corner ss_cold --samples 30`` and ``--corner sf_cold`` print no lock-up (README, Mismatch); signoff's 30 samples at tt have none either. The reset needs at most 1.37 us (ss 125 C) against the 2 us reset.
+   * - B2 The supply under mismatch
+     - At tt the supply reads 39.80 +/- 4.62 uA over 30 samples, 53.7 uA at mean + 3 sigma, with 11 of 30 over 40 uA. The spread comes from the one-finger replicas (9.4%) and the two-finger 0.5 uA IB reference branch (6.8%).
+     - critical
+     - The quad, the nominal point and the IB reference branch change together (M2).
+     - Not met. supply_current_mc and supply_current_reset_mc stay pending with 50.40 and 50.22 uA at mean + 3 sigma.
+   * - B3 Phase margin at ss -40 C with the resistor tempco
+     - ngspice runs res_xhigh_po at its 25 C value. With the kit's tc restored by hand and assumed junction areas, the loop at ss -40 C read 47 degrees nominal and 16 of 30 samples under 60 degrees, down to 25.6. A's gain flattens near 0 dB above RZ's zero, and RZ is 18% higher at -40 C than ngspice has it.
+     - major
+     - RZ from 14 to 9.5 um. The reviewer's runs at 9.8 um gave at least 79.5 degrees at the nine corners and 58.9 degrees at least over 30 samples at ss -40 C.
+     - ``make block`` runs the loop bench a second time at ss -40 C and ff 125 C with every res_xhigh_po length scaled by the kit's body tc, and fails under 60 degrees: 114.1 and 82.7 degrees at ss -40 C, 79.4 and 77.4 at ff 125 C (reset, then after release); at nine corners the least is 77.1 degrees (sf 125 C, after release). The samples are not run by the project's benches (``asaku:case:loop_margin_mismatch``).
+   * - B4 The resistor tempco in ngspice
+     - RX reads 114.2 kOhm at both ss corners in ngspice, where the kit's card gives 134.9 kOhm at -40 C and 87.4 kOhm at 125 C. Every -40 C stability figure is optimistic.
+     - major
+     - The loop bench scales the lengths by the body tc (B3). The offset slope with the tc, -0.139 uA per mV at ff 125 C by the reviewer, stays inside 0.15.
+     - ``make block`` (B3); the kit's item stays as ``asaku:kit:res_xhigh_tc``.
+   * - B5 CC2's floating plate and a second reset
+     - While rstg is low, cz2 floats and drifts by 12 to 16 mV per ms at 125 C with assumed junction areas. After about 0.49 V of drift, raising rst and rstg again pulled VBC to 0.07 to 0.27 V and locked the loop at tt and the -40 C corners. Every operation starts with a reset, so a long hold before the next one is the case.
+     - major
+     - Open. Switching three of four units of A's tail off in reset, which leaves no node floating, was tried: it raised the supply in reset to 39.46 uA at fs 125 C, settled in 2.15 us and voided the loop bench's held point at ff 125 C.
+     - ``asaku:case:reset_reentry``.
+   * - B6 MIB's headroom
+     - The plan gave MIB's least VDS as about 0.41 V. It is 0.366 V at fs 125 C, where VREF is highest, 0.166 V above VDSAT.
+     - minor
+     - The figure in the README is corrected.
+     - The pair current reads 1.99% high at fs 125 C at worst (signoff, pair_current).
+   * - B7 The held reset with rstg low
+     - With rst high and rstg low the reset loop runs without CC2 and has 47.9 degrees at ff 125 C.
+     - minor
+     - None needed. The held-reset benches hold rst at the weak-on level where S1 is 20 GOhm, where the loop is the one after release (77.7 degrees at ff 125 C), and no bench holds rst high with rstg low.
+     - The loop bench after release, and the transient check of smallsig within 0.01 dB (README, Benches).
 
 fgquad is drawn and signed off on its own. fgamp exists as a netlist, is judged on the schematic by signoff's benches at nine corners and over 30 mismatch samples, and is simulated by ``make block`` (start-up at nine corners, loop gain at ss -40 C and ff 125 C in both phases, VBC range at three corners). Its layout and the rows on the extracted block come in later steps, and each covering test of those stays on the pending list under the key named above until its step lands.
 

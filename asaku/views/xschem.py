@@ -48,7 +48,7 @@ GROUPS = {
         ("Block I loads and CM sense", [("M3", "outn cm vdd vdd"), ("M3d", "outn outn vdd vdd"),
                                         ("M4", "outp cm vdd vdd"), ("M4d", "outp outp vdd vdd"),
                                         ("RCM1", "outn cm vss"), ("RCM2", "outp cm vss")]),
-        ("Replica node and RX", [("MIB", "x vib vdd vdd"), ("RX", "x vref vss")]),
+        ("Replica node and RX", [("MIB", "x vibf vdd vdd"), ("RIB", "vib vibf vss"), ("RX", "x vref vss")]),
         ("Error amplifier A", [("MA5", "tail vbp vdd vdd"), ("MA1", "a1 vref tail tail"),
                                ("MA2", "a2 x tail tail"), ("MA3", "a1 a1 vss vss"), ("MA4", "a2 a1 vss vss"),
                                ("MA6", "vbc a2 vss vss"), ("MA7", "vbc vbp vdd vdd"), ("CC", "a2 cz"),

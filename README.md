@@ -62,7 +62,7 @@ The design point is designs/fgamp.toml. The quad's devices are listed under fgqu
 | MA5 | pfet_01v8_lvt | 0.5 / 1 | 2 | A's tail, 0.48 uA at tt |
 | MA6 | nfet_01v8_lvt | 1 / 1 | 8 | A's second stage |
 | MA7 | pfet_01v8_lvt | 0.5 / 1 | 7 | its load, 1.87 uA at tt |
-| CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 10 x 10, 14 long | | Miller compensation, about 206 fF and 100 kOhm |
+| CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 10 x 10, 9.5 long | | Miller compensation, about 206 fF and 70 kOhm |
 | CC2 | cap_mim_m3_1 | 20 x 20 | | joins CC in reset, about 824 fF |
 | MCN, MCP | nfet_01v8_lvt, pfet_01v8_lvt | 1 / 0.35 | 1 each | transmission gate of CC2 |
 | MIN | nfet_01v8_lvt | 0.42 / 0.35 | 1 | inverter of rstg |
@@ -73,13 +73,16 @@ The design point is designs/fgamp.toml. The quad's devices are listed under fgqu
 | MREF | pfet_01v8_lvt | 0.8 / 0.7 | 1 | VREF diode, 1.75 uA |
 | MIBD | pfet_01v8_lvt | 3 / 3.3 | 1 | IB reference diode, 0.5 uA |
 | MIB | pfet_01v8_lvt | 3 / 3.3 | 7 | IB source, 3.5 uA |
+| RIB | res_xhigh_po_0p35 | 70 long | | in series with MIB's gates, 0.52 MOhm at tt |
 | MBP | pfet_01v8_lvt | 0.5 / 1 | 1 | bias diode of MA5 and MA7 |
 
 Four choices came from the loop and start-up benches while the block was sized.
 
 - MA5 and MA7 take their gate from vbp, not from VREF. The current that the replica error sends through RX moves VREF, and with MA7 on VREF that movement reached vbc directly, against the path through CC. It acted as a right-half-plane zero near 3 MHz, and the loop bench of that sizing read 37 to 48 degrees of phase margin in reset.
-- IB comes from its own long pfet mirror (MIBD and MIB, 3 / 3.3) and not from VREF's gate. The first design put MIB on VREF, which turned every current through RX into twice that change of IB, so the pair moved by 3N Vos / R for an offset Vos of A, and its 0.8 / 0.7 fingers gave 12.8% of IB error under mismatch by hand. MIB keeps its VDS above VDSAT down to 0.41 V at fs 125 C, where the pair current reads at most 1.99% high. The same change took away a division of the front end by about 1 + gm_ib / G_ref, so the loop gain after release about doubled, and CC went from 7 x 7 to 10 x 10 um.
+- IB comes from its own long pfet mirror (MIBD and MIB, 3 / 3.3) and not from VREF's gate. The first design put MIB on VREF, which turned every current through RX into twice that change of IB, so the pair moved by 3N Vos / R for an offset Vos of A, and its 0.8 / 0.7 fingers gave 12.8% of IB error under mismatch by hand. MIB's VDS falls to 0.37 V at fs 125 C, where VREF is highest, which leaves 0.17 V above its VDSAT, and the pair current reads at most 1.99% high there. The same change took away a division of the front end by about 1 + gm_ib / G_ref, so the loop gain after release about doubled, and CC went from 7 x 7 to 10 x 10 um.
 - CC2 in A's Miller path lowers the reset loop gain in place of the first design's RRST across RX. A resistor at x raised A's offset current by RX over its own value (2.44 uA per mV of pair current in reset, and a quarter of the mismatch samples locked up), while a capacitor in A draws nothing from x.
+- RIB in series with MIB's gates slows IB's turn-on. Without it IB came on within 0.1 us, x overshot, the current through RX outgrew the 1.75 uA that the VREF diode's sink draws, and VREF followed x up out of A's input range. That locked 7 of 30 mismatch samples in reset at ss -40 C and 4 of 30 at sf -40 C. The reset now needs up to 1.37 us.
+- RZ went from 14 to 9.5 um. ngspice runs res_xhigh_po at its 25 C value, and with the kit's tempco put back by hand the loop at ss -40 C had 47 degrees with the longer RZ.
 - MIP is standard Vt, because the lvt pfet of the first design leaked 0.84 uA at fs 125 C while rstg is high, which put the supply in reset at 40.06 uA there.
 - MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. An offset injected at A's input moves the pair current by 0.095 uA per mV in both phases (Mismatch below).
 
@@ -93,17 +96,15 @@ Start-up: supply ramp over 100 ns with rst and rstg high, inputs at 0.625 V, rel
 
 | corner | pair current uA | deviation from 28 uA | VBC V | supply uA | supply in reset uA | reset needed us | settling us |
 |---|---|---|---|---|---|---|---|
-| tt | 28.15 | 0.55% | 0.527 | 38.53 | 38.53 | 0.71 | 2.02 |
-| ss_cold | 28.18 | 0.66% | 0.603 | 38.41 | 38.41 | 1.08 | 2.02 |
-| ss_hot | 28.26 | 0.91% | 0.497 | 38.66 | 38.66 | 0.82 | 2.03 |
-| ff_cold | 28.06 | 0.23% | 0.542 | 38.43 | 38.43 | 0.63 | 2.02 |
-| ff_hot | 28.27 | 0.98% | 0.435 | 38.88 | 38.89 | 0.68 | 2.02 |
-| sf_cold | 28.19 | 0.69% | 0.534 | 38.42 | 38.42 | 0.77 | 2.02 |
-| sf_hot | 28.24 | 0.87% | 0.427 | 38.66 | 38.66 | 0.78 | 2.03 |
-| fs_cold | 28.07 | 0.24% | 0.611 | 38.43 | 38.42 | 1.28 | 2.01 |
-| fs_hot | 28.49 | 1.75% | 0.505 | 39.22 | 39.22 | 0.71 | 0.71 |
-
-At fs_hot the pair current in reset is already within 1% of its final value, so the settling time there is the reset the block needed.
+| tt | 28.15 | 0.55% | 0.527 | 38.53 | 38.52 | 1.21 | 2.02 |
+| ss_cold | 28.18 | 0.66% | 0.603 | 38.41 | 38.41 | 1.05 | 2.02 |
+| ss_hot | 28.26 | 0.91% | 0.497 | 38.66 | 38.64 | 1.37 | 2.00 |
+| ff_cold | 28.06 | 0.23% | 0.542 | 38.43 | 38.43 | 1.08 | 2.02 |
+| ff_hot | 28.27 | 0.98% | 0.435 | 38.89 | 38.88 | 1.15 | 2.01 |
+| sf_cold | 28.19 | 0.69% | 0.534 | 38.42 | 38.42 | 1.15 | 2.02 |
+| sf_hot | 28.24 | 0.87% | 0.427 | 38.66 | 38.65 | 1.26 | 2.04 |
+| fs_cold | 28.07 | 0.24% | 0.612 | 38.43 | 38.42 | 1.25 | 2.01 |
+| fs_hot | 28.49 | 1.75% | 0.505 | 39.22 | 39.21 | 1.26 | 2.00 |
 
 Supply current by branch at tt, read at 5 us. The bench sums each branch's drain currents and fails when the sum misses the measured total by more than 1%.
 
@@ -125,24 +126,28 @@ Loop gain, with the loop opened at vbc between A's output and the quad by a seri
 
 | corner | phase | rst V | crossover MHz | phase margin | T at 10 kHz |
 |---|---|---|---|---|---|
-| ss_cold | reset | 1.400 | 16.61 | 90.3 deg | 444 |
-| ss_cold | after release | 1.041 | 15.11 | 81.5 deg | 717 |
-| ff_hot | reset | 1.400 | 3.34 | 100.7 deg | 258 |
-| ff_hot | after release | 0.439 | 4.65 | 84.8 deg | 404 |
+| ss_cold | reset | 1.400 | 3.21 | 114.3 deg | 444 |
+| ss_cold | after release | 1.041 | 9.00 | 85.2 deg | 717 |
+| ff_hot | reset | 1.400 | 2.55 | 85.5 deg | 258 |
+| ff_hot | after release | 0.439 | 4.45 | 77.7 deg | 405 |
+| ss_cold, resistor tempco | reset | 1.400 | 10.87 | 114.1 deg | 512 |
+| ss_cold, resistor tempco | after release | 1.041 | 12.93 | 82.7 deg | 825 |
+| ff_hot, resistor tempco | reset | 1.400 | 1.99 | 79.4 deg | 210 |
+| ff_hot, resistor tempco | after release | 0.439 | 3.62 | 77.4 deg | 329 |
 
-The same bench at all nine corners (`python3 -m asaku.block --loop-corners all`, run once outside CI, run folders build/block_all) has its least margins in reset at ss_cold (90.3 degrees) and after release at ss_cold (81.5 degrees). T at 10 kHz after release runs from 404 (ff_hot) to 717 (ss_cold).
+ngspice runs res_xhigh_po at its 25 C value (asaku:kit:res_xhigh_tc), so the bench runs a second time with every such resistor's length scaled by the kit's body tempco at the corner (1.16 to 1.18 at -40 C and 0.77 to 0.80 at 125 C). The same bench at all nine corners (`python3 -m asaku.block --loop-corners all`, run once outside CI, run folders build/block_all) has its least margins at ff_hot, 85.5 degrees in reset and 77.7 after release, and with the tempco 79.4 degrees in reset (ff_hot and fs_hot) and 77.1 after release (sf_hot). T at 10 kHz after release runs from 405 (ff_hot) to 717 (ss_cold).
 
-The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. It read 7.98 MHz against 7.40 MHz by hand on its last run, and the test allows 25%. The same bench at ss -40 C with rstg high reads T at 10 kHz of 164 against 717 with rstg low, so the port switches CC2 in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 3 to 100 GOhm after release. A test starts the rst sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
+The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. It read 6.64 MHz against 7.40 MHz by hand on its last run, and the test allows 25%. The same bench at ss -40 C with rstg high reads T at 10 kHz of 164 against 717 with rstg low, so the port switches CC2 in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 3 to 100 GOhm after release. A test starts the rst sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
 
 VBC range: a reset with the inputs at one end of the reset tolerance, then the input common mode moved over 100 ns at 2.5 us to the far end of the CM range and read at 7 us.
 
 | corner | reset at | read at | VBC at reset | VBC at read | pair current | deviation from 28 uA |
 |---|---|---|---|---|---|---|
-| sf_hot | 0.60 V | 0.80 V | 0.427 V | 0.127 V | 28.30 uA | 1.09% |
+| sf_hot | 0.60 V | 0.80 V | 0.427 V | 0.128 V | 28.30 uA | 1.09% |
 | ff_hot | 0.60 V | 0.80 V | 0.435 V | 0.135 V | 28.34 uA | 1.23% |
 | fs_cold | 0.65 V | 0.35 V | 0.611 V | 1.061 V | 27.99 uA | 0.04% |
 
-tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights. It read 0.127 V against 0.125 V by hand on its last run, and the test allows 10 mV.
+tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights. It read 0.128 V against 0.125 V by hand on its last run, and the test allows 10 mV.
 
 `make block` fails on a phase margin under 60 degrees, a range deviation over 5%, a start-up deviation over 5%, a supply current over 40 uA in either phase, or a reset that settles less than 0.2 us before release, unless the item stands in signoff/pending as asaku:block:CHECK:CORNER. None is listed. These are not sign-off figures. The locked rows are judged by signoff with the benches below.
 
@@ -157,27 +162,27 @@ One deck per bench under benches/, each a plain ngspice deck that includes only 
 | startup.sp | supply ramp over 100 ns with rst and rstg high, release at 2 us, read at 5 us | ipair_dev_pct, idd_ua, idd_reset_ua, vbc_v, settle_us, reset_needed_us |
 | sine.sp | the one-time transient check: a real reset, then a 10 kHz sine on the inputs, differential or common mode | sine.dat over two whole periods, fitted by asaku/crosscheck.py |
 
-smallsig gives no figure (the run is void) when the copy lies outside 3 to 100 GOhm, the pair current is more than 10% from nominal, or a gate sits more than 50 mV from VBC. The sweep moves only the copy's gate while the block stays in reset. Sweeping rst itself leaves the floating gates to gmin stepping at every point at the cold corners (ngspice in HSPICE mode, as signoff runs it), and at ss -40 C one such point printed an Error and voided the run. The sweep runs in steps of 1% of the supply, then in 0.05% across the crossing. cmrr_dm_db reads 281 to 320 dB with nominal devices, the simulator's floor; it becomes the figure that matters under mismatch.
+smallsig gives no figure (the run is void) when the copy lies outside 3 to 100 GOhm, the pair current is more than 10% from nominal, or a gate sits more than 50 mV from VBC. The sweep moves only the copy's gate while the block stays in reset. Sweeping rst itself leaves the floating gates to gmin stepping at every point at the cold corners (ngspice in HSPICE mode, as signoff runs it), and at ss -40 C one such point printed an Error and voided the run. The sweep runs in steps of 1% of the supply, then in 0.05% across the crossing. cmrr_dm_db reads 289 to 314 dB with nominal devices, the simulator's floor; it becomes the figure that matters under mismatch.
 
 Results of signoff on the schematic at the nine corners, from the run of 2026-12-25 (`signoff run signoff/fgamp.toml -j 4 -v --only spec`, 109 s for the spec group, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
 
 | corner | rst V | switch GOhm | Adm dB | Acm dB | CMRR dB | CMRR to outp - outn dB | bandwidth MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 0.780 | 20.14 | 16.61 | -52.30 | 68.91 | 297 | 35.4 |
-| ss_cold | 1.042 | 20.17 | 16.96 | -54.26 | 71.22 | 291 | 39.7 |
-| ss_hot | 0.572 | 20.10 | 16.16 | -50.24 | 66.40 | 287 | 29.9 |
-| ff_cold | 0.901 | 20.18 | 16.51 | -53.25 | 69.75 | 299 | 41.9 |
-| ff_hot | 0.438 | 20.11 | 14.32 | -49.28 | 63.60 | 285 | 36.9 |
-| sf_cold | 0.865 | 20.18 | 16.40 | -54.30 | 70.70 | 303 | 42.8 |
-| sf_hot | 0.398 | 20.11 | 15.73 | -50.27 | 66.00 | 304 | 31.6 |
-| fs_cold | 1.077 | 20.18 | 17.15 | -53.21 | 70.36 | 290 | 38.6 |
-| fs_hot | 0.614 | 20.11 | 13.92 | -49.45 | 63.38 | 281 | 38.8 |
+| tt | 0.780 | 20.14 | 16.61 | -52.30 | 68.91 | 300 | 35.4 |
+| ss_cold | 1.042 | 20.17 | 16.96 | -54.27 | 71.22 | 303 | 39.7 |
+| ss_hot | 0.572 | 20.10 | 16.16 | -50.24 | 66.40 | 314 | 29.9 |
+| ff_cold | 0.901 | 20.18 | 16.51 | -53.25 | 69.75 | 289 | 41.9 |
+| ff_hot | 0.438 | 20.11 | 14.32 | -49.28 | 63.60 | 298 | 36.9 |
+| sf_cold | 0.865 | 20.18 | 16.40 | -54.30 | 70.70 | 307 | 42.8 |
+| sf_hot | 0.398 | 20.11 | 15.73 | -50.27 | 66.00 | 293 | 31.6 |
+| fs_cold | 1.077 | 20.18 | 17.15 | -53.21 | 70.36 | 296 | 38.6 |
+| fs_hot | 0.614 | 20.11 | 13.92 | -49.45 | 63.38 | 293 | 38.8 |
 
 | corner | deviation, reset at 0.625 V | at 0.60 V | at 0.65 V | pair current at 0.35 / 0.8 V uA | VBC at 0.35 / 0.8 V | supply uA |
 |---|---|---|---|---|---|---|
-| tt | 0.78% | 0.80% | 0.76% | 28.11 / 28.22 | 0.939 / 0.264 | 38.69 |
+| tt | 0.78% | 0.80% | 0.76% | 28.11 / 28.22 | 0.939 / 0.265 | 38.69 |
 | ss_cold | 0.87% | 0.89% | 0.85% | 28.14 / 28.24 | 1.014 / 0.341 | 38.58 |
-| ss_hot | 1.14% | 1.16% | 1.11% | 28.22 / 28.32 | 0.908 / 0.235 | 38.80 |
+| ss_hot | 1.14% | 1.16% | 1.11% | 28.22 / 28.32 | 0.908 / 0.236 | 38.80 |
 | ff_cold | 0.49% | 0.52% | 0.46% | 28.01 / 28.14 | 0.956 / 0.279 | 38.61 |
 | ff_hot | 1.27% | 1.32% | 1.23% | 28.22 / 28.35 | 0.849 / 0.172 | 39.05 |
 | sf_cold | 0.93% | 0.95% | 0.90% | 28.14 / 28.26 | 0.946 / 0.271 | 38.60 |
@@ -185,7 +190,7 @@ Results of signoff on the schematic at the nine corners, from the run of 2026-12
 | fs_cold | 0.47% | 0.49% | 0.44% | 28.02 / 28.13 | 1.024 / 0.349 | 38.59 |
 | fs_hot | 1.99% | 2.02% | 1.97% | 28.44 / 28.56 | 0.918 / 0.243 | 39.37 |
 
-The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 2.01 to 2.03 us at eight corners, because the reset alone lasts 2 us; fs_hot reads 0.71 us.
+The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 2.00 to 2.04 us, because the reset alone lasts 2 us.
 
 | row | limit | worst on the schematic | corner |
 |---|---|---|---|
@@ -195,10 +200,10 @@ The startup bench reads the figures of the start-up table under Results at every
 | pair_current | at most 5% | 1.99% | fs_hot |
 | supply_current | at most 40 uA | 39.37 uA | fs_hot |
 | startup_current | at most 5% | 1.75% | fs_hot |
-| supply_current_reset | at most 40 uA | 39.22 uA | fs_hot |
+| supply_current_reset | at most 40 uA | 39.21 uA | fs_hot |
 | pair_current_reset_cm | at most 5% | 2.02% | fs_hot, reset at 0.60 V |
 
-The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt and reads 45.77 dB at mean - 3 sigma (Mismatch below).
+The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt and reads 40.11 dB at mean - 3 sigma against 45 (Mismatch below).
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project and rebuilds. The same run caught all four entries of the design point.
 
@@ -207,15 +212,15 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy of 
 | cbc_quarter | Cbc1 and Cbc2 at half their side in designs/fgamp.toml | spec:pair_current | 279% at sf_cold |
 | half_m1r | M1r's finger netlisted at half width in the fgquad template | spec:pair_current | 45% at ss_cold |
 | swapped_ea_inputs | MA1 on x and MA2 on VREF in the fgamp template | spec:startup_current | 2193% at ff_cold |
-| swapped_ea_inputs | the same patch | spec:pair_current | 2305% at fs_cold |
+| swapped_ea_inputs | the same patch | spec:pair_current | 2306% at fs_cold |
 
 One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 with `--jobs 2`, run folders build/crosscheck). The held-reset Adm and Acm against a least-squares fit of a 10 kHz sine (a constant, a drift and the sine, over two whole periods after one period of settling) after a real reset, with rstg fallen: the limits are 0.5 dB, and 3.4 degrees of phase, so that a factor of 2 or a sign error in acm fails. cmsweep with the ramp over 400 us against 200 us: the limit is 0.2% of the stated 28 uA for the currents and 0.2 point for the deviation.
 
 | corner | Adm held / sine dB | Acm held / sine dB | Acm phase held / sine deg | deviation 200 / 400 us | pair current at 0.35 V, 200 / 400 us uA |
 |---|---|---|---|---|---|
-| tt | 16.610 / 16.610 | -52.297 / -52.300 | -115.91 / -116.08 | 0.779 / 0.742% | 28.112 / 28.102 |
-| ss_cold | 16.958 / 16.958 | -54.264 / -54.266 | -115.39 / -115.55 | 0.872 / 0.835% | 28.143 / 28.133 |
-| ff_hot | 14.321 / 14.321 | -49.282 / -49.287 | -117.68 / -117.86 | 1.267 / 1.223% | 28.220 / 28.208 |
+| tt | 16.610 / 16.610 | -52.298 / -52.301 | -115.89 / -116.05 | 0.779 / 0.742% | 28.112 / 28.102 |
+| ss_cold | 16.958 / 16.958 | -54.266 / -54.268 | -115.36 / -115.51 | 0.872 / 0.835% | 28.143 / 28.133 |
+| ff_hot | 14.321 / 14.321 | -49.284 / -49.288 | -117.66 / -117.84 | 1.267 / 1.223% | 28.220 / 28.208 |
 
 All 21 comparisons hold, the largest differences being 0.004 dB, 0.18 degree, 0.044 point and 0.012 uA. tests/test_crosscheck.py runs the sine check at tt in CI and holds the fit on synthetic runs with a known gain, doubled and sign-flipped.
 
@@ -227,22 +232,22 @@ Results of signoff on the schematic over the 30 samples, before and after the ch
 
 | row | limit | statistic | first design | now | status now |
 |---|---|---|---|---|---|
-| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24) | 53.83 uA (mean 39.95, sigma 4.63) | missed |
-| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | 53.66 uA (mean 39.80, sigma 4.62) | missed |
-| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | 15.64 dB | met |
-| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | 26.19 MHz | met |
-| pair_current_flat_mc | at most 5% | every sample | 49.4% (seed 30) | 0.27% (seed 7) | met |
-| mismatch_witness | at least 6.7 mV | sigma | 11.54 mV | 12.28 mV | met |
-| cmrr_mismatch (stretch) | at least 45 dB | mean - 3 sigma | not measured | 45.77 dB | met |
+| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24) | 50.40 uA (mean 39.43, sigma 3.66) | missed |
+| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | 50.22 uA (mean 39.26, sigma 3.65) | missed |
+| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | 15.67 dB | met |
+| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | 28.04 MHz | met |
+| pair_current_flat_mc | at most 5% | every sample | 49.4% (seed 30) | 0.25% (seed 16) | met |
+| mismatch_witness | at least 6.7 mV | sigma | 11.54 mV | 12.05 mV | met |
+| cmrr_mismatch (stretch) | at least 45 dB | mean - 3 sigma | not measured | 40.11 dB | missed |
 
-Five of the first design's 30 samples locked up in reset (seeds 11, 13, 23, 29 and 30, with A's offsets of 8.5 to 16.0 mV): the offset asked for x above VREF by more than x could reach with RRST across RX, VBC and the gates fell and the pair was off. None does now; the least pair current at the end of reset is 23.4 uA. smallsig voided samples whose held-reset pair current lay more than 10% from the stated nominal, which under mismatch is only the nominal devices' current, so the bench now voids against its own reset state instead.
+Five of the first design's 30 samples locked up in reset (seeds 11, 13, 23, 29 and 30, with A's offsets of 8.5 to 16.0 mV): the offset asked for x above VREF by more than x could reach with RRST across RX, VBC and the gates fell and the pair was off. None does now at tt (the least pair current at the end of reset is 22.8 uA), and none of 30 at ss -40 C or sf -40 C, where the review of the change found the lock-up that RIB removed (`python3 -m asaku.mc --corner ss_cold --samples 30`, and sf_cold; design review, B1). smallsig voided samples whose held-reset pair current lay more than 10% from the stated nominal, which under mismatch is only the nominal devices' current, so the bench now voids against its own reset state instead.
 
 An offset Vos of A sets x at VREF + Vos and drives Vos / RX from x into the VREF diode. VREF sets no current but its own, so the replicas lose Vos / RX and the pair N Vos / RX, in both phases. `make offset` (asaku/offset.py) injects 1 mV of offset at MA1's gate with nominal devices at tt:
 
 | phase | pair current uA/mV | by hand | supply current uA/mV | by hand |
 |---|---|---|---|---|
 | reset | -0.095 | -0.081 | -0.106 | -0.091 |
-| after release | -0.095 | -0.081 | -0.106 | -0.091 |
+| after release | -0.095 | -0.081 | -0.105 | -0.091 |
 
 The plan's limit is 0.15 uA per mV of pair current in each phase, held by tests/test_offset.py. In the first design the same bench read -2.44 uA per mV in reset and -0.257 after release, because IB mirrored the VREF diode with a gain of two and RRST (6.7 kOhm) stood across RX in reset.
 
@@ -250,14 +255,16 @@ The plan's limit is 0.15 uA per mV of pair current in each phase, held by tests/
 
 | figure | sigma by hand | sigma of the samples | hand / samples |
 |---|---|---|---|
-| A's input offset | 13.5 mV | 12.3 mV | 1.10 |
-| pair over N times replica | 9.29% | 9.47% | 0.98 |
-| IB over its reference times the finger ratio | 3.87% | 3.24% | 1.19 |
-| IB reference over its share of ibias | 6.43% | 6.80% | 0.95 |
-| pair current after release | 3.52 uA | 4.34 uA | 0.81 |
-| supply current after release | 3.74 uA | 4.62 uA | 0.81 |
-| pair current at the end of reset | 3.52 uA | 4.34 uA | 0.81 |
-| supply current at the end of reset | 3.74 uA | 4.62 uA | 0.81 |
+| A's input offset | 13.5 mV | 12.0 mV | 1.12 |
+| pair over N times replica | 9.29% | 9.53% | 0.97 |
+| IB over its reference times the finger ratio | 3.87% | 2.85% | 1.36, a listed miss |
+| IB reference over its share of ibias | 6.43% | 6.57% | 0.98 |
+| pair current after release | 3.52 uA | 3.41 uA | 1.03 |
+| supply current after release | 3.74 uA | 3.65 uA | 1.02 |
+| pair current at the end of reset | 3.52 uA | 3.41 uA | 1.03 |
+| supply current at the end of reset | 3.74 uA | 3.65 uA | 1.02 |
+
+The IB mirror's figure misses. gm/ID of MIB is 10.4 by hand and 10.4 in ngspice at tt, and the same 30 seeds drawn before RIB entered the netlist gave 3.24% (1.19), so the rest lies between the hand VT spread of the 3 / 3.3 fingers and the estimator's spread (asaku:mismatch:ib_chain_pct).
 
 By source, the pair current's sigma is 2.60 uA from the replica ratio, 1.80 uA from the IB reference branch, 1.09 uA from A's offset and 1.08 uA from the IB mirror, in both phases. The supply rows need a sigma of about 0.34 uA at the 38.7 uA nominal (3 sigma plus the guard of two estimator spreads), so the replica ratio alone rules them out: the quad, the nominal point and the IB reference branch must change together, which is the next attempt (signoff/pending).
 
@@ -265,15 +272,15 @@ By source, the pair current's sigma is 2.60 uA from the replica ratio, 1.80 uA f
 
 | row | statistic | first design | now: figure | mean | sigma | worst sample |
 |---|---|---|---|---|---|---|
-| supply_current_mc | mean + 3 sigma | 54.81 uA | 50.17 uA | 39.02 uA | 3.72 uA | 51.72 uA (seed 10) |
-| supply_current_reset_mc | mean + 3 sigma | 145.1 uA | 49.99 uA | 38.86 uA | 3.71 uA | 51.54 uA (seed 10) |
-| diff_gain_mc | mean - 3 sigma | 108 of 200 void | 15.69 dB | 16.60 dB | 0.31 dB | 15.72 dB (seed 105) |
-| bandwidth_mc | mean - 3 sigma | 108 of 200 void | 27.11 MHz | 35.67 MHz | 2.85 MHz | 29.40 MHz (seed 105) |
-| pair_current_flat_mc | every sample | 96.0% (seed 190) | 0.28% | 0.23% | 0.02% | 0.28% (seed 54) |
-| mismatch_witness | sigma | 13.46 mV | 12.87 mV | -0.18 mV | 12.87 mV | |
-| cmrr_mismatch (stretch) | mean - 3 sigma | 108 of 200 void | 40.07 dB | 61.99 dB | 7.31 dB | 42.96 dB (seed 85) |
+| supply_current_mc | mean + 3 sigma | 54.81 uA | 50.87 uA | 38.93 uA | 3.98 uA | 49.38 uA (seed 50) |
+| supply_current_reset_mc | mean + 3 sigma | 145.1 uA | 50.69 uA | 38.76 uA | 3.98 uA | 49.20 uA (seed 50) |
+| diff_gain_mc | mean - 3 sigma | 108 of 200 void | 15.60 dB, 1 void | 16.59 dB | 0.33 dB | 15.64 dB (seed 61) |
+| bandwidth_mc | mean - 3 sigma | 108 of 200 void | 26.74 MHz, 1 void | 35.60 MHz | 2.96 MHz | 28.21 MHz (seed 61) |
+| pair_current_flat_mc | every sample | 96.0% (seed 190) | 0.29% | 0.23% | 0.02% | 0.29% (seed 54) |
+| mismatch_witness | sigma | 13.46 mV | 13.17 mV | 0.84 mV | 13.17 mV | |
+| cmrr_mismatch (stretch) | mean - 3 sigma | 108 of 200 void | 41.38 dB, 1 void | 61.26 dB | 6.63 dB | 41.64 dB (seed 117) |
 
-The first design locked up in 50 of 200 samples (pair current under a fifth of nominal at the end of reset); none does now. cmrr_mismatch reads 45.77 dB over signoff's 30 samples and 40.07 dB over 200, so the stretch row holds on the first 30 seeds by the estimator's spread only.
+The first design locked up in 50 of 200 samples (pair current under a fifth of nominal at the end of reset); none does now. One smallsig sample of 200 (seed 79) is void: its held operating point landed with the pair off and the switch copy at 0.47 MOhm, although the sweep found the level at 0.77 V, so gain, bandwidth and the CMRR stretch row count as missed over 200 samples (asaku:case:smallsig_false_point). cmrr_mismatch reads 40.11 dB over signoff's 30 samples and 41.38 dB over 200.
 
 ### Schematic and symbol
 
