@@ -3,12 +3,13 @@
 import re
 from pathlib import Path
 
-from . import spice
+from . import spice, text
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 POINT = "fgamp_point.spice"
 INCLUDE = re.compile(r"(?im)^\.include\s+(\S+)\s*$")
 # every line that ngspice reads another file by: .inc, .include, .lib, indented or not
+NOMINAL = re.compile(r"(?im)^\.param\b.*?\bipair_nominal_ua\s*=\s*([-+]?[0-9]+\.?[0-9]*(?:[eE][-+]?[0-9]+)?)")
 READ = re.compile(r"(?im)^[ \t]*\.(?:inc\w*|lib)\b[ \t]*(.*?)[ \t]*$")
 
 
@@ -21,6 +22,14 @@ def deck_path(name, folder=BENCHES):
     if not path.is_file():
         raise BenchError(f"no bench deck {path}")
     return path
+
+
+def nominal_ua(point):
+    """The stated nominal pair current of a design point's bench parameters."""
+    match = NOMINAL.search(text.read(point, "design point parameters", BenchError))
+    if not match:
+        raise BenchError(f"{point}: no ipair_nominal_ua")
+    return float(match.group(1))
 
 
 def render(name, corner, netlist, point, params=None, folder=BENCHES, seed=None):

@@ -4,7 +4,6 @@ reset, and cmsweep against a run at half its ramp rate."""
 import argparse
 import cmath
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -31,7 +30,6 @@ RAMP_FIGURES = ["ipair_dev_pct", "ipair_lo_ua", "ipair_hi_ua"]
 # 0.2% is taken of the stated nominal pair current (ipair_nominal_ua, 28 uA): 0.056 uA for ipair_lo_ua and
 # ipair_hi_ua, and 0.2 point for ipair_dev_pct, which is already a percentage of that nominal.
 RAMP_PCT = 0.2
-NOMINAL = re.compile(r"(?im)^\.param\b.*?\bipair_nominal_ua\s*=\s*([-+]?\d+\.?\d*(?:[eE][-+]?\d+)?)")
 
 
 class CrosscheckError(spice.SpiceError):
@@ -168,13 +166,6 @@ def ramp_rows(corner, default, half_rate, nominal_ua):
     return rows
 
 
-def nominal_ua(point):
-    match = NOMINAL.search(text.read(point, "design point parameters", CrosscheckError))
-    if not match:
-        raise CrosscheckError(f"{point}: no ipair_nominal_ua")
-    return float(match.group(1))
-
-
 # runs
 
 def run_sine(corner, netlist, point, folder, mode):
@@ -216,7 +207,7 @@ def run_each(runs, jobs):
 def run_all(corners, netlist, point, out, jobs=2, ramp=True):
     """The transient check and, with ramp, the half-rate check at every corner. Returns both lists of rows."""
     out = Path(out)
-    nominal = nominal_ua(point)
+    nominal = benches.nominal_ua(point)
     runs = {}
 
     # the slow cmsweep runs take longest, so they start first

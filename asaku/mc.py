@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import benches, crosscheck, mismatch, spice
+from . import benches, mismatch, spice
 from .text import read as read_text
 
 CONFIG = Path("signoff/fgamp.toml")
@@ -40,23 +40,21 @@ class Row:
     stretch: bool = False
 
 
+def load(path):
+    try:
+        return tomllib.loads(read_text(path, "signoff configuration", McError))
+    except tomllib.TOMLDecodeError as error:
+        raise McError(f"{path}: {error}") from None
+
+
 def read_rows(config=CONFIG):
     """Every [[spec]] with samples, of the configuration and the file it includes."""
     config = Path(config)
-    files = [config]
-    try:
-        first = tomllib.loads(read_text(config, "signoff configuration", McError))
-    except tomllib.TOMLDecodeError as error:
-        raise McError(f"{config}: {error}") from None
-    if "include" in first:
-        files.append(Path(first["include"]))
-    rows = []
-    for path in files:
-        try:
-            data = first if path == config else tomllib.loads(read_text(path, "signoff configuration", McError))
-        except tomllib.TOMLDecodeError as error:
-            raise McError(f"{path}: {error}") from None
-        rows += [row(path, entry) for entry in data.get("spec", []) if "samples" in entry]
+    tables = {config: load(config)}
+    if "include" in tables[config]:
+        included = Path(tables[config]["include"])
+        tables[included] = load(included)
+    rows = [row(path, entry) for path, data in tables.items() for entry in data.get("spec", []) if "samples" in entry]
     if not rows:
         raise McError(f"{config}: no [[spec]] with samples")
     return rows
@@ -243,7 +241,7 @@ def main(argv=None):
                 raise McError(f"{path}: no such file (make build writes it)")
         rows = read_rows(args.config)
         corner = spice.corner(args.corner)
-        nominal = crosscheck.nominal_ua(args.point)
+        nominal = benches.nominal_ua(args.point)
         found = run_all(rows, corner, args.netlist, args.point, out, args.samples, args.jobs)
     except spice.SpiceError as error:
         print(f"mc: {error}", file=sys.stderr)

@@ -10,7 +10,6 @@ from pathlib import Path
 from . import benches, block, devices, equations, netlist, pending, spice
 from . import design as design_module
 
-DESIGN = Path(__file__).resolve().parent.parent / "designs" / "fgamp.toml"
 CELL = "fgamp"
 DEVICE = "MA1"
 GATE = "vref"
@@ -53,12 +52,11 @@ def subcircuit_span(lines, name):
     raise OffsetError(f".subckt {name} has no .ends of its own")
 
 
-def offset_netlist(text, volts, point=None):
+def offset_netlist(text, volts, point):
     """The netlist with every finger of MA1 gated from a new net that a source holds volts above vref,
     so that the loop settles x at vref + volts."""
     if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not math.isfinite(volts):
         raise OffsetError(f"offset {volts!r} is not a number of volts")
-    point = point or design_module.load(DESIGN)
     design_module.require(point, [DEVICE], "the offset bench")
     fingers = point[DEVICE].fingers
 

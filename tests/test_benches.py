@@ -254,3 +254,12 @@ def test_render_refuses_deck_without_end(name):
 def test_render_missing_deck(folder):
     with pytest.raises(benches.BenchError, match=r"no bench deck .*nosuch\.sp"):
         render_case("nosuch", folder)
+
+
+def test_nominal_from_the_point(tmp_path):
+    point = tmp_path / "point.spice"
+    point.write_text("* point\n.param ipair_nominal_ua=28 ibias_ua=2 sw_w=0.42 sw_l=0.5\n")
+    assert benches.nominal_ua(point) == 28.0
+    point.write_text("* point\n.param ibias_ua=2\n")
+    with pytest.raises(benches.BenchError, match="no ipair_nominal_ua"):
+        benches.nominal_ua(point)

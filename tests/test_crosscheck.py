@@ -119,15 +119,6 @@ def test_failed_run_and_missing_figure_never_hold():
     assert "| error |" in report and "tt: no figure acm_phase_deg" in report
 
 
-def test_nominal_from_the_point(tmp_path):
-    point = tmp_path / "point.spice"
-    point.write_text("* point\n.param ipair_nominal_ua=28 ibias_ua=2 sw_w=0.42 sw_l=0.5\n")
-    assert crosscheck.nominal_ua(point) == 28.0
-    point.write_text("* point\n.param ibias_ua=2\n")
-    with pytest.raises(crosscheck.CrosscheckError, match="no ipair_nominal_ua"):
-        crosscheck.nominal_ua(point)
-
-
 # data files
 
 @pytest.mark.parametrize("name, message", [
