@@ -115,6 +115,7 @@ def run_startup(point, corner, folder, decks=benches.BENCHES):
 # loop gain, opened at VBC
 
 SWITCH = "@m.xdut.xquad.xs1.m{model}"
+COPY = "@m.xsw.m{model}"
 # the held-reset switch resistance and its window, in Ohm
 HOLD_SWITCH_OHM = 20e9
 SWITCH_WINDOW_OHM = (3e9, 100e9)
@@ -233,7 +234,9 @@ def loop_from_file(path):
 
 def sweep_level(point, corner, folder, values, start):
     """The weak-on rst level and the node values there, from rst swept down from the supply."""
-    deck = render("bench_loopsweep", point, corner, nodeset=start, top=corner.vdd, **values, **SWEEP)
+    switch = point["S1"]
+    deck = render("bench_loopsweep", point, corner, nodeset=start, top=corner.vdd, copy=COPY.format(model=switch.model),
+                  switch_model=switch.model, switch_w=switch.w, switch_l=switch.l, **values, **SWEEP)
     spice.run(deck, folder)
     names = ["v-sweep", "rsw_ohm", *(f"v({node})" for node in start)]
     return hold_level(read_columns(folder / "sweep.txt", names), start)

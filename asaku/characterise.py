@@ -21,6 +21,8 @@ MOS_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 MIRROR = "ibias mirror unit"
 DRAINS = [0.3, 0.4, 0.5, 0.6, 0.7, 1.1]
 DENSITY_RANGE = (0.05, 20.0)
+# the top density falls as 1/L above 1 um: a 4 um nfet reaches only 16 uA/um at VDS 0.3 V at ss 125 C
+DENSITY_TOP_L = 1.0
 DENSITY_STEPS = 11
 # the nfet VGS and pfet VSG at which the first density's search starts
 START = 0.25
@@ -53,8 +55,9 @@ def significant(value, digits=5):
     return float(f"{value:.{digits}g}")
 
 
-def densities():
+def densities(l):
     low, high = DENSITY_RANGE
+    high *= min(1.0, DENSITY_TOP_L / l)
     ratio = (high / low) ** (1 / (DENSITY_STEPS - 1))
     return [significant(low * ratio ** step) for step in range(DENSITY_STEPS)]
 
@@ -90,7 +93,7 @@ def grid_entries(sizes):
             entries.append({
                 "tag": tag(model, w, l, vds), "model": PREFIX + model, "name": model, "kind": model[0],
                 "w": w, "l": l, "vds": vds, "area": f"{w * l:.6g}", "start": START,
-                "targets": {step(index): f"{w * density:.6g}e-6" for index, density in enumerate(densities())},
+                "targets": {step(index): f"{w * density:.6g}e-6" for index, density in enumerate(densities(l))},
             })
     return entries
 
@@ -107,7 +110,7 @@ def switch_entries():
 
 
 def render(corner, sizes, pdk_root=None):
-    steps = [{"index": step(index), "density": density} for index, density in enumerate(densities())]
+    steps = [{"index": step(index)} for index in range(DENSITY_STEPS)]
     return environment().get_template(TEMPLATE).render(
         corner=corner, header=spice.header(corner, pdk_root), grid=grid_entries(sizes), densities=steps,
         resistors=resistor_entries(), switches=switch_entries(), iterations=ITERATIONS,
@@ -132,7 +135,7 @@ def simulate(corner, sizes, out, pdk_root=None):
 def mos_rows(corner, sizes, figures):
     rows = []
     for entry in grid_entries(sizes):
-        for index, density in enumerate(densities()):
+        for index, density in enumerate(densities(entry["l"])):
             name = f"{entry['tag']}_{step(index)}"
             reached = figures[f"density_{name}"]
             if abs(reached / density - 1) > CONVERGED:

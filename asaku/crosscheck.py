@@ -27,7 +27,7 @@ PHASE_DEG = 3.4
 LEAST_INPUT_V = 1e-6
 RAMPS = ("200u", "400u")
 RAMP_FIGURES = ["ipair_dev_pct", "ipair_lo_ua", "ipair_hi_ua"]
-# 0.2% is taken of the stated nominal pair current (ipair_nominal_ua, 28 uA): 0.056 uA for ipair_lo_ua and
+# 0.2% is taken of the stated nominal pair current (ipair_nominal_ua, 24 uA): 0.048 uA for ipair_lo_ua and
 # ipair_hi_ua, and 0.2 point for ipair_dev_pct, which is already a percentage of that nominal.
 RAMP_PCT = 0.2
 

@@ -20,7 +20,7 @@ VCM_RESET = 0.625
 VCM_RESET_TOLERANCE = 0.025
 
 # ibias mirror unit until the bias is drawn
-MIRROR_W, MIRROR_L = 2.5, 1.0
+MIRROR_W, MIRROR_L = 2.5, 8.0
 
 # limits that the budgets close against
 ADM_MIN_DB = 12.0

@@ -26,7 +26,7 @@ PREFIX = "sky130_fd_pr__"
 CONSTANT = re.compile(r"^\+?\s*sw_mm_(?:vth0_)?sky130_fd_pr__(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(?:;.*)?$")
 # gm/ID is read from a characterised geometry of the same type, at the density that gives the same
 # inversion level (I L / W), for devices the tables do not hold
-NEAREST = {"MA1": ("pfet_01v8_lvt", 4.0, 0.5), "MA3": ("nfet_01v8_lvt", 2.5, 1.0),
+NEAREST = {"MA1": ("pfet_01v8_lvt", 4.0, 0.5), "MA3": ("nfet_01v8_lvt", equations.MIRROR_W, equations.MIRROR_L),
            "MIBD": ("pfet_01v8_lvt", 4.0, 0.5)}
 VDS = {"quad": 0.77, "mirror": 0.3}
 

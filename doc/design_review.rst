@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, and the findings B1 to B7 of the review of the changed reset path and bias, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, the findings B1 to B7 of the review of the changed reset path and bias, and the findings P1 to P10 of the review of the resized point, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At tt 27 C, with X at the drains of the replica and the IB source, the gain from VBC to X is 17 to 20 and the X pole lies at 6 to 10 MHz. A 1 uA single-stage A driving about 150 fF on VBC then crosses over at 200 to 300 MHz with about 10 degrees of phase margin. Compensation on VBC would take 5 pF at tt and 120 pF at ss -40 C. In reset VBC drives the whole gates (about 0.47 pF) and needs about 0.5 us at ss -40 C, while the first plan allowed 300 ns. A gate released 0.1 V short moves VBC by a further 0.2 V and uses up the CM range.
      - critical
      - RX (about 50 to 100 kOhm of res_xhigh_po) ties X to VREF and carries no current at balance. The front end then has a gain of 2 to 3 and a pole above 50 MHz, and a two-stage Miller-compensated A supplies the loop gain. The phase margin must be at least 60 degrees in reset and after release at ss -40 C and ff 125 C. The reset lasts until VBC has settled at ss -40 C (the plan, section Reset).
-     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. The phase margin is 90.3 and 81.5 degrees at ss -40 C and 100.7 and 84.8 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 90.3 degrees in reset and 81.5 after release, both at ss -40 C. The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (0.63 to 1.28 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 1.75% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
+     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. On the resized point the phase margin is 104.6 and 73.1 degrees at ss -40 C and 74.0 and 72.4 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 74.0 degrees in reset (ff 125 C) and 71.0 after release (ff -40 C). The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (1.19 to 1.51 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 1.62% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
    * - R2 Gain and bandwidth with the resistor spread
      - RCM runs from 0.68 times its tt value at ff 125 C (low R) to 1.36 times at ss -40 C (high R). Meeting the bandwidth row into 130 fF at ss -40 C limits Rout to about 61 kOhm, which leaves about 30 kOhm at ff 125 C, where gm/ID has also fallen to about 0.8 of its tt value. The gain there is 5 to 10 dB against the diff_gain row, and meeting it would need a pair current of 44 uA, which is above the supply limit. The first plan closed the budget at ss 125 C, where the resistor is high.
      - critical
      - Each load is split into a current-source part (M3/M4, gates on the RCM midpoint) and a diode-connected part (M3d/M4d). The differential gain becomes the ratio w_in gm1 / gm3d and tracks over the corners. Current moves from the replica to the pair (N = 8, about 37 uA in all). The budget is closed at the worst corners found by simulation, which for the split load are the hot ones (the plan, section Operating budget), and every finished design point is checked at all nine corners.
-     - asaku/equations.py closes the gain and bandwidth budgets at the corners where it finds them worst (``make equations``). For the design point these are fs_hot (13.3 dB) and ss_hot (22.3 MHz into 130 fF), the hot corners that the plan's first sizing found. ``make compare`` runs bench_block1 at all nine corners and finds the same two worst corners, with the gate-referred gain within 0.3 dB and the bandwidth within 4.5% at every corner. bench_fgblock1 puts the same loads on the extracted fgquad, and its gain with the floating gates and moving drains agrees within 0.25 dB at every corner. The comparison of the worst corners and its near-tie band are tested in tests/test_compare.py, both orders included. Note that ngspice leaves out the body tc of res_xhigh_po (skywater-pdk issue 169), so the simulated RCM spreads 0.85 to 1.15 and not 0.68 to 1.36. ``python3 -m asaku.equations --body-tc`` applies the kit's tc by hand (worst gain 13.2 dB at fs_hot), and the item is held as ``asaku:kit:res_xhigh_tc``. The diff_gain and bandwidth rows at all nine corners come in the benches step and are held as ``fgamp:spec:diff_gain`` and ``fgamp:spec:bandwidth``.
+     - asaku/equations.py closes the gain and bandwidth budgets at the corners where it finds them worst (``make equations``). For the resized point these are fs_hot (12.7 dB) and ss_hot (18.9 MHz into 130 fF, under the 20 MHz budget and listed as ``asaku:budget:bw_mhz``; signoff reads 24.50 MHz into 100 fF on the schematic), the hot corners that the plan's first sizing found. ``make compare`` runs bench_block1 at all nine corners and finds the same two worst corners, with the gate-referred gain within 0.39 dB and the bandwidth within 5.1% at every corner. bench_fgblock1 puts the same loads on the extracted fgquad, and its gain with the floating gates and moving drains agrees within 0.32 dB at every corner. The comparison of the worst corners and its near-tie band are tested in tests/test_compare.py, both orders included. Note that ngspice leaves out the body tc of res_xhigh_po (skywater-pdk issue 169), so the simulated RCM spreads 0.85 to 1.15 and not 0.68 to 1.36. ``python3 -m asaku.equations --body-tc`` applies the kit's tc by hand (worst gain 12.6 dB at fs_hot), and the item is held as ``asaku:kit:res_xhigh_tc``. The diff_gain and bandwidth rows at all nine corners come in the benches step and are held as ``fgamp:spec:diff_gain`` and ``fgamp:spec:bandwidth``.
    * - R3 The held-reset operating point
      - A weak-on rst level that makes the switch 11 GOhm at tt makes it 10 MOhm at ff 125 C. Each gate is then a high-pass filter at tens of kHz and Adm reads about 30 dB low. At -40 C the same level leaves the channel below the junction leakage of the switch and gmin, the gate drifts toward the leakage value and the pair is off. A cross-check at tt alone sees neither.
      - critical
@@ -36,12 +36,12 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - The pair_current row compares with the stated nominal of N times IB, and any error of IB counts against it. A plain nfet mirror has its diode at VGS (0.54 V at tt) and its outputs at VDD minus a pfet VSG (0.77 V). With 0.23 to 0.27 /V of channel-length modulation this gives +5.5% at tt and +14% or more at ff 125 C before the input CM has moved at all.
      - major
      - The mirror is cascoded or has its diode VDS matched to its outputs, with long devices, and equations.py carries the IB error at all nine corners. The nominal stays the one stated in the design point (ipair_nominal_ua), because a nominal taken from the measured replica current would let cbc_quarter pass.
-     - asaku/equations.py carries the IB error of a plain and of a VDS-matched mirror at all nine corners and puts the design point's choice into the predicted pair current. ``make compare`` holds the plain mirror's error against bench_mirror at all nine corners within 15% or 0.3 point, for example at tt (4.64% by hand, 4.49% in ngspice) and ff 125 C (9.64% and 8.93%), and the VDS-matched mirror reads below 0.01% in the bench. The design point states a VDS-matched mirror, with which the hand deviation of the pair current is at most 0.45% (sf_cold). In the drawn block the mirror is cascoded (MB1 to MB6, biased by RB), and IB comes from two copies of the VREF diode on its gate, so IB's VDS equals the diode's. The startup bench of ``make block`` reads 3.505 uA of replica current at tt and a pair current within 0.46% of 28 uA at all nine corners after release. signoff judges pair_current with cmsweep on the schematic at all nine corners against the stated 28 uA, 1.00% at worst (sf_hot); the row on the extracted block waits for the layout (``fgamp:spec:pair_current``).
+     - asaku/equations.py carries the IB error of a plain and of a VDS-matched mirror at all nine corners and puts the design point's choice into the predicted pair current. ``make compare`` holds the plain mirror's error against bench_mirror at all nine corners within 15% or 0.3 point, for example at tt (4.64% by hand, 4.49% in ngspice) and ff 125 C (9.64% and 8.93%), and the VDS-matched mirror reads below 0.01% in the bench. The design point states a VDS-matched mirror, with which the hand deviation of the pair current is at most 0.45% (sf_cold). In the drawn block the mirror is cascoded (MB1 to MB8, biased by RB), and IB comes from its own long pfet mirror (MIBD and MIB) fed by the ibias mirror. The startup bench of ``make block`` reads 2.993 uA of replica current at tt and a pair current within 1.62% of 24 uA at all nine corners after release. signoff judges pair_current with cmsweep on the schematic at all nine corners against the stated 24 uA, 1.77% at worst (fs_hot); the row on the extracted block waits for the layout (``fgamp:spec:pair_current``).
    * - R6 CMRR frequency, loop gain and sweep rate
      - The locked rows take Adm and CMRR at 10 kHz, while the first plan budgeted at 1 kHz. Above the dominant pole of the loop T falls as 1/f, and at ss -40 C a CMRR of 69 dB at 1 kHz becomes about 49 dB at 10 kHz. gm3 Rout is about 3.5 at tt and 1.7 at ff 125 C rather than 5, and the cmrr row then needs 1 + T of about 330 at ff 125 C. A cmsweep ramp over 20 us also leaves about 4 mV on the gates at ss -40 C, which is 8% of the pair current.
      - major
      - Adm and CMRR are measured at 10 kHz as locked. T is budgeted at 10 kHz per corner from simulated transconductances, and the two-stage A supplies it. The cmsweep ramp takes about 200 us, and a one-time run at half the ramp rate must give the same figure within 0.2%.
-     - asaku/equations.py takes T at 10 kHz from A's one-pole response and the front end from VBC to X at every corner, and CMRR with it. ``make compare`` holds T and CMRR against bench_loop (the plan's prototype loop with ideal coupling and the behavioural A) at all nine corners. T agrees within 1.2% and CMRR within 0.3 dB, and both find the worst CMRR at ff_hot (59.0 dB by hand with the extracted weights). The plan's diode-ratio shortcut for CMRR reads 4.5 to 7.3 dB high at this design point and stays a strict expected failure in tests/test_testbench.py. signoff judges the cmrr row with smallsig on the schematic at all nine corners, 58.73 dB at worst (ff_hot); the row on the extracted block waits for the layout (``fgamp:spec:cmrr``). cmsweep ramps over 200 us, and ``make crosscheck`` runs it at 400 us at tt, ss -40 C and ff 125 C: the deviation moves by at most 0.061 point and the currents at both ends by at most 0.017 uA, against 0.2% of 28 uA (README, Benches).
+     - asaku/equations.py takes T at 10 kHz from A's one-pole response and the front end from VBC to X at every corner, and CMRR with it. ``make compare`` holds T and CMRR against bench_loop (the plan's prototype loop with ideal coupling and the behavioural A) at all nine corners. T agrees within 1.1% and CMRR within 0.33 dB, and both find the worst CMRR at ff_hot (58.0 dB by hand with the extracted weights). The plan's diode-ratio shortcut for CMRR reads 4.0 to 7.2 dB high at this design point and stays a strict expected failure in tests/test_testbench.py. signoff judges the cmrr row with smallsig on the schematic at all nine corners, 59.01 dB at worst (fs_hot); the row on the extracted block waits for the layout (``fgamp:spec:cmrr``). cmsweep ramps over 200 us, and ``make crosscheck`` runs it at 400 us at tt, ss -40 C and ff 125 C: the deviation moves by at most 0.067 point and the currents at both ends by at most 0.017 uA, against 0.2% of 24 uA (README, Benches).
    * - R7 Model loading in CI and in the optimiser
      - The design review gives about 4.4 s for one load of the model section of the kit on an idle machine and about 30 s on a busy one. Sign-off makes about a hundred ngspice runs, and faults that change the design point also rebuild the layout. On a busy 2-core machine this takes most of the 60-minute CI budget, and an optimiser trial at three corners spends most of its time loading models.
      - major
@@ -56,7 +56,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - In reset the coupling of VBC to the gates rises from about 0.37 to 1, and at tt the front-end gain of about 2.2 becomes about 6. With the 1.6 MHz gain-bandwidth of A the loop crosses near 10 MHz while VBC drives at least 0.8 pF. A 1 uA output stage (at most 30 uS) puts its pole near 6 MHz and leaves about 35 degrees of phase margin. Reaching 60 degrees takes about 5 uA in that stage and about 41 uA in all. The plan allows more current in A while rst is high, but idd_ua is read only in the sweep after reset, and such a design passes the supply_current row.
      - major
      - A resistor is switched across RX while rstg is high. It lowers the front-end gain in reset, and the current of A stays as it is after release. The settled supply current during reset is checked against 40 uA by the row supply_current_reset of signoff/fgamp.toml. In the first drawn block RRST was 1 um of res_xhigh_po (7 kOhm at tt) behind a two-finger transmission gate. The mismatch redesign (M3) replaced it by CC2, which joins A's Miller capacitor while rstg is high and draws nothing from x.
-     - The startup bench reads the supply current settled with rst high at all nine corners, 38.41 to 39.22 uA, and signoff judges supply_current_reset with it on the schematic (39.22 uA at fs_hot); ``make block`` fails above 40 uA as well. The reset-mode phase margin is under R1 and R11. The row on the extracted block waits for the layout (``fgamp:spec:supply_current_reset``). In reset an offset injected at A's input moves the pair current by 0.095 uA per mV and the supply by 0.106 uA per mV at tt (``make offset``, 2.44 and 2.75 with RRST), and over 30 mismatch samples the supply at the end of reset reads 53.66 uA at mean + 3 sigma (158.8 uA with RRST; ``fgamp:spec:supply_current_reset_mc``, README, Mismatch).
+     - The startup bench reads the supply current settled with rst high at all nine corners, 33.71 to 34.06 uA, and signoff judges supply_current_reset with it on the schematic (34.06 uA at ss_hot); ``make block`` fails above 40 uA as well. The reset-mode phase margin is under R1 and R11. The row on the extracted block waits for the layout (``fgamp:spec:supply_current_reset``). In reset an offset injected at A's input moves the pair current by 0.090 uA per mV and the supply by 0.101 uA per mV at tt (``make offset``, 2.44 and 2.75 with RRST), and over 30 mismatch samples the supply at the end of reset reads 38.50 uA at mean + 3 sigma (158.8 uA with RRST; ``fgamp:spec:supply_current_reset_mc``, README, Mismatch).
    * - R8 RRST in the held-reset benches
      - With the gate of RRST driven from an inverter on rst, the weak-on levels of the held-reset servo (0.78 to 1.08 V) already turn the gate on. The loop gain falls by 6 to 12 dB, CMRR reads that much low, the inverter draws 3 to 14 uA of shoot-through current, and neither void condition of the bench sees it.
      - critical
@@ -81,17 +81,17 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - With the kit's mismatch at tt, A's offset asks for x above VREF by more than X can reach with RRST across RX, VBC and the gates fall and the pair is off for the whole reset. No row ran mismatch except the CMRR stretch row, so every row passed.
      - critical
      - Mismatch rows of the project's own over 30 samples at tt, and hand mismatch figures held against the samples. The reset path, A's offset and the IB chain are redesigned against them.
-     - signoff/fgamp.toml carries supply_current_mc, supply_current_reset_mc, diff_gain_mc, bandwidth_mc, pair_current_flat_mc and mismatch_witness. With RRST at x five of 30 samples locked up (seeds 11, 13, 23, 29, 30) and ``make mc`` found 50 of 200. After the redesign (M2 to M4) none of the 30 does; the least pair current at the end of reset is 23.4 uA, and gain, bandwidth, flatness and the witness hold on the schematic (README, Mismatch). ``make mismatch`` holds every hand sigma within 30% of the 30 samples.
+     - signoff/fgamp.toml carries supply_current_mc, supply_current_reset_mc, diff_gain_mc, bandwidth_mc, pair_current_flat_mc and mismatch_witness. With RRST at x five of 30 samples locked up (seeds 11, 13, 23, 29, 30) and ``make mc`` found 50 of 200. After the redesign (M2 to M4) none of the 30 does, nor any of 200 (``make mc``), and every mismatch row holds on the schematic (README, Mismatch). ``make mismatch`` holds every hand sigma within 30% of the 30 samples.
    * - M2 to M4 The supply budget under mismatch
      - At 37.9 uA nominal the supply row leaves a sigma of 0.69 uA, while the replica ratio, the IB chain, the ibias mirror and A's offset each exceed it. A conductance at x keeps the reset slope near 1 uA per mV, and a VREF diode that copies M3d cannot also be the reference that IB mirrors.
      - critical
      - The redesign for mismatch: the reset loop gain lowered away from x, RX returned into a node that does not set IB, VREF from a small copy of M3d, IB from its own long mirror, and the nominal point lowered.
-     - Built in part. RX returns into the VREF diode, which sets no other current; IB comes from its own pfet mirror (MIBD and MIB, 3/3.3) fed by the ibias mirror; CC2 lowers the reset loop gain inside A. ``make offset`` reads 0.095 uA per mV of pair current in both phases, within the plan's 0.15 (tests/test_offset.py). MIB keeps its VDS 0.166 V above VDSAT at fs 125 C, where VREF is highest and the pair current reads 1.99% high. The nominal point has not moved: supply_current_mc reads 50.40 uA at mean + 3 sigma, and by hand the pair's sigma is 2.60 uA from the replica ratio, 1.80 from the IB reference branch, 1.09 from A's offset and 1.08 from the IB mirror, so the quad and the nominal point come next (``fgamp:spec:supply_current_mc/schematic``).
+     - Built in two attempts. The first returned RX into the VREF diode, which sets no other current, took IB from its own pfet mirror (MIBD and MIB) fed by the ibias mirror, and lowered the reset loop gain by CC2 inside A; supply_current_mc then read 50.40 uA. The second resized the quad to four times the gate area, the pair to 24 uA (34.0 uA of supply), the ibias mirror to 8 um units and A's pair and mirror, and supply_current_mc reads 38.68 uA at mean + 3 sigma (sigma 1.53 uA, at the guard of M6). ``make offset`` reads 0.090 uA per mV of pair current in both phases, within the plan's 0.15 (tests/test_offset.py). By hand the supply's sigma is 1.05 uA from the replica ratio, 0.53 from A's offset, 0.50 from the IB mirror and 0.41 from the IB reference branch (``make mismatch``).
    * - M5 Proof that a mismatch run had mismatch
      - A per-sample seed after the header's own seed line gives 30 copies of one draw, and with mismatch off the design passes every row.
      - major
      - The mismatch_witness row (sigma of v(x) - v(vref)), and no seed or switch lines of the project's own beyond the sample's.
-     - mismatch_witness reads 12.28 mV against at least 6.7 on the schematic. asaku/spice.py writes one seed and one switch line a sample, and ``make mismatch`` fails when two samples print the same witness; tests/test_mismatch.py runs two samples with mismatch off and requires the failure.
+     - mismatch_witness reads 4.81 mV against at least 2.9 on the schematic (half the hand 5.81 mV, P10). asaku/spice.py writes one seed and one switch line a sample, and ``make mismatch`` fails when two samples print the same witness; tests/test_mismatch.py runs two samples with mismatch off and requires the failure.
    * - M6 The estimator's spread
      - Extraction renumbers devices and draws all 30 samples anew, so mean + 3 sigma moves by about 0.43 sigma between netlist orders.
      - minor
@@ -100,18 +100,18 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
    * - B1 Lock-up in reset at the cold corners under mismatch
      - At ss -40 C 7 of 30 mismatch samples and at sf -40 C 4 of 30 did not settle in reset (x 1.24 to 1.33 V, x - VREF 177 to 203 mV, pair 5.9 to 13.7 uA), and three stayed stuck after release. IB came on abruptly 0.25 to 0.35 us into reset and x overshot. Once the current through RX passed the 1.75 uA that MB4 sinks, MREF turned off and VREF followed x up, past the 0.88 V where A's tail has no headroom left.
      - critical
-     - RIB (res_xhigh_po 70 um, 0.52 MOhm at tt) in series with MIB's gates slows IB's turn-on. The reviewer's runs with 0.5 MOhm gave 0 of 30 at ss and sf -40 C, with the resistor tempco too.
-     - ``python3 -m asaku.mc --corner ss_cold --samples 30`` and ``--corner sf_cold`` print no lock-up (README, Mismatch); signoff's 30 samples at tt have none either. The reset needs at most 1.37 us (ss 125 C) against the 2 us reset.
+     - RIB in series with MIB's gates slows IB's turn-on. The reviewer's runs with 0.5 MOhm gave 0 of 30 at ss and sf -40 C, with the resistor tempco too. The resized point has 35 um (0.26 MOhm at tt) with 99 um2 of gate on vibf.
+     - ``python3 -m asaku.mc --corner ss_cold --samples 30`` and ``--corner sf_cold`` print no lock-up on the resized point (README, Mismatch), and neither do signoff's 30 samples or ``make mc``'s 200 at tt. The reset needs at most 1.51 us (ss 125 C) against the 2 us reset with nominal devices (see P5).
    * - B2 The supply under mismatch
      - At tt the supply reads 39.80 +/- 4.62 uA over 30 samples, 53.7 uA at mean + 3 sigma, with 11 of 30 over 40 uA. The spread comes from the one-finger replicas (9.4%) and the two-finger 0.5 uA IB reference branch (6.8%).
      - critical
-     - The quad, the nominal point and the IB reference branch change together (M2).
-     - Not met. supply_current_mc and supply_current_reset_mc stay pending with 50.40 and 50.22 uA at mean + 3 sigma.
+     - The quad (3.5 / 1.0 um units, four times the gate area), the nominal point (24 uA of pair current, 34.0 uA of supply), the ibias mirror (8 um long) and the IB reference branch (three units, 0.75 uA) changed together (M2), with A's pair and mirror larger.
+     - supply_current_mc and supply_current_reset_mc are met on the schematic with 38.68 and 38.50 uA at mean + 3 sigma (signoff, 30 samples at tt), 38.32 and 38.15 uA over 200 (``make mc``). See P2 for the cold corners.
    * - B3 Phase margin at ss -40 C with the resistor tempco
      - ngspice runs res_xhigh_po at its 25 C value. With the kit's tc restored by hand and assumed junction areas, the loop at ss -40 C read 47 degrees nominal and 16 of 30 samples under 60 degrees, down to 25.6. A's gain flattens near 0 dB above RZ's zero, and RZ is 18% higher at -40 C than ngspice has it.
      - major
      - RZ from 14 to 9.5 um. The reviewer's runs at 9.8 um gave at least 79.5 degrees at the nine corners and 58.9 degrees at least over 30 samples at ss -40 C.
-     - ``make block`` runs the loop bench a second time at ss -40 C and ff 125 C with every res_xhigh_po length scaled by the kit's body tc, and fails under 60 degrees: 114.1 and 82.7 degrees at ss -40 C, 79.4 and 77.4 at ff 125 C (reset, then after release); at nine corners the least is 77.1 degrees (sf 125 C, after release). The samples are not run by the project's benches (``asaku:case:loop_margin_mismatch``).
+     - ``make block`` runs the loop bench a second time at ss -40 C and ff 125 C with every res_xhigh_po length scaled by the kit's body tc, and fails under 60 degrees. On the resized point (CC 12 x 12 um, RZ 13 um) it reads 83.7 and 64.4 degrees at ss -40 C and 69.2 and 72.6 at ff 125 C (reset, then after release), and these are the least of the nine corners. The samples are not run by the project's benches, and P1 found them under 60 degrees (``asaku:case:loop_margin_mismatch``).
    * - B4 The resistor tempco in ngspice
      - RX reads 114.2 kOhm at both ss corners in ngspice, where the kit's card gives 134.9 kOhm at -40 C and 87.4 kOhm at 125 C. Every -40 C stability figure is optimistic.
      - major
@@ -123,15 +123,65 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - Open. Switching three of four units of A's tail off in reset, which leaves no node floating, was tried: it raised the supply in reset to 39.46 uA at fs 125 C, settled in 2.15 us and voided the loop bench's held point at ff 125 C.
      - ``asaku:case:reset_reentry``.
    * - B6 MIB's headroom
-     - The plan gave MIB's least VDS as about 0.41 V. It is 0.366 V at fs 125 C, where VREF is highest, 0.166 V above VDSAT.
+     - The plan gave MIB's least VDS as about 0.41 V. On the first attempt it was 0.366 V at fs 125 C, where VREF is highest, 0.166 V above VDSAT.
      - minor
-     - The figure in the README is corrected.
-     - The pair current reads 1.99% high at fs 125 C at worst (signoff, pair_current).
+     - The figure in the README is corrected. The resized MIB (3 / 6.6 um) has less room (P4).
+     - The pair current reads 1.77% off at fs 125 C at worst (signoff, pair_current).
    * - B7 The held reset with rstg low
      - With rst high and rstg low the reset loop runs without CC2 and has 47.9 degrees at ff 125 C.
      - minor
      - None needed. The held-reset benches hold rst at the weak-on level where S1 is 20 GOhm, where the loop is the one after release (77.7 degrees at ff 125 C), and no bench holds rst high with rstg low.
      - The loop bench after release, and the transient check of smallsig within 0.01 dB (README, Benches).
+   * - P1 Loop margin under mismatch at ss -40 C with the resistor tempco
+     - With every res_xhigh_po length scaled by the kit's body tc, 7 of 30 samples at ss -40 C read under 60 degrees after release, the least 49.5 degrees at 14.5 MHz (seed 12), and 3 of 30 in reset, the least 55.2. Nominal devices read 64.4 and 83.7, and without the tc the least of 30 is 65.1. A 5 mV input CM step after release overshoots VBC by 38.9% on seed 12, against 17.3% with nominal devices.
+     - major
+     - Open. RZ 10 um with CC2 26 x 26 um gave at least 60.2 degrees over the 30 samples, with no margin left, and stretched the reset needed at fs -40 C to 2.03 us (seed 3), past the 2 us reset. CC 14 x 14 um alone left 53.1 degrees, and RZ 10 um alone 58.3 in reset at ff 125 C. A's bias devices (MA5, MA7 and MBP) at 2 / 4 um in place of 0.5 / 1 um, against the spread of A's currents, raised the least after release to 54.2 degrees with 8 of 30 still under 60 (the same decks, 2026-12-25).
+     - ``asaku:case:loop_margin_mismatch``. The project's loop bench runs nominal devices only.
+   * - P2 The supply rows at the cold corners
+     - The mismatch rows run at tt, where the plan binds them. Over the same 30 seeds the supply reads 39.38 uA at mean + 3 sigma at ss -40 C and 39.41 uA at sf -40 C (sigma 1.77 and 1.80 uA), and 39.21 uA in reset at ss -40 C. The guard of two estimator spreads (M6) would ask for about 1 uA less there.
+     - major
+     - None in this point. The rows hold where they bind. Taking about 1 uA off the nominal (A's output stage draws 1.8 to 2.1 uA) or cutting the replica ratio further would restore the guard cold.
+     - ``python3 -m asaku.mc --corner ss_cold --samples 30`` and ``--corner sf_cold`` print the rows there (README, Mismatch).
+   * - P3 The pair current against its stated nominal under mismatch
+     - Against the stated 24 uA, cmsweep's deviation is over 5% in 12 of 30 samples at tt (worst 14.5%) and in 15 of 30 at ss and sf -40 C (worst 16.9%). Against each sample's own current at the reset CM it is 0.25% or better.
+     - none
+     - None. The plan judges the pair current under mismatch by its flatness over CM (Specification, Mismatch), because N IB is only the nominal devices' current, and the nominal rows keep the stated nominal (R5). An absolute reading would need about four times less current sigma.
+     - pair_current_flat_mc over 30 samples; pair_current at nine corners.
+   * - P4 MIB's headroom on the resized point
+     - MIB's VSD is 0.347 V against a VDSAT of 0.308 V at fs 125 C (0.387 and 0.295 V at ff 125 C, 0.858 V at sf -40 C). IB there reads 2.67% below four times MIBD's current (0.26% at tt). The cascodes under MB2/MB4 and MB7/MB8 keep 0.16 to 0.28 V above VDSAT at sf -40 C.
+     - minor
+     - None. The pair current holds within 1.77% of 24 uA at fs 125 C, and about 2.4 points of the 5% budget go to IB's headroom there.
+     - pair_current at nine corners (signoff).
+   * - P5 The reset under mismatch
+     - With rst held to 20 us, a sample at fs -40 C (seed 3) needs 1.89 us to settle within 1% of its reset current, 1.83 us with the tc, and at 2 us it is 0.66% short. IB's turn-on through RIB is not the cause (vibf - vib under 0.1 mV at 2 us).
+     - minor
+     - The README gives the nominal 1.51 us and this figure. A longer reset follows any fix of P1 that adds capacitance to CC2.
+     - ``make block`` with nominal devices; the samples are not run by the project's benches.
+   * - P6 Offset sensitivity at the worst corner
+     - An offset at A's input moves the pair current by 0.140 uA per mV at ff 125 C with the tc, in both phases, 0.134 at fs 125 C and 0.091 at tt, against the plan's 0.15.
+     - minor
+     - None. Any fix of P1 that lowers RX would break it.
+     - ``make offset`` at tt (0.090 uA per mV); the hot corners with the tc are the reviewer's runs.
+   * - P7 The resistor tempco and the nominal rows
+     - With the tc, CMRR at fs 125 C is 57.0 dB against 59.0 dB flat, diff_gain at fs 125 C is 12.44 dB at mean - 3 sigma over 30 samples, and bandwidth at ss 125 C is 22.8 MHz at mean - 3 sigma.
+     - minor
+     - None. Every figure holds with the tc too.
+     - ``asaku:kit:res_xhigh_tc``.
+   * - P8 Bench voids
+     - smallsig's held-reset search voided seeds 4 and 18 at ss 125 C with the tc, and the loop bench's op landed on impossible node voltages for ff 125 C seed 6 and fs -40 C seed 24 with the tc, while the start-up transients of the same seeds were normal.
+     - minor
+     - Open. The voids are caught, but a void fails a sign-off run.
+     - ``asaku:case:smallsig_false_point``.
+   * - P9 Lock-ups with RIB at 35 um
+     - None found: 0 of 240 samples at the four -40 C corners with and without the tc, 0 of 120 at the four 125 C corners with the tc, and 0 of 180 with 10 ns and 500 ns supply ramps at ss, sf and fs -40 C with the tc.
+     - none
+     - None.
+     - As B1.
+   * - P10 The witness limit
+     - mismatch_witness moved from 6.7 to 2.9 mV between two signoff runs.
+     - minor
+     - The limit is half the hand sigma of A's offset by the plan's rule, and A's larger pair and mirror took that sigma from 13.5 to 5.81 mV. The samples read 4.8 to 4.9 mV at every corner the reviewer ran.
+     - mismatch_witness (signoff, 4.81 mV); ``make mismatch``.
 
 fgquad is drawn and signed off on its own. fgamp exists as a netlist, is judged on the schematic by signoff's benches at nine corners and over 30 mismatch samples, and is simulated by ``make block`` (start-up at nine corners, loop gain at ss -40 C and ff 125 C in both phases, VBC range at three corners). Its layout and the rows on the extracted block come in later steps, and each covering test of those stays on the pending list under the key named above until its step lands.
 

@@ -304,19 +304,25 @@ def test_loop_results_refuse(changes, message):
 
 @pytest.mark.parametrize("changes, reasons", [
     ({}, 0),
-    ({"ipair_ua": 28.0 * 1.1001}, 1),
-    ({"ipair_ua": 28.0 * 0.8999}, 1),
+    ({"ipair_scale": 1.0999}, 0),
+    ({"ipair_scale": 1.1001}, 1),
+    ({"ipair_scale": 0.9001}, 0),
+    ({"ipair_scale": 0.8999}, 1),
     ({"fg_offset_mv": 50.01}, 1),
+    ({"fg_offset_mv": -50.01}, 1),
     ({"rsw_gohm": 2.99}, 1),
     ({"rsw_gohm": 100.01}, 1),
 ])
 def test_void_reasons(design, changes, reasons):
-    figures = {"ipair_ua": 28.0, "fg_offset_mv": 0.2, "rsw_gohm": 20.0} | changes
+    figures = {"ipair_ua": design.ipair_nominal_ua * changes.get("ipair_scale", 1.0), "fg_offset_mv": 0.2,
+               "rsw_gohm": 20.0}
+    figures |= {key: value for key, value in changes.items() if key != "ipair_scale"}
     assert len(block.void_reasons(design, figures, "hold")) == reasons
 
 
 def test_reset_mode_has_no_switch_window(design):
-    assert block.void_reasons(design, {"ipair_ua": 28.0, "fg_offset_mv": 0.0, "rsw_gohm": 4e-5}, "reset") == []
+    figures = {"ipair_ua": design.ipair_nominal_ua, "fg_offset_mv": 0.0, "rsw_gohm": 4e-5}
+    assert block.void_reasons(design, figures, "reset") == []
 
 
 @pytest.mark.parametrize("deviation, settled, outcome", [
@@ -400,7 +406,7 @@ def test_servo_from_a_wrong_state_lands_or_voids(tmp_path):
     wrong = startup["nodes"] | {"xdut.vbc": 1.4, "xdut.x": 0.0, "xdut.xquad.fg1": 1.4, "xdut.xquad.fg2": 1.4,
                                 "xdut.vref": 1.2, "xdut.a2": 1.3}
     figures = block.run_loop(point, corner, tmp_path, wrong, "hold")
-    landed = 3 <= figures["rsw_gohm"] <= 100 and abs(figures["ipair_ua"] / 28.0 - 1) <= 0.1
+    landed = 3 <= figures["rsw_gohm"] <= 100 and abs(figures["ipair_ua"] / point.ipair_nominal_ua - 1) <= 0.1
     assert landed or figures["void"]
     if figures["void"]:
         with pytest.raises(block.BlockError, match="void"):

@@ -34,9 +34,19 @@ def mos_source(kind, name, node, value):
 
 # grid and limits, no ngspice
 
-def test_density_grid():
-    grid = characterise.densities()
+@pytest.mark.parametrize("l", [0.35, 0.7, 1.0])
+def test_density_grid(l):
+    grid = characterise.densities(l)
     assert len(grid) == characterise.DENSITY_STEPS and grid[0] == 0.05 and grid[-1] == 20.0 and 1.0 in grid
+    ratios = [upper / lower for lower, upper in zip(grid, grid[1:])]
+    assert max(ratios) / min(ratios) == pytest.approx(1, abs=1e-4)
+
+
+@pytest.mark.parametrize("l, top", [(1.001, 19.98), (2.0, 10.0), (8.0, 2.5)])
+def test_density_grid_top_falls_above_one_um(l, top):
+    grid = characterise.densities(l)
+    assert len(grid) == characterise.DENSITY_STEPS and grid[0] == 0.05
+    assert grid[-1] == pytest.approx(top, rel=1e-4) and grid[-1] < 20.0
     ratios = [upper / lower for lower, upper in zip(grid, grid[1:])]
     assert max(ratios) / min(ratios) == pytest.approx(1, abs=1e-4)
 
@@ -53,8 +63,8 @@ def test_check_limits(fresh, committed, differs):
 
 def test_geometries_of_the_design_point(design, write_variant):
     assert characterise.geometries(design) == {
-        ("nfet_01v8_lvt", 2.5, 0.35): ["M1", "M2", "M1r", "M2r"],
-        ("nfet_01v8_lvt", 2.5, 1.0): ["ibias mirror unit"],
+        ("nfet_01v8_lvt", 2.5, 8.0): ["ibias mirror unit"],
+        ("nfet_01v8_lvt", 3.5, 1.0): ["M1", "M2", "M1r", "M2r"],
         ("pfet_01v8_lvt", 0.8, 0.7): ["M3d", "M4d"],
         ("pfet_01v8_lvt", 4.0, 0.5): ["M3", "M4"],
     }
@@ -66,11 +76,12 @@ def test_geometries_of_the_design_point(design, write_variant):
 
 
 def test_mirror_unit_counted_once_when_a_device_shares_it(write_variant):
-    shared = {"device": {name: {"l": 1.0} for name in ("M1", "M2", "M1r", "M2r")}}
+    unit = {"w": characterise.MIRROR_W, "l": characterise.MIRROR_L}
+    shared = {"device": {name: unit for name in ("M1", "M2", "M1r", "M2r")}}
     point = design_module.load(write_variant(shared))
     found = characterise.geometries(point)
-    assert found[("nfet_01v8_lvt", 2.5, 1.0)] == ["M1", "M2", "M1r", "M2r", "ibias mirror unit"]
-    assert ("nfet_01v8_lvt", 2.5, 0.35) not in found
+    assert found[("nfet_01v8_lvt", 2.5, 8.0)] == ["M1", "M2", "M1r", "M2r", "ibias mirror unit"]
+    assert ("nfet_01v8_lvt", 3.5, 1.0) not in found
 
 
 def test_tags_tell_every_geometry_apart():
@@ -81,7 +92,7 @@ def test_tags_tell_every_geometry_apart():
 def placeholder_figures():
     figures = {name: 1.0 for name in characterise.expected(SIZES)}
     for entry in characterise.grid_entries(SIZES):
-        for index, density in enumerate(characterise.densities()):
+        for index, density in enumerate(characterise.densities(entry["l"])):
             figures[f"density_{entry['tag']}_d{index:02d}"] = density
     return figures
 
@@ -90,7 +101,7 @@ def placeholder_figures():
 def test_bias_search_convergence_limit(reached, converged):
     figures = placeholder_figures()
     name = characterise.tag("pfet_01v8_lvt", 0.8, 0.7, characterise.DRAINS[0])
-    figures[f"density_{name}_{characterise.step(characterise.densities().index(1.0))}"] = reached
+    figures[f"density_{name}_{characterise.step(characterise.densities(0.7).index(1.0))}"] = reached
     corner = spice.corner("tt", LIMITS)
     if converged:
         rows = characterise.mos_rows(corner, SIZES, figures)
@@ -143,10 +154,10 @@ def test_check_fails_on_a_table_that_lacks_a_geometry(tmp_path, capsys):
     assert characterise.main(["--check", "tt", "--design", str(DESIGN), "--data", str(tmp_path / "data"),
                               "--out", str(tmp_path / "run"), "--limits", str(LIMITS)]) == 1
     error = capsys.readouterr().err
-    for line in ("missing nfet_01v8_lvt 2.5/1 (ibias mirror unit)", "missing pfet_01v8_lvt 0.8/0.7 (M3d, M4d)",
+    for line in ("missing nfet_01v8_lvt 2.5/8 (ibias mirror unit)", "missing pfet_01v8_lvt 0.8/0.7 (M3d, M4d)",
                  "missing pfet_01v8_lvt 4/0.5 (M3, M4)"):
         assert line in error
-    assert "missing nfet_01v8_lvt 2.5/0.35" not in error and "extra" not in error
+    assert "missing nfet_01v8_lvt 3.5/1" not in error and "extra" not in error
 
 
 def test_geometry_mismatch_matches_within_a_micro_um():
@@ -164,7 +175,7 @@ def test_missing_committed_table_fails(tmp_path):
 
 
 def small_rows():
-    return {"mos": [["tt", "nfet_01v8_lvt", 2.5, 0.35, 0.4, 1.0, 0.5, 20.0, 0.3, 0.06, 5.5, 0.25, 0.34]],
+    return {"mos": [["tt", "nfet_01v8_lvt", 3.5, 1.0, 0.4, 1.0, 0.5, 20.0, 0.3, 0.06, 5.5, 0.25, 0.34]],
             "resistors": [["tt", "res_xhigh_po_0p35", 7375.9, -213.22]],
             "switches": [["tt", "nfet_01v8", 0.42, 0.5, 0.17488, 0.36298]]}
 
@@ -183,7 +194,7 @@ def test_compare_finds_a_missing_row(tmp_path):
     characterise.write_tables(rows, tmp_path, lambda kind: "")
     rows["mos"][0][3] = 0.5
     first = characterise.compare(rows, tmp_path)
-    assert "sky130_devices.csv: no row for tt,nfet_01v8_lvt,2.5,0.5,0.4,1" in first
+    assert "sky130_devices.csv: no row for tt,nfet_01v8_lvt,3.5,0.5,0.4,1" in first
 
 
 def test_compare_finds_a_row_the_script_no_longer_makes(tmp_path):
@@ -208,7 +219,7 @@ def test_table_header_says_how_it_was_made():
                                "(asaku/characterise.py) from asaku/templates/devices.spice.j2")
     assert "ngspice-" in lines[1] and "sky130A" in lines[1]
     assert "of the design point designs/fgamp.toml and no others" in lines[2]
-    assert lines[4:8] == ["#   nfet_01v8_lvt 2.5/0.35 (M1, M2, M1r, M2r)", "#   nfet_01v8_lvt 2.5/1 (ibias mirror unit)",
+    assert lines[4:8] == ["#   nfet_01v8_lvt 2.5/8 (ibias mirror unit)", "#   nfet_01v8_lvt 3.5/1 (M1, M2, M1r, M2r)",
                           "#   pfet_01v8_lvt 0.8/0.7 (M3d, M4d)", "#   pfet_01v8_lvt 4/0.5 (M3, M4)"]
     assert "junction areas are the kit default" in " ".join(lines)
 
@@ -288,23 +299,25 @@ def direct(tmp_path, corner, points):
     return found
 
 
-def grid_density(value):
-    return min(characterise.densities(), key=lambda density: abs(math.log(density / value)))
+def grid_density(value, l):
+    return min(characterise.densities(l), key=lambda density: abs(math.log(density / value)))
 
 
 # Grid points whose table VGS must give the grid density in a direct op. The pfets at 1.8 uA/um
 # and VSD 0.7 V are the loads near their own bias, narrow (M3d) and wide (M3).
 ON_GRID = {
-    "tt": [(NFET, 2.5, 0.35, 1.0, characterise.DRAINS[0]), (PFET, 0.8, 0.7, grid_density(6.0), characterise.DRAINS[-1]),
-           (PFET, 0.8, 0.7, grid_density(1.8), 0.7), (PFET, 4.0, 0.5, grid_density(1.8), 0.7)],
-    "ff_hot": [(NFET, 2.5, 0.35, 1.0, characterise.DRAINS[0]), (PFET, 0.8, 0.7, grid_density(6.0), characterise.DRAINS[-1])],
+    "tt": [(NFET, 3.5, 1.0, 1.0, characterise.DRAINS[0]),
+           (PFET, 0.8, 0.7, grid_density(6.0, 0.7), characterise.DRAINS[-1]),
+           (PFET, 0.8, 0.7, grid_density(1.8, 0.7), 0.7), (PFET, 4.0, 0.5, grid_density(1.8, 0.5), 0.7)],
+    "ff_hot": [(NFET, 3.5, 1.0, 1.0, characterise.DRAINS[0]),
+               (PFET, 0.8, 0.7, grid_density(6.0, 0.7), characterise.DRAINS[-1])],
 }
 
 
 def test_on_grid_points_are_grid_points():
     for points in ON_GRID.values():
         for model, w, l, density, vds in points:
-            assert (model[14:], w, l) in SIZES and density in characterise.densities() and vds in characterise.DRAINS
+            assert (model[14:], w, l) in SIZES and density in characterise.densities(l) and vds in characterise.DRAINS
 
 
 @ngspice
@@ -343,7 +356,7 @@ def test_load_currents_at_one_vsg(tmp_path, table):
 
 
 @pytest.mark.parametrize("model, w, l", [
-    ("nfet_01v8_lvt", 2.5, 0.42), ("pfet_01v8_lvt", 4.0, 0.6), ("pfet_01v8_lvt", 4.0, 0.7), ("pfet_01v8_lvt", 0.8, 0.5),
+    ("nfet_01v8_lvt", 2.5, 1.0), ("pfet_01v8_lvt", 4.0, 0.6), ("pfet_01v8_lvt", 4.0, 0.7), ("pfet_01v8_lvt", 0.8, 0.5),
 ])
 def test_lookup_between_or_across_geometries_raises(table, model, w, l):
     with pytest.raises(devices.TableError, match=rf"no {model} {w:g}/{l:g} um at tt.*make devices"):
@@ -351,13 +364,13 @@ def test_lookup_between_or_across_geometries_raises(table, model, w, l):
 
 
 # Points between the grid values of density and VDS for the table against a direct op, one at each
-# geometry. pfet_m3d is the diode load at the VSG of 0.635 V where it carries about 1.75 uA at tt.
+# geometry. pfet_m3d is the diode load at the VSG of 0.615 V where it carries about 1.5 uA at tt.
 OFF_GRID = {
-    "nfet_vds0.45": (NFET, 2.5, 0.35, 0.7, 0.45),
-    "nfet_vds0.9": (NFET, 2.5, 0.35, 0.7, 0.9),
-    "nfet_mirror": (NFET, 2.5, 1.0, 0.8, 0.65),
+    "nfet_vds0.45": (NFET, 3.5, 1.0, 0.43, 0.45),
+    "nfet_vds0.9": (NFET, 3.5, 1.0, 0.43, 0.9),
+    "nfet_mirror": (NFET, 2.5, 8.0, 0.1, 0.65),
     "pfet_m3": (PFET, 4.0, 0.5, 1.3, 0.45),
-    "pfet_m3d": (PFET, 0.8, 0.7, 2.2, 0.635),
+    "pfet_m3d": (PFET, 0.8, 0.7, 1.875, 0.615),
 }
 OFF_GRID_CASES = [(corner, name) for name in OFF_GRID for corner in ("tt", "ff_hot")]
 # known misses of the linear interpolation, by figure, corner and point
@@ -379,7 +392,7 @@ def between(value, grid):
 
 def test_off_grid_points_lie_between_grid_values():
     for name, (model, w, l, density, vds) in OFF_GRID.items():
-        assert between(density, characterise.densities()), name
+        assert between(density, characterise.densities(l)), name
         assert between(vds, characterise.DRAINS), name
         assert (model[14:], w, l) in SIZES, name
     assert {(model[14:], w, l) for model, w, l, _, _ in OFF_GRID.values()} == set(SIZES)
@@ -454,8 +467,8 @@ def ramp(start):
 def test_capacitances_by_charge_ramp(tmp_path, table):
     """Gate and drain ramps in a transient give C = I / (dV/dt), a second method beside the .ac."""
     # grid points, so that the two methods are compared without the interpolation in between
-    points = {"n": (NFET, 2.5, 0.35, grid_density(7.0), characterise.DRAINS[-1]),
-              "p": (PFET, 0.8, 0.7, grid_density(1.0), characterise.DRAINS[0])}
+    points = {"n": (NFET, 3.5, 1.0, grid_density(7.0, 1.0), characterise.DRAINS[-1]),
+              "p": (PFET, 0.8, 0.7, grid_density(1.0, 0.7), characterise.DRAINS[0])}
     body = ["", "Vdd vdd 0 {vdd}"]
     measures = []
     for kind, (model, w, l, density, vds) in points.items():

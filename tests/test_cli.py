@@ -35,7 +35,7 @@ def test_committed_point_builds(tmp_path):
 
 def test_narrow_unit_finger_fails_cleanly(tmp_path):
     # loads, but leaves no room for the five met2 tracks over a row
-    point = (ROOT / "designs" / "fgamp.toml").read_text().replace("w = 2.5", "w = 1.0")
+    point = (ROOT / "designs" / "fgamp.toml").read_text().replace("w = 3.5", "w = 1.0")
     path = tmp_path / "narrow.toml"
     path.write_text(point)
     result = build(str(path), tmp_path / "out")

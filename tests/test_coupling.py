@@ -16,8 +16,8 @@ CASES = HERE / "cases"
 RUNS = ROOT / "build" / "tests" / "coupling"
 
 # MIM plates of the design point with the kit's typical dw of 0.15 um, 2 fF/um2
-CIN_NOM = 2.0 * 14.15 ** 2
-CBC_NOM = 2.0 * 11.55 ** 2
+CIN_NOM = 2.0 * 21.15 ** 2
+CBC_NOM = 2.0 * 17.15 ** 2
 
 
 @pytest.fixture
@@ -127,32 +127,32 @@ def test_kit_parameter_in_another_form_fails(tt, tmp_path):
 def test_schematic_gate(design, stand_in, tt):
     gate = coupling.gate(design, tt, stand_in)
     assert gate.cin == pytest.approx(CIN_NOM) and gate.cbc == pytest.approx(CBC_NOM)
-    # 8.0 fF/um2 over 8 and 1 fingers of 2.5 x 0.35 um, and the switch's 0.5 fF
-    assert gate.held == pytest.approx({"M1 gate": 56.0, "M1 Miller": 0.0, "M1r gate": 7.0, "M1r Miller": 0.0,
+    # 8.0 fF/um2 over 8 and 1 fingers of 3.5 x 1 um, and the switch's 0.5 fF
+    assert gate.held == pytest.approx({"M1 gate": 224.0, "M1 Miller": 0.0, "M1r gate": 28.0, "M1r Miller": 0.0,
                                        "S1 switch": 0.5})
-    assert gate.w_in == pytest.approx(CIN_NOM / (CIN_NOM + CBC_NOM + 63.5))
-    assert gate.w_bc == pytest.approx(CBC_NOM / (CIN_NOM + CBC_NOM + 63.5))
+    assert gate.w_in == pytest.approx(CIN_NOM / (CIN_NOM + CBC_NOM + 252.5))
+    assert gate.w_bc == pytest.approx(CBC_NOM / (CIN_NOM + CBC_NOM + 252.5))
 
 
 def test_miller_factor_of_each_drain(design, stand_in, tt):
     gate = coupling.gate(design, tt, stand_in, drain_gain=3.0, replica_gain=2.0)
-    # Cgd (1 + A): 0.3 fF/um over 20 um of M1 and 2.5 um of M1r
-    assert gate.held["M1 Miller"] == pytest.approx(18.0)
-    assert gate.held["M1r Miller"] == pytest.approx(1.5)
-    assert gate.w_in == pytest.approx(CIN_NOM / (CIN_NOM + CBC_NOM + 83.0))
+    # Cgd (1 + A): 0.3 fF/um over 28 um of M1 and 3.5 um of M1r
+    assert gate.held["M1 Miller"] == pytest.approx(25.2)
+    assert gate.held["M1r Miller"] == pytest.approx(2.1)
+    assert gate.w_in == pytest.approx(CIN_NOM / (CIN_NOM + CBC_NOM + 279.8))
 
 
 def test_gate_bias_is_the_nominal_pair_density(design, stand_in, tt):
-    # 28 uA / 2 / 8 fingers / 2.5 um = 0.7 uA/um at 0.7 V; the stand-in's other rows differ
-    assert coupling.pair_density(design) == pytest.approx(0.7)
+    # 24 uA / 2 / 8 fingers / 3.5 um = 3/7 uA/um at 0.7 V; the stand-in's other rows differ
+    assert coupling.pair_density(design) == pytest.approx(3 / 7)
     assert coupling.bias_level(design, stand_in, tt) == pytest.approx(0.5)
 
 
 def test_other_corner(design, stand_in):
     corner = spice.corner("ss_cold")
     gate = coupling.gate(design, corner, stand_in)
-    assert gate.held["M1 gate"] == pytest.approx(63.0) and gate.held["S1 switch"] == 0.6
-    assert gate.cin == pytest.approx(2.23 * 14.245 ** 2)
+    assert gate.held["M1 gate"] == pytest.approx(252.0) and gate.held["S1 switch"] == 0.6
+    assert gate.cin == pytest.approx(2.23 * 21.245 ** 2)
 
 
 def test_gate_with_wiring(design, stand_in, wiring, tt):
@@ -160,10 +160,10 @@ def test_gate_with_wiring(design, stand_in, wiring, tt):
     # fg1 to inp adds to Cin, to vbc to Cbc; the drawn switch is 0.7 fF
     assert gate.cin == pytest.approx(CIN_NOM + 2.0) and gate.cbc == pytest.approx(CBC_NOM + 3.0)
     assert gate.mutual == 4.0
-    assert gate.held == pytest.approx({"M1 gate": 56.0, "M1 Miller": 0.0, "M1r gate": 7.0, "M1r Miller": 0.0,
+    assert gate.held == pytest.approx({"M1 gate": 224.0, "M1 Miller": 0.0, "M1r gate": 28.0, "M1r Miller": 0.0,
                                        "S1 switch": 0.7, "wiring to d1": 1.0, "wiring to vss": 5.0,
                                        "wiring to x": 0.5})
-    held = 70.2
+    held = 259.2
     assert gate.w_in == pytest.approx((CIN_NOM + 2.0) / (CIN_NOM + CBC_NOM + 5.0 + held + 4.0))
     assert gate.w_bc == pytest.approx((CBC_NOM + 3.0) / (CIN_NOM + CBC_NOM + 5.0 + held))
 
@@ -178,7 +178,7 @@ def test_wiring_to_the_drain_takes_the_miller_factor(design, stand_in, wiring, t
 def test_second_gate(design, stand_in, wiring, tt):
     gate = coupling.gate(design, tt, stand_in, wiring, side="fg2")
     assert gate.cin == pytest.approx(CIN_NOM + 2.5) and gate.cbc == pytest.approx(CBC_NOM + 3.5)
-    assert gate.held["M2 gate"] == pytest.approx(56.0) and gate.held["wiring to d2"] == 1.5
+    assert gate.held["M2 gate"] == pytest.approx(224.0) and gate.held["wiring to d2"] == 1.5
     assert gate.held["wiring to vss"] == 6.0 and gate.mutual == 4.0
 
 
@@ -192,11 +192,11 @@ def test_wiring_without_its_quad_sizes_fails(design, stand_in, tt):
 
 
 def test_stale_wiring_fails(write_variant, stand_in, wiring, tt):
-    path = write_variant({"device": {"Cin1": {"w": 16.0, "l": 16.0}, "Cin2": {"w": 16.0, "l": 16.0}}})
+    path = write_variant({"device": {"Cin1": {"w": 24.0, "l": 24.0}, "Cin2": {"w": 24.0, "l": 24.0}}})
     with pytest.raises(parasitics.ParasiticError) as caught:
         coupling.gate(design_module.load(path), tt, stand_in, wiring)
     message = str(caught.value)
-    assert "made for Cin1 cap_mim_m3_1 14/14" in message and "rerun python3 -m asaku.parasitics" in message
+    assert "made for Cin1 cap_mim_m3_1 21/21" in message and "rerun python3 -m asaku.parasitics" in message
     # the schematic gate of the same point needs no table
     assert coupling.gate(design_module.load(path), tt, stand_in).cin > CIN_NOM
 
@@ -226,7 +226,7 @@ def test_corner_weights_cover_every_corner(design, stand_in):
     corners = [spice.corner("tt"), spice.corner("ss_cold")]
     found = coupling.corner_weights(design, stand_in, corners=corners)
     assert list(found) == ["tt", "ss_cold"]
-    assert found["tt"] == pytest.approx((CIN_NOM / (CIN_NOM + CBC_NOM + 63.5), CBC_NOM / (CIN_NOM + CBC_NOM + 63.5)))
+    assert found["tt"] == pytest.approx((CIN_NOM / (CIN_NOM + CBC_NOM + 252.5), CBC_NOM / (CIN_NOM + CBC_NOM + 252.5)))
 
 
 def test_corner_outside_the_table_fails(design, stand_in):
@@ -342,9 +342,11 @@ def test_wrong_sign_of_the_cap_corner_shows_at_the_cap_corners(design, real, com
         "extracted ss_cold plate bar w_bc", "extracted ss_cold plate bar w_in"]
 
 
+# Cbc2 on rst pulls fg2 to about 0 V when rst falls, and M2's gate capacitance drops with it, so w_in
+# misses as well (+5% at tt)
 @pytest.mark.parametrize("wiring_line, wrong_line, missed", [
-    ("XCin2 fg2 inn ", "XCin2 fg2 inp ", "schematic fg2 w_in"),
-    ("XCbc2 fg2 vbc ", "XCbc2 fg2 rst ", "schematic fg2 w_bc"),
+    ("XCin2 fg2 inn ", "XCin2 fg2 inp ", ["schematic fg2 w_in"]),
+    ("XCbc2 fg2 vbc ", "XCbc2 fg2 rst ", ["schematic fg2 w_in", "schematic fg2 w_bc"]),
 ])
 def test_miswired_second_gate_misses(design, real, committed_wiring, transient, tmp_path, wiring_line, wrong_line,
                                      missed):
@@ -356,7 +358,7 @@ def test_miswired_second_gate_misses(design, real, committed_wiring, transient, 
     found_case = coupling.run_case(design, real, case, netlist, RUNS / "miswired" / wrong_line.split()[0])
     rows, found = coupling.check_step(design, real, committed_wiring, dict(transient, **{case.name: found_case}))
     print(f"\n{wrong_line.strip()}: {found}")
-    assert [miss.split(":")[0] for miss in found] == [missed]
+    assert [miss.split(":")[0] for miss in found] == missed
 
 
 def test_step_sees_the_parasitics(transient):
@@ -379,7 +381,7 @@ def test_doubled_c0_misses(design, real, committed_wiring, transient, case, tt):
     assert [miss.split(":")[0] for miss in found] == ["w_in", "w_bc"]
 
 
-@pytest.mark.xfail(strict=True, reason="the met3 bottom plates of cap_mim_m3_1 carry only about 4 fF each to the"
+@pytest.mark.xfail(strict=True, reason="the met3 bottom plates of cap_mim_m3_1 carry only about 8 fF each to the"
                    " substrate (1% of Cin), so putting them on the gate moves the weights by about 1%, under the 3% limit")
 def test_swapped_plates_miss(design, real, committed_wiring, transient, tt):
     gate = coupling.gate(design, tt, real, committed_wiring)
@@ -431,6 +433,9 @@ def test_differential_step_sees_a_missing_miller_factor(design, real, committed_
     assert found and "w_in" in found[0]
 
 
+@pytest.mark.xfail(strict=True, reason="on the resized quad the other side is 2.2 fF of about 1755 fF at the gate, "
+                   "inside the differential model's own error; the one-sided model reads +0.05% against -0.08% "
+                   "(asaku:case:differential_other_side)")
 def test_differential_step_without_the_other_side_misses_the_plate_bar(design, real, committed_wiring,
                                                                        differential_step, tt):
     # Miller on this side only: the doubled mutual capacitance and the other drain left out
@@ -554,11 +559,12 @@ def test_command_fails_without_parasitic_table(tmp_path, capsys):
 
 def test_command_reports_a_miss(design, real, committed_wiring, monkeypatch, capsys):
     off = model_transient(design, real, committed_wiring)
+    model = off["extracted ss_cold"]["w_bc"]
     off["extracted ss_cold"] = dict(off["extracted ss_cold"], w_bc=0.3)
     monkeypatch.setattr(coupling, "step_weights", lambda design, table, folder: off)
     assert coupling.main(["--design", str(ROOT / "designs" / "fgamp.toml"), "--step"]) == 1
     err = capsys.readouterr().err
-    assert "extracted ss_cold w_bc: model 0.37" in err and "transient 0.30000" in err
+    assert f"extracted ss_cold w_bc: model {model:.5f}, transient 0.30000" in err
 
 
 def test_command_fails_on_a_missing_case(design, real, committed_wiring, monkeypatch, capsys):
@@ -570,7 +576,7 @@ def test_command_fails_on_a_missing_case(design, real, committed_wiring, monkeyp
 
 
 def test_command_fails_on_a_stale_table(write_variant, capsys):
-    stale = write_variant({"device": {"Cin1": {"w": 16.0, "l": 16.0}, "Cin2": {"w": 16.0, "l": 16.0}}})
+    stale = write_variant({"device": {"Cin1": {"w": 24.0, "l": 24.0}, "Cin2": {"w": 24.0, "l": 24.0}}})
     assert coupling.main(["--design", str(stale)]) == 2
     err = capsys.readouterr().err
-    assert "fgquad_parasitics.csv was made for Cin1 cap_mim_m3_1 14/14" in err and str(stale) in err
+    assert "fgquad_parasitics.csv was made for Cin1 cap_mim_m3_1 21/21" in err and str(stale) in err

@@ -12,7 +12,7 @@ DRAINS = characterise.DRAINS
 LOW, HIGH = characterise.DENSITY_RANGE
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "sf_cold", "sf_hot", "fs_cold", "fs_hot"]
 # the committed design point's MOS geometries and the ibias mirror unit
-GEOMETRIES_OF_DESIGN = [(NFET, 2.5, 0.35), (NFET, 2.5, 1.0), (PFET, 0.8, 0.7), (PFET, 4.0, 0.5)]
+GEOMETRIES_OF_DESIGN = [(NFET, 2.5, 8.0), (NFET, 3.5, 1.0), (PFET, 0.8, 0.7), (PFET, 4.0, 0.5)]
 
 
 def case_folder(folder, mos="devices_grid.csv", resistors="devices_resistors.csv",
@@ -243,8 +243,11 @@ def committed_row(corner, model, w, l, vds, density):
 
 @pytest.mark.parametrize("vds", DRAINS)
 def test_committed_grid_point_returns_its_row(committed, vds):
-    for corner, (model, w, l) in (("tt", (NFET, 2.5, 1.0)), ("ff_hot", (PFET, 0.8, 0.7)), ("ss_cold", (PFET, 4.0, 0.5))):
-        assert values(committed.mos(corner, model, l, 1.0, vds, w=w)) == committed_row(corner, model, w, l, vds, 1.0)
+    for corner, (model, w, l) in (("tt", (NFET, 3.5, 1.0)), ("sf_cold", (NFET, 2.5, 8.0)), ("ff_hot", (PFET, 0.8, 0.7)),
+                                  ("ss_cold", (PFET, 4.0, 0.5))):
+        density = characterise.densities(l)[characterise.DENSITY_STEPS // 2]
+        assert values(committed.mos(corner, model, l, density, vds, w=w)) == committed_row(corner, model, w, l, vds,
+                                                                                          density)
 
 
 def test_committed_geometries_are_the_design_points(committed, design):
@@ -257,9 +260,9 @@ def test_committed_geometries_are_the_design_points(committed, design):
 def test_committed_grid_is_the_script_grid(committed, geometry):
     model, w, l = geometry
     assert committed.vds_range("tt", model, w, l) == (DRAINS[0], DRAINS[-1])
-    assert committed.density_range("tt", model, w, l) == (LOW, HIGH)
+    assert committed.density_range("tt", model, w, l) == (LOW, characterise.densities(l)[-1])
     grid = committed.grid("tt", model, w, l)
-    assert (grid.drains, grid.densities) == (DRAINS, characterise.densities())
+    assert (grid.drains, grid.densities) == (DRAINS, characterise.densities(l))
 
 
 def test_committed_table_has_every_corner(committed):
@@ -280,7 +283,17 @@ def test_committed_edges_pass(committed, density, vds):
 ])
 def test_committed_just_outside_raises(committed, density, vds):
     with pytest.raises(devices.TableError, match="outside the table"):
-        committed.mos("tt", NFET, 0.35, density, vds, w=2.5)
+        committed.mos("tt", NFET, 1.0, density, vds, w=3.5)
+
+
+# the mirror unit's grid tops out at 20 uA/um over L
+@pytest.mark.parametrize("density, outside", [(2.5, False), (2.51, True)])
+def test_committed_long_unit_top(committed, density, outside):
+    if outside:
+        with pytest.raises(devices.TableError, match="density 2.51 uA/um.*outside the table"):
+            committed.mos("tt", NFET, 8.0, density, DRAINS[0], w=2.5)
+    else:
+        committed.mos("tt", NFET, 8.0, density, DRAINS[0], w=2.5)
 
 
 @pytest.mark.parametrize("model, w, l", [(PFET, 4.0, 0.7), (PFET, 0.8, 0.5), (NFET, 5.0, 0.35), (NFET, 2.5, 0.5)])

@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import replace
 
 import pytest
@@ -153,7 +154,7 @@ def tt():
     return spice.corner("tt")
 
 
-@pytest.mark.parametrize("model, w, l, density", [("nfet_01v8_lvt", 2.5, 0.35, 0.7), ("pfet_01v8_lvt", 0.8, 0.7, 3.0),
+@pytest.mark.parametrize("model, w, l, density", [("nfet_01v8_lvt", 3.5, 1.0, 0.43), ("pfet_01v8_lvt", 0.8, 0.7, 3.0),
                                                    ("pfet_01v8_lvt", 4.0, 0.5, 3.0)])
 def test_density_at_inverts_the_table(table, model, w, l, density):
     vgs = table.mos("tt", model, l, density, 0.5, w=w).vgs
@@ -163,7 +164,7 @@ def test_density_at_inverts_the_table(table, model, w, l, density):
 @pytest.mark.parametrize("vgs", [0.0, 1.9])
 def test_density_at_outside_the_table_fails(table, vgs):
     with pytest.raises(EquationError, match="no density in the table"):
-        equations.density_at(table, "tt", "nfet_01v8_lvt", 0.35, vgs, 0.5, w=2.5)
+        equations.density_at(table, "tt", "nfet_01v8_lvt", 1.0, vgs, 0.5, w=3.5)
 
 
 def test_load_split_shares_one_vsg(table, design):
@@ -212,8 +213,9 @@ def test_corner_figures_by_hand(table, design, tt):
     assert f.cmrr_db - f.adm_db == pytest.approx(-f.acm_db, abs=1e-9)
     # vds_matched mirror: only the drain difference between pair and replicas moves the current
     gds_id = f.gds1_us / (design.ipair_nominal_ua / 2)
-    assert f.ipair_ua == pytest.approx(28.0 * (1 + gds_id * (f.vout_cm_v - f.vref_v)), rel=1e-12)
-    assert f.pair_deviation_pct == pytest.approx(abs(f.ipair_ua / 28.0 - 1) * 100, rel=1e-9)
+    nominal = design.ipair_nominal_ua
+    assert f.ipair_ua == pytest.approx(nominal * (1 + gds_id * (f.vout_cm_v - f.vref_v)), rel=1e-12)
+    assert f.pair_deviation_pct == pytest.approx(abs(f.ipair_ua / nominal - 1) * 100, rel=1e-9)
     assert f.vbc_v[(0.625, 0.8)] == pytest.approx(f.vfg_v - 0.55 / 0.37 * 0.175, abs=1e-12)
 
 
@@ -221,7 +223,7 @@ def test_plain_mirror_moves_the_pair_current(table, design, tt):
     plain = equations.corner_figures(replace(design, mirror="plain"), table, tt, weights=(0.5, 0.55, 0.37))
     matched = equations.corner_figures(design, table, tt, weights=(0.5, 0.55, 0.37))
     assert plain.ipair_ua == pytest.approx(matched.ipair_ua * (1 + plain.mirror_error_pct["plain"] / 100), rel=1e-12)
-    assert plain.pair_deviation_pct > 4.0
+    assert plain.pair_deviation_pct > 0.4
 
 
 def test_differential_weight_carries_the_miller_factor(table, design, tt):
@@ -242,21 +244,33 @@ def test_garbled_design_point_fails(capsys):
     assert "'w' must be a number" in capsys.readouterr().err
 
 
+def committed_misses(listed, capsys):
+    """The budgets that fail at the committed point, so that a test can list them beside its own."""
+    listed.write_text("")
+    equations.main(["--pending", str(listed)])
+    return set(re.findall(r"(asaku:budget:\w+): fails and is not listed", capsys.readouterr().out))
+
+
 def test_failing_budget_must_be_listed(tmp_path, capsys, monkeypatch):
     listed = tmp_path / "pending"
-    listed.write_text("")
+    misses = committed_misses(listed, capsys)
+    assert "asaku:budget:adm_db" not in misses
     monkeypatch.setitem(equations.WORST, "adm_db", (lambda design, f: f.adm_db, True, 30.0))
     assert equations.main(["--pending", str(listed)]) == 1
     assert "asaku:budget:adm_db: fails and is not listed" in capsys.readouterr().out
-    listed.write_text("asaku:budget:adm_db  gain under 30 dB\n")
+    listed.write_text("".join(f"{key}  misses at the committed point\n" for key in misses)
+                      + "asaku:budget:adm_db  gain under 30 dB\n")
     assert equations.main(["--pending", str(listed)]) == 0
 
 
 def test_listed_budget_that_holds_is_stale(tmp_path, capsys):
     listed = tmp_path / "pending"
-    listed.write_text("asaku:budget:bw_mhz  listed by mistake\n")
+    misses = committed_misses(listed, capsys)
+    assert "asaku:budget:cmrr_db" not in misses
+    listed.write_text("".join(f"{key}  misses at the committed point\n" for key in misses)
+                      + "asaku:budget:cmrr_db  listed by mistake\n")
     assert equations.main(["--pending", str(listed)]) == 1
-    assert "asaku:budget:bw_mhz: listed" in capsys.readouterr().out
+    assert "asaku:budget:cmrr_db: listed" in capsys.readouterr().out
 
 
 def test_pair_deviation_by_hand():

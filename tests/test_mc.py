@@ -59,8 +59,8 @@ def verdict(row_name, values, monkeypatch):
     ("diff_gain_mc", [12.0, 11.9999], False),
     ("bandwidth_mc", [20.0, 20.0], True),
     ("bandwidth_mc", [20.0, 19.9999], False),
-    ("mismatch_witness", [0.0, 6.7 * math.sqrt(2) + 1e-6], True),
-    ("mismatch_witness", [0.0, 6.7 * math.sqrt(2) - 1e-4], False),
+    ("mismatch_witness", [0.0, 2.9 * math.sqrt(2) + 1e-6], True),
+    ("mismatch_witness", [0.0, 2.9 * math.sqrt(2) - 1e-4], False),
 ])
 def test_limits(row_name, values, holds, monkeypatch):
     assert verdict(row_name, values, monkeypatch).holds is holds

@@ -51,29 +51,29 @@ def test_constant_not_applied_by_area(tmp_path, kit):
 
 
 def test_vt_sigma_by_hand():
-    # MA1: 10.89 mV um over sqrt(2.5 x 0.5 x 2 fingers)
-    assert mismatch.vt_sigma(10.89e-3, POINT["MA1"]) == pytest.approx(6.887e-3, rel=1e-3)
+    # MA1: 10.89 mV um over sqrt(2.5 x 0.5 x 8 fingers)
+    assert mismatch.vt_sigma(10.89e-3, POINT["MA1"]) == pytest.approx(3.444e-3, rel=1e-3)
 
 
 # hand figures
 
 def test_ib_chain_by_hand(hand):
-    # MIBD and MIB of 3.0/3.3 pfet: 3.46 mV a finger, sqrt(1 + 1/7) for one against seven
-    sigma_mv = 10.89 / math.sqrt(3.0 * 3.3) * math.sqrt(1 + 1 / 7)
-    assert sigma_mv == pytest.approx(3.70, abs=0.01)
-    # gm/ID of MIBD at 0.5 uA is near 10, so about 3.7%
+    # MIBD and MIB of 3.0/6.6 pfet: 2.45 mV a finger, sqrt(1 + 1/4) for one against four
+    sigma_mv = 10.89 / math.sqrt(3.0 * 6.6) * math.sqrt(1 + 1 / 4)
+    assert sigma_mv == pytest.approx(2.74, abs=0.01)
+    # gm/ID of MIBD at 0.75 uA is near 6.7, so about 1.8%
     gm_id = hand.ib_chain_pct / 100 / (sigma_mv * 1e-3)
-    assert 8 < gm_id < 13
+    assert 5.5 < gm_id < 8.5
 
 
 def test_currents_from_one_error():
     errors = {"ibias_mirror": 0.01, "ib_chain": 0.0, "ratio": 0.0, "vref_sink": 0.02}
     pair, supply = mismatch.currents(POINT, errors, 0.0, 1e5)
-    # N x 3.5 uA x 1%, and (N + 1) x 3.5 uA plus the 0.5 uA reference, x 1%
-    assert pair["ibias mirror"] == pytest.approx(0.28)
-    assert supply["ibias mirror"] == pytest.approx(0.32)
-    # the VREF sink moves its own 1.75 uA only
-    assert (pair["VREF sink"], supply["VREF sink"]) == (0.0, pytest.approx(0.035))
+    # N x 3.0 uA x 1%, and (N + 1) x 3.0 uA plus the 0.75 uA reference, x 1%
+    assert pair["ibias mirror"] == pytest.approx(0.24)
+    assert supply["ibias mirror"] == pytest.approx(0.2775)
+    # the VREF sink moves its own 1.5 uA only
+    assert (pair["VREF sink"], supply["VREF sink"]) == (0.0, pytest.approx(0.03))
     assert pair["A offset"] == 0
 
 
@@ -94,17 +94,17 @@ def test_hand_after_release_is_the_sum_of_its_terms(hand):
 # samples
 
 def figures(**changes):
-    base = {"ipair_ua": 28.0, "ipair_reset_ua": 27.8, "idd_ua": 37.9, "idd_reset_ua": 37.6, "vx_offset_mv": 0.0,
-            "loads_ua": 28.0, "replica_ua": 3.5, "ib_reference_ua": 0.5, "vref_ua": 1.75}
+    base = {"ipair_ua": 24.0, "ipair_reset_ua": 23.8, "idd_ua": 34.1, "idd_reset_ua": 33.9, "vx_offset_mv": 0.0,
+            "loads_ua": 24.0, "replica_ua": 3.0, "ib_reference_ua": 0.75, "vref_ua": 1.5}
     return dict(base, **changes)
 
 
 def test_derived_ratios_by_hand():
     # 10 mV over 100 kOhm is 0.1 uA out of x into vref
-    found = mismatch.derived(POINT, figures(vx_offset_mv=10.0, loads_ua=27.2, replica_ua=3.5, ib_reference_ua=0.52),
+    found = mismatch.derived(POINT, figures(vx_offset_mv=10.0, loads_ua=23.0, replica_ua=3.0, ib_reference_ua=0.78),
                              1e5)
-    assert found["ratio_pct"] == pytest.approx((27.2 / (8 * 3.4) - 1) * 100)
-    assert found["ib_chain_pct"] == pytest.approx((3.5 / (7 * 0.52) - 1) * 100)
+    assert found["ratio_pct"] == pytest.approx((23.0 / (8 * 2.9) - 1) * 100)
+    assert found["ib_chain_pct"] == pytest.approx((3.0 / (4 * 0.78) - 1) * 100)
     assert found["ibias_mirror_pct"] == pytest.approx(4.0)
 
 
@@ -173,11 +173,12 @@ def test_two_samples_differ(tmp_path):
 # second route: the VT spread of 60 instances against the kit constant
 
 def spread_deck(corner, count):
+    nfet, pfet = POINT["M1r"], POINT["MA1"]
     lines = ["* VT spread of single fingers", spice.header(corner, seed=1, mismatch=True),
              "Vdd vdd 0 1.4", "Vg g 0 0.6", "Vgp gp 0 0.8"]
     for index in range(count):
-        lines.append(f"Xn{index} vdd g 0 0 sky130_fd_pr__nfet_01v8_lvt W=2.5 L=0.35")
-        lines.append(f"Xp{index} 0 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.5 L=0.5")
+        lines.append(f"Xn{index} vdd g 0 0 sky130_fd_pr__nfet_01v8_lvt W={nfet.w:g} L={nfet.l:g}")
+        lines.append(f"Xp{index} 0 gp vdd vdd sky130_fd_pr__pfet_01v8_lvt W={pfet.w:g} L={pfet.l:g}")
     lines += [".control", "op"]
     lines += [f"print @m.xn{index}.msky130_fd_pr__nfet_01v8_lvt[vth] @m.xp{index}.msky130_fd_pr__pfet_01v8_lvt[vth]"
               for index in range(count)]

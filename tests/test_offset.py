@@ -28,7 +28,7 @@ def test_every_ma1_finger_gated_from_the_offset_net(design):
     start, end = span(edited, "fgamp")
 
     fingers = [line.split() for line in edited if line.split()[:1] and line.split()[0].startswith("XMA1_")]
-    assert [words[0] for words in fingers] == ["XMA1_1", "XMA1_2"]
+    assert [words[0] for words in fingers] == [f"XMA1_{index + 1}" for index in range(design["MA1"].fingers)]
     assert all(words[2] == "vref_os" for words in fingers)
 
     sources = [i for i, line in enumerate(edited) if line.split()[:1] == ["Vos"]]
@@ -48,7 +48,7 @@ def test_nothing_else_changes(design):
 
 @pytest.mark.parametrize("name, message", [
     ("no_ma1", "no MA1 in fgamp"),
-    ("one_ma1", "1 MA1 lines in fgamp, and .* gives it 2 fingers"),
+    ("one_ma1", "1 MA1 lines in fgamp, and .* gives it 8 fingers"),
     ("gate_elsewhere", "XMA1_2 has its gate on vbp, not vref"),
     ("no_fgamp", "0 .subckt fgamp"),
 ])
@@ -65,7 +65,7 @@ def test_refusal_is_a_spice_error(design):
 def test_finger_count_from_the_design_point(write_variant):
     point = design_module.load(write_variant({"device": {"MA1": {"fingers": 1}}}))
     assert "vref_os" in offset.offset_netlist(case("one_ma1"), 1e-3, point)
-    with pytest.raises(offset.OffsetError, match="2 MA1 lines"):
+    with pytest.raises(offset.OffsetError, match="8 MA1 lines"):
         offset.offset_netlist(NETLIST.read_text(), 1e-3, point)
 
 

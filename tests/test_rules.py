@@ -41,21 +41,21 @@ def test_fingers_found_as_drawn(resized, tmp_path):
     assert len(rules.rows(quad)) == 2
 
 
-# cases that break one rule once, with a part of the finding; the row pitch of 1.200 um is the
-# island of 2 x 0.290 + 0.350 um plus the 0.270 um diffusion space
+# cases that break one rule once, with a part of the finding; the row pitch of 1.850 um is the
+# island of 2 x 0.290 + 1.000 um plus the 0.270 um diffusion space
 ONE_FINDING = [
     ("ring_slit_5nm", "ring", "is open at (-1.815, -2.170; -1.810, -2.020) um"),
     ("ring_slit_270nm", "ring", "is open at (-1.815, -2.170; -1.545, -2.020) um"),
     ("ring_removed", "ring", "no tap ring around the quad"),
     ("ring_without_implant", "ring", "tap without p+ implant"),
     ("ring_untied", "ring", "is not on vss"),
-    ("ring_pulled_in", "ring", "2 fingers at (0.290, 0.000; 0.640, 5.600) um lie outside the ring"),
+    ("ring_pulled_in", "ring", "2 fingers at (0.290, 0.000; 1.290, 7.600) um lie outside the ring"),
     ("ring_sliver_145nm", "ring", "the tap is narrower than 0.150 um at (-1.815, -2.070; -1.545, -1.925) um"),
     ("ring_kissing_corner", "ring", "is open at (-1.815, -2.170; -1.515, -2.020) um"),
-    ("row1_left_dummy_dropped", "dummies", "row at y 3.100 to 5.600 um has 0 of 1 dummies at its left end"),
-    ("row2_right_dummy_dropped", "dummies", "row at y 0.000 to 2.500 um has 0 of 1 dummies at its right end"),
-    ("row1_left_dummy_moved_200nm", "dummies", "1.400 um from its neighbour, off the row's pitch of 1.200 um"),
-    ("row2_right_dummy_moved_10nm", "dummies", "1.210 um from its neighbour, off the row's pitch of 1.200 um"),
+    ("row1_left_dummy_dropped", "dummies", "row at y 4.100 to 7.600 um has 0 of 1 dummies at its left end"),
+    ("row2_right_dummy_dropped", "dummies", "row at y 0.000 to 3.500 um has 0 of 1 dummies at its right end"),
+    ("row1_left_dummy_moved_200nm", "dummies", "2.050 um from its neighbour, off the row's pitch of 1.850 um"),
+    ("row2_right_dummy_moved_10nm", "dummies", "1.860 um from its neighbour, off the row's pitch of 1.850 um"),
     ("m1_shifted_45nm", "centroid", "are 5.6 nm apart"),
     ("m2_shifted_back_45nm", "centroid", "are 5.6 nm apart"),
     ("m1r_shifted_15nm", "centroid", "are 7.5 nm apart"),
@@ -97,8 +97,8 @@ def test_dummy_off_ground_fails(design, tmp_path, name, net):
 
 def test_one_sided_dummy_is_no_dummy(design, tmp_path):
     found = findings(design, "row1_left_dummy_one_sided", tmp_path)
-    assert found == ["dummies: row at y 3.100 to 5.600 um has 0 of 1 dummies at its left end,"
-                     " M1 finger at (1.490, 3.100; 1.840, 5.600) um"]
+    assert found == ["dummies: row at y 4.100 to 7.600 um has 0 of 1 dummies at its left end,"
+                     " M1 finger at (2.140, 4.100; 3.140, 7.600) um"]
 
 
 def test_dummy_count_from_design(resized, tmp_path):
@@ -110,18 +110,18 @@ def test_dummy_count_from_design(resized, tmp_path):
 # units
 
 @pytest.mark.parametrize("name, kind, unit", [
-    ("row1_right_dummy_longer", "dummy", "2.500/0.400 um (nsdm lvtn)"),
-    ("row2_left_dummy_longer", "dummy", "2.500/0.400 um (nsdm lvtn)"),
-    ("row2_left_dummy_shorter", "dummy", "2.500/0.300 um (nsdm lvtn)"),
-    ("row1_left_dummy_p_plus", "dummy", "2.500/0.350 um (psdm)"),
-    ("row1_left_dummy_standard_vt", "dummy", "2.500/0.350 um (nsdm)"),
-    ("m1_two_fingers_standard_vt", "M1", "2.500/0.350 um (nsdm)"),
-    ("m1_all_fingers_longer", "M1", "2.500/0.370 um (nsdm lvtn)"),
+    ("row1_right_dummy_longer", "dummy", "3.500/1.050 um (nsdm lvtn)"),
+    ("row2_left_dummy_longer", "dummy", "3.500/1.050 um (nsdm lvtn)"),
+    ("row2_left_dummy_shorter", "dummy", "3.500/0.950 um (nsdm lvtn)"),
+    ("row1_left_dummy_p_plus", "dummy", "3.500/1.000 um (psdm)"),
+    ("row1_left_dummy_standard_vt", "dummy", "3.500/1.000 um (nsdm)"),
+    ("m1_two_fingers_standard_vt", "M1", "3.500/1.000 um (nsdm)"),
+    ("m1_all_fingers_longer", "M1", "3.500/1.020 um (nsdm lvtn)"),
 ])
 def test_other_finger_fails(design, tmp_path, name, kind, unit):
     found = [line for line in findings(design, name, tmp_path) if line.startswith("units: ")]
     assert found and all(f"units: {kind} finger at " in line for line in found)
-    assert all(line.endswith(f"is {unit}, not the quad's 2.500/0.350 um (nsdm lvtn)") for line in found)
+    assert all(line.endswith(f"is {unit}, not the quad's 3.500/1.000 um (nsdm lvtn)") for line in found)
 
 
 def test_unequal_sides_fail(design, tmp_path):
@@ -148,13 +148,13 @@ def test_shift_beside_dummy_fails_both(design, tmp_path):
 
 def test_raised_finger_fails(design, tmp_path):
     found = findings(design, "m1_raised_45nm", tmp_path)
-    assert any(line.startswith("centroid: M1 at (6.465, 2.806) um") for line in found)
+    assert any(line.startswith("centroid: M1 at (10.040, 3.806) um") for line in found)
 
 
 def test_swapped_fingers_fail(design, tmp_path):
     path = cases.make_swapped(design, tmp_path / "swapped.gds")
     found = rules.check(path)[1]
-    assert found == ["centroid: M1 at (6.615, 2.800) um and M2 at (6.315, 2.800) um are 300.0 nm apart, more than 5 nm"]
+    assert found == ["centroid: M1 at (10.271, 3.800) um and M2 at (9.809, 3.800) um are 462.5 nm apart, more than 5 nm"]
 
 
 def test_swapped_fingers_do_not_leak(design, tmp_path):
@@ -173,8 +173,8 @@ def test_turned_quad_passes(design, tmp_path, turn):
 def test_turned_quad_finds_missing_dummy(design, tmp_path):
     path = cases.make_wrapped(design, tmp_path / "turned.gds", kdb.Trans(1, False, 0, 0), name="row1_left_dummy_dropped")
     found = rules.check(path)[1]
-    assert found == ["dummies: row at x -5.600 to -3.100 um has 0 of 1 dummies at its bottom end,"
-                     " M1 finger at (-5.600, 1.490; -3.100, 1.840) um"]
+    assert found == ["dummies: row at x -7.600 to -4.100 um has 0 of 1 dummies at its bottom end,"
+                     " M1 finger at (-7.600, 2.140; -4.100, 3.140) um"]
 
 
 def test_quad_below_top_cell_found(design, tmp_path):
@@ -224,7 +224,7 @@ def test_unlabelled_layout_fails(design, tmp_path):
 
 
 def test_shorted_labels_fail(design, tmp_path):
-    with pytest.raises(rules.RuleError, match="the labels d1,vsp,vss are on one net"):
+    with pytest.raises(rules.RuleError, match="the labels vsp,vss are on one net"):
         findings(design, "row1_left_dummy_onto_column", tmp_path)
 
 

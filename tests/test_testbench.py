@@ -215,8 +215,8 @@ def test_loop_cmrr_from_conductances(loop, name):
 
 
 @pytest.mark.xfail(strict=True, reason="the design point's load is not diode-dominated: gds1 + gds3 + gds3d + "
-                   "1/RCM is 0.8 to 1.8 times gm3d over the corners, so the diode-only ratio reads 4.5 to 7.3 dB "
-                   "above the bench (4.6 dB at tt, 6.2 dB at ff_hot)")
+                   "1/RCM is 0.7 to 1.7 times gm3d over the corners, so the diode-only ratio reads 4.0 to 7.2 dB "
+                   "above the bench (4.2 dB at tt, 6.0 dB at ff_hot)")
 @pytest.mark.parametrize("name", CORNERS)
 def test_loop_cmrr_from_diode_ratio(loop, name):
     figures = loop[name]

@@ -104,12 +104,12 @@ def test_resized_point_fails_against_the_committed_netlist(resized, netlists, tm
     # one grid step, 0.125%, inside the kit set-up's 1% tolerance
     ("fgamp", "name=M3 L=0.5 W=4 ", "name=M3 L=0.5 W=4.005 ", "M3 W 4.005 against M3_1 W 4.0"),
     ("fgamp", "name=RX L=13.5 ", "name=RX L=13.6 ", "RX L 13.6 against RX l 13.5"),
-    ("fgquad", "name=Cbc1 W=11.4 L=11.4 ", "name=Cbc1 W=11.4 L=11.5 ", "Cbc1 L 11.5 against Cbc1 L 11.4"),
-    ("fgquad", "name=M1 L=0.35 W=2.5 nf=1 mult=8 ", "name=M1 L=0.35 W=2.5 nf=1 mult=7 ", "M1 m 7 against M1_1 M 8"),
+    ("fgquad", "name=Cbc1 W=17 L=17 ", "name=Cbc1 W=17 L=17.1 ", "Cbc1 L 17.1 against Cbc1 L 17.0"),
+    ("fgquad", "name=M1 L=1 W=3.5 nf=1 mult=8 ", "name=M1 L=1 W=3.5 nf=1 mult=7 ", "M1 m 7 against M1_1 M 8"),
     # the same total width as other fingers, or as more gates on one finger
-    ("fgquad", "name=M1 L=0.35 W=2.5 nf=1 mult=8 ", "name=M1 L=0.35 W=20 nf=1 mult=1 ", "M1 m 1 W 20.0 against M1_1 M 8 W 2.5"),
+    ("fgquad", "name=M1 L=1 W=3.5 nf=1 mult=8 ", "name=M1 L=1 W=28 nf=1 mult=1 ", "M1 m 1 W 28.0 against M1_1 M 8 W 3.5"),
     ("fgamp", "name=MA6 L=1 W=1 nf=1 mult=8 ", "name=MA6 L=1 W=4 nf=1 mult=2 ", "MA6 m 2 W 4.0 against MA6_1 M 8 W 1.0"),
-    ("fgquad", "name=M1 L=0.35 W=2.5 nf=1 mult=8 ", "name=M1 L=0.35 W=2.5 nf=2 mult=8 ", "XM1: nf=2"),
+    ("fgquad", "name=M1 L=1 W=3.5 nf=1 mult=8 ", "name=M1 L=1 W=3.5 nf=2 mult=8 ", "XM1: nf=2"),
 ])
 def test_size_change_fails(netlists, views_copy, tmp_path, cell, old, new, reason):
     edit(views_copy / f"{cell}.sch", old, new)

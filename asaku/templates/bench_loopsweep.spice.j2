@@ -1,15 +1,22 @@
-* bench_loopsweep: rst swept down from the supply with rstg low, for the weak-on reset level
+* bench_loopsweep: the gate of a bench copy of the reset switch swept down from the supply, for the weak-on reset level
 * Rendered by asaku/block.py from {{ source }} for corner {{ corner }}; do not edit.
 {% import "bench_loop_parts.spice.j2" as loop -%}
 {{ header }}
 {{ loop.circuit(netlist, ibias, vcm_reset, cload, "vdd", "0", nodes, nodeset) }}
 
+* bench copy of S1: gate on its own sweep, channel at VBC, no current. The block stays in reset,
+* because with rst itself swept the floating gates leave ngspice to gmin stepping, and at tt the
+* sweep walked onto a nonphysical branch with x at 5.5 V.
+Vsweep sweep 0 {{ top }}
+Esw sw 0 vbc 0 1
+Xsw sw sweep sw vss {{ switch_model }} W={{ switch_w }} L={{ switch_l }}
+
 .control
 set wr_singlescale
 set wr_vecnames
-save all {{ switch }}[gds]
-dc vrst {{ top }} {{ low }} -{{ sweep_step }}
-let rsw_ohm = 1 / {{ switch }}[gds]
+save all {{ copy }}[gds]
+dc vsweep {{ top }} {{ low }} -{{ sweep_step }}
+let rsw_ohm = 1 / {{ copy }}[gds]
 wrdata sweep.txt rsw_ohm{% for node in nodes %} v({{ node }}){% endfor %}
 .endc
 .end

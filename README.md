@@ -22,11 +22,11 @@ The machine needs Python 3.11, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic
 
 fgamp is built as a netlist of the kit's devices (asaku/templates/fgamp.spice.j2, rendered to build/spice/fgamp.spice by `make`) and as an xschem schematic and symbol of the same circuit (xschem/, see Schematic and symbol below). Its layout comes in a later step.
 
-The input pair M1/M2 has its sources on vsp and no tail. Each output is loaded by a pfet current source (M3, M4) whose gate sits on the midpoint of RCM1/RCM2, beside a diode-connected pfet (M3d, M4d). For a differential signal the midpoint is quiet and the gain is w_in gm1 / gm3d. For a common-mode signal M3 and M4 act as diodes, and the replica loop takes the rest out. The replicas M1r/M2r share the floating gates of the pair, and their drains meet at x, which the IB source feeds with 3.5 uA. RX (about 100 kOhm) ties x to VREF and carries no current at balance. The error amplifier A compares x with VREF and drives vbc, which couples into both floating gates through Cbc. When the input common mode rises, the replica current rises, x falls, vbc falls and the gates come back down, so the pair current stays at 8 times the replica current.
+The input pair M1/M2 has its sources on vsp and no tail. Each output is loaded by a pfet current source (M3, M4) whose gate sits on the midpoint of RCM1/RCM2, beside a diode-connected pfet (M3d, M4d). For a differential signal the midpoint is quiet and the gain is w_in gm1 / gm3d. For a common-mode signal M3 and M4 act as diodes, and the replica loop takes the rest out. The replicas M1r/M2r share the floating gates of the pair, and their drains meet at x, which the IB source feeds with 3.0 uA. RX (about 100 kOhm) ties x to VREF and carries no current at balance. The error amplifier A compares x with VREF and drives vbc, which couples into both floating gates through Cbc. When the input common mode rises, the replica current rises, x falls, vbc falls and the gates come back down, so the pair current stays at 8 times the replica current.
 
-While rst is high, S1 and S2 tie the gates to vbc, and the loop closes through the switches with unity coupling. The front end from vbc to x then has about 2.7 times the gain it has after release, and vbc drives both whole gates. While rstg is high, the transmission gate MCN/MCP joins CC2 to A's Miller capacitor CC, which lowers A's gain-bandwidth by about five and with it the reset crossover. Nothing at x changes between the phases, and A's current stays the same in both. The inverter MIN/MIP makes the pfet's gate drive from rstg.
+While rst is high, S1 and S2 tie the gates to vbc, and the loop closes through the switches with unity coupling. The front end from vbc to x then has about 2.7 times the gain it has after release, and vbc drives both whole gates. While rstg is high, the transmission gate MCN/MCP joins CC2 to A's Miller capacitor CC, which lowers A's gain-bandwidth by about four and with it the reset crossover. Nothing at x changes between the phases, and A's current stays the same in both. The inverter MIN/MIP makes the pfet's gate drive from rstg.
 
-A is a two-stage Miller amplifier. Its pfet pair (MA1 on VREF, MA2 on x) runs at about 1/50 of the loads' current density, which leaves the tail device 0.30 to 0.42 V over the nine corners (start-up bench). The nfet mirror MA3/MA4 loads the pair, MA6 is the common-source second stage and MA7 its load, and CC with RZ in series sets the crossover. The ibias reference (2 uA) enters a cascoded nfet mirror that RB biases (MB1 to MB8). Seven of its eight units feed the VREF diode MREF, a copy of M3d at M3d's current, so VREF follows the output CM. One unit feeds MBP, the bias diode of A's tail and second-stage load. Two units feed MIBD, the reference diode of the IB source, a long pfet whose seven copies (MIB) feed x with 3.5 uA. VREF sets no current but its own, so the current that an offset of A drives through RX into VREF takes only that current from the replicas.
+A is a two-stage Miller amplifier. Its pfet pair (MA1 on VREF, MA2 on x) runs at about 1/210 of the loads' current density. The nfet mirror MA3/MA4 loads the pair, MA6 is the common-source second stage and MA7 its load, and CC with RZ in series sets the crossover. The ibias reference (2 uA) enters a cascoded nfet mirror of 8 um long units that RB biases (MB1 to MB8). Six of its eight units feed the VREF diode MREF, a copy of M3d at M3d's current, so VREF follows the output CM. One unit feeds MBP, the bias diode of A's tail and second-stage load. Three units feed MIBD, the reference diode of the IB source, a long pfet whose four copies (MIB) feed x with 3.0 uA. VREF sets no current but its own, so the current that an offset of A drives through RX into VREF takes only that current from the replicas.
 
 ### Ports
 
@@ -45,7 +45,7 @@ Reset conditions:
 
 - inp and inn must both sit at 0.625 V within 25 mV until rst has fallen. The charge left on each gate is set by its input at that moment. A reset at another level moves the point about which vbc swings by w_in / w_bc (about 1.5) times the difference and uses up A's output range, and a differential input at reset is subtracted from every later reading.
 - rstg is tied to rst in use. The held-reset benches hold rst at a weak-on level and rstg low, so that CC2 stays out while the switches are barely on.
-- The benches hold rst high for 2 us from the start of the supply ramp. The reset needs up to 1.3 us at fs -40 C, where the standard-Vt reset switch is weakest.
+- The benches hold rst high for 2 us from the start of the supply ramp. The reset needs up to 1.51 us (ss 125 C, make block).
 
 ### Devices
 
@@ -57,34 +57,34 @@ The design point is designs/fgamp.toml. The quad's devices are listed under fgqu
 | M3d, M4d | pfet_01v8_lvt | 0.8 / 0.7 | 1 | diode-connected loads |
 | RCM1, RCM2 | res_xhigh_po_0p35 | 120 long | | output CM sense |
 | RX | res_xhigh_po_0p35 | 13.5 long | | x to VREF, 99 kOhm at tt |
-| MA1, MA2 | pfet_01v8_lvt | 2.5 / 0.5 | 2 each | A's input pair, bodies on the tail |
-| MA3, MA4 | nfet_01v8_lvt | 1 / 1 | 1 each | A's mirror load |
-| MA5 | pfet_01v8_lvt | 0.5 / 1 | 2 | A's tail, 0.48 uA at tt |
+| MA1, MA2 | pfet_01v8_lvt | 2.5 / 0.5 | 8 each | A's input pair, bodies on the tail |
+| MA3, MA4 | nfet_01v8_lvt | 2.8 / 2.8 | 1 each | A's mirror load |
+| MA5 | pfet_01v8_lvt | 0.5 / 1 | 2 | A's tail, 0.49 uA at tt |
 | MA6 | nfet_01v8_lvt | 1 / 1 | 8 | A's second stage |
-| MA7 | pfet_01v8_lvt | 0.5 / 1 | 7 | its load, 1.87 uA at tt |
-| CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 10 x 10, 9.5 long | | Miller compensation, about 206 fF and 70 kOhm |
+| MA7 | pfet_01v8_lvt | 0.5 / 1 | 7 | its load, 1.88 uA at tt |
+| CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 12 x 12, 13 long | | Miller compensation, about 297 fF and 96 kOhm |
 | CC2 | cap_mim_m3_1 | 20 x 20 | | joins CC in reset, about 824 fF |
 | MCN, MCP | nfet_01v8_lvt, pfet_01v8_lvt | 1 / 0.35 | 1 each | transmission gate of CC2 |
 | MIN | nfet_01v8_lvt | 0.42 / 0.35 | 1 | inverter of rstg |
 | MIP | pfet_01v8 | 0.42 / 0.5 | 1 | inverter of rstg, standard Vt |
-| MB1, MB2, MB5, MB7 | nfet_01v8_lvt | 2.5 / 1 | 8, 7, 1, 2 | mirror: reference, VREF, vbp and IB reference outputs |
-| MB3, MB4, MB6, MB8 | nfet_01v8_lvt | 2.5 / 0.5 | 8, 7, 1, 2 | their cascodes |
+| MB1, MB2, MB5, MB7 | nfet_01v8_lvt | 2.5 / 8 | 8, 6, 1, 3 | mirror: reference, VREF, vbp and IB reference outputs |
+| MB3, MB4, MB6, MB8 | nfet_01v8_lvt | 2.5 / 0.5 | 8, 6, 1, 3 | their cascodes |
 | RB | res_xhigh_po_0p35 | 15 long | | cascode bias |
-| MREF | pfet_01v8_lvt | 0.8 / 0.7 | 1 | VREF diode, 1.75 uA |
-| MIBD | pfet_01v8_lvt | 3 / 3.3 | 1 | IB reference diode, 0.5 uA |
-| MIB | pfet_01v8_lvt | 3 / 3.3 | 7 | IB source, 3.5 uA |
-| RIB | res_xhigh_po_0p35 | 70 long | | in series with MIB's gates, 0.52 MOhm at tt |
+| MREF | pfet_01v8_lvt | 0.8 / 0.7 | 1 | VREF diode, 1.5 uA |
+| MIBD | pfet_01v8_lvt | 3 / 6.6 | 1 | IB reference diode, 0.75 uA |
+| MIB | pfet_01v8_lvt | 3 / 6.6 | 4 | IB source, 3.0 uA |
+| RIB | res_xhigh_po_0p35 | 35 long | | in series with MIB's gates, 0.26 MOhm at tt |
 | MBP | pfet_01v8_lvt | 0.5 / 1 | 1 | bias diode of MA5 and MA7 |
 
-Four choices came from the loop and start-up benches while the block was sized.
+These choices came from the loop, start-up and mismatch benches while the block was sized.
 
 - MA5 and MA7 take their gate from vbp, not from VREF. The current that the replica error sends through RX moves VREF, and with MA7 on VREF that movement reached vbc directly, against the path through CC. It acted as a right-half-plane zero near 3 MHz, and the loop bench of that sizing read 37 to 48 degrees of phase margin in reset.
-- IB comes from its own long pfet mirror (MIBD and MIB, 3 / 3.3) and not from VREF's gate. The first design put MIB on VREF, which turned every current through RX into twice that change of IB, so the pair moved by 3N Vos / R for an offset Vos of A, and its 0.8 / 0.7 fingers gave 12.8% of IB error under mismatch by hand. MIB's VDS falls to 0.37 V at fs 125 C, where VREF is highest, which leaves 0.17 V above its VDSAT, and the pair current reads at most 1.99% high there. The same change took away a division of the front end by about 1 + gm_ib / G_ref, so the loop gain after release about doubled, and CC went from 7 x 7 to 10 x 10 um.
+- IB comes from its own long pfet mirror (MIBD and MIB) and not from VREF's gate. The first design put MIB on VREF, which turned every current through RX into twice that change of IB, so the pair moved by 3N Vos / R for an offset Vos of A, and its 0.8 / 0.7 fingers gave 12.8% of IB error under mismatch by hand. MIB's VDS falls to 0.35 V at fs 125 C, where VREF is highest, and the pair current reads at most 1.77% high there. The same change took away a division of the front end by about 1 + gm_ib / G_ref, so the loop gain after release about doubled.
 - CC2 in A's Miller path lowers the reset loop gain in place of the first design's RRST across RX. A resistor at x raised A's offset current by RX over its own value (2.44 uA per mV of pair current in reset, and a quarter of the mismatch samples locked up), while a capacitor in A draws nothing from x.
-- RIB in series with MIB's gates slows IB's turn-on. Without it IB came on within 0.1 us, x overshot, the current through RX outgrew the 1.75 uA that the VREF diode's sink draws, and VREF followed x up out of A's input range. That locked 7 of 30 mismatch samples in reset at ss -40 C and 4 of 30 at sf -40 C. The reset now needs up to 1.37 us.
-- RZ went from 14 to 9.5 um. ngspice runs res_xhigh_po at its 25 C value, and with the kit's tempco put back by hand the loop at ss -40 C had 47 degrees with the longer RZ.
+- RIB in series with MIB's gates slows IB's turn-on. Without it IB came on within 0.1 us, x overshot, the current through RX outgrew the current that the VREF diode's sink draws, and VREF followed x up out of A's input range. That locked 7 of 30 mismatch samples in reset at ss -40 C and 4 of 30 at sf -40 C. RIB is 35 um, half its first length, because the resized MIB and MIBD put 99 um2 of gate on vibf. With 0.52 MOhm and 277 um2 of gate (MIB at 6 / 6.6, a step of the resize) IB still crept up 4% after the 2 us reset.
+- The quad, the nominal point, the ibias mirror and A were resized for the supply rows under mismatch (Mismatch below). The larger Cbc loads vbc about twice as heavily after release, which cut the loop's margin to 57 degrees at ss -40 C, so CC went from 10 x 10 to 12 x 12 um and RZ from 9.5 to 13 um. RZ had gone from 14 to 9.5 um before, because ngspice runs res_xhigh_po at its 25 C value and with the kit's tempco put back by hand the loop at ss -40 C had 47 degrees with the longer RZ and the first CC.
 - MIP is standard Vt, because the lvt pfet of the first design leaked 0.84 uA at fs 125 C while rstg is high, which put the supply in reset at 40.06 uA there.
-- MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. An offset injected at A's input moves the pair current by 0.095 uA per mV in both phases (Mismatch below).
+- MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. An offset injected at A's input moves the pair current by 0.090 uA per mV in both phases (Mismatch below).
 
 The transient benches start with `uic`, from every node at 0 V before the supply ramp. A DC solution at t = 0 landed at ff 125 C on a state with VREF near 17 V and x below ground. It is not a state of the circuit. res_xhigh_po's voltage coefficient turns its body resistance negative past about 20 V across a short resistor, and the solver found that branch.
 
@@ -94,60 +94,60 @@ The transient benches start with `uic`, from every node at 0 V before the supply
 
 Start-up: supply ramp over 100 ns with rst and rstg high, inputs at 0.625 V, release at 2 us, read at 5 us. The reset needed is the last time before release at which the pair current leaves 1% of its reset value. The settling time counts from the start of the ramp, so it contains the whole reset.
 
-| corner | pair current uA | deviation from 28 uA | VBC V | supply uA | supply in reset uA | reset needed us | settling us |
+| corner | pair current uA | deviation from 24 uA | VBC V | supply uA | supply in reset uA | reset needed us | settling us |
 |---|---|---|---|---|---|---|---|
-| tt | 28.15 | 0.55% | 0.527 | 38.53 | 38.52 | 1.21 | 2.02 |
-| ss_cold | 28.18 | 0.66% | 0.603 | 38.41 | 38.41 | 1.05 | 2.02 |
-| ss_hot | 28.26 | 0.91% | 0.497 | 38.66 | 38.64 | 1.37 | 2.00 |
-| ff_cold | 28.06 | 0.23% | 0.542 | 38.43 | 38.43 | 1.08 | 2.02 |
-| ff_hot | 28.27 | 0.98% | 0.435 | 38.89 | 38.88 | 1.15 | 2.01 |
-| sf_cold | 28.19 | 0.69% | 0.534 | 38.42 | 38.42 | 1.15 | 2.02 |
-| sf_hot | 28.24 | 0.87% | 0.427 | 38.66 | 38.65 | 1.26 | 2.04 |
-| fs_cold | 28.07 | 0.24% | 0.612 | 38.43 | 38.42 | 1.25 | 2.01 |
-| fs_hot | 28.49 | 1.75% | 0.505 | 39.22 | 39.21 | 1.26 | 2.00 |
+| tt | 24.16 | 0.68% | 0.499 | 34.05 | 34.04 | 1.41 | 2.03 |
+| ss_cold | 24.22 | 0.90% | 0.568 | 33.97 | 33.96 | 1.24 | 2.03 |
+| ss_hot | 24.19 | 0.79% | 0.464 | 34.09 | 34.06 | 1.51 | 1.53 |
+| ff_cold | 24.11 | 0.48% | 0.520 | 33.99 | 33.99 | 1.30 | 2.03 |
+| ff_hot | 23.83 | 0.70% | 0.414 | 33.88 | 33.87 | 1.38 | 1.39 |
+| sf_cold | 24.18 | 0.75% | 0.515 | 33.92 | 33.92 | 1.33 | 2.03 |
+| sf_hot | 24.16 | 0.67% | 0.410 | 34.06 | 34.06 | 1.42 | 2.04 |
+| fs_cold | 24.15 | 0.63% | 0.573 | 34.04 | 34.03 | 1.19 | 2.02 |
+| fs_hot | 23.61 | 1.62% | 0.468 | 33.74 | 33.71 | 1.48 | 1.50 |
 
 Supply current by branch at tt, read at 5 us. The bench sums each branch's drain currents and fails when the sum misses the measured total by more than 1%.
 
 | branch | uA |
 |---|---|
-| loads (the pair's current) | 28.155 |
-| IB source (the replicas' current) | 3.516 |
-| IB reference diode (MIBD) | 0.501 |
-| A, first stage (MA5) | 0.479 |
-| A, second stage (MA7) | 1.874 |
-| A's bias diode (MBP) | 0.251 |
-| VREF diode | 1.752 |
+| loads (the pair's current) | 24.162 |
+| IB source (the replicas' current) | 2.993 |
+| IB reference diode (MIBD) | 0.750 |
+| A, first stage (MA5) | 0.486 |
+| A, second stage (MA7) | 1.880 |
+| A's bias diode (MBP) | 0.250 |
+| VREF diode | 1.523 |
 | rstg inverter | 0.000 |
 | ibias reference | 2.000 |
-| sum | 38.528 |
-| measured | 38.529 |
+| sum | 34.045 |
+| measured | 34.046 |
 
-Loop gain, with the loop opened at vbc between A's output and the quad by a series voltage source and a current source (Tian's method, both injections). In reset rst and rstg are at the supply. After release rst is held at the weak-on level where S1 is 20 GOhm, found by sweeping rst down from the supply, and rstg is low.
+Loop gain, with the loop opened at vbc between A's output and the quad by a series voltage source and a current source (Tian's method, both injections). In reset rst and rstg are at the supply. After release rst is held at the weak-on level where S1 is 20 GOhm, and rstg is low. The level comes from a bench copy of S1 whose gate is swept down from the supply while the block stays in reset, as in smallsig. Sweeping rst itself walked onto a nonphysical branch at tt on this point (x at 5.5 V) and voided the held point.
 
 | corner | phase | rst V | crossover MHz | phase margin | T at 10 kHz |
 |---|---|---|---|---|---|
-| ss_cold | reset | 1.400 | 3.21 | 114.3 deg | 444 |
-| ss_cold | after release | 1.041 | 9.00 | 85.2 deg | 717 |
-| ff_hot | reset | 1.400 | 2.55 | 85.5 deg | 258 |
-| ff_hot | after release | 0.439 | 4.45 | 77.7 deg | 405 |
-| ss_cold, resistor tempco | reset | 1.400 | 10.87 | 114.1 deg | 512 |
-| ss_cold, resistor tempco | after release | 1.041 | 12.93 | 82.7 deg | 825 |
-| ff_hot, resistor tempco | reset | 1.400 | 1.99 | 79.4 deg | 210 |
-| ff_hot, resistor tempco | after release | 0.439 | 3.62 | 77.4 deg | 329 |
+| ss_cold | reset | 1.400 | 3.98 | 104.6 deg | 415 |
+| ss_cold | after release | 1.000 | 6.34 | 73.1 deg | 522 |
+| ff_hot | reset | 1.400 | 1.90 | 74.0 deg | 215 |
+| ff_hot | after release | 0.414 | 2.68 | 72.4 deg | 263 |
+| ss_cold, resistor tempco | reset | 1.400 | 8.17 | 83.7 deg | 482 |
+| ss_cold, resistor tempco | after release | 1.000 | 8.79 | 64.4 deg | 605 |
+| ff_hot, resistor tempco | reset | 1.400 | 1.51 | 69.2 deg | 175 |
+| ff_hot, resistor tempco | after release | 0.415 | 2.18 | 72.6 deg | 214 |
 
-ngspice runs res_xhigh_po at its 25 C value (asaku:kit:res_xhigh_tc), so the bench runs a second time with every such resistor's length scaled by the kit's body tempco at the corner (1.16 to 1.18 at -40 C and 0.77 to 0.80 at 125 C). The same bench at all nine corners (`python3 -m asaku.block --loop-corners all`, run once outside CI, run folders build/block_all) has its least margins at ff_hot, 85.5 degrees in reset and 77.7 after release, and with the tempco 79.4 degrees in reset (ff_hot and fs_hot) and 77.1 after release (sf_hot). T at 10 kHz after release runs from 405 (ff_hot) to 717 (ss_cold).
+ngspice runs res_xhigh_po at its 25 C value (asaku:kit:res_xhigh_tc), so the bench runs a second time with every such resistor's length scaled by the kit's body tempco at the corner (1.16 to 1.18 at -40 C and 0.77 to 0.80 at 125 C). The same bench at all nine corners (`python3 -m asaku.block --loop-corners all`, run on 2026-12-25 outside CI) has its least margins at ff_hot in reset (74.0 degrees) and at ff_cold after release (71.0), and with the tempco 69.2 degrees in reset (ff_hot) and 64.4 after release (ss_cold). T at 10 kHz after release runs from 257 (fs_hot) to 522 (ss_cold).
 
-The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. It read 6.64 MHz against 7.40 MHz by hand on its last run, and the test allows 25%. The same bench at ss -40 C with rstg high reads T at 10 kHz of 164 against 717 with rstg low, so the port switches CC2 in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 3 to 100 GOhm after release. A test starts the rst sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
+The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. It read 4.38 MHz against 4.88 MHz by hand on its last run (2026-12-25), and the test allows 25%. The same bench at ss -40 C with rstg high reads T at 10 kHz of 149 against 522 with rstg low, so the port switches CC2 in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 3 to 100 GOhm after release. A test starts the switch-copy sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
 
 VBC range: a reset with the inputs at one end of the reset tolerance, then the input common mode moved over 100 ns at 2.5 us to the far end of the CM range and read at 7 us.
 
-| corner | reset at | read at | VBC at reset | VBC at read | pair current | deviation from 28 uA |
+| corner | reset at | read at | VBC at reset | VBC at read | pair current | deviation from 24 uA |
 |---|---|---|---|---|---|---|
-| sf_hot | 0.60 V | 0.80 V | 0.427 V | 0.128 V | 28.30 uA | 1.09% |
-| ff_hot | 0.60 V | 0.80 V | 0.435 V | 0.135 V | 28.34 uA | 1.23% |
-| fs_cold | 0.65 V | 0.35 V | 0.611 V | 1.061 V | 27.99 uA | 0.04% |
+| sf_hot | 0.60 V | 0.80 V | 0.410 V | 0.106 V | 24.22 uA | 0.91% |
+| ff_hot | 0.60 V | 0.80 V | 0.414 V | 0.110 V | 23.90 uA | 0.40% |
+| fs_cold | 0.65 V | 0.35 V | 0.573 V | 1.029 V | 24.09 uA | 0.37% |
 
-tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights. It read 0.128 V against 0.125 V by hand on its last run, and the test allows 10 mV.
+tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights. It read 0.106 V against 0.105 V by hand on its last run (2026-12-25), and the test allows 10 mV.
 
 `make block` fails on a phase margin under 60 degrees, a range deviation over 5%, a start-up deviation over 5%, a supply current over 40 uA in either phase, or a reset that settles less than 0.2 us before release, unless the item stands in signoff/pending as asaku:block:CHECK:CORNER. None is listed. These are not sign-off figures. The locked rows are judged by signoff with the benches below.
 
@@ -158,142 +158,154 @@ One deck per bench under benches/, each a plain ngspice deck that includes only 
 | deck | what it does | figures |
 |---|---|---|
 | smallsig.sp | held reset: a 3 us transient with rst high gives the reset state; a .dc sweep of a bench copy of the reset switch (its channel on VBC, its gate swept down from the supply) finds the rst level where the copy reaches 20 GOhm; op and ac run there from nodesets taken from the sweep, with rstg low | adm_db, acm_db (outp/vcm), cmrr_db, cmrr_dm_db (to outp - outn), bw_mhz at 10 kHz; rst_v, rsw_gohm, pair_pct, fg1_mv, fg2_mv at the op |
-| cmsweep.sp | reset with the inputs at vcm_reset (0.625 V, or the row's 0.60 and 0.65 V), the inputs moved to 0.3 V, then ramped to 0.85 V over 200 us | ipair_dev_pct over 0.35 to 0.8 V against the stated 28 uA, idd_ua (largest), ipair and VBC at 0.35 and 0.8 V |
+| cmsweep.sp | reset with the inputs at vcm_reset (0.625 V, or the row's 0.60 and 0.65 V), the inputs moved to 0.3 V, then ramped to 0.85 V over 200 us | ipair_dev_pct over 0.35 to 0.8 V against the stated 24 uA, idd_ua (largest), ipair and VBC at 0.35 and 0.8 V |
 | startup.sp | supply ramp over 100 ns with rst and rstg high, release at 2 us, read at 5 us | ipair_dev_pct, idd_ua, idd_reset_ua, vbc_v, settle_us, reset_needed_us |
 | sine.sp | the one-time transient check: a real reset, then a 10 kHz sine on the inputs, differential or common mode | sine.dat over two whole periods, fitted by asaku/crosscheck.py |
 
-smallsig gives no figure (the run is void) when the copy lies outside 3 to 100 GOhm, the pair current is more than 10% from nominal, or a gate sits more than 50 mV from VBC. The sweep moves only the copy's gate while the block stays in reset. Sweeping rst itself leaves the floating gates to gmin stepping at every point at the cold corners (ngspice in HSPICE mode, as signoff runs it), and at ss -40 C one such point printed an Error and voided the run. The sweep runs in steps of 1% of the supply, then in 0.05% across the crossing. cmrr_dm_db reads 289 to 314 dB with nominal devices, the simulator's floor; it becomes the figure that matters under mismatch.
+smallsig gives no figure (the run is void) when the copy lies outside 3 to 100 GOhm, the pair current is more than 10% from nominal, or a gate sits more than 50 mV from VBC. The sweep moves only the copy's gate while the block stays in reset. Sweeping rst itself leaves the floating gates to gmin stepping at every point at the cold corners (ngspice in HSPICE mode, as signoff runs it), and at ss -40 C one such point printed an Error and voided the run. The sweep runs in steps of 1% of the supply, then in 0.05% across the crossing. cmrr_dm_db reads 280 to 309 dB with nominal devices, the simulator's floor; it becomes the figure that matters under mismatch.
 
-Results of signoff on the schematic at the nine corners, from the run of 2026-12-25 (`signoff run signoff/fgamp.toml -j 4 -v --only spec`, 109 s for the spec group, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
+Results of signoff on the schematic at the nine corners, from the run of 2026-12-25 (`signoff run signoff/fgamp.toml -j 4 -v`, 117 s for the spec group, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
 
 | corner | rst V | switch GOhm | Adm dB | Acm dB | CMRR dB | CMRR to outp - outn dB | bandwidth MHz |
 |---|---|---|---|---|---|---|---|
-| tt | 0.780 | 20.14 | 16.61 | -52.30 | 68.91 | 300 | 35.4 |
-| ss_cold | 1.042 | 20.17 | 16.96 | -54.27 | 71.22 | 303 | 39.7 |
-| ss_hot | 0.572 | 20.10 | 16.16 | -50.24 | 66.40 | 314 | 29.9 |
-| ff_cold | 0.901 | 20.18 | 16.51 | -53.25 | 69.75 | 289 | 41.9 |
-| ff_hot | 0.438 | 20.11 | 14.32 | -49.28 | 63.60 | 298 | 36.9 |
-| sf_cold | 0.865 | 20.18 | 16.40 | -54.30 | 70.70 | 307 | 42.8 |
-| sf_hot | 0.398 | 20.11 | 15.73 | -50.27 | 66.00 | 293 | 31.6 |
-| fs_cold | 1.077 | 20.18 | 17.15 | -53.21 | 70.36 | 296 | 38.6 |
-| fs_hot | 0.614 | 20.11 | 13.92 | -49.45 | 63.38 | 293 | 38.8 |
+| tt | 0.746 | 20.14 | 16.12 | -50.30 | 66.42 | 300 | 28.7 |
+| ss_cold | 1.001 | 20.17 | 16.33 | -52.72 | 69.05 | 303 | 32.1 |
+| ss_hot | 0.531 | 20.10 | 15.89 | -47.68 | 63.57 | 302 | 24.5 |
+| ff_cold | 0.875 | 20.18 | 15.81 | -51.85 | 67.66 | 304 | 33.8 |
+| ff_hot | 0.414 | 20.11 | 13.83 | -46.38 | 60.21 | 294 | 30.5 |
+| sf_cold | 0.844 | 20.18 | 15.80 | -52.90 | 68.70 | 297 | 34.3 |
+| sf_hot | 0.377 | 20.11 | 15.51 | -47.82 | 63.33 | 309 | 25.7 |
+| fs_cold | 1.033 | 20.18 | 16.45 | -51.57 | 68.02 | 288 | 31.3 |
+| fs_hot | 0.569 | 20.11 | 13.21 | -45.80 | 59.01 | 280 | 32.4 |
 
 | corner | deviation, reset at 0.625 V | at 0.60 V | at 0.65 V | pair current at 0.35 / 0.8 V uA | VBC at 0.35 / 0.8 V | supply uA |
 |---|---|---|---|---|---|---|
-| tt | 0.78% | 0.80% | 0.76% | 28.11 / 28.22 | 0.939 / 0.265 | 38.69 |
-| ss_cold | 0.87% | 0.89% | 0.85% | 28.14 / 28.24 | 1.014 / 0.341 | 38.58 |
-| ss_hot | 1.14% | 1.16% | 1.11% | 28.22 / 28.32 | 0.908 / 0.236 | 38.80 |
-| ff_cold | 0.49% | 0.52% | 0.46% | 28.01 / 28.14 | 0.956 / 0.279 | 38.61 |
-| ff_hot | 1.27% | 1.32% | 1.23% | 28.22 / 28.35 | 0.849 / 0.172 | 39.05 |
-| sf_cold | 0.93% | 0.95% | 0.90% | 28.14 / 28.26 | 0.946 / 0.271 | 38.60 |
-| sf_hot | 1.13% | 1.18% | 1.10% | 28.20 / 28.32 | 0.840 / 0.165 | 38.82 |
-| fs_cold | 0.47% | 0.49% | 0.44% | 28.02 / 28.13 | 1.024 / 0.349 | 38.59 |
-| fs_hot | 1.99% | 2.02% | 1.97% | 28.44 / 28.56 | 0.918 / 0.243 | 39.37 |
+| tt | 0.93% | 0.95% | 0.91% | 24.14 / 24.22 | 0.917 / 0.233 | 34.20 |
+| ss_cold | 1.13% | 1.15% | 1.11% | 24.19 / 24.27 | 0.985 / 0.303 | 34.13 |
+| ss_hot | 1.06% | 1.09% | 1.03% | 24.17 / 24.25 | 0.881 / 0.199 | 34.24 |
+| ff_cold | 0.75% | 0.77% | 0.72% | 24.08 / 24.18 | 0.939 / 0.254 | 34.17 |
+| ff_hot | 0.86% | 0.84% | 0.89% | 23.79 / 23.92 | 0.833 / 0.148 | 34.06 |
+| sf_cold | 0.99% | 1.01% | 0.97% | 24.15 / 24.24 | 0.933 / 0.249 | 34.09 |
+| sf_hot | 0.98% | 1.05% | 0.94% | 24.13 / 24.23 | 0.828 / 0.144 | 34.23 |
+| fs_cold | 0.88% | 0.90% | 0.86% | 24.12 / 24.21 | 0.992 / 0.308 | 34.20 |
+| fs_hot | 1.77% | 1.74% | 1.80% | 23.58 / 23.69 | 0.886 / 0.203 | 33.90 |
 
-The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 2.00 to 2.04 us, because the reset alone lasts 2 us.
+The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 1.39 to 2.04 us, because the reset alone lasts 2 us.
 
 | row | limit | worst on the schematic | corner |
 |---|---|---|---|
-| diff_gain | at least 12 dB | 13.92 dB | fs_hot |
-| cmrr | at least 55 dB | 63.38 dB | fs_hot |
-| bandwidth | at least 20 MHz | 29.92 MHz | ss_hot |
-| pair_current | at most 5% | 1.99% | fs_hot |
-| supply_current | at most 40 uA | 39.37 uA | fs_hot |
-| startup_current | at most 5% | 1.75% | fs_hot |
-| supply_current_reset | at most 40 uA | 39.21 uA | fs_hot |
-| pair_current_reset_cm | at most 5% | 2.02% | fs_hot, reset at 0.60 V |
+| diff_gain | at least 12 dB | 13.21 dB | fs_hot |
+| cmrr | at least 55 dB | 59.01 dB | fs_hot |
+| bandwidth | at least 20 MHz | 24.50 MHz | ss_hot |
+| pair_current | at most 5% | 1.77% | fs_hot |
+| supply_current | at most 40 uA | 34.24 uA | ss_hot |
+| startup_current | at most 5% | 1.62% | fs_hot |
+| supply_current_reset | at most 40 uA | 34.06 uA | ss_hot |
+| pair_current_reset_cm | at most 5% | 1.80% | fs_hot, reset at 0.65 V |
 
-The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt and reads 40.11 dB at mean - 3 sigma against 45 (Mismatch below).
+The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt and reads 49.73 dB at mean - 3 sigma against 45 (Mismatch below).
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project and rebuilds. The same run caught all four entries of the design point.
 
 | fault | what the patch does | caught by | figure |
 |---|---|---|---|
-| cbc_quarter | Cbc1 and Cbc2 at half their side in designs/fgamp.toml | spec:pair_current | 279% at sf_cold |
-| half_m1r | M1r's finger netlisted at half width in the fgquad template | spec:pair_current | 45% at ss_cold |
-| swapped_ea_inputs | MA1 on x and MA2 on VREF in the fgamp template | spec:startup_current | 2193% at ff_cold |
-| swapped_ea_inputs | the same patch | spec:pair_current | 2306% at fs_cold |
+| cbc_quarter | Cbc1 and Cbc2 at half their side in designs/fgamp.toml | spec:pair_current | 253% at sf_cold |
+| half_m1r | M1r's finger netlisted at half width in the fgquad template | spec:pair_current | 41% at ss_cold |
+| swapped_ea_inputs | MA1 on x and MA2 on VREF in the fgamp template | spec:startup_current | 2366% at ff_cold |
+| swapped_ea_inputs | the same patch | spec:pair_current | 2473% at fs_cold |
 
-One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 with `--jobs 2`, run folders build/crosscheck). The held-reset Adm and Acm against a least-squares fit of a 10 kHz sine (a constant, a drift and the sine, over two whole periods after one period of settling) after a real reset, with rstg fallen: the limits are 0.5 dB, and 3.4 degrees of phase, so that a factor of 2 or a sign error in acm fails. cmsweep with the ramp over 400 us against 200 us: the limit is 0.2% of the stated 28 uA for the currents and 0.2 point for the deviation.
+One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 with `--jobs 2`, run folders under its --out). The held-reset Adm and Acm against a least-squares fit of a 10 kHz sine (a constant, a drift and the sine, over two whole periods after one period of settling) after a real reset, with rstg fallen: the limits are 0.5 dB, and 3.4 degrees of phase, so that a factor of 2 or a sign error in acm fails. cmsweep with the ramp over 400 us against 200 us: the limit is 0.2% of the stated 24 uA for the currents and 0.2 point for the deviation.
 
 | corner | Adm held / sine dB | Acm held / sine dB | Acm phase held / sine deg | deviation 200 / 400 us | pair current at 0.35 V, 200 / 400 us uA |
 |---|---|---|---|---|---|
-| tt | 16.610 / 16.610 | -52.298 / -52.301 | -115.89 / -116.05 | 0.779 / 0.742% | 28.112 / 28.102 |
-| ss_cold | 16.958 / 16.958 | -54.266 / -54.268 | -115.36 / -115.51 | 0.872 / 0.835% | 28.143 / 28.133 |
-| ff_hot | 14.321 / 14.321 | -49.284 / -49.288 | -117.66 / -117.84 | 1.267 / 1.223% | 28.220 / 28.208 |
+| tt | 16.122 / 16.121 | -50.300 / -50.301 | -108.38 / -108.46 | 0.928 / 0.875% | 24.135 / 24.123 |
+| ss_cold | 16.334 / 16.334 | -52.719 / -52.720 | -107.96 / -108.03 | 1.128 / 1.079% | 24.192 / 24.180 |
+| ff_hot | 13.832 / 13.832 | -46.378 / -46.380 | -109.96 / -110.04 | 0.864 / 0.931% | 23.793 / 23.777 |
 
-All 21 comparisons hold, the largest differences being 0.004 dB, 0.18 degree, 0.044 point and 0.012 uA. tests/test_crosscheck.py runs the sine check at tt in CI and holds the fit on synthetic runs with a known gain, doubled and sign-flipped.
+All 21 comparisons hold, the largest differences being 0.002 dB, 0.081 degree, 0.067 point and 0.017 uA. tests/test_crosscheck.py runs the sine check at tt in CI and holds the fit on synthetic runs with a known gain, doubled and sign-flipped.
 
 ### Mismatch
 
-The locked table names nominal devices for the CMRR row alone, so every other row must hold with mismatch as well. Six rows of the project's own in signoff/fgamp.toml run the benches over 30 fixed-seed samples at tt with the kit's mismatch models (MC_MM_SWITCH=1, seeds 1 to 30). Under mismatch the pair current is judged against the sample's own current where the ramp passes the reset CM (cmsweep's ipair_flat_pct), because the stated 28 uA is only the nominal devices' current. The witness row reads v(x) - v(vref) at the read (startup's vx_offset_mv), which is A's input offset, and requires its sigma to be at least half the hand figure, so a run with mismatch off or one draw for every sample fails.
+The locked table names nominal devices for the CMRR row alone, so every other row must hold with mismatch as well. Six rows of the project's own in signoff/fgamp.toml run the benches over 30 fixed-seed samples at tt with the kit's mismatch models (MC_MM_SWITCH=1, seeds 1 to 30). Under mismatch the pair current is judged against the sample's own current where the ramp passes the reset CM (cmsweep's ipair_flat_pct), because the stated 24 uA is only the nominal devices' current. The witness row reads v(x) - v(vref) at the read (startup's vx_offset_mv), which is A's input offset, and requires its sigma to be at least half the hand figure, so a run with mismatch off or one draw for every sample fails.
 
-Results of signoff on the schematic over the 30 samples, before and after the change of the reset path and the IB mirror (both `signoff run signoff/fgamp.toml -j 4 -v --only spec`, 2026-12-25):
+Results of signoff on the schematic over the 30 samples, for the first design, the first attempt of the redesign (the reset path and the IB mirror changed) and the point of this file (the quad, the nominal point, the ibias mirror and A resized), each from `signoff run signoff/fgamp.toml -j 4 -v --only spec` or the whole run on 2026-12-25:
 
-| row | limit | statistic | first design | now | status now |
+| row | limit | statistic | first design | first attempt | now |
 |---|---|---|---|---|---|
-| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24) | 50.40 uA (mean 39.43, sigma 3.66) | missed |
-| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | 50.22 uA (mean 39.26, sigma 3.65) | missed |
-| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | 15.67 dB | met |
-| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | 28.04 MHz | met |
-| pair_current_flat_mc | at most 5% | every sample | 49.4% (seed 30) | 0.25% (seed 16) | met |
-| mismatch_witness | at least 6.7 mV | sigma | 11.54 mV | 12.05 mV | met |
-| cmrr_mismatch (stretch) | at least 45 dB | mean - 3 sigma | not measured | 40.11 dB | missed |
+| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24) | 50.40 uA (mean 39.43, sigma 3.66) | 38.68 uA (mean 34.10, sigma 1.53), met |
+| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | 50.22 uA (mean 39.26, sigma 3.65) | 38.50 uA (mean 33.93, sigma 1.52), met |
+| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | 15.67 dB | 15.47 dB, met |
+| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | 28.04 MHz | 25.77 MHz, met |
+| pair_current_flat_mc | at most 5% | every sample | 49.4% (seed 30) | 0.25% (seed 16) | 0.23% (seed 15), met |
+| mismatch_witness | half the hand sigma | sigma | 11.54 mV (at least 6.7) | 12.05 mV (at least 6.7) | 4.81 mV (at least 2.9), met |
+| cmrr_mismatch (stretch) | at least 45 dB | mean - 3 sigma | not measured | 40.11 dB | 49.73 dB, met |
 
-Five of the first design's 30 samples locked up in reset (seeds 11, 13, 23, 29 and 30, with A's offsets of 8.5 to 16.0 mV): the offset asked for x above VREF by more than x could reach with RRST across RX, VBC and the gates fell and the pair was off. None does now at tt (the least pair current at the end of reset is 22.8 uA), and none of 30 at ss -40 C or sf -40 C, where the review of the change found the lock-up that RIB removed (`python3 -m asaku.mc --corner ss_cold --samples 30`, and sf_cold; design review, B1). smallsig voided samples whose held-reset pair current lay more than 10% from the stated nominal, which under mismatch is only the nominal devices' current, so the bench now voids against its own reset state instead.
+The witness limit is half the hand sigma of A's offset, which fell from 13.5 to 5.81 mV with A's larger pair and mirror, so the limit went from 6.7 to 2.9 mV with it. Thirty samples give mean + 3 sigma only to about 0.43 sigma, and a change of the netlist's order draws the samples anew (design review, M6), so the point was sized to leave two such spreads above mean + 3 sigma. That needs sigma at most (40 - 34.10) / 3.87 = 1.52 uA. signoff's 30 samples read 1.53 uA, so the point sits at the guard, and 200 samples read 1.36 uA (`make mc` below).
+
+Five of the first design's 30 samples locked up in reset (seeds 11, 13, 23, 29 and 30, with A's offsets of 8.5 to 16.0 mV): the offset asked for x above VREF by more than x could reach with RRST across RX, VBC and the gates fell and the pair was off. None does now, of 30 samples at tt, ss -40 C or sf -40 C (`python3 -m asaku.mc --corner ss_cold --samples 30`, and sf_cold), where the review of the first attempt found the lock-up that RIB removed (design review, B1). The supply rows read 39.38 and 39.41 uA at mean + 3 sigma at ss and sf -40 C, where they do not bind. smallsig voided samples whose held-reset pair current lay more than 10% from the stated nominal, which under mismatch is only the nominal devices' current, so the bench voids against its own reset state instead.
 
 An offset Vos of A sets x at VREF + Vos and drives Vos / RX from x into the VREF diode. VREF sets no current but its own, so the replicas lose Vos / RX and the pair N Vos / RX, in both phases. `make offset` (asaku/offset.py) injects 1 mV of offset at MA1's gate with nominal devices at tt:
 
 | phase | pair current uA/mV | by hand | supply current uA/mV | by hand |
 |---|---|---|---|---|
-| reset | -0.095 | -0.081 | -0.106 | -0.091 |
-| after release | -0.095 | -0.081 | -0.105 | -0.091 |
+| reset | -0.090 | -0.081 | -0.101 | -0.091 |
+| after release | -0.090 | -0.081 | -0.100 | -0.091 |
 
 The plan's limit is 0.15 uA per mV of pair current in each phase, held by tests/test_offset.py. In the first design the same bench read -2.44 uA per mV in reset and -0.257 after release, because IB mirrored the VREF diode with a gain of two and RRST (6.7 kOhm) stood across RX in reset.
 
-`make mismatch` (asaku/mismatch.py) predicts each sigma by hand from the kit's Pelgrom constants (read from its model files: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt, each finger drawn on its own) and the gm/ID of the device tables, and holds it within 30% against 30 samples of the start-up bench at tt (the same seeds as signoff's). A's offset comes from its pfet pair and its nfet mirror referred by gm3/gm1, the replica ratio from the mean VT of the two replica fingers against the sixteen pair fingers, the IB mirror from MIB against MIBD, and the IB reference branch from MB7 against MB1. Where the tables hold no device of that size, gm/ID is read at the same inversion level (I L / W) from a characterised device of the same type. The run of 2026-12-25 (14 s with three ngspice runs at once):
+`make mismatch` (asaku/mismatch.py) predicts each sigma by hand from the kit's Pelgrom constants (read from its model files: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt, each finger drawn on its own) and the gm/ID of the device tables, and holds it within 30% against 30 samples of the start-up bench at tt (the same seeds as signoff's). A's offset comes from its pfet pair and its nfet mirror referred by gm3/gm1, the replica ratio from the mean VT of the two replica fingers against the sixteen pair fingers, the IB mirror from MIB against MIBD, and the IB reference branch from MB7 against MB1. Where the tables hold no device of that size, gm/ID is read at the same inversion level (I L / W) from a characterised device of the same type. The run of 2026-12-25 (`make mismatch`, 15 s with three ngspice runs at once):
 
 | figure | sigma by hand | sigma of the samples | hand / samples |
 |---|---|---|---|
-| A's input offset | 13.5 mV | 12.0 mV | 1.12 |
-| pair over N times replica | 9.29% | 9.53% | 0.97 |
-| IB over its reference times the finger ratio | 3.87% | 2.85% | 1.36, a listed miss |
-| IB reference over its share of ibias | 6.43% | 6.57% | 0.98 |
-| pair current after release | 3.52 uA | 3.41 uA | 1.03 |
-| supply current after release | 3.74 uA | 3.65 uA | 1.02 |
-| pair current at the end of reset | 3.52 uA | 3.41 uA | 1.03 |
-| supply current at the end of reset | 3.74 uA | 3.65 uA | 1.02 |
+| A's input offset | 5.81 mV | 4.81 mV | 1.21 |
+| pair over N times replica | 4.38% | 4.65% | 0.94 |
+| IB over its reference times the finger ratio | 1.84% | 1.72% | 1.07 |
+| IB reference over its share of ibias | 1.47% | 1.57% | 0.94 |
+| pair current after release | 1.28 uA | 1.37 uA | 0.93 |
+| supply current after release | 1.34 uA | 1.52 uA | 0.88 |
+| pair current at the end of reset | 1.28 uA | 1.37 uA | 0.93 |
+| supply current at the end of reset | 1.34 uA | 1.52 uA | 0.88 |
 
-The IB mirror's figure misses. gm/ID of MIB is 10.4 by hand and 10.4 in ngspice at tt, and the same 30 seeds drawn before RIB entered the netlist gave 3.24% (1.19), so the rest lies between the hand VT spread of the 3 / 3.3 fingers and the estimator's spread (asaku:mismatch:ib_chain_pct).
+The IB mirror's figure missed the 30% bar on the first attempt (3.87% by hand against 2.85%). It holds now, but its sample sigma moved between 1.41% and 1.88% over three draws of the same seeds while A's finger count changed, so it stays close to the bar.
 
-By source, the pair current's sigma is 2.60 uA from the replica ratio, 1.80 uA from the IB reference branch, 1.09 uA from A's offset and 1.08 uA from the IB mirror, in both phases. The supply rows need a sigma of about 0.34 uA at the 38.7 uA nominal (3 sigma plus the guard of two estimator spreads), so the replica ratio alone rules them out: the quad, the nominal point and the IB reference branch must change together, which is the next attempt (signoff/pending).
+By source, the supply current's hand sigma is 1.05 uA from the replica ratio, 0.53 uA from A's offset, 0.50 uA from the IB mirror and 0.41 uA from the IB reference branch, in both phases. On the first attempt these were 2.60, 1.22, 1.22 and 2.06 uA. The resize took each in turn:
 
-`make mc` (asaku/mc.py) runs the same decks over more samples, 200 by default, and writes a table of every sample (build/mc/samples.csv) and a histogram of each row's figure (build/mc/ROW.png). Like signoff, it counts a void sample against its row, and it fails when two samples print the same witness. The runs of 2026-12-25 (about 7.5 min each with three ngspice runs at once) gave:
+| change | what it buys | cost |
+|---|---|---|
+| quad unit 2.5 / 0.35 to 3.5 / 1.0 um, Cin and Cbc to 21 and 17 um, N = 8 kept | replica ratio 9.29% to 4.38% | VFG* 16 to 28 mV lower by hand, where a unit of 5 / 0.7 um (the old W/L) lost about 50 mV, and 808 um2 more MIM |
+| pair 28 to 24 uA, IB 3.5 to 3.0 uA, VREF diode 1.75 to 1.5 uA | 4.6 uA of supply | bandwidth 29.9 to 24.5 MHz at ss 125 C |
+| ibias mirror L 1 to 8 um, MB7 three units | IB reference branch 6.43% to 1.47% | 0.25 uA more into MIBD |
+| MIBD and MIB 3 / 6.6 um, four MIB | IB mirror 3.87% to 1.84% | MIB's VDS margin at fs 125 C, the reset slower (RIB above) |
+| MA1 and MA2 eight fingers, MA3 and MA4 2.8 / 2.8 um | A's offset 13.5 to 5.81 mV | more gate on x and VREF, CC to 12 x 12 um |
 
-| row | statistic | first design | now: figure | mean | sigma | worst sample |
-|---|---|---|---|---|---|---|
-| supply_current_mc | mean + 3 sigma | 54.81 uA | 50.87 uA | 38.93 uA | 3.98 uA | 49.38 uA (seed 50) |
-| supply_current_reset_mc | mean + 3 sigma | 145.1 uA | 50.69 uA | 38.76 uA | 3.98 uA | 49.20 uA (seed 50) |
-| diff_gain_mc | mean - 3 sigma | 108 of 200 void | 15.60 dB, 1 void | 16.59 dB | 0.33 dB | 15.64 dB (seed 61) |
-| bandwidth_mc | mean - 3 sigma | 108 of 200 void | 26.74 MHz, 1 void | 35.60 MHz | 2.96 MHz | 28.21 MHz (seed 61) |
-| pair_current_flat_mc | every sample | 96.0% (seed 190) | 0.29% | 0.23% | 0.02% | 0.29% (seed 54) |
-| mismatch_witness | sigma | 13.46 mV | 13.17 mV | 0.84 mV | 13.17 mV | |
-| cmrr_mismatch (stretch) | mean - 3 sigma | 108 of 200 void | 41.38 dB, 1 void | 61.26 dB | 6.63 dB | 41.64 dB (seed 117) |
+A's pair at sixteen fingers read 4.68 mV of offset and 1.43 uA of supply sigma, but the loop's margin after release at ss -40 C with the resistor tempco fell to 54 degrees, and an ibias mirror at 4 um left 0.67 uA of supply sigma from the reference branch. Both were steps of the resize and are not in the point.
 
-The first design locked up in 50 of 200 samples (pair current under a fifth of nominal at the end of reset); none does now. One smallsig sample of 200 (seed 79) is void: its held operating point landed with the pair off and the switch copy at 0.47 MOhm, although the sweep found the level at 0.77 V, so gain, bandwidth and the CMRR stretch row count as missed over 200 samples (asaku:case:smallsig_false_point). cmrr_mismatch reads 40.11 dB over signoff's 30 samples and 41.38 dB over 200.
+`make mc` (asaku/mc.py) runs the same decks over more samples, 200 by default, and writes a table of every sample (build/mc/samples.csv) and a histogram of each row's figure (build/mc/ROW.png). Like signoff, it counts a void sample against its row, and it fails when two samples print the same witness. The runs of 2026-12-25 (about 7.5 min for the first design and the first attempt, 9 min 53 s now, each with three ngspice runs at once) gave:
+
+| row | statistic | first design | first attempt | now: figure | mean | sigma | worst sample |
+|---|---|---|---|---|---|---|---|
+| supply_current_mc | mean + 3 sigma | 54.81 uA | 50.87 uA | 38.32 uA | 34.24 uA | 1.36 uA | 37.48 uA (seed 10) |
+| supply_current_reset_mc | mean + 3 sigma | 145.1 uA | 50.69 uA | 38.15 uA | 34.07 uA | 1.36 uA | 37.30 uA (seed 10) |
+| diff_gain_mc | mean - 3 sigma | 108 of 200 void | 15.60 dB, 1 void | 15.51 dB | 16.11 dB | 0.20 dB | 15.62 dB (seed 105) |
+| bandwidth_mc | mean - 3 sigma | 108 of 200 void | 26.74 MHz, 1 void | 25.78 MHz | 28.76 MHz | 0.99 MHz | 25.65 MHz (seed 91) |
+| pair_current_flat_mc | every sample | 96.0% (seed 190) | 0.29% | 0.24% | 0.22% | 0.01% | 0.24% (seed 173) |
+| mismatch_witness | sigma | 13.46 mV | 13.17 mV | 5.68 mV | -1.93 mV | 5.68 mV | |
+| cmrr_mismatch (stretch) | mean - 3 sigma | 108 of 200 void | 41.38 dB, 1 void | 46.50 dB | 64.67 dB | 6.06 dB | 50.97 dB (seed 117) |
+
+The first design locked up in 50 of 200 samples (pair current under a fifth of nominal at the end of reset), and none has since. On the first attempt one smallsig sample of 200 (seed 79) was void: its held operating point landed with the pair off and the switch copy at 0.47 MOhm, although the sweep had found the level at 0.77 V. None of 200 is void now, but one of 30 at sf -40 C (seed 28) landed the same way (pair 249 uA, copy far above 100 GOhm), and the bench's op is not made robust against it yet (asaku:case:smallsig_false_point). Over 200 samples the supply sigma is 1.36 uA, below the 1.53 uA of signoff's 30, which is inside the spread that 30 samples give.
 
 ### Schematic and symbol
 
 ![fgamp schematic, exported by xschem](doc/fgamp_schematic.svg)
 
-The schematics and symbols of fgquad and fgamp (xschem/fgquad.sch, fgquad.sym, fgamp.sch and fgamp.sym) are typed out from designs/fgamp.toml by asaku/views/xschem.py, which `make` runs into build/xschem. To open them, run `xschem fgamp.sch` in xschem/, whose xschemrc sources the kit's and adds the folder for fgquad.sym. The devices are the kit's own symbols from its xschem library, one instance per device entry. A transistor's fingers are the symbol's mult, and its body net is the body attribute of the kit's three-pin symbol. Each transistor carries the kit subcircuit's own defaults for ad, as, pd, ps, nrd, nrs, sa, sb and sd, which is what the template's lines get, in place of the symbol's junction estimates. The schematic therefore simulates as the template does. tests/test_views.py (test_schematic_simulates_as_the_template) runs fgquad from both netlists at tt with the switches on and finds the same drain current and drain capacitance of M1 (22.9 uA and 32.9 fF, within 1e-6). With the symbol's estimates the capacitance reads 40.0 fF. Each net is a label at the end of a short stub, grouped as in the device table above. The symbols carry their pins in the template's port order.
+The schematics and symbols of fgquad and fgamp (xschem/fgquad.sch, fgquad.sym, fgamp.sch and fgamp.sym) are typed out from designs/fgamp.toml by asaku/views/xschem.py, which `make` runs into build/xschem. To open them, run `xschem fgamp.sch` in xschem/, whose xschemrc sources the kit's and adds the folder for fgquad.sym. The devices are the kit's own symbols from its xschem library, one instance per device entry. A transistor's fingers are the symbol's mult, and its body net is the body attribute of the kit's three-pin symbol. Each transistor carries the kit subcircuit's own defaults for ad, as, pd, ps, nrd, nrs, sa, sb and sd, which is what the template's lines get, in place of the symbol's junction estimates. The schematic therefore simulates as the template does. tests/test_views.py (test_schematic_simulates_as_the_template) runs fgquad from both netlists at tt with the switches on and finds the same drain current and drain capacitance of M1 (30.8 uA and 50.1 fF, within 1e-6). With the symbol's estimates the capacitance reads 60.2 fF. Each net is a label at the end of a short stub, grouped as in the device table above. The symbols carry their pins in the template's port order.
 
 `make check` proves the schematic and the template to be the same circuit (`make schematic`, asaku/views/match.py). xschem netlists each schematic headless with the views' xschemrc (lvs_netlist and top_subckt set). netgen then compares that netlist with the Jinja2 one under the kit's set-up, with two changes. Sizes must be equal, where the kit allows 1%, and only fingers of equal width merge in parallel, where the kit adds the widths. A transistor line with more than one gate (nf) is refused as well, because the kit's set-up drops nf. Both netlists are wrapped in a cell that places CELL by position in the template's port order, so a symbol whose pins are swapped or reordered fails the match, which a comparison by port names alone would pass. The last run gave:
 
 | cell | schematic | template | netgen |
 |---|---|---|---|
 | fgquad | build/xschem/fgquad.sch | build/spice/fgquad.spice | circuits match uniquely, 10 devices and 11 nets after parallel merging, no property errors |
-| fgamp | build/xschem/fgamp.sch | build/spice/fgamp.spice | circuits match uniquely, 32 devices and 25 nets after parallel merging, no property errors |
+| fgamp | build/xschem/fgamp.sch | build/spice/fgamp.spice | circuits match uniquely, 36 devices and 28 nets after parallel merging, no property errors |
 
 signoff's rebuilt check holds the committed views (xschem/ and doc/fgamp_schematic.svg) equal to the ones `make` just built. tests/test_views.py holds the match on copies that must fail: one size changed by one 5 nm grid step, a finger count changed, fingers of another width at the same total width, two gates on one finger, two symbol pins swapped or reordered, MIM plates swapped, a gate, a body or a resistor body on another net, and a missing schematic, xschemrc, netlist, xschem or netgen. Note that netgen treats a transistor's source and drain, and a resistor's two ends, as interchangeable, as it does in layout LVS.
 
@@ -312,24 +324,24 @@ fgquad holds the four matched transistors of fgamp, the two floating gates they 
 | rst | input | reset, active high, full swing |
 | vss | supply | replica sources, dummies, guard ring and substrate |
 
-The design point (designs/fgamp.toml) is sized by hand from the plan's operating budget. N = 8 sets the pair current at 28 uA for a replica current IB of 3.5 uA.
+The design point (designs/fgamp.toml) is sized by hand from the plan's operating budget and was resized for the mismatch rows (fgamp, Mismatch). N = 8 sets the pair current at 24 uA for a replica current IB of 3.0 uA.
 
 | device | model | size (um) | fingers |
 |---|---|---|---|
-| M1, M2 | nfet_01v8_lvt | 2.5 / 0.35 | 8 each |
-| M1r, M2r | nfet_01v8_lvt | 2.5 / 0.35 | 1 each |
+| M1, M2 | nfet_01v8_lvt | 3.5 / 1.0 | 8 each |
+| M1r, M2r | nfet_01v8_lvt | 3.5 / 1.0 | 1 each |
 | S1, S2 | nfet_01v8 | 0.42 / 0.5 | 1 each |
-| Cin1, Cin2 | cap_mim_m3_1 | 14 x 14 | |
-| Cbc1, Cbc2 | cap_mim_m3_1 | 11.4 x 11.4 | |
+| Cin1, Cin2 | cap_mim_m3_1 | 21 x 21 | |
+| Cbc1, Cbc2 | cap_mim_m3_1 | 17 x 17 | |
 
-With the kit's typical MIM density this gives about 400 fF for Cin and 267 fF for Cbc, so w_in / w_bc is close to 1.5.
+With the kit's typical MIM density this gives about 895 fF for Cin and 588 fF for Cbc, so w_in / w_bc is close to 1.5.
 
 The hand equations read the quad, the Block I loads, RCM and RX of the same file, and two tables that stand in for the drawn error amplifier and bias.
 
 | table | value |
 |---|---|
 | [ea] | behavioural A: 60 dB, 1.6 MHz gain-bandwidth, output 0.1 to 1.25 V, input pair at 1/20 of the loads' current density |
-| [bias] | ibias 2 uA, VDS-matched mirror, 1.75 uA in the VREF diode |
+| [bias] | ibias 2 uA, VDS-matched mirror, 1.5 uA in the VREF diode |
 
 ### Layout
 
@@ -350,7 +362,7 @@ The kit's DRC deck says nothing about matching, so the quad has a rule deck of o
 
 Each finding names its rule and its place in the cell's um, for example
 
-    rules: fgquad: ring: the tap ring around the quad at (0.290, 0.000; 12.640, 5.600) um is open at (-1.815, -2.170; -1.810, -2.020) um
+    rules: fgquad: ring: the tap ring around the quad at (0.290, 0.000; 19.790, 7.600) um is open at (-1.815, -2.170; -1.810, -2.020) um
 
 The deck exits with 1 on a finding. It exits with 2 and decides nothing when the layout is missing or unreadable, a port label is missing, split over several nets or shared with another, or no finger of M1 is found. The replica sources are not held to vss here, because LVS does that. Its tests draw the quad with the generator and change one thing at a time (tests/cases/rule_layouts.py). Among them are a 5 nm and a 270 nm cut in the ring, a cut closed by a 145 nm and by a 150 nm sliver, ring pieces that touch at one corner, a dummy dropped, moved, lengthened, tied to d1, left floating or without lvtn, fingers moved just within and just past the 5 nm tolerance, two fingers traded in a row, and the quad turned, mirrored, placed below another top cell or written at another database unit.
 
@@ -360,13 +372,13 @@ The deck exits with 1 on a finding. It exits with 2 and decides nothing when the
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS, Magic and Netgen | 24 devices and 9 ports match, dummies dropped |
-| RC extraction | 76.0 fF of wiring, 724 resistors |
-| bounding box | 30.4 x 41.1 um, 1250.8 um2 |
+| RC extraction | 109.2 fF of wiring, 497 resistors |
+| bounding box | 44.4 x 55.7 um, 2475.1 um2 |
 | project rule deck | clean: 22 fingers in 2 rows, ring closed on vss, one dummy at each row end, unit fingers, common centroid |
 | fault open_fg_strap (strap from M1r's gate to FG1 left out) | caught by LVS, 12 nets in the layout against 11 in the schematic |
 | fault no_guard_ring (ring not drawn) | caught by the rule deck, "ring: no tap ring around the quad" |
 
-These figures are from `signoff run signoff/fgamp.toml` and `make rules` on the build of this design point. The two faults are patches under tests/faults/, which signoff plants in a copy of the project. The only simulations of the cell so far are the coupling transients under Hand model.
+These figures are from `signoff run signoff/fgamp.toml --only drc,lvs,pex` and `make rules` on the build of this design point, both run on 2026-12-25, and the fault lines from the full `signoff run signoff/fgamp.toml` of the same day. The two faults are patches under tests/faults/, which signoff plants in a copy of the project. The only simulations of the cell so far are the coupling transients under Hand model.
 
 ## Hand model
 
@@ -378,51 +390,51 @@ asaku/characterise.py runs ngspice at the nine corners of the locked limits file
 
 | table | contents | grid |
 |---|---|---|
-| sky130_devices.csv | VGS (VSG for the pfet), gm/ID, gds/ID, vdsat, cgg per um2, cgd and cdd per um | each MOS geometry of the design point and the ibias mirror unit, \|VDS\| of 0.3, 0.4, 0.5, 0.6, 0.7 and 1.1 V, 11 densities from 0.05 to 20 uA/um |
+| sky130_devices.csv | VGS (VSG for the pfet), gm/ID, gds/ID, vdsat, cgg per um2, cgd and cdd per um | each MOS geometry of the design point and the ibias mirror unit, \|VDS\| of 0.3, 0.4, 0.5, 0.6, 0.7 and 1.1 V, 11 densities from 0.05 to 20 uA/um, the top falling as 1/L above L = 1 um (2.5 uA/um for the 8 um mirror unit) |
 | sky130_resistors.csv | res_xhigh_po_0p35 as ohms per um plus end ohms | |
 | sky130_switches.csv | off capacitance of the reset switch at the floating gate, schematic and drawn diffusion | |
 
-A lookup interpolates in log density and in VDS. It refuses a point outside the grid and a geometry that was not characterised. The geometries are those of designs/fgamp.toml (nfet 2.5/0.35 and 2.5/1.0, pfet 4/0.5 and 0.8/0.7), because the kit's models are binned by width and the current per um of width does not carry over from one width to another. A first table at one width per model read M3d's current 23% low. After any change of a transistor size, `make devices` (about 5 s) rebuilds the tables, and `make devices-check`, which CI runs, re-runs tt and fails when the tables and the design point disagree.
+A lookup interpolates in log density and in VDS. It refuses a point outside the grid and a geometry that was not characterised. The geometries are those of designs/fgamp.toml (nfet 3.5/1 and 2.5/8, pfet 4/0.5 and 0.8/0.7), because the kit's models are binned by width and the current per um of width does not carry over from one width to another. A first table at one width per model read M3d's current 23% low. After any change of a transistor size, `make devices` (about 6 s) rebuilds the tables, and `make devices-check`, which CI runs, re-runs every corner and fails when the tables and the design point disagree.
 
-Note that ngspice leaves out the body temperature coefficients of res_xhigh_po, whose resistance is an expression (skywater-pdk issue 169, "ngspice does not apply tc1, tc2 to resistors with equation for r"). Every simulation here, sign-off's included, therefore has RCM and RX flat over temperature. They move only with the res corner (0.85 to 1.15 of typical), where the kit's model card adds a factor of 0.77 to 0.80 at 125 C and 1.16 to 1.18 at -40 C. The equations follow the simulator. `python3 -m asaku.equations --body-tc` applies the card's coefficients by hand and prints the budgets that silicon would see (worst gain 13.2 dB at fs_hot and CMRR 57.0 dB at ff_hot, every budget holds). The item stays open as asaku:kit:res_xhigh_tc.
+Note that ngspice leaves out the body temperature coefficients of res_xhigh_po, whose resistance is an expression (skywater-pdk issue 169, "ngspice does not apply tc1, tc2 to resistors with equation for r"). Every simulation here, sign-off's included, therefore has RCM and RX flat over temperature. They move only with the res corner (0.85 to 1.15 of typical), where the kit's model card adds a factor of 0.77 to 0.80 at 125 C and 1.16 to 1.18 at -40 C. The equations follow the simulator. `python3 -m asaku.equations --body-tc` applies the card's coefficients by hand and prints the budgets that silicon would see (run of 2026-12-25). The worst gain is 12.6 dB at fs_hot and the worst CMRR 55.9 dB at ff_hot, and every budget holds except the bandwidth, which reads 19.3 MHz at ss_hot. The item stays open as asaku:kit:res_xhigh_tc.
 
 ### Coupling
 
 Each floating gate is a weighted sum of its inputs, w_i = C_i / (C0 + sum C_i) (asaku/coupling.py). Cin and Cbc come from the kit's cap_mim_m3_1 model, whose density and edge growth are read from the kit's parameter files for each cap corner. C0 holds the gate capacitance of M1 and M1r (from the device table at the pair's current density), the off switch and the extracted wiring. Wiring to the gate's own input or to vbc counts as fringe of Cin or Cbc, and wiring to a drain takes the Miller factor. The capacitance between the two gates counts once for a step of one input, twice for a differential step and not at all for a step of vbc. The wiring comes from signoff's extraction of fgquad, summed per net by `python3 -m asaku.parasitics` into asaku/data/fgquad_parasitics.csv, and CI checks that table against a fresh extraction within 1%. The table's header lists the quad sizes it was made for. The model refuses a table made for other sizes, and one that lacks a gate's capacitance to vss, to its own input, to vbc, to its own drain or to the other gate.
 
-FG1 at tt, from `python3 -m asaku.coupling`:
+FG1 at tt, from `python3 -m asaku.coupling` (run of 2026-12-25):
 
 | | schematic | extracted |
 |---|---|---|
-| Cin, Cbc | 400.4 fF, 266.8 fF | 402.1 fF, 268.7 fF |
-| gates of M1 and M1r, switch | 45.0 fF, 0.17 fF | 45.0 fF, 0.36 fF |
-| wiring to held nets | | 7.7 fF (5.2 fF to vss) |
-| FG1 to FG2 | | 4.2 fF |
-| w_in, w_bc | 0.562, 0.374 | 0.552, 0.371 |
+| Cin, Cbc | 894.6 fF, 588.2 fF | 897.1 fF, 590.9 fF |
+| gates of M1 and M1r, switch | 159.2 fF, 0.17 fF | 159.2 fF, 0.36 fF |
+| wiring to held nets | | 12.7 fF (7.6 fF to vss) |
+| FG1 to FG2 | | 5.6 fF |
+| w_in, w_bc | 0.545, 0.358 | 0.539, 0.356 |
 
-Over the nine corners the extracted w_in / w_bc lies between 1.485 and 1.491. With the drains swinging by the gate-referred gain (about 13 at tt), the Miller part of M1's gate-drain capacitance adds about 70 fF to C0. The differential w_in then falls to 0.50, which costs about 0.9 dB of Adm.
+Over the nine corners the extracted w_in / w_bc lies between 1.511 and 1.515. With the drains swinging by the gate-referred gain (about 12 at tt), the Miller part of M1's gate-drain capacitance adds about 87 fF to C0. The differential w_in then falls to 0.505, which costs about 0.55 dB of Adm.
 
-The model is checked against transients of fgquad (`make coupling`). The bench resets the gates, releases them and steps the gate's own input by 10 mV and then vbc by 10 mV with the drains held. This is done for FG1 and FG2 on both netlists at tt, and for FG1 on the extracted netlist at ss_cold (cap high) and ff_hot (cap low), with vbc at the gate voltage of the nominal current at each corner (0.526, 0.600 and 0.437 V). On the extracted netlist a further run at tt steps the inputs differentially while the drains are driven at 10 times the difference of the gates.
+The model is checked against transients of fgquad (`make coupling`, run of 2026-12-25). The bench resets the gates, releases them and steps the gate's own input by 10 mV and then vbc by 10 mV with the drains held. This is done for FG1 and FG2 on both netlists at tt, and for FG1 on the extracted netlist at ss_cold (cap high) and ff_hot (cap low), with vbc at the gate voltage of the nominal current at each corner (0.499, 0.566 and 0.418 V). On the extracted netlist a further run at tt steps the inputs differentially while the drains are driven at 10 times the difference of the gates.
 
 | case | weight | model | transient | difference |
 |---|---|---|---|---|
-| schematic, FG1 | w_in | 0.56207 | 0.56198 | +0.016% |
-| schematic, FG1 | w_bc | 0.37449 | 0.37431 | +0.048% |
-| extracted, FG1 | w_in | 0.55236 | 0.55237 | -0.002% |
-| extracted, FG1 | w_bc | 0.37119 | 0.37111 | +0.023% |
-| extracted, differential, drain gain 10 | w_in | 0.51054 | 0.51099 | -0.090% |
-| schematic, FG2 | w_in | 0.56207 | 0.56198 | +0.016% |
-| schematic, FG2 | w_bc | 0.37449 | 0.37431 | +0.048% |
-| extracted, FG2 | w_in | 0.55249 | 0.55249 | -0.001% |
-| extracted, FG2 | w_bc | 0.37156 | 0.37147 | +0.023% |
-| extracted, FG1, ss_cold | w_in | 0.55624 | 0.55624 | +0.000% |
-| extracted, FG1, ss_cold | w_bc | 0.37456 | 0.37448 | +0.022% |
-| extracted, FG1, ff_hot | w_in | 0.54739 | 0.54704 | +0.064% |
-| extracted, FG1, ff_hot | w_bc | 0.36716 | 0.36673 | +0.118% |
+| schematic, FG1 | w_in | 0.54478 | 0.54461 | +0.031% |
+| schematic, FG1 | w_bc | 0.35820 | 0.35791 | +0.081% |
+| extracted, FG1 | w_in | 0.53851 | 0.53855 | -0.007% |
+| extracted, FG1 | w_bc | 0.35591 | 0.35581 | +0.029% |
+| extracted, differential, drain gain 10 | w_in | 0.51058 | 0.51097 | -0.077% |
+| schematic, FG2 | w_in | 0.54478 | 0.54461 | +0.031% |
+| schematic, FG2 | w_bc | 0.35820 | 0.35791 | +0.081% |
+| extracted, FG2 | w_in | 0.53858 | 0.53862 | -0.007% |
+| extracted, FG2 | w_bc | 0.35614 | 0.35603 | +0.030% |
+| extracted, FG1, ss_cold | w_in | 0.54301 | 0.54305 | -0.007% |
+| extracted, FG1, ss_cold | w_bc | 0.35944 | 0.35934 | +0.027% |
+| extracted, FG1, ff_hot | w_in | 0.53279 | 0.53267 | +0.023% |
+| extracted, FG1, ff_hot | w_bc | 0.35163 | 0.35138 | +0.070% |
 
-The limit is 3%, and each weight is also held to 0.5%. The tighter bar is there for a swap of the MIM plates. The met3 bottom plates carry only about 1% of Cin to the substrate (4.1 fF for inp), so a model that puts them on the gate moves the weights by about 1%, which the 3% limit cannot see. A doubled C0 moves the weights by 6 to 7%, and a model without the Miller factor reads the differential w_in 8% high. Both fail. A capacitor of FG2 wired to the wrong net reads zero coupling on that gate, and a wrong sign of the kit's MIM corner shift, which is zero at tt, moves the weights by 1.8 to 2.3% at the cap corners, where the 0.5% bar sees it.
+The limit is 3%, and each weight is also held to 0.5%. The tighter bar is there for a swap of the MIM plates. The met3 bottom plates carry only about 1% of Cin to the substrate (8.0 fF for inp), so a model that puts them on the gate moves the weights by about 0.9%, which the 3% limit cannot see. A doubled C0 moves the weights by about 9%, and a model without the Miller factor reads the differential w_in 5.4% high. Both fail. A capacitor of FG2 wired to the wrong net reads zero coupling on that gate, and a wrong sign of the kit's MIM corner shift, which is zero at tt, moves the weights by 2.4 to 2.8% at the cap corners, where the 0.5% bar sees it.
 
-The coupling ratio of the Kim et al. study ("Characterization and design guideline for neuron-MOSFET inverters", Section II.2) is reproduced exactly. Thresholds of 0.72 V and 2 V give 0.36, and the 1/2, 1/3, 1/6 split gives weights of 0.18, 0.12 and 0.06 (a test, in exact fractions). The model's V1 threshold intercept of 4.00 V is printed beside the study's measured 3.9 V and is not asserted. `python3 -m asaku.coupling` also prints the parasitic figures of Horita et al. (Section 6, Tables 2 and 3) beside ours, again without asserting them. Their floating gate carries 15.48 fF to the substrate and the bottom plate of their input capacitor 148 fF (20% of Ce). FG1 carries 5.17 fF to vss, and the met3 plate of Cin 4.11 fF (1.0%).
+The coupling ratio of the Kim et al. study ("Characterization and design guideline for neuron-MOSFET inverters", Section II.2) is reproduced exactly. Thresholds of 0.72 V and 2 V give 0.36, and the 1/2, 1/3, 1/6 split gives weights of 0.18, 0.12 and 0.06 (a test, in exact fractions). The model's V1 threshold intercept of 4.00 V is printed beside the study's measured 3.9 V and is not asserted. `python3 -m asaku.coupling` also prints the parasitic figures of Horita et al. (Section 6, Tables 2 and 3) beside ours, again without asserting them. Their floating gate carries 15.48 fF to the substrate and the bottom plate of their input capacitor 148 fF (20% of Ce). FG1 carries 7.58 fF to vss, and the met3 plate of Cin 7.96 fF (0.89%).
 
 ### Hand equations
 
@@ -440,20 +452,20 @@ asaku/equations.py computes these figures at each corner from the device tables 
 | VBC range | VFG* - (w_in / w_bc)(Vcm - Vcm,reset) at Vcm of 0.35 and 0.8 V with the reset at 0.60, 0.625 and 0.65 V, against A's 0.1 to 1.25 V |
 | headroom | saturation margin of M1, the loads, the replicas, the IB source and A's input pair with its tail |
 
-Each budget is closed at the corner where the equations find it worst (`make equations` on the design point above).
+Each budget is closed at the corner where the equations find it worst (`make equations` on the design point above, run of 2026-12-25).
 
 | budget | worst corner | hand figure | limit |
 |---|---|---|---|
-| Adm | fs_hot | 13.3 dB | 12 dB |
-| f3dB into 100 fF plus 30 fF | ss_hot | 22.3 MHz | 20 MHz |
-| w_in gm1 over 2 pi Adm f3dB C at the limits | ff_hot | 1.69 | 1 |
-| CMRR at 10 kHz | ff_hot | 59.0 dB | 55 dB |
-| deviation of the pair current | sf_cold | 0.45% | 5% |
+| Adm | fs_hot | 12.7 dB | 12 dB |
+| f3dB into 100 fF plus 30 fF | ss_hot | 18.9 MHz | 20 MHz |
+| w_in gm1 over 2 pi Adm f3dB C at the limits | ff_hot | 1.39 | 1 |
+| CMRR at 10 kHz | ff_hot | 58.0 dB | 55 dB |
+| deviation of the pair current | sf_cold | 0.24% | 5% |
 | headroom | fs_hot | 4 mV (A's input pair) | 0 |
-| VBC above A's low end | sf_hot | 27 mV (VBC 0.127 V) | 0 |
-| VBC below A's high end | fs_cold | 193 mV (VBC 1.057 V) | 0 |
+| VBC above A's low end | sf_hot | 6 mV (VBC 0.106 V) | 0 |
+| VBC below A's high end | fs_cold | 223 mV (VBC 1.027 V) | 0 |
 
-The worst gain and bandwidth sit at fs 125 C and ss 125 C, where the plan's first sizing of Block I found them. A plain ibias mirror would add 4.6% to the pair current at tt and 9.6% at ff 125 C, so the design point states a VDS-matched one. Note the 4 mV of headroom of A's input pair at fs 125 C, where VREF is 1.03 V. `make equations` fails when a budget fails and is not listed in signoff/pending as asaku:budget:NAME.
+The worst gain and bandwidth sit at fs 125 C and ss 125 C, where the plan's first sizing of Block I found them. The bandwidth budget fails by hand at ss 125 C, with 18.93 MHz into 100 fF plus 30 fF of wiring, and is listed in signoff/pending as asaku:budget:bw_mhz together with its reason. With the 8 um mirror unit a plain ibias mirror would add 0.4% to the pair current at tt and 1.6% at ff 125 C, and the design point states a VDS-matched one. Note the 4 mV of headroom of A's input pair at fs 125 C, where VREF is 1.06 V. `make equations` fails when a budget fails and is not listed in signoff/pending as asaku:budget:NAME.
 
 ### Against ngspice
 
@@ -467,35 +479,36 @@ asaku/testbench.py holds five benches of the kit's devices at the design point's
 | bench_pair | the pair at the gate voltage of its replica |
 | bench_loop | the replica loop of the plan's feasibility prototype, with ideal coupling and the behavioural A |
 
-`make compare` runs every bench at every corner and holds each kind of hand figure against them. Each tolerance lies well inside the margin of the budget it protects. The last run made 158 comparisons with no miss.
+`make compare` runs every bench at every corner and holds each kind of hand figure against them. Each tolerance lies well inside the margin of the budget it protects. The last run (2026-12-25) made 158 comparisons with no miss.
 
 | kind | tolerance | largest difference over the nine corners |
 |---|---|---|
-| gain, gate-referred (bench_block1) | 0.5 dB | -0.30 dB (fs_hot) |
-| gain with the floating gates and moving drains (bench_fgblock1) | 0.5 dB | -0.23 dB (fs_hot) |
-| differential weight w_in,dm (bench_fgblock1) | 2% | -0.22% (fs_cold) |
+| gain, gate-referred (bench_block1) | 0.5 dB | -0.39 dB (fs_hot) |
+| gain with the floating gates and moving drains (bench_fgblock1) | 0.5 dB | -0.32 dB (fs_hot) |
+| differential weight w_in,dm (bench_fgblock1) | 2% | -0.16% (fs_cold) |
 | sense of (outp - outn) against (inp - inn) | same sign | positive at every corner |
-| bandwidth | 8% | +4.5% (fs_hot) |
-| gm of M1 | 5% | -0.2% (ss_hot) |
-| Rout | 10% | -3.4% (fs_hot) |
-| output CM (the pair's headroom) | 10 mV | -3.0 mV (fs_hot) |
-| VREF | 10 mV | -4.6 mV (fs_hot) |
-| IB error of a plain mirror | 15% or 0.3 point | -0.10 point (sf_cold), 9.64% against 8.93% at ff_hot |
-| pair current, at its replica's gate and with the loop closed | 1% | -0.06% (ff_hot, loop) |
-| deviation of the pair current over the CM range, loop closed | 0.3 point | -0.15 point (fs_cold) |
-| T at 10 kHz | 10% | -1.2% (fs_hot) |
-| CMRR at 10 kHz | 1.5 dB | -0.29 dB (fs_hot) |
-| VBC at input CM 0.35 and 0.8 V | 10 mV | +0.5 mV (ff_hot) |
+| bandwidth | 8% | +5.1% (fs_hot) |
+| gm of M1 | 5% | -0.3% (sf_hot) |
+| Rout | 10% | -4.1% (fs_hot) |
+| output CM (the pair's headroom) | 10 mV | -4.4 mV (fs_hot) |
+| VREF | 10 mV | -2.1 mV (fs_hot) |
+| IB error of a plain mirror | 15% or 0.3 point | +0.11 point (ff_hot, 1.59% against 1.48%) |
+| pair current, at its replica's gate and with the loop closed | 1% | -0.15% (ff_hot, loop) |
+| deviation of the pair current over the CM range, loop closed | 0.3 point | -0.22 point (sf_hot) |
+| T at 10 kHz | 10% | -1.1% (fs_hot) |
+| CMRR at 10 kHz | 1.5 dB | -0.33 dB (fs_hot) |
+| VBC at input CM 0.35 and 0.8 V | 10 mV | +0.6 mV (ff_hot) |
 | worst corner of gain, bandwidth, CMRR and both ends of VBC | the same corner, or a tie within 0.5 dB, 5%, 1 dB or 10 mV | the same corner by both: fs_hot, ss_hot, ff_hot, sf_hot and fs_cold |
 
 A miss is printed and must stand in signoff/pending as asaku:compare:KIND:POINT, and a listed row that no longer misses fails too. build/compare/report.md holds the whole table of the last run.
 
-bench_fgblock1 holds vbc without the loop, so the release leaves the gates about 1 mV below vbc on the extracted quad (rst feedthrough), and the pair runs 2 to 2.5% below nominal. The gain barely moves with it, and the bench refuses a run more than 5% off. The same bench found that the standard-Vt reset switch settles the gates with a time constant of up to 0.45 us at ss and fs -40 C, so its reset lasts 3 us. In the whole block the loop drives vbc, and the reset needs up to 1.5 us (fgamp, Results).
+bench_fgblock1 holds vbc without the loop, so the release leaves the gates 0.3 to 0.5 mV below vbc on the extracted quad (rst feedthrough), and the pair runs 1.1 to 1.6% below nominal. The gain barely moves with it, and the bench refuses a run more than 5% off. The same bench found that the standard-Vt reset switch settles the gates with a time constant of up to 0.39 us at fs -40 C (0.26 us at ss -40 C), so its reset lasts 3 us. In the whole block the loop drives vbc, and the reset needs up to 1.5 us (fgamp, Results).
 
-Two known misses are kept as strict expected failures in the tests.
+Three known misses are kept as strict expected failures in the tests.
 
 - The 3% coupling limit cannot see swapped MIM plates (tests/test_coupling.py). The 0.5% bar does.
-- The plan's diode-ratio CMRR, ((gm3 + gm3d) / gm3d)(1 + T), reads 4.5 to 7.3 dB above bench_loop at this design point, because gds1 + gds3 + gds3d + 1/RCM is 0.8 to 1.8 times gm3d (tests/test_testbench.py). The equations use the whole conductance.
+- The differential step no longer tells a Miller model of one side only from the whole one (tests/test_coupling.py). On the resized quad the other side is 2.2 fF of about 1755 fF at the gate, and the one-sided model reads +0.05% against -0.08%, both inside the 0.5% bar.
+- The plan's diode-ratio CMRR, ((gm3 + gm3d) / gm3d)(1 + T), reads 4.0 to 7.2 dB above bench_loop at this design point, because gds1 + gds3 + gds3d + 1/RCM is 0.7 to 1.7 times gm3d (tests/test_testbench.py). The equations use the whole conductance.
 
 ## Repository
 
