@@ -233,7 +233,8 @@ def loop_from_file(path):
 
 
 def sweep_level(point, corner, folder, values, start):
-    """The weak-on rst level and the node values there, from rst swept down from the supply."""
+    """The weak-on rst level and the node values there, from the gate of a copy of S1 swept down from the
+    supply with the block in reset."""
     switch = point["S1"]
     deck = render("bench_loopsweep", point, corner, nodeset=start, top=corner.vdd, copy=COPY.format(model=switch.model),
                   switch_model=switch.model, switch_w=switch.w, switch_l=switch.l, **values, **SWEEP)

@@ -11,7 +11,7 @@ from pathlib import Path
 from . import design as design_module
 from . import devices, spice
 from .netlist import environment
-from .equations import MIRROR_L, MIRROR_W
+from .equations import mirror_unit
 
 TEMPLATE = "devices.spice.j2"
 PREFIX = "sky130_fd_pr__"
@@ -74,7 +74,8 @@ def geometries(design):
     for device in (design.devices[name] for name in modelled if name in design.devices):
         if device.type in MOS_MODELS:
             found.setdefault((device.type, size(device.w), size(device.l)), []).append(device.name)
-    found.setdefault((MOS_MODELS[0], size(MIRROR_W), size(MIRROR_L)), []).append(MIRROR)
+    unit = mirror_unit(design)
+    found.setdefault((unit.type, size(unit.w), size(unit.l)), []).append(MIRROR)
     return dict(sorted(found.items()))
 
 

@@ -19,8 +19,8 @@ VCM_RANGE = (0.35, 0.8)
 VCM_RESET = 0.625
 VCM_RESET_TOLERANCE = 0.025
 
-# ibias mirror unit until the bias is drawn
-MIRROR_W, MIRROR_L = 2.5, 8.0
+# the ibias mirror's unit is its drawn reference
+MIRROR_REFERENCE = "MB1"
 
 # limits that the budgets close against
 ADM_MIN_DB = 12.0
@@ -140,10 +140,16 @@ def load_split(table, corner, design, i_side):
 
 # figures
 
+def mirror_unit(design):
+    """The ibias mirror's unit finger, MB1 of the design point."""
+    design_module.require(design, [MIRROR_REFERENCE], "the ibias mirror")
+    return design[MIRROR_REFERENCE]
+
+
 def mirror_error(table, corner, design, vdd):
     """IB error of one nfet mirror stage, plain (output at VDD - VSG) and VDS-matched, in %."""
-    density = design.ibias_ua / MIRROR_W
-    reference = diode(table, corner, NFET, MIRROR_L, density, w=MIRROR_W)
+    unit = mirror_unit(design)
+    reference = diode(table, corner, NFET, unit.l, design.ibias_ua / unit.w, w=unit.w)
     m3d = design["M3d"]
     pdiode = diode(table, corner, PFET, m3d.l, design.ibias_ua / (m3d.w * m3d.fingers), w=m3d.w)
     vds_plain = vdd - pdiode.vgs

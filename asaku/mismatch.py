@@ -24,10 +24,9 @@ FET = "models_fet.spice"
 RESISTORS = "models_resistors.spice"
 PREFIX = "sky130_fd_pr__"
 CONSTANT = re.compile(r"^\+?\s*sw_mm_(?:vth0_)?sky130_fd_pr__(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(?:;.*)?$")
-# gm/ID is read from a characterised geometry of the same type, at the density that gives the same
+# gm/ID is read from a characterised device of the same type, at the density that gives the same
 # inversion level (I L / W), for devices the tables do not hold
-NEAREST = {"MA1": ("pfet_01v8_lvt", 4.0, 0.5), "MA3": ("nfet_01v8_lvt", equations.MIRROR_W, equations.MIRROR_L),
-           "MIBD": ("pfet_01v8_lvt", 4.0, 0.5)}
+NEAREST = {"MA1": "M3", "MA3": equations.MIRROR_REFERENCE, "MIBD": "M3"}
 VDS = {"quad": 0.77, "mirror": 0.3}
 
 
@@ -99,13 +98,13 @@ class Hand:
     terms: dict
 
 
-def gm_id(table, corner, name, device, density, vds):
-    model, w, l = NEAREST.get(name, (device.type, device.w, device.l))
-    density = density * device.l / l
-    least, _ = table.density_range(corner, model, w, l)
+def gm_id(table, corner, point, name, density, vds):
+    stand = point[NEAREST.get(name, name)]
+    density = density * point[name].l / stand.l
+    least, _ = table.density_range(corner, stand.type, stand.w, stand.l)
 
     # A's pair runs at the foot of the table, where gm/ID is flat
-    return table.mos(corner, model, l, max(density, least), vds, w=w).gm_id
+    return table.mos(corner, stand.type, stand.l, max(density, least), vds, w=stand.w).gm_id
 
 
 def input_offset(point, table, corner, kit):
@@ -113,8 +112,8 @@ def input_offset(point, table, corner, kit):
     ma1, ma3 = point["MA1"], point["MA3"]
     tail = point.ibias_ua * point["MB5"].fingers / point["MB1"].fingers * point["MA5"].fingers / point["MBP"].fingers
     side = tail / 2
-    gm1 = gm_id(table, corner, "MA1", ma1, side / (ma1.w * ma1.fingers), VDS["mirror"])
-    gm3 = gm_id(table, corner, "MA3", ma3, side / (ma3.w * ma3.fingers), VDS["mirror"])
+    gm1 = gm_id(table, corner, point, "MA1", side / (ma1.w * ma1.fingers), VDS["mirror"])
+    gm3 = gm_id(table, corner, point, "MA3", side / (ma3.w * ma3.fingers), VDS["mirror"])
     pfet = applied(kit, ma1.type)
     nfet = applied(kit, ma3.type)
     pair = difference(vt_sigma(pfet, ma1), vt_sigma(pfet, point["MA2"]))
@@ -129,7 +128,7 @@ def ratio(point, table, corner, kit):
     replica = difference(vt_sigma(constant, m1r), vt_sigma(constant, m2r)) / 2
     pair = difference(vt_sigma(constant, m1), vt_sigma(constant, m2)) / 2
     density = point.ipair_nominal_ua / 2 / (m1.w * m1.fingers)
-    return gm_id(table, corner, "M1", m1, density, VDS["quad"]) * difference(replica, pair)
+    return gm_id(table, corner, point, "M1", density, VDS["quad"]) * difference(replica, pair)
 
 
 def reference_ua(point):
@@ -142,7 +141,7 @@ def ib_chain(point, table, corner, kit):
     mibd, mib = point["MIBD"], point["MIB"]
     constant = applied(kit, mibd.type)
     density = reference_ua(point) / (mibd.w * mibd.fingers)
-    return gm_id(table, corner, "MIBD", mibd, density, VDS["mirror"]) * difference(vt_sigma(constant, mibd),
+    return gm_id(table, corner, point, "MIBD", density, VDS["mirror"]) * difference(vt_sigma(constant, mibd),
                                                                                    vt_sigma(constant, mib))
 
 
@@ -152,7 +151,7 @@ def branch_error(point, table, corner, kit, output):
     mb1 = point["MB1"]
     constant = applied(kit, mb1.type)
     density = point.ibias_ua / (mb1.w * mb1.fingers)
-    return gm_id(table, corner, "MB1", mb1, density, VDS["mirror"]) * difference(vt_sigma(constant, mb1),
+    return gm_id(table, corner, point, "MB1", density, VDS["mirror"]) * difference(vt_sigma(constant, mb1),
                                                                                  vt_sigma(constant, point[output]))
 
 

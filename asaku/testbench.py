@@ -90,7 +90,8 @@ def bench_mirror(point, corner, folder):
     require(point, {"M3d": PFET}, "bench_mirror")
     if point.ibias_ua is None:
         raise design_module.DesignError(f"{point.path}: missing table [bias], which bench_mirror needs")
-    mirror = design_module.Device("Mmirror", NFET, equations.MIRROR_W, equations.MIRROR_L, MIRROR_FINGERS)
+    unit = equations.mirror_unit(point)
+    mirror = design_module.Device("Mmirror", NFET, unit.w, unit.l, MIRROR_FINGERS)
     deck = render("bench_mirror", point, corner, mirror=mirror, ibias=point.ibias_ua * 1e-6)
     return _run(deck, folder, MIRROR_FIGURES)
 

@@ -76,7 +76,8 @@ def test_geometries_of_the_design_point(design, write_variant):
 
 
 def test_mirror_unit_counted_once_when_a_device_shares_it(write_variant):
-    unit = {"w": characterise.MIRROR_W, "l": characterise.MIRROR_L}
+    reference = design_module.load(DESIGN, check_kit=False)["MB1"]
+    unit = {"w": reference.w, "l": reference.l}
     shared = {"device": {name: unit for name in ("M1", "M2", "M1r", "M2r")}}
     point = design_module.load(write_variant(shared))
     found = characterise.geometries(point)

@@ -190,7 +190,7 @@ Results of signoff on the schematic at the nine corners, from the run of 2026-12
 | fs_cold | 0.88% | 0.90% | 0.86% | 24.12 / 24.21 | 0.992 / 0.308 | 34.20 |
 | fs_hot | 1.77% | 1.74% | 1.80% | 23.58 / 23.69 | 0.886 / 0.203 | 33.90 |
 
-The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 1.39 to 2.04 us, because the reset alone lasts 2 us.
+The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 1.39 to 2.04 us. At six corners the release at 2 us moves the pair current by more than 1%, and at ss_hot, ff_hot and fs_hot the reset itself settles only after 1.39 to 1.53 us.
 
 | row | limit | worst on the schematic | corner |
 |---|---|---|---|
@@ -390,7 +390,7 @@ asaku/characterise.py runs ngspice at the nine corners of the locked limits file
 
 | table | contents | grid |
 |---|---|---|
-| sky130_devices.csv | VGS (VSG for the pfet), gm/ID, gds/ID, vdsat, cgg per um2, cgd and cdd per um | each MOS geometry of the design point and the ibias mirror unit, \|VDS\| of 0.3, 0.4, 0.5, 0.6, 0.7 and 1.1 V, 11 densities from 0.05 to 20 uA/um, the top falling as 1/L above L = 1 um (2.5 uA/um for the 8 um mirror unit) |
+| sky130_devices.csv | VGS (VSG for the pfet), gm/ID, gds/ID, vdsat, cgg per um2, cgd and cdd per um | each MOS geometry of the design point and the ibias mirror unit (MB1), \|VDS\| of 0.3, 0.4, 0.5, 0.6, 0.7 and 1.1 V, 11 densities from 0.05 to 20 uA/um, the top falling as 1/L above L = 1 um (2.5 uA/um for the 8 um mirror unit) |
 | sky130_resistors.csv | res_xhigh_po_0p35 as ohms per um plus end ohms | |
 | sky130_switches.csv | off capacitance of the reset switch at the floating gate, schematic and drawn diffusion | |
 
