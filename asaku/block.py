@@ -29,9 +29,10 @@ BRANCHES = {
 NODES = ["xdut.vbc", "xdut.x", "xdut.vref", "xdut.vbp", "outp", "outn", "xdut.cm", "xdut.xquad.fg1",
          "xdut.xquad.fg2", "xdut.a1", "xdut.a2", "xdut.tail", "xdut.cz", "xdut.cz2", "xdut.rstgb", "ibias",
          "xdut.bg", "xdut.bs1", "xdut.bs2", "xdut.bs3", "xdut.bs4", "xdut.vib", "xdut.vibf"]
+GATES = ["fg1", "fg2"]
 STARTUP_FIGURES = ["ipair_ua", "ipair_reset_ua", "ipair_dev_pct", "idd_ua", "idd_reset_ua", "vbc_v",
-                   "vbc_reset_v", "fg_reset_mv", "settle_us", "reset_needed_us",
-                   *(f"{group}_ua" for group in BRANCHES)]
+                   "vbc_reset_v", *(f"{gate}_reset_mv" for gate in GATES), "fg_reset_mv", "fg_settle_us",
+                   "settle_us", "reset_needed_us", *(f"{group}_ua" for group in BRANCHES)]
 
 
 class BlockError(spice.SpiceError):
@@ -55,7 +56,7 @@ def render(name, point, corner, **values):
     common = {"source": point.path.as_posix(), "corner": corner.name, "header": spice.header(corner),
               "ibias": point.ibias_ua * 1e-6, "vcm_reset": VCM_RESET, "cload": CLOAD,
               "nominal_ua": point.ipair_nominal_ua}
-    return netlist.environment().get_template(f"{name}.spice.j2").render(**(common | values))
+    return netlist.render_template(f"{name}.spice.j2", **(common | values))
 
 
 def write_netlist(point, folder, loop_break=False):
@@ -116,9 +117,11 @@ def run_startup(point, corner, folder, decks=benches.BENCHES):
 
 SWITCH = "@m.xdut.xquad.xs1.m{model}"
 COPY = "@m.xsw.m{model}"
-# the held-reset switch resistance and its window, in Ohm
+# The held-reset switch's target, in Ohm, lowered where the gate's junction leakage would drop more
+# than HOLD_DROP_V across it, and the window around the target, as smallsig has them
 HOLD_SWITCH_OHM = 20e9
-SWITCH_WINDOW_OHM = (3e9, 100e9)
+HOLD_DROP_V = 10e-3
+SWITCH_WINDOW = (0.15, 5.0)
 PAIR_WINDOW = 0.10
 FG_WINDOW_MV = 50.0
 SWEEP = {"low": 0.0, "sweep_step": 0.002}
@@ -186,6 +189,13 @@ def read_columns(path, names):
     return {name: [row[heads.index(name)] for row in rows] for name in heads}
 
 
+def hold_target(leakage):
+    """The held switch's resistance for a gate that leaks this many amperes."""
+    if not math.isfinite(leakage) or leakage <= 0:
+        raise BlockError(f"the switch copy's junction leakage reads {leakage!r} A, not a positive current")
+    return min(HOLD_SWITCH_OHM, HOLD_DROP_V / leakage)
+
+
 def hold_level(columns, nodes, target=HOLD_SWITCH_OHM):
     """rst where the switch first reaches target on the way down, and the node values there,
     interpolated in log resistance."""
@@ -233,14 +243,16 @@ def loop_from_file(path):
 
 
 def sweep_level(point, corner, folder, values, start):
-    """The weak-on rst level and the node values there, from the gate of a copy of S1 swept down from the
-    supply with the block in reset."""
+    """The weak-on rst level, the node values there and the switch's target, from the gate of a copy of S1
+    swept down from the supply with the block in reset."""
     switch = point["S1"]
     deck = render("bench_loopsweep", point, corner, nodeset=start, top=corner.vdd, copy=COPY.format(model=switch.model),
-                  switch_model=switch.model, switch_w=switch.w, switch_l=switch.l, **values, **SWEEP)
+                  switch_copy=switch, **values, **SWEEP)
     spice.run(deck, folder)
-    names = ["v-sweep", "rsw_ohm", *(f"v({node})" for node in start)]
-    return hold_level(read_columns(folder / "sweep.txt", names), start)
+    names = ["v-sweep", "rsw_ohm", "leak_a", *(f"v({node})" for node in start)]
+    columns = read_columns(folder / "sweep.txt", names)
+    target = hold_target(columns["leak_a"][0])
+    return (*hold_level(columns, start, target), target)
 
 
 def run_loop(point, corner, folder, nodes, mode):
@@ -255,14 +267,15 @@ def run_loop(point, corner, folder, nodes, mode):
     values = {"netlist": write_netlist(point, folder, loop_break=True).as_posix(), "nodes": list(start),
               "mode": mode, "sums": sums, "switch": switch_vector(point), **AC}
     if mode == "reset":
-        level, held, rst, rstg = corner.vdd, start, "vdd", "vdd"
+        level, held, rst, rstg, target = corner.vdd, start, "vdd", "vdd", None
     else:
-        level, held = sweep_level(point, corner, folder / "sweep", values, start)
+        level, held, target = sweep_level(point, corner, folder / "sweep", values, start)
         rst, rstg = f"{level:.6f}", "vdd" if mode == RSTG_MODE else "0"
     deck = render("bench_loopgain", point, corner, rst=rst, rstg=rstg, nodeset=held, **values)
     found = spice.run(deck, folder / mode, expect=LOOP_FIGURES)
     figures = {name: found[name] for name in LOOP_FIGURES}
     figures["rst_v"] = level
+    figures["hold_gohm"] = None if target is None else target / 1e9
     figures["crossings"], figures["start_phase_deg"] = loop_from_file(folder / mode / "loop.txt")
     figures["void"] = void_reasons(point, figures, mode)
     return figures
@@ -288,9 +301,10 @@ def void_reasons(point, figures, mode):
         reasons.append(f"pair current {figures['ipair_ua']:.2f} uA is over {PAIR_WINDOW:.0%} from nominal")
     if abs(figures["fg_offset_mv"]) > FG_WINDOW_MV:
         reasons.append(f"FG1 sits {figures['fg_offset_mv']:.1f} mV from VBC")
-    low, high = SWITCH_WINDOW_OHM
-    if mode != "reset" and not low <= figures["rsw_gohm"] * 1e9 <= high:
-        reasons.append(f"switch at {figures['rsw_gohm']:.3g} GOhm, outside {low / 1e9:g} to {high / 1e9:g}")
+    if mode != "reset":
+        low, high = (share * figures["hold_gohm"] for share in SWITCH_WINDOW)
+        if not low <= figures["rsw_gohm"] <= high:
+            reasons.append(f"switch at {figures['rsw_gohm']:.3g} GOhm, outside {low:.3g} to {high:.3g}")
     return reasons
 
 
@@ -335,15 +349,42 @@ PHASE_TOLERANCE_DEG = 0.5
 KEY = "asaku:block"
 
 
+def startup_figure(corner, figures, name):
+    value = figures.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BlockError(f"{corner}: no start-up figure {name}" if value is None
+                         else f"{corner}: start-up figure {name} = {value!r} is not a number")
+    return value
+
+
+def reset_reasons(corner, figures, release_us=STARTUP_TIMES["release"]):
+    """Why the reset at one corner ended short, empty when the pair current and both gates settled in time."""
+    latest = release_us - RESET_SLACK_US
+    reasons = []
+    needed = startup_figure(corner, figures, "reset_needed_us")
+    if needed > latest:
+        reasons.append(f"pair current settled at {needed:.2f} us, later than {latest:g} us")
+    for gate in GATES:
+        offset = startup_figure(corner, figures, f"{gate}_reset_mv")
+        if abs(offset) > FG_RESET_MAX_MV:
+            reasons.append(f"{gate.upper()} {offset:+.2f} mV from VBC at release")
+    # the deck reports the release itself for a gate that is still outside the band then
+    settled = startup_figure(corner, figures, "fg_settle_us")
+    if settled > latest:
+        reasons.append(f"gates settled at {settled:.2f} us, later than {latest:g} us")
+    return reasons
+
+
 def startup_results(point, figures, release_us=STARTUP_TIMES["release"]):
     """{key: holds} for the start-up figures of every corner."""
     results = {}
     for corner, f in figures.items():
-        results[f"{KEY}:startup_current:{corner}"] = f["ipair_dev_pct"] <= STARTUP_DEVIATION_MAX_PCT
-        results[f"{KEY}:supply_current:{corner}"] = f["idd_ua"] <= SUPPLY_MAX_UA
-        results[f"{KEY}:supply_current_reset:{corner}"] = f["idd_reset_ua"] <= SUPPLY_MAX_UA
-        results[f"{KEY}:reset_length:{corner}"] = (f["reset_needed_us"] <= release_us - RESET_SLACK_US
-                                                   and abs(f["fg_reset_mv"]) <= FG_RESET_MAX_MV)
+        deviation, supply, supply_reset = (startup_figure(corner, f, name)
+                                           for name in ("ipair_dev_pct", "idd_ua", "idd_reset_ua"))
+        results[f"{KEY}:startup_current:{corner}"] = deviation <= STARTUP_DEVIATION_MAX_PCT
+        results[f"{KEY}:supply_current:{corner}"] = supply <= SUPPLY_MAX_UA
+        results[f"{KEY}:supply_current_reset:{corner}"] = supply_reset <= SUPPLY_MAX_UA
+        results[f"{KEY}:reset_length:{corner}"] = not reset_reasons(corner, f, release_us)
     return results
 
 
@@ -400,9 +441,11 @@ def table(heads, rows):
 
 
 def startup_table(figures):
-    heads = ["corner", "ipair uA", "deviation %", "VBC V", "idd uA", "idd reset uA", "reset needed us", "settle us"]
+    heads = ["corner", "ipair uA", "deviation %", "VBC V", "idd uA", "idd reset uA", "reset needed us",
+             "gates from VBC mV", "gates settled us", "settle us"]
     rows = [[corner, f"{f['ipair_ua']:.2f}", f"{f['ipair_dev_pct']:.2f}", f"{f['vbc_v']:.3f}", f"{f['idd_ua']:.2f}",
-             f"{f['idd_reset_ua']:.2f}", f"{f['reset_needed_us']:.2f}", f"{f['settle_us']:.2f}"]
+             f"{f['idd_reset_ua']:.2f}", f"{f['reset_needed_us']:.2f}", f"{f['fg_reset_mv']:.3f}",
+             f"{f['fg_settle_us']:.2f}", f"{f['settle_us']:.2f}"]
             for corner, f in figures.items()]
     return table(heads, rows)
 

@@ -10,8 +10,9 @@ from pathlib import Path
 
 from . import design as design_module
 from . import devices, spice
-from .netlist import environment
+from .netlist import render_template
 from .equations import mirror_unit
+from .layout import junctions
 
 TEMPLATE = "devices.spice.j2"
 PREFIX = "sky130_fd_pr__"
@@ -37,8 +38,6 @@ RESISTOR_VOLTS = 0.1
 SWITCH = "nfet_01v8"
 SWITCH_SIZE = (0.42, 0.5)
 SWITCH_VOLTS = 0.5
-# diffusion that Magic extracts for the drawn reset switch
-DRAWN = " ad=0.1386 as=0.1386 pd=1.5 ps=1.5"
 
 FREQUENCY = 1e6
 
@@ -94,6 +93,7 @@ def grid_entries(sizes):
             entries.append({
                 "tag": tag(model, w, l, vds), "model": PREFIX + model, "name": model, "kind": model[0],
                 "w": w, "l": l, "vds": vds, "area": f"{w * l:.6g}", "start": START,
+                "junction": junctions.text(junctions.finger(w, l)),
                 "targets": {step(index): f"{w * density:.6g}e-6" for index, density in enumerate(densities(l))},
             })
     return entries
@@ -106,13 +106,13 @@ def resistor_entries():
 
 def switch_entries():
     w, l = SWITCH_SIZE
-    return [{"tag": form, "model": PREFIX + SWITCH, "w": w, "l": l, "volts": SWITCH_VOLTS, "extra": extra}
-            for form, extra in (("plain", ""), ("drawn", DRAWN))]
+    junction = junctions.text(junctions.finger(w, l, strips_pass_gate=True))
+    return [{"tag": "drawn", "model": PREFIX + SWITCH, "w": w, "l": l, "volts": SWITCH_VOLTS, "junction": junction}]
 
 
 def render(corner, sizes, pdk_root=None):
     steps = [{"index": step(index)} for index in range(DENSITY_STEPS)]
-    return environment().get_template(TEMPLATE).render(
+    return render_template(TEMPLATE,
         corner=corner, header=spice.header(corner, pdk_root), grid=grid_entries(sizes), densities=steps,
         resistors=resistor_entries(), switches=switch_entries(), iterations=ITERATIONS,
         frequency=f"{FREQUENCY:g}", omega=f"{2 * math.pi * FREQUENCY:.10g}")
@@ -159,7 +159,7 @@ def resistor_rows(corner, figures):
 
 def switch_rows(corner, figures):
     w, l = SWITCH_SIZE
-    return [[corner.name, SWITCH, w, l, figures["coff_plain"], figures["coff_drawn"]]]
+    return [[corner.name, SWITCH, w, l, figures["coff_drawn"]]]
 
 
 def measure(corner, sizes, out, pdk_root=None):
@@ -198,7 +198,7 @@ TABLES = {
 
 CONVENTIONS = {
     "mos": [
-        "Instanced with W and L only, so junction areas are the kit default for that form (ad = as = pd = ps = 0).",
+        "Each finger carries the junctions that asaku/layout draws for it (asaku/layout/junctions.py).",
         "nfet source and bulk at 0, pfet source and bulk at vdd. vgs_v is VSG and vds_v is VSD for the pfet.",
         "density_ua_um is |ID|/W, reached by the bias search within 0.01% in the op that gives the row.",
         "gm_id and gds_id in 1/V from the op. cgg_ff_um2 from an .ac at 1 MHz with drain, source and bulk at",
@@ -214,8 +214,8 @@ CONVENTIONS = {
     ],
     "switches": [
         f"Off capacitance at one terminal of the reset switch, gate at 0, that terminal at {SWITCH_VOLTS:g} V DC,",
-        "the other terminal, gate and bulk at AC ground, .ac at 1 MHz. c_off_ff with W and L only",
-        f"(kit default junctions), c_off_drawn_ff with{DRAWN} (the drawn diffusion that Magic extracts).",
+        "the other terminal, gate and bulk at AC ground, .ac at 1 MHz, with the drawn junctions",
+        f"{switch_entries()[0]['junction']} (as Magic extracts them).",
     ],
 }
 

@@ -37,7 +37,8 @@ def check_rules(gds, cell, design_path):
         return 1
     count = len(rules.rows(quad))
     print(f"rules: {gds}: {quad.cell} clean, {len(quad.fingers)} fingers in {count} rows,"
-          f" ring closed on {quad.nets['ground']}, {dummies} or more dummies at each row end, unit fingers, common centroid")
+          f" ring closed on {quad.nets['ground']}, {dummies} or more dummies at each row end, unit fingers, common centroid,"
+          f" lvtn 0.18 um around every lvt gate")
     return 0
 
 

@@ -13,7 +13,7 @@ from . import design as design_module
 from . import devices, kit
 from . import parasitics as parasitics_module
 from . import spice
-from .netlist import environment
+from .netlist import render_template
 
 DESIGN = Path("designs/fgamp.toml")
 SCHEMATIC = Path("build/spice/fgquad.spice")
@@ -130,7 +130,7 @@ def pair_density(design):
     return design.ipair_nominal_ua / 2 / m1.fingers / m1.w
 
 
-def device_parts(design, corner, table, side, drain_gain=0.0, replica_gain=0.0, drawn=False):
+def device_parts(design, corner, table, side, drain_gain=0.0, replica_gain=0.0):
     """Gate, Miller and switch capacitance (fF) on one floating gate."""
     names = SIDES[side]
     parts = {}
@@ -139,7 +139,7 @@ def device_parts(design, corner, table, side, drain_gain=0.0, replica_gain=0.0, 
         parts[f"{device.name} gate"] = point.cgg_ff_um2 * device.w * device.l * device.fingers
         parts[f"{device.name} Miller"] = gain * point.cgd_ff_um * device.w * device.fingers
     switch = design[names.switch]
-    parts[f"{switch.name} switch"] = table.switch(corner.name, switch.type, switch.w, switch.l, drawn=drawn)
+    parts[f"{switch.name} switch"] = table.switch(corner.name, switch.type, switch.w, switch.l)
     return parts
 
 
@@ -173,14 +173,13 @@ def gate(design, corner, table, parasitics=None, side="fg1", drain_gain=0.0, rep
     (d1 or d2, and x), applied to the device and to its wiring; 0 is a held drain. For a one-sided
     step the wiring to the other side's drain is held. With differential the other gate and the
     other drain move against this side, so the mutual capacitance counts twice and the wiring to
-    the other drain takes (1 - A). The switch is taken with its drawn diffusion when the parasitic
-    table is given, because the extracted netlist carries it. A table made for other quad sizes
-    raises ParasiticError.
+    the other drain takes (1 - A). The switch carries its drawn diffusion in both, as the netlists
+    do. A table made for other quad sizes raises ParasiticError.
     """
     if side not in SIDES:
         raise CouplingError(f"no floating gate {side!r}; fgquad has {', '.join(SIDES)}")
     names = SIDES[side]
-    held = device_parts(design, corner, table, side, drain_gain, replica_gain, drawn=parasitics is not None)
+    held = device_parts(design, corner, table, side, drain_gain, replica_gain)
     cin = mim_ff(design[names.cin].w, design[names.cin].l, corner, pdk_root)
     cbc = mim_ff(design[names.cbc].w, design[names.cbc].l, corner, pdk_root)
     if parasitics is None:
@@ -302,9 +301,8 @@ def step_inputs(side, gain):
 
 def render_step(corner, netlist, vbc, pdk_root=None, gain=0.0, side="fg1"):
     inputs = step_inputs(side, gain)
-    template = environment().get_template("coupling_step.spice.j2")
-    return template.render(header=spice.header(corner, pdk_root), netlist=Path(netlist).resolve().as_posix(),
-                           drain=DRAIN_V, vcm=VCM_RESET, vbc=round(vbc, 6), step=STEP_V, gain=gain, side=side,
+    return render_template("coupling_step.spice.j2", header=spice.header(corner, pdk_root),
+                           netlist=Path(netlist).resolve().as_posix(), drain=DRAIN_V, vcm=VCM_RESET, vbc=round(vbc, 6), step=STEP_V, gain=gain, side=side,
                            other=SIDES[side].other, inputs=inputs,
                            stepped=[net for net, change in inputs.items() if change], **TIMES)
 

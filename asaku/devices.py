@@ -19,7 +19,7 @@ MOS_VALUES = ["vgs_v", "gm_id", "gds_id", "vdsat_v", "cgg_ff_um2", "cgd_ff_um", 
 RESISTOR_KEYS = ["corner", "model"]
 RESISTOR_VALUES = ["ohm_per_um", "end_ohm"]
 SWITCH_KEYS = ["corner", "model", "w_um", "l_um"]
-SWITCH_VALUES = ["c_off_ff", "c_off_drawn_ff"]
+SWITCH_VALUES = ["c_off_ff"]
 TEXT = {"corner", "model"}
 
 # Lookups that land within this fraction of a grid edge are taken as on it.
@@ -214,13 +214,13 @@ class Table:
         per_um, end = self.resistors[(corner, model)]
         return per_um * l, end
 
-    def switch(self, corner, model, w, l, drawn=False):
+    def switch(self, corner, model, w, l):
         self.known(corner, model, self.switches, self.paths[2])
         sizes = {(key[2], key[3]): values for key, values in self.switches.items()
                  if key[:2] == (corner, model)}
-        for (w_grid, l_grid), (plain, with_diffusion) in sizes.items():
+        for (w_grid, l_grid), (capacitance,) in sizes.items():
             if math.isclose(w, w_grid, rel_tol=EDGE) and math.isclose(l, l_grid, rel_tol=EDGE):
-                return with_diffusion if drawn else plain
+                return capacitance
         listed = ", ".join(f"{w_grid:g}/{l_grid:g}" for w_grid, l_grid in sorted(sizes))
         raise TableError(f"{self.paths[2]}: no {model} of W/L {w:g}/{l:g} um at {corner} (the table has {listed})")
 

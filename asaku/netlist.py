@@ -1,10 +1,12 @@
 """Netlists rendered from a design point through the Jinja2 templates."""
 
+import re
 from pathlib import Path
 
 import jinja2
 
 from . import design as design_module
+from .layout import junctions
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -23,10 +25,55 @@ CELL_DEVICES = {"fgquad": design_module.QUAD_DEVICES, "fgamp": FGAMP_DEVICES}
 CELL_TYPES = {"fgquad": {}, "fgamp": FGAMP_TYPES}
 
 
+# an instance of one of the kit's transistors, and its parameters
+FET_LINE = re.compile(r"^(X\S+)\s.*?\bsky130_fd_pr__[np]fet_\w+\b(.*)$", re.IGNORECASE)
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\S+)")
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
 def environment():
-    """The templates under asaku/templates, with every name required."""
-    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                              keep_trailing_newline=True)
+    """The templates under asaku/templates, with every name required. junction(device) gives the
+    drawn junctions of one finger of a design point's transistor, junction_at(w, l) those of a finger
+    of that size."""
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True)
+    env.globals["junction"] = lambda device: junctions.text(junctions.of(device))
+    env.globals["junction_at"] = lambda w, l, strips_pass_gate=False: junctions.text(
+        junctions.finger(float(w), float(l), strips_pass_gate))
+    return env
+
+
+def given(value):
+    """A junction parameter that is there and not zero; an expression ({sw_ad}) counts as given."""
+    if value is None:
+        return False
+    try:
+        return float(value) > 0
+    except ValueError:
+        return value.startswith("{")
+
+
+def check_junctions(text, where):
+    """Raises naming every transistor line of a rendered deck or netlist without drawn junctions.
+    The kit's subcircuits default to zero area, which leaves out the junction capacitance and leakage."""
+    bare = []
+    for line in text.splitlines():
+        match = FET_LINE.match(line.strip())
+        if not match:
+            continue
+        values = {name.lower(): value for name, value in PARAMETER.findall(match.group(2))}
+        zero = [name for name in JUNCTIONS if not given(values.get(name))]
+        if zero:
+            bare.append(f"{match.group(1)} ({', '.join(zero)})")
+    if bare:
+        raise design_module.DesignError(f"{where}: no drawn junctions on {'; '.join(bare)}")
+    return text
+
+
+def render_template(name, **values):
+    """A template of asaku/templates, refused when a transistor line lacks its junctions."""
+    text = environment().get_template(name).render(**values)
+    return check_junctions(text, name)
 
 
 def check(design, cell, view="netlist"):
@@ -42,8 +89,8 @@ def check(design, cell, view="netlist"):
 
 def render(design, cell, loop_break=False):
     check(design, cell)
-    template = environment().get_template(f"{cell}.spice.j2")
-    return template.render(source=design.path.as_posix(), loop_break=loop_break, **design.devices)
+    return render_template(f"{cell}.spice.j2", source=design.path.as_posix(), loop_break=loop_break,
+                           **design.devices)
 
 
 def write(design, cell, path, loop_break=False):
@@ -56,7 +103,8 @@ def render_point(design):
     switch = design["S1"]
     return environment().get_template("fgamp_point.spice.j2").render(
         source=design.path.as_posix(), ipair_nominal_ua=f"{design.ipair_nominal_ua:g}",
-        ibias_ua=f"{design.ibias_ua:g}", sw_w=f"{switch.w:g}", sw_l=f"{switch.l:g}")
+        ibias_ua=f"{design.ibias_ua:g}", sw_w=f"{switch.w:g}", sw_l=f"{switch.l:g}",
+        sw_junction=" ".join(f"sw_{name}={value:.6g}" for name, value in junctions.of(switch).items()))
 
 
 def write_point(design, path):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import design as design_module
 from . import equations, spice
-from .netlist import environment
+from .netlist import render_template
 
 CLOAD = 100e-15
 VCM_RESET = equations.VCM_RESET
@@ -52,10 +52,8 @@ class BenchError(spice.SpiceError):
 
 
 def render(name, point, corner, **values):
-    template = environment().get_template(f"{name}.spice.j2")
-    return template.render(source=point.path.as_posix(), corner=corner.name,
-                           header=spice.header(corner), vdd=corner.vdd, devices=point.devices,
-                           **values)
+    return render_template(f"{name}.spice.j2", source=point.path.as_posix(), corner=corner.name,
+                           header=spice.header(corner), vdd=corner.vdd, devices=point.devices, **values)
 
 
 def _run(deck, folder, names):

@@ -1,8 +1,8 @@
 * smallsig: fgamp in held reset, differential and common-mode gain at 10 kHz and the -3 dB bandwidth
 * The reset state comes from a short transient with rst high. The gate of a bench copy of the reset
 * switch is then swept down from the supply with .dc, the block held in that state by nodesets, to the
-* level where the copy reaches 20 GOhm; op and ac start at that rst level from nodesets taken from the
-* sweep there. rstg stays low.
+* level where the copy reaches its target (20 GOhm, less where the junctions leak); op and ac start at
+* that rst level from nodesets taken from the sweep there. rstg stays low.
 .include ../build/spice/fgamp_point.spice
 .param cload=100f vcm_reset=0.625
 * set by the control block: the rst level as a share of the supply, and the nodesets
@@ -28,7 +28,7 @@ Xdut vdd vss inp inn outp outn vsp ibias rst rstg fgamp
 Vsweep sweep 0 {sweep}
 Eswg swg 0 sweep 0 {vdd}
 Esw sw 0 xdut.vbc 0 1
-Xsw sw swg sw vss sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l}
+Xsw sw swg sw vss sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l} ad={sw_ad} as={sw_as} pd={sw_pd} ps={sw_ps}
 
 .nodeset v(xdut.vbc)={ns_vbc} v(xdut.x)={ns_x} v(xdut.vref)={ns_vref} v(outp)={ns_outp} v(outn)={ns_outn}
 + v(xdut.xquad.fg1)={ns_fg1} v(xdut.xquad.fg2)={ns_fg2}
@@ -55,27 +55,40 @@ alterparam ns_fg1 = $&fg1_r
 alterparam ns_fg2 = $&fg2_r
 reset
 
-* switch copy at 20 GOhm on the way down. The block stays in reset: with rst itself swept, the
+* switch copy at its target on the way down. The block stays in reset: with rst itself swept, the
 * floating gates leave ngspice to gmin stepping, which passes through nonphysical points. In HSPICE
 * mode every point of the sweep still ends in gmin stepping at the cold corners (about 0.1 s a point),
 * hence a coarse sweep in steps of 1% of the supply, then a fine one in 0.05% across the crossing.
 save all @m.xsw.msky130_fd_pr__nfet_01v8[gds]
 dc vsweep 1 0.2 -0.01
 let lrsw = log10(1 / @m.xsw.msky130_fd_pr__nfet_01v8[gds])
-* 10.30103 is log10(20e9)
-meas dc coarse find v(sweep) when lrsw=10.30103 rise=1
+
+* The target is 20 GOhm, or less where the gate's junction leakage would drop more than 10 mV across
+* it. At 125 C S1's drain leaks about 8 pA, more than a 20 GOhm channel can pass, and the gates ran
+* away from vbc to the rail. The copy's channel carries nothing, so the current into it is the
+* leakage of its two junctions, each about that of one gate.
+let leak_a = abs(i(esw)[0]) / 2
+let hold_ohm = 20e9
+if 10e-3 / leak_a lt hold_ohm
+  let hold_ohm = 10e-3 / leak_a
+end
+let hold_gohm = hold_ohm / 1e9
+let ltarget = log10(hold_ohm)
+set hold_gohm = $&hold_gohm
+set ltarget = $&ltarget
+meas dc coarse find v(sweep) when lrsw=$ltarget rise=1
 let fine_from = coarse + 0.01
 let fine_to = coarse - 0.01
 dc vsweep $&fine_from $&fine_to -0.0005
 let lrsw = log10(1 / @m.xsw.msky130_fd_pr__nfet_01v8[gds])
-meas dc hold_at find v(sweep) when lrsw=10.30103 rise=1
-meas dc vbc_at find v(xdut.vbc) when lrsw=10.30103 rise=1
-meas dc x_at find v(xdut.x) when lrsw=10.30103 rise=1
-meas dc vref_at find v(xdut.vref) when lrsw=10.30103 rise=1
-meas dc outp_at find v(outp) when lrsw=10.30103 rise=1
-meas dc outn_at find v(outn) when lrsw=10.30103 rise=1
-meas dc fg1_at find v(xdut.xquad.fg1) when lrsw=10.30103 rise=1
-meas dc fg2_at find v(xdut.xquad.fg2) when lrsw=10.30103 rise=1
+meas dc hold_at find v(sweep) when lrsw=$ltarget rise=1
+meas dc vbc_at find v(xdut.vbc) when lrsw=$ltarget rise=1
+meas dc x_at find v(xdut.x) when lrsw=$ltarget rise=1
+meas dc vref_at find v(xdut.vref) when lrsw=$ltarget rise=1
+meas dc outp_at find v(outp) when lrsw=$ltarget rise=1
+meas dc outn_at find v(outn) when lrsw=$ltarget rise=1
+meas dc fg1_at find v(xdut.xquad.fg1) when lrsw=$ltarget rise=1
+meas dc fg2_at find v(xdut.xquad.fg2) when lrsw=$ltarget rise=1
 alterparam hold = $&hold_at
 alterparam sweep = $&hold_at
 alterparam ns_vbc = $&vbc_at
@@ -100,10 +113,11 @@ let fg2_mv = (v(xdut.xquad.fg2) - v(xdut.vbc)) * 1e3
 * Against the reset state and not the stated nominal, so that a mismatch sample is judged against
 * its own current.
 let pair_pct = (ipair_ua / ($ipair_reset * 1e6) - 1) * 100
-print rst_v rsw_gohm ipair_ua pair_pct vbc_v fg1_mv fg2_mv
+let hold_gohm = $hold_gohm
+print rst_v rsw_gohm hold_gohm ipair_ua pair_pct vbc_v fg1_mv fg2_mv
 set void = 0
-if rsw_gohm lt 3 or rsw_gohm gt 100
-  echo void: the switch is outside 3 to 100 GOhm
+if rsw_gohm lt 0.15 * hold_gohm or rsw_gohm gt 5 * hold_gohm
+  echo void: the switch is outside 0.15 to 5 times its target
   set void = 1
 end
 if abs(pair_pct) gt 10

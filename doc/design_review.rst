@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, the findings B1 to B7 of the review of the changed reset path and bias, and the findings P1 to P10 of the review of the resized point, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, the findings B1 to B7 of the review of the changed reset path and bias, the findings P1 to P10 of the review of the resized point, and the findings H2, H4 and H5 of the fourth round, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - A weak-on rst level that makes the switch 11 GOhm at tt makes it 10 MOhm at ff 125 C. Each gate is then a high-pass filter at tens of kHz and Adm reads about 30 dB low. At -40 C the same level leaves the channel below the junction leakage of the switch and gmin, the gate drifts toward the leakage value and the pair is off. A cross-check at tt alone sees neither.
      - critical
      - A servo in the bench finds the weak-on level per corner by holding a bench copy of the switch at 20 GOhm, and the benches set gmin to 1e-15. Each held-reset bench prints the switch resistance it reached and gives no figure outside 3 to 100 GOhm. Measuring at 10 kHz widens the window.
-     - benches/smallsig.sp prints the switch resistance it reached, 20.1 to 20.2 GOhm at all nine corners with rst at 0.40 to 1.08 V, and gives no figure outside 3 to 100 GOhm; tests/test_benches.py moves the switch to just inside and just past 3 and 100 GOhm at ff 125 C. ``make crosscheck`` holds Adm and Acm, magnitude and phase, against a 10 kHz sine after a real reset at tt, ss -40 C and ff 125 C: the magnitudes agree within 0.01 dB and the phases within 0.2 degree (README, Benches). The noise bench is not written and is held as ``asaku:bench:noise``.
+     - benches/smallsig.sp prints the switch resistance it reached and its target, 20 GOhm at tt and the cold corners and 1.29 GOhm at 125 C, where the drawn junctions leak (H2) and the switch reads 1.68 to 1.72 GOhm with the gates 11 mV below VBC, and gives no figure outside 0.15 to 5 times the target; tests/test_benches.py moves the switch to just inside and just past 3 and 100 GOhm at tt. ``make crosscheck`` holds Adm and Acm, magnitude and phase, against a 10 kHz sine after a real reset at tt, ss -40 C and ff 125 C: the magnitudes agree within 0.01 dB and the phases within 0.2 degree (README, Benches). The noise bench is not written and is held as ``asaku:bench:noise``.
    * - R4 Reading the pair current
      - In the first plan M1 and M2 shared vss with the replica, A, the bias and the substrate tie. On the extracted netlist the devices are renumbered and only labelled nets can be probed, which left the benches with the supply current alone, and it carries about 10 uA of other branches. The pair_current and startup_current rows, and three of the planted faults with them, could not be measured at sign-off.
      - major
@@ -182,6 +182,21 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - minor
      - The limit is half the hand sigma of A's offset by the plan's rule, and A's larger pair and mirror took that sigma from 13.5 to 5.81 mV. The samples read 4.8 to 4.9 mV at every corner the reviewer ran.
      - mismatch_witness (signoff, 4.81 mV); ``make mismatch``.
+   * - H2 Zero junction area
+     - Every transistor was netlisted with the kit subcircuit's zero junction area, so no schematic bench had drain or source junction capacitance, and BSIM4 put a fixed 10 fA on each junction at every temperature. M1's drain reads 50.1 fF at tt without the junctions and 59.8 fF on the extracted quad's devices. With the drawn junctions S1's drain leaks 7.8 pA at 125 C, more than the held-reset switch passes at 20 GOhm, and smallsig's op then ran away to VBC at the supply at the four 125 C corners.
+     - major
+     - Every transistor line of the templates, of the xschem schematics and of the bench copies of the switch carries the ad, as, pd and ps that asaku/layout draws for one finger (asaku/layout/junctions.py), and a line without them is refused by name. The held-reset target falls from 20 GOhm to the resistance that drops 10 mV at the gate's leakage, which the bench reads from its switch copy. The junctions took 5 degrees of loop margin at ss -40 C with the resistor tempco (59.4 degrees after release), so CC went from 12 to 13 um.
+     - tests/test_junctions.py (the quad unit and switch as Magic extracts them, the refusal); tests/test_views.py test_drain_capacitance_against_extraction (58.6 fF on the schematic against 59.8 fF, within 10%) and the junction comparison of the schematic match; tests/test_leakage.py (S1's leakage by hand against ngspice at the 125 C corners); signoff on the schematic at nine corners and over 30 samples; ``make block`` (64.0 degrees at least). The wiring of fgquad adds 26 fF to M1's drain node, against 11 fF of wiring that the hand bandwidth budget leaves (``asaku:budget:bw_mhz``).
+   * - H4 lvtn.4b
+     - lvtn moved 0.37 um left on fgquad leaves 0.10 um of lvtn beyond the gates of both right-end dummies, against the kit's 0.18 um. Sign-off's DRC and LVS both pass it.
+     - major
+     - The project rule deck checks that lvtn encloses every gate it overlaps by 0.18 um, dummies and switches included, and a gate that lvtn covers only in part is a finding. It exits with 2 when no finger of the quad lies under lvtn.
+     - tests/test_rules.py: test_lvtn_off_right_dummies_fails, test_lvtn_at_enclosure_passes, test_lvtn_5nm_short_fails, test_gate_partly_under_lvtn_fails, test_lvtn_over_switch_fails, test_missing_lvtn_fails, test_command_lvtn; ``asaku:tool:lvtn_4b``.
+   * - H5 A reset that ends short
+     - At 1.33 V and ss -40 C both gates are 12.9 mV below VBC at the end of the 2 us reset while the pair current has settled (1.53 us), so the judgement by the current alone passed.
+     - minor
+     - The startup bench reads both gates against VBC at the release (fg_reset_mv) and the last time before release that either leaves 1 mV of VBC (fg_settle_us). ``make block`` fails a corner where a gate is more than 1 mV from VBC at the release or settles later than 0.2 us before it.
+     - tests/test_block.py: test_reset_cut_short_fails_on_the_gates (ss -40 C released at 1 us, gates 12.0 mV short), test_reset_at_low_supply_fails_on_the_gates, test_startup_results; tests/test_benches.py: test_startup_gate_readings. ``make block``: the gates settle by 1.48 us at fs -40 C and 1.38 us at ss -40 C.
 
 fgquad is drawn and signed off on its own. fgamp exists as a netlist, is judged on the schematic by signoff's benches at nine corners and over 30 mismatch samples, and is simulated by ``make block`` (start-up at nine corners, loop gain at ss -40 C and ff 125 C in both phases, VBC range at three corners). Its layout and the rows on the extracted block come in later steps, and each covering test of those stays on the pending list under the key named above until its step lands.
 

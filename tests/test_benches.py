@@ -16,7 +16,7 @@ RUNS = ROOT / "build" / "tests" / "benches"
 CORNER = "ff_hot"
 
 # held-reset figures at the op and from the ac runs
-OP = ("rst_v", "rsw_gohm", "ipair_ua", "pair_pct", "vbc_v", "fg1_mv", "fg2_mv")
+OP = ("rst_v", "rsw_gohm", "hold_gohm", "ipair_ua", "pair_pct", "vbc_v", "fg1_mv", "fg2_mv")
 GAINS = ("adm_db", "acm_db", "cmrr_db", "cmrr_dm_db", "bw_mhz", "adm_phase_deg", "acm_phase_deg")
 
 # figures each deck must give at a good point
@@ -25,13 +25,13 @@ FIGURES = {
     "cmsweep": ("t_lo", "t_hi", "ipair_lo_ua", "ipair_hi_ua", "vbc_lo_v", "vbc_hi_v", "ipair_dev_pct", "idd_ua",
                 "t_ref", "ipair_ref_ua", "ipair_flat_pct"),
     "startup": ("ipair_ua", "ipair_reset_ua", "idd_ua", "idd_reset_ua", "vbc_v", "vbc_reset_v",
-                "fg1_reset_v", "x_v", "vref_v", "ipair_dev_pct", "fg_reset_mv", "vx_offset_mv", "settle_us",
-                "reset_needed_us"),
+                "x_v", "vref_v", "ipair_dev_pct", "vx_offset_mv", "settle_us", "reset_needed_us",
+                "fg1_reset_mv", "fg2_reset_mv", "fg_reset_mv", "fg_settle_us"),
 }
 
 # lines of smallsig.sp that the patched copies change
-# log10 of 20 GOhm
-TARGET = "lrsw=10.30103"
+# the servo's level, scaled by a case to move the switch against its own target
+TARGET = "let ltarget = log10(hold_ohm)\n"
 READING = "let {gate}_mv = (v(xdut.xquad.{gate}) - v(xdut.vbc)) * 1e3"
 PAIR_READING = "let pair_pct = (ipair_ua / ($ipair_reset * 1e6) - 1) * 100"
 
@@ -43,12 +43,12 @@ HELD = {
     "pair_9_high": ({"pair": 9.0}, {"pair_pct": (8.0, 10.0)}, None),
     "pair_11_low": ({"pair": -11.0}, {"pair_pct": (-12.0, -10.0)}, "pair current"),
     "pair_9_low": ({"pair": -9.0}, {"pair_pct": (-10.0, -8.0)}, None),
-    "switch_under_3": ({"switch": 2.95}, {"rsw_gohm": (2.9, 3.0)}, "switch"),
-    "switch_over_3": ({"switch": 3.05}, {"rsw_gohm": (3.0, 3.1)}, None),
-    # Near 100 GOhm at ff_hot, VBC moves by 1 mV once rst falls from the supply to the held level, and the
-    # op reads the switch about 3% above the sweep's level.
-    "switch_under_100": ({"switch": 96.5}, {"rsw_gohm": (97.0, 100.0)}, None),
-    "switch_over_100": ({"switch": 98.7}, {"rsw_gohm": (100.0, 103.0)}, "switch"),
+    # Run at tt, where the target is 20 GOhm, so that the window is 3 to 100 GOhm. At 125 C the target
+    # falls with the junction leakage (test_held_reset_nominal).
+    "switch_under_0.15": ({"switch": 0.147, "corner": "tt"}, {"rsw_gohm": (2.9, 3.0), "hold_gohm": (19.99, 20.01)}, "switch"),
+    "switch_over_0.15": ({"switch": 0.153, "corner": "tt"}, {"rsw_gohm": (3.0, 3.1)}, None),
+    "switch_under_5": ({"switch": 4.95, "corner": "tt"}, {"rsw_gohm": (99.0, 100.0)}, None),
+    "switch_over_5": ({"switch": 5.05, "corner": "tt"}, {"rsw_gohm": (100.0, 102.0)}, "switch"),
     "fg1_over_50": ({"fg1": 50.2, "fg2": -49.8}, {"fg1_mv": (50.0, 50.4), "fg2_mv": (-50.0, -49.6)}, "gate"),
     "fg2_over_50": ({"fg1": 49.8, "fg2": -50.2}, {"fg1_mv": (49.6, 50.0), "fg2_mv": (-50.4, -50.0)}, "gate"),
     "gates_under_50": ({"fg1": 49.8, "fg2": -49.8}, {"fg1_mv": (49.6, 50.0), "fg2_mv": (-50.0, -49.6)}, None),
@@ -64,8 +64,8 @@ class Run:
         return [line.strip() for line in self.log.splitlines() if line.strip().startswith("void:")]
 
 
-def bench(name, run_name, folder=benches.BENCHES, params=None, expect=()):
-    text = benches.render(name, spice.corner(CORNER), NETLIST, POINT, params, folder=folder)
+def bench(name, run_name, folder=benches.BENCHES, params=None, expect=(), corner=CORNER):
+    text = benches.render(name, spice.corner(corner), NETLIST, POINT, params, folder=folder)
     figures = spice.run(text, RUNS / run_name, expect)
     return Run(figures, (RUNS / run_name / "run.log").read_text())
 
@@ -73,10 +73,11 @@ def bench(name, run_name, folder=benches.BENCHES, params=None, expect=()):
 def patched(folder, moves, nominal):
     text = (benches.BENCHES / "smallsig.sp").read_text()
     for change, value in moves.items():
+        if change == "corner":
+            continue
         if change == "switch":
-            assert text.count(TARGET) == text.count("rsw=") > 0, \
-                f"smallsig.sp does not find the switch level by {TARGET}"
-            text = text.replace(TARGET, f"lrsw={math.log10(value * 1e9):.6f}")
+            assert text.count(TARGET) == 1, f"smallsig.sp does not set the switch level by {TARGET!r}"
+            text = text.replace(TARGET, f"let ltarget = log10(hold_ohm * {value})\n")
         else:
             line, reading = (PAIR_READING, "pair_pct") if change == "pair" else (READING.format(gate=change),
                                                                                 change + "_mv")
@@ -92,7 +93,8 @@ def held(name, nominal, decks, moves=None, expect=()):
 
     # The nominal run is handed to the pool first, so a case waiting on it never blocks a queued run.
     nominal = nominal.result()
-    return bench("smallsig", name, folder=patched(decks / name, moves, nominal), expect=expect)
+    return bench("smallsig", name, folder=patched(decks / name, moves, nominal), expect=expect,
+                 corner=moves.get("corner", CORNER))
 
 
 def declared(text):
@@ -142,7 +144,10 @@ def test_held_reset_void_limits(runs, name):
 def test_held_reset_nominal(runs):
     run = runs["smallsig"].result()
     assert run.voids() == []
-    assert run.figures["rsw_gohm"] == pytest.approx(20, rel=0.01)
+    # at 125 C the gate's junction leakage sets the target, for 10 mV across the switch
+    assert 0.3 < run.figures["hold_gohm"] < 5
+    assert 0.15 < run.figures["rsw_gohm"] / run.figures["hold_gohm"] < 5
+    assert max(abs(run.figures["fg1_mv"]), abs(run.figures["fg2_mv"])) < 15
     assert abs(run.figures["pair_pct"]) < 10
     assert max(abs(run.figures["fg1_mv"]), abs(run.figures["fg2_mv"])) < 50
 
@@ -161,6 +166,41 @@ def test_deck_figures(runs, name):
     expected = set(FIGURES[name]) | declared((benches.BENCHES / f"{name}.sp").read_text())
     assert sorted(expected - set(figures)) == []
     assert all(math.isfinite(figures[each]) for each in expected)
+
+
+# the start-up deck's gate readings, on a stub whose gates step to set offsets from VBC
+
+def stub_startup(folder, **offsets):
+    point = folder / benches.POINT
+    point.write_text("* stub point\n.param ipair_nominal_ua=24 ibias_ua=2\n")
+    deck = benches.render("startup", spice.corner(CORNER), CASES / "startup_stub.spice", point, offsets)
+    return spice.run(deck, folder / "run", expect=("fg1_reset_mv", "fg2_reset_mv", "fg_reset_mv", "fg_settle_us"))
+
+
+# The step to the final offset takes 1 ns, so a gate that ends inside the band settles about 1 ns after fgN_us.
+@pytest.mark.parametrize("offsets, largest, settled", [
+    ({"fg1_mv": 0.8, "fg2_mv": -0.3, "fg1_us": 1.2, "fg2_us": 1.5}, 0.8, 1.5),
+    ({"fg1_mv": 0.3, "fg2_mv": -0.8, "fg1_us": 1.5, "fg2_us": 1.2}, 0.8, 1.5),
+    ({"fg1_mv": -0.6, "fg2_mv": 0.2, "fg1_us": 1.6, "fg2_us": 1.1}, 0.6, 1.6),
+    ({"fg1_mv": 0.2, "fg2_mv": 0.6, "fg1_us": 1.1, "fg2_us": 1.6}, 0.6, 1.6),
+    ({"fg1_mv": 0.99, "fg2_mv": -0.99, "fg1_us": 1.7, "fg2_us": 1.3}, 0.99, 1.7),
+    ({"fg1_mv": 1.01, "fg2_mv": 0.0, "fg1_us": 1.2, "fg2_us": 1.3}, 1.01, 2.0),
+    ({"fg1_mv": 0.0, "fg2_mv": -1.01, "fg1_us": 1.3, "fg2_us": 1.2}, 1.01, 2.0),
+    ({"fg1_mv": 14.0, "fg2_mv": 14.0, "fg1_us": 0.5, "fg2_us": 0.5}, 14.0, 2.0),
+], ids=["fg1_larger", "fg2_larger", "fg1_later", "fg2_later", "inside", "fg1_outside", "fg2_outside", "short"])
+def test_startup_gate_readings(tmp_path, offsets, largest, settled):
+    figures = stub_startup(tmp_path, **offsets)
+    assert (figures["fg1_reset_mv"], figures["fg2_reset_mv"]) == pytest.approx((offsets["fg1_mv"], offsets["fg2_mv"]),
+                                                                               abs=1e-6)
+    assert figures["fg_reset_mv"] == pytest.approx(largest, abs=1e-6)
+    assert figures["fg_settle_us"] == pytest.approx(settled, abs=0.002)
+    # a gate still outside the band at release gives no crossing time of its own
+    assert ("fg_settle_s" in figures) is (largest <= 1)
+
+
+def test_startup_gates_that_never_leave_the_band_fail(tmp_path):
+    with pytest.raises(spice.SpiceError, match="fg_settle_s .* failed"):
+        stub_startup(tmp_path, peak_mv=0.5, fg1_mv=0.2, fg2_mv=-0.2)
 
 
 # figures read from a log

@@ -155,15 +155,19 @@ def test_startup_readout_at_the_deck_times(design):
     assert set(re.findall(r"\bat=(\S+)", block.startup_readout(design))) == times
 
 
-@pytest.mark.parametrize("old, new", [
-    ("let settle_us = settle_s * 1e6\n", ""),
-    ("let settle_us = settle_s * 1e6", "echo settle_us = 2.03 us"),
-], ids=["missing", "garbled"])
-def test_startup_figure_missing_or_garbled_fails(design, tmp_path, old, new):
+# A figure that the deck's own lines read as well stops the run at its first use, or empties the print
+# line that carries it.
+@pytest.mark.parametrize("old, new, message", [
+    ("let settle_us = settle_s * 1e6\n", "", "no figure settle_us"),
+    ("let settle_us = settle_s * 1e6", "echo settle_us = 2.03 us", "no figure settle_us"),
+    ("fg2_mv at=2u", "fg2_mv at=6u", "fg2_reset_mv .* failed"),
+    ("let fg_settle_us = fg_settle_s * 1e6", "echo fg_settle_us = 1.37 us", "no figure fg_reset_mv, fg_settle_us"),
+], ids=["missing", "garbled", "fg2_out_of_run", "fg_settle_garbled"])
+def test_startup_figure_missing_or_garbled_fails(design, tmp_path, old, new, message):
     text = STARTUP.read_text()
-    assert old in text
+    assert text.count(old) == 1
     (tmp_path / "startup.sp").write_text(text.replace(old, new))
-    with pytest.raises(spice.SpiceError, match="no figure settle_us"):
+    with pytest.raises(spice.SpiceError, match=message):
         block.run_startup(design, spice.corner("tt", ROOT / spice.LIMITS), tmp_path / "run", decks=tmp_path)
 
 
@@ -197,6 +201,18 @@ def test_read_columns_missing_file(tmp_path):
 def sweep(resistances, node=None):
     rst = [1.4 - 0.1 * i for i in range(len(resistances))]
     return {"v-sweep": rst, "rsw_ohm": resistances, "v(vbc)": node or [0.5 + 0.01 * i for i in range(len(rst))]}
+
+
+@pytest.mark.parametrize("leakage, target", [(1e-15, 20e9), (0.5e-12, 20e9), (0.51e-12, 10e-3 / 0.51e-12),
+                                              (8e-12, 1.25e9)])
+def test_hold_target_follows_the_leakage(leakage, target):
+    assert block.hold_target(leakage) == pytest.approx(target)
+
+
+@pytest.mark.parametrize("leakage", [0.0, -1e-12, math.nan, math.inf])
+def test_hold_target_refuses_a_garbled_leakage(leakage):
+    with pytest.raises(block.BlockError, match="junction leakage"):
+        block.hold_target(leakage)
 
 
 def test_hold_level_interpolates_in_log():
@@ -257,7 +273,8 @@ def test_crossings_unwrap_past_180():
 # checks, each just past its limit
 
 def startup_figures(**changes):
-    base = {"ipair_dev_pct": 1.0, "idd_ua": 38.0, "idd_reset_ua": 38.0, "reset_needed_us": 1.0, "fg_reset_mv": 0.0}
+    base = {"ipair_dev_pct": 1.0, "idd_ua": 38.0, "idd_reset_ua": 38.0, "reset_needed_us": 1.0,
+            "fg1_reset_mv": 0.0, "fg2_reset_mv": 0.0, "fg_settle_us": 1.0}
     return {"tt": base | changes}
 
 
@@ -270,11 +287,51 @@ def startup_figures(**changes):
     ({"idd_reset_ua": 40.01}, "supply_current_reset"),
     ({"reset_needed_us": 1.8}, None),
     ({"reset_needed_us": 1.81}, "reset_length"),
-    ({"fg_reset_mv": -1.01}, "reset_length"),
+    ({"fg1_reset_mv": 1.0, "fg2_reset_mv": -1.0}, None),
+    ({"fg1_reset_mv": 1.01}, "reset_length"),
+    ({"fg1_reset_mv": -1.01}, "reset_length"),
+    ({"fg2_reset_mv": 1.01}, "reset_length"),
+    ({"fg2_reset_mv": -1.01}, "reset_length"),
+    ({"fg1_reset_mv": -1.01, "fg2_reset_mv": 0.5}, "reset_length"),
+    ({"fg1_reset_mv": 0.5, "fg2_reset_mv": -1.01}, "reset_length"),
+    ({"fg1_reset_mv": 0.99, "fg2_reset_mv": -0.2}, None),
+    ({"fg1_reset_mv": -0.2, "fg2_reset_mv": 0.99}, None),
+    ({"fg_settle_us": 1.8}, None),
+    ({"fg_settle_us": 1.81}, "reset_length"),
 ])
 def test_startup_results(design, changes, failing):
     results = block.startup_results(design, startup_figures(**changes), release_us=2.0)
     assert [key.split(":")[2] for key, holds in results.items() if not holds] == ([failing] if failing else [])
+
+
+@pytest.mark.parametrize("fg1, fg2, named", [
+    (-1.5, 1.2, ["FG1 -1.50", "FG2 +1.20"]),
+    (3.0, 0.4, ["FG1 +3.00"]),
+    (0.4, -3.0, ["FG2 -3.00"]),
+])
+def test_reset_reasons_name_each_gate(fg1, fg2, named):
+    figures = startup_figures(fg1_reset_mv=fg1, fg2_reset_mv=fg2)["tt"]
+    assert [reason.split(" mV")[0] for reason in block.reset_reasons("tt", figures)] == named
+
+
+def test_reset_reasons_name_the_late_gates():
+    figures = startup_figures(fg_settle_us=2.0, reset_needed_us=1.9)["tt"]
+    assert block.reset_reasons("tt", figures) == ["pair current settled at 1.90 us, later than 1.8 us",
+                                                  "gates settled at 2.00 us, later than 1.8 us"]
+
+
+@pytest.mark.parametrize("name", ["reset_needed_us", "fg1_reset_mv", "fg2_reset_mv", "fg_settle_us", "idd_ua"])
+def test_startup_results_missing_figure_fails(design, name):
+    figures = startup_figures()
+    del figures["tt"][name]
+    with pytest.raises(block.BlockError, match=f"tt: no start-up figure {name}"):
+        block.startup_results(design, figures)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, "0.5", None, True])
+def test_startup_results_garbled_figure_fails(design, value):
+    with pytest.raises(block.BlockError, match="tt: (no start-up figure|start-up figure) fg2_reset_mv"):
+        block.startup_results(design, startup_figures(fg2_reset_mv=value))
 
 
 def loop_figures(**changes):
@@ -310,12 +367,18 @@ def test_loop_results_refuse(changes, message):
     ({"ipair_scale": 0.8999}, 1),
     ({"fg_offset_mv": 50.01}, 1),
     ({"fg_offset_mv": -50.01}, 1),
+    ({"rsw_gohm": 3.01}, 0),
     ({"rsw_gohm": 2.99}, 1),
-    ({"rsw_gohm": 100.01}, 1),
+    ({"rsw_gohm": 99.9}, 0),
+    ({"rsw_gohm": 100.1}, 1),
+    ({"rsw_gohm": 0.151, "hold_gohm": 1.0}, 0),
+    ({"rsw_gohm": 0.149, "hold_gohm": 1.0}, 1),
+    ({"rsw_gohm": 4.99, "hold_gohm": 1.0}, 0),
+    ({"rsw_gohm": 5.01, "hold_gohm": 1.0}, 1),
 ])
 def test_void_reasons(design, changes, reasons):
     figures = {"ipair_ua": design.ipair_nominal_ua * changes.get("ipair_scale", 1.0), "fg_offset_mv": 0.2,
-               "rsw_gohm": 20.0}
+               "rsw_gohm": 20.0, "hold_gohm": 20.0}
     figures |= {key: value for key, value in changes.items() if key != "ipair_scale"}
     assert len(block.void_reasons(design, figures, "hold")) == reasons
 
@@ -397,6 +460,49 @@ def test_rstg_run_needs_its_hold_run():
         block.loop_results({("ss_cold", "hold_rstg"): loop_figures()})
 
 
+def cut_short(text, release_us):
+    """The start-up deck with rst and rstg falling at release_us, and every reading at the release moved there."""
+    edge = "2u {vdd} 2.01u 0"
+    assert text.count(edge) == 2, "startup.sp no longer releases rst and rstg at 2u"
+    text = text.replace(edge, f"{release_us:g}u {{vdd}} {release_us + 0.01:g}u 0")
+    return re.sub(r"\b2u\b", f"{release_us:g}u", text)
+
+
+@pytest.mark.ngspice
+def test_reset_cut_short_fails_on_the_gates(design, tmp_path):
+    """Review H5: a reset released before the gates reach VBC must fail reset_length on the gate figures.
+    At ss -40 C the reset needs about 1.4 us, and 1 us into it the gates are still about 12 mV below VBC,
+    on their last smooth approach."""
+    release = 1.0
+    (tmp_path / "startup.sp").write_text(cut_short(STARTUP.read_text(), release))
+    figures = block.run_startup(design, spice.corner("ss_cold", ROOT / spice.LIMITS), tmp_path / "run", decks=tmp_path)
+    reasons = block.reset_reasons("ss_cold", figures, release)
+    print(f"FG1 {figures['fg1_reset_mv']:.2f} mV, FG2 {figures['fg2_reset_mv']:.2f} mV, gates settled "
+          f"{figures['fg_settle_us']:.2f} us, reset needed {figures['reset_needed_us']:.2f} us")
+
+    assert block.startup_results(design, {"ss_cold": figures}, release)["asaku:block:reset_length:ss_cold"] is False
+    assert figures["fg_reset_mv"] > 5 * block.FG_RESET_MAX_MV
+    assert figures["fg_reset_mv"] == pytest.approx(max(abs(figures["fg1_reset_mv"]), abs(figures["fg2_reset_mv"])))
+    assert figures["fg_settle_us"] == pytest.approx(release)
+    assert figures["reset_needed_us"] <= release
+    assert [reason.split()[0] for reason in reasons if "VBC" in reason] == ["FG1", "FG2"]
+    assert "gates settled at 1.00 us, later than 0.8 us" in reasons
+
+
+@pytest.mark.ngspice
+def test_reset_at_low_supply_fails_on_the_gates(design, tmp_path):
+    """Review H5: at 1.33 V and ss -40 C the pair current has settled well before the release, but both gates
+    are still over 10 mV below VBC there, so reset_length must fail on the gates alone."""
+    corner = replace(spice.corner("ss_cold", ROOT / spice.LIMITS), vdd=1.33)
+    figures = block.run_startup(design, corner, tmp_path)
+    reasons = block.reset_reasons(corner.name, figures)
+    print(f"FG1 {figures['fg1_reset_mv']:.2f} mV, reset needed {figures['reset_needed_us']:.2f} us: {reasons}")
+
+    assert figures["reset_needed_us"] <= block.STARTUP_TIMES["release"] - block.RESET_SLACK_US
+    assert figures["fg_reset_mv"] > 10 * block.FG_RESET_MAX_MV
+    assert reasons and not [reason for reason in reasons if "pair current" in reason]
+
+
 def test_servo_from_a_wrong_state_lands_or_voids(tmp_path):
     """Second review, R10: the rst sweep started from a wrong state (VBC at the supply, X low) must land in
     the switch window or void the run."""
@@ -406,7 +512,7 @@ def test_servo_from_a_wrong_state_lands_or_voids(tmp_path):
     wrong = startup["nodes"] | {"xdut.vbc": 1.4, "xdut.x": 0.0, "xdut.xquad.fg1": 1.4, "xdut.xquad.fg2": 1.4,
                                 "xdut.vref": 1.2, "xdut.a2": 1.3}
     figures = block.run_loop(point, corner, tmp_path, wrong, "hold")
-    landed = 3 <= figures["rsw_gohm"] <= 100 and abs(figures["ipair_ua"] / point.ipair_nominal_ua - 1) <= 0.1
+    landed = 0.15 <= figures["rsw_gohm"] / figures["hold_gohm"] <= 5 and abs(figures["ipair_ua"] / point.ipair_nominal_ua - 1) <= 0.1
     assert landed or figures["void"]
     if figures["void"]:
         with pytest.raises(block.BlockError, match="void"):

@@ -6,6 +6,7 @@ import pytest
 
 from asaku import characterise, devices, spice
 from asaku import design as design_module
+from asaku.layout import junctions
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "fgamp.limits.toml"
@@ -178,16 +179,16 @@ def test_missing_committed_table_fails(tmp_path):
 def small_rows():
     return {"mos": [["tt", "nfet_01v8_lvt", 3.5, 1.0, 0.4, 1.0, 0.5, 20.0, 0.3, 0.06, 5.5, 0.25, 0.34]],
             "resistors": [["tt", "res_xhigh_po_0p35", 7375.9, -213.22]],
-            "switches": [["tt", "nfet_01v8", 0.42, 0.5, 0.17488, 0.36298]]}
+            "switches": [["tt", "nfet_01v8", 0.42, 0.5, 0.36298]]}
 
 
 def test_compare_finds_the_changed_row(tmp_path):
     rows = small_rows()
     characterise.write_tables(rows, tmp_path, lambda kind: "# test table\n")
     assert characterise.compare(rows, tmp_path) is None
-    rows["switches"][0][5] *= 1.01
+    rows["switches"][0][4] *= 1.01
     first = characterise.compare(rows, tmp_path)
-    assert "sky130_switches.csv: c_off_drawn_ff differs" in first and "0.36661" in first
+    assert "sky130_switches.csv: c_off_ff differs" in first and "0.36661" in first
 
 
 def test_compare_finds_a_missing_row(tmp_path):
@@ -222,7 +223,7 @@ def test_table_header_says_how_it_was_made():
     assert "of the design point designs/fgamp.toml and no others" in lines[2]
     assert lines[4:8] == ["#   nfet_01v8_lvt 2.5/8 (ibias mirror unit)", "#   nfet_01v8_lvt 3.5/1 (M1, M2, M1r, M2r)",
                           "#   pfet_01v8_lvt 0.8/0.7 (M3d, M4d)", "#   pfet_01v8_lvt 4/0.5 (M3, M4)"]
-    assert "junction areas are the kit default" in " ".join(lines)
+    assert "carries the junctions that asaku/layout draws" in " ".join(lines)
 
 
 # the committed tables against fresh and direct simulations
@@ -460,6 +461,10 @@ def test_off_grid_vdsat_against_direct_op(direct_at, table, corner, name):
 RAMP = 10e-3 / 1e-9     # V/s, 10 mV in 1 ns
 
 
+def drawn(w, l, strips_pass_gate=False):
+    return junctions.text(junctions.finger(w, l, strips_pass_gate))
+
+
 def ramp(start):
     return f"pwl(0 {start} 1n {start} 2n {start + 10e-3})"
 
@@ -477,20 +482,19 @@ def test_capacitances_by_charge_ramp(tmp_path, table):
         vgs = table.mos("tt", model[14:], l, density, vds, w=w).vgs
         body += [mos_source(kind, f"ga{kind}", f"ga{kind}", ramp(vgs)),
                  mos_source(kind, f"da{kind}", f"da{kind}", vds),
-                 f"Xa{kind} da{kind} ga{kind} {rail} {rail} {model} W={w} L={l}",
+                 f"Xa{kind} da{kind} ga{kind} {rail} {rail} {model} W={w} L={l} {drawn(w, l)}",
                  mos_source(kind, f"gb{kind}", f"gb{kind}", vgs),
                  mos_source(kind, f"db{kind}", f"db{kind}", ramp(vds)),
-                 f"Xb{kind} db{kind} gb{kind} {rail} {rail} {model} W={w} L={l}"]
+                 f"Xb{kind} db{kind} gb{kind} {rail} {rail} {model} W={w} L={l} {drawn(w, l)}"]
         measures += [f"meas tran gate_a{kind} find i(vga{kind}) at=1.5n",
                      f"meas tran gate_b{kind} find i(vgb{kind}) at=1.5n",
                      f"meas tran drain_rest{kind} find i(vdb{kind}) at=0.99n",
                      f"meas tran drain_quarter{kind} find i(vdb{kind}) at=1.25n",
                      f"meas tran drain_half{kind} find i(vdb{kind}) at=1.5n"]
     switch_w, switch_l = characterise.SWITCH_SIZE
-    for form, extra in (("plain", ""), ("drawn", characterise.DRAWN)):
-        body += [f"Vs{form} s{form} 0 dc {ramp(0.5)}",
-                 f"Xs{form} s{form} 0 0 0 sky130_fd_pr__nfet_01v8 W={switch_w} L={switch_l}{extra}"]
-        measures += [f"meas tran switch_{form} find i(vs{form}) at=1.5n"]
+    body += [f"Vs s 0 dc {ramp(0.5)}",
+             f"Xs s 0 0 0 sky130_fd_pr__nfet_01v8 W={switch_w} L={switch_l} {drawn(switch_w, switch_l, True)}"]
+    measures += ["meas tran switch find i(vs) at=1.5n"]
     body += [".control", "tran 1p 2n"] + measures + [".endc", ".end", ""]
     figures = spice.run(deck("tt", "\n".join(body)), tmp_path / "ramp")
 
@@ -504,9 +508,8 @@ def test_capacitances_by_charge_ramp(tmp_path, table):
         assert gate * 1e15 / (w * l) == pytest.approx(point.cgg_ff_um2, rel=0.03)
         assert coupled * 1e15 / w == pytest.approx(point.cgd_ff_um, rel=0.03)
         assert abs(step) / RAMP * 1e15 / w == pytest.approx(point.cdd_ff_um, rel=0.03)
-    for form, drawn in (("plain", False), ("drawn", True)):
-        assert abs(figures[f"switch_{form}"]) / RAMP * 1e15 == pytest.approx(
-            table.switch("tt", "nfet_01v8", switch_w, switch_l, drawn=drawn), rel=0.03)
+    assert abs(figures["switch"]) / RAMP * 1e15 == pytest.approx(
+        table.switch("tt", "nfet_01v8", switch_w, switch_l), rel=0.03)
 
 
 @ngspice

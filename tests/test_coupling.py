@@ -127,11 +127,11 @@ def test_kit_parameter_in_another_form_fails(tt, tmp_path):
 def test_schematic_gate(design, stand_in, tt):
     gate = coupling.gate(design, tt, stand_in)
     assert gate.cin == pytest.approx(CIN_NOM) and gate.cbc == pytest.approx(CBC_NOM)
-    # 8.0 fF/um2 over 8 and 1 fingers of 3.5 x 1 um, and the switch's 0.5 fF
+    # 8.0 fF/um2 over 8 and 1 fingers of 3.5 x 1 um, and the drawn switch's 0.7 fF
     assert gate.held == pytest.approx({"M1 gate": 224.0, "M1 Miller": 0.0, "M1r gate": 28.0, "M1r Miller": 0.0,
-                                       "S1 switch": 0.5})
-    assert gate.w_in == pytest.approx(CIN_NOM / (CIN_NOM + CBC_NOM + 252.5))
-    assert gate.w_bc == pytest.approx(CBC_NOM / (CIN_NOM + CBC_NOM + 252.5))
+                                       "S1 switch": 0.7})
+    assert gate.w_in == pytest.approx(CIN_NOM / (CIN_NOM + CBC_NOM + 252.7))
+    assert gate.w_bc == pytest.approx(CBC_NOM / (CIN_NOM + CBC_NOM + 252.7))
 
 
 def test_miller_factor_of_each_drain(design, stand_in, tt):
@@ -139,7 +139,7 @@ def test_miller_factor_of_each_drain(design, stand_in, tt):
     # Cgd (1 + A): 0.3 fF/um over 28 um of M1 and 3.5 um of M1r
     assert gate.held["M1 Miller"] == pytest.approx(25.2)
     assert gate.held["M1r Miller"] == pytest.approx(2.1)
-    assert gate.w_in == pytest.approx(CIN_NOM / (CIN_NOM + CBC_NOM + 279.8))
+    assert gate.w_in == pytest.approx(CIN_NOM / (CIN_NOM + CBC_NOM + 280.0))
 
 
 def test_gate_bias_is_the_nominal_pair_density(design, stand_in, tt):
@@ -151,7 +151,7 @@ def test_gate_bias_is_the_nominal_pair_density(design, stand_in, tt):
 def test_other_corner(design, stand_in):
     corner = spice.corner("ss_cold")
     gate = coupling.gate(design, corner, stand_in)
-    assert gate.held["M1 gate"] == pytest.approx(252.0) and gate.held["S1 switch"] == 0.6
+    assert gate.held["M1 gate"] == pytest.approx(252.0) and gate.held["S1 switch"] == 0.9
     assert gate.cin == pytest.approx(2.23 * 21.245 ** 2)
 
 
@@ -226,7 +226,7 @@ def test_corner_weights_cover_every_corner(design, stand_in):
     corners = [spice.corner("tt"), spice.corner("ss_cold")]
     found = coupling.corner_weights(design, stand_in, corners=corners)
     assert list(found) == ["tt", "ss_cold"]
-    assert found["tt"] == pytest.approx((CIN_NOM / (CIN_NOM + CBC_NOM + 252.5), CBC_NOM / (CIN_NOM + CBC_NOM + 252.5)))
+    assert found["tt"] == pytest.approx((CIN_NOM / (CIN_NOM + CBC_NOM + 252.7), CBC_NOM / (CIN_NOM + CBC_NOM + 252.7)))
 
 
 def test_corner_outside_the_table_fails(design, stand_in):

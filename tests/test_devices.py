@@ -184,10 +184,9 @@ def test_resistance_least_length(small):
         small.resistance("tt", "res_xhigh_po_0p35", 0.999)
 
 
-def test_switch_forms(small):
-    assert small.switch("tt", "nfet_01v8", 0.42, 0.5) == 0.17
-    assert small.switch("tt", "nfet_01v8", 0.42, 0.5, drawn=True) == 0.36
-    assert small.switch("ff_hot", "nfet_01v8", 0.42, 0.5, drawn=True) == 0.33
+def test_switch_by_corner(small):
+    assert small.switch("tt", "nfet_01v8", 0.42, 0.5) == 0.36
+    assert small.switch("ff_hot", "nfet_01v8", 0.42, 0.5) == 0.33
 
 
 def test_switch_of_another_size_raises(small):

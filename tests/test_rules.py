@@ -162,6 +162,54 @@ def test_swapped_fingers_do_not_leak(design, tmp_path):
     assert findings(design, "clean", tmp_path) == []
 
 
+# lvtn over lvt gates: the generator draws lvtn 0.180 um beyond the gates in y and 0.470 um in x,
+# so moving it 290 nm along the rows leaves exactly 0.180 um at one end
+
+def short(gate, beyond, at):
+    return f"lvtn.4b: the gate at {gate} um has {beyond} um of lvtn beyond it at {at} um, less than 0.180 um"
+
+
+@pytest.mark.parametrize("name", ["lvtn_left_290nm", "lvtn_right_290nm", "switch_lvtn_180nm"])
+def test_lvtn_at_enclosure_passes(design, tmp_path, name):
+    assert findings(design, name, tmp_path) == []
+
+
+def test_lvtn_off_right_dummies_fails(design, tmp_path):
+    assert findings(design, "lvtn_left_370nm", tmp_path) == [
+        short("(18.790, 0.000; 19.790, 3.500)", "0.100", "(19.790, -0.180; 19.890, 3.680)"),
+        short("(18.790, 4.100; 19.790, 7.600)", "0.100", "(19.790, 3.920; 19.890, 7.780)"),
+    ]
+
+
+@pytest.mark.parametrize("name, count, first", [
+    ("lvtn_left_295nm", 2, short("(18.790, 0.000; 19.790, 3.500)", "0.175", "(19.790, -0.180; 19.965, 3.680)")),
+    ("lvtn_right_295nm", 2, short("(0.290, 0.000; 1.290, 3.500)", "0.175", "(0.115, -0.180; 0.290, 3.680)")),
+    ("lvtn_up_5nm", 11, short("(0.290, 0.000; 1.290, 3.500)", "0.175", "(0.110, -0.175; 1.470, 0.000)")),
+    ("lvtn_down_5nm", 11, short("(0.290, 4.100; 1.290, 7.600)", "0.175", "(0.110, 7.600; 1.470, 7.775)")),
+])
+def test_lvtn_5nm_short_fails(design, tmp_path, name, count, first):
+    found = findings(design, name, tmp_path)
+    assert len(found) == count and found[0] == first
+    assert all(line.startswith("lvtn.4b: ") and "has 0.175 um of lvtn beyond it" in line for line in found)
+
+
+def test_gate_partly_under_lvtn_fails(design, tmp_path):
+    found = [line for line in findings(design, "lvtn_left_800nm", tmp_path) if line.startswith("lvtn.4b: ")]
+    assert found == [
+        "lvtn.4b: the gate at (18.790, 0.000; 19.790, 3.500) um is only partly under lvtn,"
+        " bare at (19.460, 0.000; 19.790, 3.500) um",
+        "lvtn.4b: the gate at (18.790, 4.100; 19.790, 7.600) um is only partly under lvtn,"
+        " bare at (19.460, 4.100; 19.790, 7.600) um",
+    ]
+
+
+def test_lvtn_over_switch_fails(design, tmp_path):
+    # the reset switch S1 is no finger of the quad, and its gate is checked all the same
+    assert findings(design, "switch_lvtn_175nm", tmp_path) == [
+        short("(-2.085, 9.620; -1.585, 10.040)", "0.175", "(-2.260, 9.445; -2.085, 10.215)"),
+    ]
+
+
 # placement and units of the file
 
 @pytest.mark.parametrize("turn", [kdb.Trans(1, False, 0, 0), kdb.Trans(3, False, 0, 0), kdb.Trans(1, True, 0, 0)],
@@ -189,6 +237,13 @@ def test_database_unit_does_not_matter(design, tmp_path, factor):
     assert rules.check(cases.make_scaled(design, "m1_shifted_40nm", tmp_path / "at.gds", factor))[1] == []
     past = rules.check(cases.make_scaled(design, "m1_shifted_45nm", tmp_path / "past.gds", factor))[1]
     assert past == findings(design, "m1_shifted_45nm", tmp_path)
+
+
+@pytest.mark.parametrize("factor", [0.2, 4])
+def test_lvtn_database_unit_does_not_matter(design, tmp_path, factor):
+    assert rules.check(cases.make_scaled(design, "lvtn_left_290nm", tmp_path / "at.gds", factor))[1] == []
+    past = rules.check(cases.make_scaled(design, "lvtn_left_295nm", tmp_path / "past.gds", factor))[1]
+    assert past == findings(design, "lvtn_left_295nm", tmp_path)
 
 
 def test_labels_on_pin_purpose_read(design, tmp_path):
@@ -239,6 +294,12 @@ def test_garbled_label_fails(design, tmp_path, label):
         rules.check(cases.make_garbled_label(design, tmp_path / "garbled.gds", label))
 
 
+@pytest.mark.parametrize("name", ["lvtn_removed", "lvtn_on_datatype_20"])
+def test_missing_lvtn_fails(design, tmp_path, name):
+    with pytest.raises(rules.RuleError, match=r"no finger of the quad in fgquad lies under lvtn \(125/44\)"):
+        findings(design, name, tmp_path)
+
+
 def test_unknown_cell_fails(design, tmp_path):
     path = cases.make(design, "clean", tmp_path / "clean.gds")
     with pytest.raises(rules.RuleError, match="no cell named nocell"):
@@ -268,3 +329,12 @@ def test_command_unreadable_input(tmp_path):
         result = run_deck(path)
         assert result.returncode == 2
         assert str(path) in result.stderr and "Traceback" not in result.stderr
+
+
+def test_command_lvtn(design, tmp_path):
+    moved = run_deck(cases.make(design, "lvtn_left_370nm", tmp_path / "moved.gds"), "--design", "designs/fgamp.toml")
+    assert moved.returncode == 1
+    assert moved.stdout.count("rules: fgquad: lvtn.4b: ") == 2
+    removed = run_deck(cases.make(design, "lvtn_removed", tmp_path / "removed.gds"))
+    assert removed.returncode == 2
+    assert "lies under lvtn (125/44)" in removed.stderr and "Traceback" not in removed.stderr

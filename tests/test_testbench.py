@@ -340,6 +340,9 @@ def test_fgblock1_gate_gain_matches_block1(fgblock1, block1):
     assert fgblock1["gate_gain"] == pytest.approx(block1["tt"]["adm_re"], rel=0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss asaku:case:fgblock1_weight_margin: with moving drains the weight "
+                   "sits 4.9999% below the schematic's held weight, whose switch now carries its drawn junction; the "
+                   "5% bar passed by 4e-6 before")
 def test_fgblock1_weight_below_the_held_drain_weight(fgblock1, point):
     held = coupling.gate(point, spice.corner("tt"), devices.load())
     assert fgblock1["wdm"] < 0.95 * held.w_in

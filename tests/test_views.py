@@ -357,9 +357,46 @@ def test_schematic_simulates_as_the_template(design, netlists, views_copy, tmp_p
     assert schematic["cd1"] == pytest.approx(template["cd1"], rel=1e-6)
     assert 10e-6 < template["id1"] and 1e-15 < template["cd1"] < 1e-12
 
-    # the kit symbol's own junction estimates, which the views replace, add drain capacitance
+
+# M1's drain capacitance against the extracted quad
+
+def devices_only(extracted, path):
+    """The extracted netlist without its wiring capacitors, so that the devices are compared alone."""
+    path.write_text("".join(line for line in extracted.read_text().splitlines(keepends=True)
+                            if not line.upper().startswith("C")))
+    return path
+
+
+@pytest.mark.ngspice
+def test_drain_capacitance_against_extraction(netlists, tmp_path):
+    extracted = ROOT / "build" / "extracted" / "fgquad.spice"
+    assert extracted.is_file(), "build/extracted/fgquad.spice is missing: run make extract"
+    drawn = quad_figures(devices_only(extracted, tmp_path / "devices.spice"), tmp_path / "run-extracted")
+    template = quad_figures(netlists / "fgquad.spice", tmp_path / "run-template")
+    assert template["cd1"] == pytest.approx(drawn["cd1"], rel=0.10)
+
+    # the kit subcircuit's zero-area default, which the netlists had before, misses by more
+    bare = tmp_path / "bare.spice"
+    bare.write_text(re.sub(r" ad=\S+ as=\S+ pd=\S+ ps=\S+", "", (netlists / "fgquad.spice").read_text()))
+    zero = quad_figures(bare, tmp_path / "run-bare")
+    assert zero["cd1"] < 0.9 * drawn["cd1"]
+
+    # the wiring of the quad adds to the node, not to M1
+    wired = quad_figures(extracted, tmp_path / "run-wired")
+    assert wired["cd1"] > 1.2 * drawn["cd1"]
+
+
+def test_changed_junction_fails(netlists, views_copy, tmp_path):
+    edit(views_copy / "fgquad.sch", "name=M1 L=1 W=3.5 nf=1 mult=8 body=vss ad=1.015 ",
+         "name=M1 L=1 W=3.5 nf=1 mult=8 body=vss ad=1.02 ")
+    result = compare(views_copy, netlists, tmp_path, "fgquad")
+    assert not result.matched
+    assert any(reason.startswith("XM1: junctions") for reason in result.reasons), result.reasons
+
+
+def test_junctions_missing_from_the_schematic_fail(netlists, views_copy, tmp_path):
     sheet = views_copy / "fgquad.sch"
-    sheet.write_text(re.sub(r" ad=\S+ as=\S+ pd=\S+ ps=\S+ nrd=\S+ nrs=\S+ sa=\S+ sb=\S+ sd=\S+", "", sheet.read_text()))
-    match.netlist_schematic(views_copy, "fgquad", tmp_path / "estimated", lvs=False)
-    estimated = quad_figures(tmp_path / "estimated" / "fgquad.spice", tmp_path / "run-estimated")
-    assert estimated["cd1"] > 1.1 * template["cd1"]
+    sheet.write_text(sheet.read_text().replace(" ad=0.1386 as=0.1386 pd=1.5 ps=1.5", "", 1))
+    result = compare(views_copy, netlists, tmp_path, "fgquad")
+    assert not result.matched
+    assert any("junctions" in reason for reason in result.reasons), result.reasons

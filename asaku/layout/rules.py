@@ -1,4 +1,4 @@
-"""Project rule deck of the quad: guard ring, row dummies, unit fingers and common centroid."""
+"""Project rule deck of the quad: guard ring, row dummies, unit fingers, common centroid and lvtn over lvt gates."""
 
 from collections import Counter
 from dataclasses import dataclass
@@ -13,6 +13,7 @@ TOLERANCE = 5               # one grid step, for centroids and pitch
 TAP_WIDTH = RULES["diff_width"]
 GAP_PROBE = 150             # outer band of the ring that any cut crosses
 RING_SEARCH = 5000          # around the quad, where an open ring is looked for
+LVTN_ENCLOSURE = RULES["lvtn_gate_enc"]
 
 # nets of the quad in each cell that holds one
 QUAD_NETS = {
@@ -68,6 +69,8 @@ class Quad:
     tap: kdb.Region
     psdm: kdb.Region
     ground_tap: kdb.Region      # tap shapes on the ground net
+    gates: kdb.Region           # every gate of the cell, in the quad or not
+    lvtn: kdb.Region
 
 
 def um(value):
@@ -220,10 +223,21 @@ def check_labels(path, circuit, nets):
             raise RuleError(f"{path}: the labels {found[0]} are on one net in {circuit.name}")
 
 
+def require_lvtn(path, cell_name, fingers):
+    """At least one finger of the quad lies under lvtn."""
+    # The design allows only nfet_01v8_lvt in the quad. A quad with no finger under lvtn has lost
+    # its lvtn layer, and lvtn.4b would pass with nothing to check.
+    if not any("lvtn" in finger.markers for finger in fingers):
+        layer = "{}/{}".format(*LAYERS["lvtn"])
+        raise RuleError(f"{path}: no finger of the quad in {cell_name} lies under lvtn ({layer}),"
+                        " though its devices are nfet_01v8_lvt")
+
+
 def extract(path, cell_name=None):
     layout, cell = read(path, cell_name)
     nets = QUAD_NETS[cell.name]
-    region = {name: kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))) for name in MARKERS + ["tap"]}
+    names = MARKERS + ["tap", "diff", "poly"]
+    region = {name: kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))) for name in names}
     # merged() copies the shapes, which a region of the layout would lose with it, and the
     # minimum coherence keeps two tap pieces that only touch at a corner apart
     region = {name: shapes.merged(True, 0) for name, shapes in region.items()}
@@ -239,7 +253,9 @@ def extract(path, cell_name=None):
     quad = in_rows(classify(find_fingers(l2n, layer, region), nets))
     if not any(finger.kind == "M1" for finger in quad):
         raise RuleError(f"{path}: no finger of M1 (terminals {nets['source']} and {nets['pair'][0]}) in {cell.name}")
-    return Quad(cell.name, nets, quad, region["tap"], region["psdm"], ground_tap)
+    require_lvtn(path, cell.name, quad)
+    gates = region["diff"] & region["poly"]
+    return Quad(cell.name, nets, quad, region["tap"], region["psdm"], ground_tap, gates, region["lvtn"])
 
 
 # rules
@@ -377,9 +393,33 @@ def check_centroid(quad):
     return errors
 
 
+def check_lvtn(quad):
+    """lvtn encloses every gate of the cell that it overlaps by the kit's lvtn.4b, dummies included."""
+    lvt = quad.gates.overlapping(quad.lvtn).each()
+    ordered = sorted(lvt, key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom))
+    found = (_lvtn_finding(kdb.Region(polygon), quad.lvtn) for polygon in ordered)
+    return [finding for finding in found if finding]
+
+
+def _lvtn_finding(gate, lvtn):
+    """The finding on one lvt gate, or None when lvtn encloses it by the rule."""
+    where = place(gate.bbox())
+    # a gate that lvtn overlaps only in part counts as lvt, so it is a finding and never passes as standard Vt
+    bare = gate - lvtn
+    if not bare.is_empty():
+        return f"lvtn.4b: the gate at {where} is only partly under lvtn, bare at {place(bare.bbox())}"
+    # square metric, the stricter one where a notch in lvtn faces a gate's corner
+    pairs = list(lvtn.enclosing_check(gate, LVTN_ENCLOSURE, False, kdb.Metrics.Square).each())
+    if not pairs:
+        return None
+    least = min(pairs, key=lambda pair: pair.distance())
+    return (f"lvtn.4b: the gate at {where} has {um(least.distance())} um of lvtn beyond it at {place(least.bbox())},"
+            f" less than {um(LVTN_ENCLOSURE)} um")
+
+
 def check(path, cell_name=None, dummies=1):
     """All findings of the deck for one layout. An empty list means every rule holds."""
     quad = extract(path, cell_name)
     naming = name_replicas(quad)
-    found = check_ring(quad) + check_dummies(quad, dummies) + check_units(quad)
+    found = check_ring(quad) + check_dummies(quad, dummies) + check_units(quad) + check_lvtn(quad)
     return quad, found + naming + (check_centroid(quad) if not naming else [])

@@ -9,7 +9,7 @@
 * sweep walked onto a nonphysical branch with x at 5.5 V.
 Vsweep sweep 0 {{ top }}
 Esw sw 0 vbc 0 1
-Xsw sw sweep sw vss {{ switch_model }} W={{ switch_w }} L={{ switch_l }}
+Xsw sw sweep sw vss {{ switch_copy.model }} W={{ switch_copy.w }} L={{ switch_copy.l }} {{ junction(switch_copy) }}
 
 .control
 set wr_singlescale
@@ -17,6 +17,8 @@ set wr_vecnames
 save all {{ copy }}[gds]
 dc vsweep {{ top }} {{ low }} -{{ sweep_step }}
 let rsw_ohm = 1 / {{ copy }}[gds]
-wrdata sweep.txt rsw_ohm{% for node in nodes %} v({{ node }}){% endfor %}
+* the copy's channel carries nothing, so the current into it is the leakage of its two junctions
+let leak_a = abs(i(esw)) / 2
+wrdata sweep.txt rsw_ohm leak_a{% for node in nodes %} v({{ node }}){% endfor %}
 .endc
 .end

@@ -2,7 +2,7 @@
 
 {% macro fingers(device, drain, gate, source, bulk, name=none) -%}
 {%- for i in range(device.fingers) %}
-X{{ name or device.name }}_{{ i + 1 }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ device.model }} W={{ device.w }} L={{ device.l }}
+X{{ name or device.name }}_{{ i + 1 }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ device.model }} W={{ device.w }} L={{ device.l }} {{ junction(device) }}
 {%- endfor %}
 {%- endmacro %}
 

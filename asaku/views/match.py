@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import design as design_module
+from .. import netlist
 from .. import tools
 
 TIMEOUT = 300
@@ -129,6 +130,42 @@ def folded(text):
     return found
 
 
+def junction_table(text):
+    """{device: set of (ad, as, pd, ps)} of the transistor lines of a netlist, a template's
+    fingers (XM1_1, XM1_2) under their device's name (XM1)."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = {}
+    for line in joined.splitlines():
+        match = netlist.FET_LINE.match(line.strip())
+        if not match:
+            continue
+        values = {name.lower(): value for name, value in netlist.PARAMETER.findall(match.group(2))}
+        name = re.sub(r"_\d+$", "", match.group(1))
+        found.setdefault(name, set()).add(tuple(values.get(key, "none") for key in netlist.JUNCTIONS))
+    return found
+
+
+def number(text):
+    """A netlist value as a number where it is one, so that 1.5 and 1.50 agree."""
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+def junction_reasons(schematic, template):
+    """Devices whose junctions differ between the two netlists. netgen cannot see them, because the
+    kit's set-up deletes ad, as, pd and ps before it compares."""
+    ours, theirs = junction_table(schematic), junction_table(template)
+    reasons = []
+    for name in sorted(set(ours) | set(theirs)):
+        first = {tuple(map(number, entry)) for entry in ours.get(name, ())}
+        second = {tuple(map(number, entry)) for entry in theirs.get(name, ())}
+        if first != second:
+            reasons.append(f"{name}: junctions {sorted(first) or 'missing'} against {sorted(second) or 'missing'}")
+    return reasons
+
+
 def final_reasons(report):
     """What the final result of netgen's report says is wrong."""
     if FINAL not in report:
@@ -211,7 +248,8 @@ def compare(views, cell, template, folder, kit):
     except json.JSONDecodeError as error:
         raise MatchError(f"{folder / 'comp.json'}: not JSON ({error})") from None
     result = verdict(cell, report, data)
-    reasons = folded(schematic)
+    simulation = netlist_schematic(views, cell, folder / "simulation", lvs=False)
+    reasons = folded(schematic) + junction_reasons(simulation, reference)
     if reasons:
         result.matched = False
         result.reasons += reasons

@@ -238,6 +238,26 @@ def bar_between_rows(quad, gap):
         quad.replace(name, quad.region(name) - kdb.Region(box.enlarged(130)))
 
 
+# threshold implant
+
+def move_lvtn(quad, dx, dy=0):
+    quad.replace("lvtn", quad.region("lvtn").moved(dx, dy))
+
+
+def lvtn_over_switch(quad, enclosure):
+    """lvtn over the leftmost reset switch, its gate enclosed by the given margin."""
+    gates = (quad.region("diff") & quad.region("poly")).not_interacting(quad.region("lvtn"))
+    switch = min(gates.each(), key=lambda polygon: polygon.bbox().left).bbox()
+    quad.replace("lvtn", quad.region("lvtn") + kdb.Region(switch.enlarged(enclosure)))
+
+
+def lvtn_to_datatype(quad, datatype):
+    """lvtn drawn on another datatype of its layer, which the deck does not read."""
+    number, _ = LAYERS["lvtn"]
+    quad.cell.shapes(quad.layout.layer(number, datatype)).insert(quad.region("lvtn"))
+    quad.replace("lvtn", kdb.Region())
+
+
 def labels_to_pins(quad):
     for metal in ("li", "met1", "met2", "met3", "met4"):
         source = quad.cell.shapes(quad.layer(metal + "_label"))
@@ -291,6 +311,18 @@ CASES = {
     "m1r_shifted_10nm": lambda quad: shift_finger(quad, 1, "a", 0, 10),
     "m1r_shifted_15nm": lambda quad: shift_finger(quad, 1, "a", 0, 15),
     "m2r_shifted_back_15nm": lambda quad: shift_finger(quad, 2, "b", 0, -15),
+    "lvtn_left_290nm": lambda quad: move_lvtn(quad, -290),
+    "lvtn_left_295nm": lambda quad: move_lvtn(quad, -295),
+    "lvtn_left_370nm": lambda quad: move_lvtn(quad, -370),
+    "lvtn_left_800nm": lambda quad: move_lvtn(quad, -800),
+    "lvtn_right_290nm": lambda quad: move_lvtn(quad, 290),
+    "lvtn_right_295nm": lambda quad: move_lvtn(quad, 295),
+    "lvtn_up_5nm": lambda quad: move_lvtn(quad, 0, 5),
+    "lvtn_down_5nm": lambda quad: move_lvtn(quad, 0, -5),
+    "switch_lvtn_175nm": lambda quad: lvtn_over_switch(quad, 175),
+    "switch_lvtn_180nm": lambda quad: lvtn_over_switch(quad, 180),
+    "lvtn_removed": lambda quad: quad.replace("lvtn", kdb.Region()),
+    "lvtn_on_datatype_20": lambda quad: lvtn_to_datatype(quad, 20),
     "labels_on_pins": labels_to_pins,
     "labels_stripped": strip_labels,
 }
