@@ -282,17 +282,17 @@ By source, the supply current's hand sigma is 1.05 uA from the replica ratio, 0.
 
 A's pair at sixteen fingers read 4.68 mV of offset and 1.43 uA of supply sigma, but the loop's margin after release at ss -40 C with the resistor tempco fell to 54 degrees, and an ibias mirror at 4 um left 0.67 uA of supply sigma from the reference branch. Both were steps of the resize and are not in the point.
 
-`make mc` (asaku/mc.py) runs the same decks over more samples, 200 by default, and writes a table of every sample (build/mc/samples.csv) and a histogram of each row's figure (build/mc/ROW.png). Like signoff, it counts a void sample against its row, and it fails when two samples print the same witness. The runs of 2026-12-25 (about 7.5 min for the first design and the first attempt, 9 min 53 s now, each with three ngspice runs at once) gave:
+`make mc` (asaku/mc.py) runs the same decks over more samples, 200 by default, and writes a table of every sample (build/mc/samples.csv) and a histogram of each row's figure (build/mc/ROW.png). Like signoff, it counts a void sample against its row, and it fails when two samples print the same witness. The runs of 2026-12-25 (about 7.5 min for the first design and the first attempt, 22 min 51 s now with the drawn junctions on a loaded machine, each with three ngspice runs at once) gave:
 
 | row | statistic | first design | first attempt | now: figure | mean | sigma | worst sample |
 |---|---|---|---|---|---|---|---|
-| supply_current_mc | mean + 3 sigma | 54.81 uA | 50.87 uA | 38.32 uA | 34.24 uA | 1.36 uA | 37.48 uA (seed 10) |
-| supply_current_reset_mc | mean + 3 sigma | 145.1 uA | 50.69 uA | 38.15 uA | 34.07 uA | 1.36 uA | 37.30 uA (seed 10) |
-| diff_gain_mc | mean - 3 sigma | 108 of 200 void | 15.60 dB, 1 void | 15.51 dB | 16.11 dB | 0.20 dB | 15.62 dB (seed 105) |
-| bandwidth_mc | mean - 3 sigma | 108 of 200 void | 26.74 MHz, 1 void | 25.78 MHz | 28.76 MHz | 0.99 MHz | 25.65 MHz (seed 91) |
+| supply_current_mc | mean + 3 sigma | 54.81 uA | 50.87 uA | 38.33 uA | 34.25 uA | 1.36 uA | 37.48 uA (seed 10) |
+| supply_current_reset_mc | mean + 3 sigma | 145.1 uA | 50.69 uA | 38.14 uA | 34.07 uA | 1.36 uA | 37.30 uA (seed 10) |
+| diff_gain_mc | mean - 3 sigma | 108 of 200 void | 15.60 dB, 1 void | 15.50 dB | 16.11 dB | 0.20 dB | 15.62 dB (seed 105) |
+| bandwidth_mc | mean - 3 sigma | 108 of 200 void | 26.74 MHz, 1 void | 23.78 MHz | 26.52 MHz | 0.91 MHz | 23.66 MHz (seed 91) |
 | pair_current_flat_mc | every sample | 96.0% (seed 190) | 0.29% | 0.24% | 0.22% | 0.01% | 0.24% (seed 173) |
 | mismatch_witness | sigma | 13.46 mV | 13.17 mV | 5.68 mV | -1.93 mV | 5.68 mV | |
-| cmrr_mismatch (stretch) | mean - 3 sigma | 108 of 200 void | 41.38 dB, 1 void | 46.50 dB | 64.67 dB | 6.06 dB | 50.97 dB (seed 117) |
+| cmrr_mismatch (stretch) | mean - 3 sigma | 108 of 200 void | 41.38 dB, 1 void | 47.44 dB | 63.87 dB | 5.47 dB | 50.75 dB (seed 117) |
 
 The first design locked up in 50 of 200 samples (pair current under a fifth of nominal at the end of reset), and none has since. On the first attempt one smallsig sample of 200 (seed 79) was void: its held operating point landed with the pair off and the switch copy at 0.47 MOhm, although the sweep had found the level at 0.77 V. None of 200 is void now, but one of 30 at sf -40 C (seed 28) landed the same way (pair 249 uA, copy far above 100 GOhm), and the bench's op is not made robust against it yet (asaku:case:smallsig_false_point). Over 200 samples the supply sigma is 1.36 uA, below the 1.53 uA of signoff's 30, which is inside the spread that 30 samples give.
 
