@@ -4,6 +4,7 @@ import re
 from pathlib import Path
 
 from . import spice, text
+from .netlist import check_junctions
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 POINT = "fgamp_point.spice"
@@ -37,7 +38,7 @@ def render(name, corner, netlist, point, params=None, folder=BENCHES, seed=None)
     then params, which win over the deck's defaults as signoff's do. A seed makes the run a mismatch
     sample."""
     path = deck_path(name, folder)
-    title, _, body = path.read_text().partition("\n")
+    title, _, body = check_junctions(path.read_text(), path).partition("\n")
     reads, includes = READ.findall(body), INCLUDE.findall(body)
     if len(reads) != 1 or [Path(each).name for each in includes] != [POINT]:
         raise BenchError(f"{path}: includes {', '.join(reads) or 'nothing'}, not only the design point's {POINT}")

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from asaku import design as design_module
-from asaku import netlist
+from asaku import benches, netlist, spice
 from asaku.layout import junctions
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,3 +82,15 @@ def test_rendered_transistor_without_junctions_refused(design, monkeypatch):
     monkeypatch.setattr(junctions, "of", lambda device: {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0})
     with pytest.raises(design_module.DesignError, match=r"fgquad.spice.j2: no drawn junctions on XM1_1 .*XS2"):
         netlist.render(design, "fgquad")
+
+
+def test_bench_deck_with_a_bare_transistor_refused(tmp_path):
+    deck = (benches.BENCHES / "smallsig.sp").read_text()
+    bare = re.sub(r" ad=\{sw_ad\} as=\{sw_as\} pd=\{sw_pd\} ps=\{sw_ps\}", "", deck)
+    assert bare != deck
+    (tmp_path / "smallsig.sp").write_text(bare)
+    point = ROOT / "build" / "spice" / "fgamp_point.spice"
+    netlist_path = ROOT / "build" / "spice" / "fgamp.spice"
+    with pytest.raises(design_module.DesignError, match=r"smallsig.sp: no drawn junctions on Xsw \(ad, as, pd, ps\)"):
+        benches.render("smallsig", spice.corner("tt"), netlist_path, point, folder=tmp_path)
+    assert "Xsw" in benches.render("smallsig", spice.corner("tt"), netlist_path, point)
