@@ -68,20 +68,35 @@ def model_lines(path):
 FET_GEOMETRY = ("ad", "as", "pd", "ps", "nrd", "nrs", "sa", "sb", "sd")
 
 
+# a parameter of a model card or subcircuit line, its value a number, a name or an {expression}
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
+PREFIX = "sky130_fd_pr__"
+
+
+def subcircuit(model, pdk_root=None):
+    """Lines of the kit's subcircuit of model, .subckt to .ends, with its path and full name."""
+    name = model if model.startswith(PREFIX) else PREFIX + model
+    path = model_file("models_fet.spice", pdk_root)
+    lines = model_lines(path)
+    start = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(start) != 1:
+        raise KitError(f"{path}: no single subcircuit {name}")
+    end = next((i for i in range(start[0], len(lines)) if lines[i].split()[:1] == [".ends"]), None)
+    if end is None:
+        raise KitError(f"{path}: subcircuit {name} has no .ends")
+    return path, name, lines[start[0]:end]
+
+
 def fet_defaults(model, width, pdk_root=None):
     """{parameter: value} of FET_GEOMETRY that a line without them gets from the kit's subcircuit of model
     (a number, or {K/w} at the finger width)."""
-    path = model_file("models_fet.spice", pdk_root)
-    lines = model_lines(path)
-    start = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", model]]
-    if len(start) != 1:
-        raise KitError(f"{path}: no single subcircuit {model}")
+    path, model, lines = subcircuit(model, pdk_root)
     text = ""
-    for line in lines[start[0] + 1:]:
+    for line in lines[1:]:
         if not (line.startswith("+") or line.startswith(".param")):
             break
         text += " " + line.lstrip("+").replace(".param", "", 1)
-    found = dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", text))
+    found = dict(PARAMETER.findall(text))
     values = {}
     for name in FET_GEOMETRY:
         value = found.get(name)

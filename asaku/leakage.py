@@ -10,7 +10,7 @@ from .layout import junctions
 # Boltzmann constant over charge and the Celsius offset, as BSIM4 and ngspice take them
 BOLTZMANN_Q = 8.617087e-5
 KELVIN = 273.15
-PREFIX = "sky130_fd_pr__"
+PREFIX = kit.PREFIX
 # the junction equations hold for a reverse bias at least this far below BVS
 BREAKDOWN_MARGIN = 1.0
 # hand and simulated leakage must agree within this factor
@@ -20,7 +20,6 @@ UM = 1e-6
 # gmin of the leakage bench, far below ngspice's default (see the template)
 BENCH_GMIN = 1e-18
 
-PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 CORNER_NAME = re.compile(r"\{\s*(\w+)\s*\}")
 # a drain-side parameter that a card may give; without it the source-side value holds
 DRAIN_SIDE = {"jss": "jsd", "jsws": "jswd", "jswgs": "jswgd", "njs": "njd", "xtis": "xtid", "bvs": "bvd"}
@@ -49,23 +48,9 @@ class Junction:
     breakdown: float
 
 
-def subcircuit(model, pdk_root=None):
-    """Lines of the kit's subcircuit of model, .subckt to .ends, with its path."""
-    name = model if model.startswith(PREFIX) else PREFIX + model
-    path = kit.model_file("models_fet.spice", pdk_root)
-    lines = kit.model_lines(path)
-    start = [i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
-    if len(start) != 1:
-        raise kit.KitError(f"{path}: no single subcircuit {name}")
-    end = next((i for i in range(start[0], len(lines)) if lines[i].split()[:1] == [".ends"]), None)
-    if end is None:
-        raise kit.KitError(f"{path}: subcircuit {name} has no .ends")
-    return path, name, lines[start[0]:end]
-
-
 def cards(model, pdk_root=None):
     """{bin name: {parameter: text}} of the binned model that the subcircuit's transistor line names."""
-    path, name, lines = subcircuit(model, pdk_root)
+    path, name, lines = kit.subcircuit(model, pdk_root)
     devices = [line.split() for line in lines if line[:1] in ("M", "m") and len(line.split()) > 5]
     if len(devices) != 1:
         raise kit.KitError(f"{path}: subcircuit {name} has no single transistor line")
@@ -78,7 +63,7 @@ def cards(model, pdk_root=None):
             if current:
                 found[current] = {}
         elif current and line.startswith("+"):
-            found[current].update((key.lower(), value) for key, value in PARAMETER.findall(line[1:]))
+            found[current].update((key.lower(), value) for key, value in kit.PARAMETER.findall(line[1:]))
         elif current and not line.startswith("*"):
             current = None
     if not found:

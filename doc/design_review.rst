@@ -16,12 +16,12 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At tt 27 C, with X at the drains of the replica and the IB source, the gain from VBC to X is 17 to 20 and the X pole lies at 6 to 10 MHz. A 1 uA single-stage A driving about 150 fF on VBC then crosses over at 200 to 300 MHz with about 10 degrees of phase margin. Compensation on VBC would take 5 pF at tt and 120 pF at ss -40 C. In reset VBC drives the whole gates (about 0.47 pF) and needs about 0.5 us at ss -40 C, while the first plan allowed 300 ns. A gate released 0.1 V short moves VBC by a further 0.2 V and uses up the CM range.
      - critical
      - RX (about 50 to 100 kOhm of res_xhigh_po) ties X to VREF and carries no current at balance. The front end then has a gain of 2 to 3 and a pole above 50 MHz, and a two-stage Miller-compensated A supplies the loop gain. The phase margin must be at least 60 degrees in reset and after release at ss -40 C and ff 125 C. The reset lasts until VBC has settled at ss -40 C (the plan, section Reset).
-     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. On the resized point the phase margin is 104.6 and 73.1 degrees at ss -40 C and 74.0 and 72.4 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 74.0 degrees in reset (ff 125 C) and 71.0 after release (ff -40 C). The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (1.19 to 1.51 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 1.62% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
+     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. With the drawn junctions and CC at 13 x 13 um the phase margin is 103.0 and 75.8 degrees at ss -40 C and 74.2 and 75.1 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 74.2 degrees in reset (ff 125 C) and 74.7 after release (ff -40 C), and 64.0 degrees with the resistor tempco (ss -40 C after release). The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (1.19 to 1.51 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 1.62% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
    * - R2 Gain and bandwidth with the resistor spread
      - RCM runs from 0.68 times its tt value at ff 125 C (low R) to 1.36 times at ss -40 C (high R). Meeting the bandwidth row into 130 fF at ss -40 C limits Rout to about 61 kOhm, which leaves about 30 kOhm at ff 125 C, where gm/ID has also fallen to about 0.8 of its tt value. The gain there is 5 to 10 dB against the diff_gain row, and meeting it would need a pair current of 44 uA, which is above the supply limit. The first plan closed the budget at ss 125 C, where the resistor is high.
      - critical
      - Each load is split into a current-source part (M3/M4, gates on the RCM midpoint) and a diode-connected part (M3d/M4d). The differential gain becomes the ratio w_in gm1 / gm3d and tracks over the corners. Current moves from the replica to the pair (N = 8, about 37 uA in all). The budget is closed at the worst corners found by simulation, which for the split load are the hot ones (the plan, section Operating budget), and every finished design point is checked at all nine corners.
-     - asaku/equations.py closes the gain and bandwidth budgets at the corners where it finds them worst (``make equations``). For the resized point these are fs_hot (12.7 dB) and ss_hot (18.9 MHz into 130 fF, under the 20 MHz budget and listed as ``asaku:budget:bw_mhz``; signoff reads 24.50 MHz into 100 fF on the schematic), the hot corners that the plan's first sizing found. ``make compare`` runs bench_block1 at all nine corners and finds the same two worst corners, with the gate-referred gain within 0.39 dB and the bandwidth within 5.1% at every corner. bench_fgblock1 puts the same loads on the extracted fgquad, and its gain with the floating gates and moving drains agrees within 0.32 dB at every corner. The comparison of the worst corners and its near-tie band are tested in tests/test_compare.py, both orders included. Note that ngspice leaves out the body tc of res_xhigh_po (skywater-pdk issue 169), so the simulated RCM spreads 0.85 to 1.15 and not 0.68 to 1.36. ``python3 -m asaku.equations --body-tc`` applies the kit's tc by hand (worst gain 12.6 dB at fs_hot), and the item is held as ``asaku:kit:res_xhigh_tc``. The diff_gain and bandwidth rows at all nine corners come in the benches step and are held as ``fgamp:spec:diff_gain`` and ``fgamp:spec:bandwidth``.
+     - asaku/equations.py closes the gain and bandwidth budgets at the corners where it finds them worst (``make equations``). For the resized point these are fs_hot (12.7 dB) and ss_hot (17.6 MHz into 130 fF with the drawn junctions, under the 20 MHz budget and listed as ``asaku:budget:bw_mhz``; signoff reads 22.31 MHz into 100 fF on the schematic), the hot corners that the plan's first sizing found. ``make compare`` runs bench_block1 at all nine corners and finds the same two worst corners, with the gate-referred gain within 0.39 dB and the bandwidth within 5.0% at every corner. bench_fgblock1 puts the same loads on the extracted fgquad, and its gain with the floating gates and moving drains agrees within 0.32 dB at every corner. The comparison of the worst corners and its near-tie band are tested in tests/test_compare.py, both orders included. Note that ngspice leaves out the body tc of res_xhigh_po (skywater-pdk issue 169), so the simulated RCM spreads 0.85 to 1.15 and not 0.68 to 1.36. ``python3 -m asaku.equations --body-tc`` applies the kit's tc by hand (worst gain 12.6 dB at fs_hot), and the item is held as ``asaku:kit:res_xhigh_tc``. The diff_gain and bandwidth rows at all nine corners come in the benches step and are held as ``fgamp:spec:diff_gain`` and ``fgamp:spec:bandwidth``.
    * - R3 The held-reset operating point
      - A weak-on rst level that makes the switch 11 GOhm at tt makes it 10 MOhm at ff 125 C. Each gate is then a high-pass filter at tens of kHz and Adm reads about 30 dB low. At -40 C the same level leaves the channel below the junction leakage of the switch and gmin, the gate drifts toward the leakage value and the pair is off. A cross-check at tt alone sees neither.
      - critical
@@ -36,12 +36,12 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - The pair_current row compares with the stated nominal of N times IB, and any error of IB counts against it. A plain nfet mirror has its diode at VGS (0.54 V at tt) and its outputs at VDD minus a pfet VSG (0.77 V). With 0.23 to 0.27 /V of channel-length modulation this gives +5.5% at tt and +14% or more at ff 125 C before the input CM has moved at all.
      - major
      - The mirror is cascoded or has its diode VDS matched to its outputs, with long devices, and equations.py carries the IB error at all nine corners. The nominal stays the one stated in the design point (ipair_nominal_ua), because a nominal taken from the measured replica current would let cbc_quarter pass.
-     - asaku/equations.py carries the IB error of a plain and of a VDS-matched mirror at all nine corners and puts the design point's choice into the predicted pair current. ``make compare`` holds the plain mirror's error against bench_mirror at all nine corners within 15% or 0.3 point, for example at tt (4.64% by hand, 4.49% in ngspice) and ff 125 C (9.64% and 8.93%), and the VDS-matched mirror reads below 0.01% in the bench. The design point states a VDS-matched mirror, with which the hand deviation of the pair current is at most 0.45% (sf_cold). In the drawn block the mirror is cascoded (MB1 to MB8, biased by RB), and IB comes from its own long pfet mirror (MIBD and MIB) fed by the ibias mirror. The startup bench of ``make block`` reads 2.993 uA of replica current at tt and a pair current within 1.62% of 24 uA at all nine corners after release. signoff judges pair_current with cmsweep on the schematic at all nine corners against the stated 24 uA, 1.77% at worst (fs_hot); the row on the extracted block waits for the layout (``fgamp:spec:pair_current``).
+     - asaku/equations.py carries the IB error of a plain and of a VDS-matched mirror at all nine corners and puts the design point's choice into the predicted pair current. ``make compare`` holds the plain mirror's error against bench_mirror at all nine corners within 15% or 0.3 point, for example at tt (4.64% by hand, 4.49% in ngspice) and ff 125 C (9.64% and 8.93%), and the VDS-matched mirror reads below 0.01% in the bench. The design point states a VDS-matched mirror, with which the hand deviation of the pair current is at most 0.45% (sf_cold). In the drawn block the mirror is cascoded (MB1 to MB8, biased by RB), and IB comes from its own long pfet mirror (MIBD and MIB) fed by the ibias mirror. The startup bench of ``make block`` reads 2.993 uA of replica current at tt and a pair current within 1.62% of 24 uA at all nine corners after release. signoff judges pair_current with cmsweep on the schematic at all nine corners against the stated 24 uA, 1.75% at worst (fs_hot); the row on the extracted block waits for the layout (``fgamp:spec:pair_current``).
    * - R6 CMRR frequency, loop gain and sweep rate
      - The locked rows take Adm and CMRR at 10 kHz, while the first plan budgeted at 1 kHz. Above the dominant pole of the loop T falls as 1/f, and at ss -40 C a CMRR of 69 dB at 1 kHz becomes about 49 dB at 10 kHz. gm3 Rout is about 3.5 at tt and 1.7 at ff 125 C rather than 5, and the cmrr row then needs 1 + T of about 330 at ff 125 C. A cmsweep ramp over 20 us also leaves about 4 mV on the gates at ss -40 C, which is 8% of the pair current.
      - major
      - Adm and CMRR are measured at 10 kHz as locked. T is budgeted at 10 kHz per corner from simulated transconductances, and the two-stage A supplies it. The cmsweep ramp takes about 200 us, and a one-time run at half the ramp rate must give the same figure within 0.2%.
-     - asaku/equations.py takes T at 10 kHz from A's one-pole response and the front end from VBC to X at every corner, and CMRR with it. ``make compare`` holds T and CMRR against bench_loop (the plan's prototype loop with ideal coupling and the behavioural A) at all nine corners. T agrees within 1.1% and CMRR within 0.33 dB, and both find the worst CMRR at ff_hot (58.0 dB by hand with the extracted weights). The plan's diode-ratio shortcut for CMRR reads 4.0 to 7.2 dB high at this design point and stays a strict expected failure in tests/test_testbench.py. signoff judges the cmrr row with smallsig on the schematic at all nine corners, 59.01 dB at worst (fs_hot); the row on the extracted block waits for the layout (``fgamp:spec:cmrr``). cmsweep ramps over 200 us, and ``make crosscheck`` runs it at 400 us at tt, ss -40 C and ff 125 C: the deviation moves by at most 0.067 point and the currents at both ends by at most 0.017 uA, against 0.2% of 24 uA (README, Benches).
+     - asaku/equations.py takes T at 10 kHz from A's one-pole response and the front end from VBC to X at every corner, and CMRR with it. ``make compare`` holds T and CMRR against bench_loop (the plan's prototype loop with ideal coupling and the behavioural A) at all nine corners. T agrees within 1.2% and CMRR within 0.35 dB, and both find the worst CMRR at ff_hot (58.0 dB by hand with the extracted weights). The plan's diode-ratio shortcut for CMRR reads 4.0 to 7.2 dB high at this design point and stays a strict expected failure in tests/test_testbench.py. signoff judges the cmrr row with smallsig on the schematic at all nine corners, 57.79 dB at worst (fs_hot); the row on the extracted block waits for the layout (``fgamp:spec:cmrr``). cmsweep ramps over 200 us, and ``make crosscheck`` runs it at 400 us at tt, ss -40 C and ff 125 C: the deviation moves by at most 0.078 point and the currents at both ends by at most 0.020 uA, against 0.2% of 24 uA (README, Benches).
    * - R7 Model loading in CI and in the optimiser
      - The design review gives about 4.4 s for one load of the model section of the kit on an idle machine and about 30 s on a busy one. Sign-off makes about a hundred ngspice runs, and faults that change the design point also rebuild the layout. On a busy 2-core machine this takes most of the 60-minute CI budget, and an optimiser trial at three corners spends most of its time loading models.
      - major
@@ -70,8 +70,8 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
    * - R10 The servo and the operating point
      - After an alter, ngspice starts op from its default guess. A bisection over alter and op landed at ss -40 C on rst = 0.09 V with VBC at the supply and the pair off, and the 10% void then blanked smallsig and noise there on a correct design.
      - major
-     - The servo sweeps rst down from the supply with .dc, reads the level where the switch reaches 20 GOhm, and starts the analyses there from nodesets taken from the sweep. Both voids stay.
-     - bench_loopgain after release does exactly this, with the sweep started from nodesets of the start-up transient's reset state. It prints the switch resistance, pair current and gate-to-VBC difference and is void outside 3 to 100 GOhm, 10% or 50 mV. tests/test_block.py starts the sweep from a wrong state (VBC at the supply, x at 0 V) at ss -40 C and requires a point inside the window or a void. smallsig keeps both voids and the nodesets, but its sweep moves only the gate of the bench copy while the block stays in reset: with rst itself swept, the floating gates leave ngspice to gmin stepping at every point at the cold corners, and under signoff at ss -40 C one such point printed an Error and voided the run. tests/test_benches.py holds each void at its limits. The noise bench is not written (``asaku:bench:noise``).
+     - The servo sweeps rst down from the supply with .dc, reads the level where the switch reaches its target (20 GOhm, less where the junctions leak, H2), and starts the analyses there from nodesets taken from the sweep. Both voids stay.
+     - bench_loopgain after release does exactly this, with the sweep started from nodesets of the start-up transient's reset state. It prints the switch resistance, pair current and gate-to-VBC difference and is void outside 0.15 to 5 times the switch's target, 10% or 50 mV. tests/test_block.py starts the sweep from a wrong state (VBC at the supply, x at 0 V) at ss -40 C and requires a point inside the window or a void. smallsig keeps both voids and the nodesets, but its sweep moves only the gate of the bench copy while the block stays in reset: with rst itself swept, the floating gates leave ngspice to gmin stepping at every point at the cold corners, and under signoff at ss -40 C one such point printed an Error and voided the run. tests/test_benches.py holds each void at its limits. The noise bench is not written (``asaku:bench:noise``).
    * - R11 The transmission gate's on-resistance
      - A minimum gate (0.42/0.35 each) has 25 to 37 kOhm at the VREF of tt and ss -40 C, as large as RRST, so the reset loop gain falls by 2.6 to 3 instead of 5 and the reset crossover is about twice what was assumed.
      - minor
@@ -86,7 +86,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At 37.9 uA nominal the supply row leaves a sigma of 0.69 uA, while the replica ratio, the IB chain, the ibias mirror and A's offset each exceed it. A conductance at x keeps the reset slope near 1 uA per mV, and a VREF diode that copies M3d cannot also be the reference that IB mirrors.
      - critical
      - The redesign for mismatch: the reset loop gain lowered away from x, RX returned into a node that does not set IB, VREF from a small copy of M3d, IB from its own long mirror, and the nominal point lowered.
-     - Built in two attempts. The first returned RX into the VREF diode, which sets no other current, took IB from its own pfet mirror (MIBD and MIB) fed by the ibias mirror, and lowered the reset loop gain by CC2 inside A; supply_current_mc then read 50.40 uA. The second resized the quad to four times the gate area, the pair to 24 uA (34.0 uA of supply), the ibias mirror to 8 um units and A's pair and mirror, and supply_current_mc reads 38.68 uA at mean + 3 sigma (sigma 1.53 uA, at the guard of M6). ``make offset`` reads 0.090 uA per mV of pair current in both phases, within the plan's 0.15 (tests/test_offset.py). By hand the supply's sigma is 1.05 uA from the replica ratio, 0.53 from A's offset, 0.50 from the IB mirror and 0.41 from the IB reference branch (``make mismatch``).
+     - Built in two attempts. The first returned RX into the VREF diode, which sets no other current, took IB from its own pfet mirror (MIBD and MIB) fed by the ibias mirror, and lowered the reset loop gain by CC2 inside A; supply_current_mc then read 50.40 uA. The second resized the quad to four times the gate area, the pair to 24 uA (34.0 uA of supply), the ibias mirror to 8 um units and A's pair and mirror, and supply_current_mc reads 38.69 uA at mean + 3 sigma (sigma 1.53 uA, at the guard of M6). ``make offset`` reads 0.090 uA per mV of pair current in both phases, within the plan's 0.15 (tests/test_offset.py). By hand the supply's sigma is 1.05 uA from the replica ratio, 0.53 from A's offset, 0.50 from the IB mirror and 0.41 from the IB reference branch (``make mismatch``).
    * - M5 Proof that a mismatch run had mismatch
      - A per-sample seed after the header's own seed line gives 30 copies of one draw, and with mismatch off the design passes every row.
      - major
@@ -106,7 +106,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At tt the supply reads 39.80 +/- 4.62 uA over 30 samples, 53.7 uA at mean + 3 sigma, with 11 of 30 over 40 uA. The spread comes from the one-finger replicas (9.4%) and the two-finger 0.5 uA IB reference branch (6.8%).
      - critical
      - The quad (3.5 / 1.0 um units, four times the gate area), the nominal point (24 uA of pair current, 34.0 uA of supply), the ibias mirror (8 um long) and the IB reference branch (three units, 0.75 uA) changed together (M2), with A's pair and mirror larger.
-     - supply_current_mc and supply_current_reset_mc are met on the schematic with 38.68 and 38.50 uA at mean + 3 sigma (signoff, 30 samples at tt), 38.32 and 38.15 uA over 200 (``make mc``). See P2 for the cold corners.
+     - supply_current_mc and supply_current_reset_mc are met on the schematic with 38.69 and 38.50 uA at mean + 3 sigma (signoff, 30 samples at tt), 38.32 and 38.15 uA over 200 (``make mc``). See P2 for the cold corners.
    * - B3 Phase margin at ss -40 C with the resistor tempco
      - ngspice runs res_xhigh_po at its 25 C value. With the kit's tc restored by hand and assumed junction areas, the loop at ss -40 C read 47 degrees nominal and 16 of 30 samples under 60 degrees, down to 25.6. A's gain flattens near 0 dB above RZ's zero, and RZ is 18% higher at -40 C than ngspice has it.
      - major
@@ -126,7 +126,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - The plan gave MIB's least VDS as about 0.41 V. On the first attempt it was 0.366 V at fs 125 C, where VREF is highest, 0.166 V above VDSAT.
      - minor
      - The figure in the README is corrected. The resized MIB (3 / 6.6 um) has less room (P4).
-     - The pair current reads 1.77% off at fs 125 C at worst (signoff, pair_current).
+     - The pair current reads 1.75% off at fs 125 C at worst (signoff, pair_current).
    * - B7 The held reset with rstg low
      - With rst high and rstg low the reset loop runs without CC2 and has 47.9 degrees at ff 125 C.
      - minor
@@ -150,7 +150,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
    * - P4 MIB's headroom on the resized point
      - MIB's VSD is 0.347 V against a VDSAT of 0.308 V at fs 125 C (0.387 and 0.295 V at ff 125 C, 0.858 V at sf -40 C). IB there reads 2.67% below four times MIBD's current (0.26% at tt). The cascodes under MB2/MB4 and MB7/MB8 keep 0.16 to 0.28 V above VDSAT at sf -40 C.
      - minor
-     - None. The pair current holds within 1.77% of 24 uA at fs 125 C, and about 2.4 points of the 5% budget go to IB's headroom there.
+     - None. The pair current holds within 1.75% of 24 uA at fs 125 C, and about 2.4 points of the 5% budget go to IB's headroom there.
      - pair_current at nine corners (signoff).
    * - P5 The reset under mismatch
      - With rst held to 20 us, a sample at fs -40 C (seed 3) needs 1.89 us to settle within 1% of its reset current, 1.83 us with the tc, and at 2 us it is 0.66% short. IB's turn-on through RIB is not the cause (vibf - vib under 0.1 mV at 2 us).

@@ -39,11 +39,9 @@ Bbc bca 0 V = min(max(v(na) + v(mid), {{ low }}), {{ high }})
 * loop break for T: a series source between A and vbc, a short until the last ac
 Vloop vbc bca dc 0 ac 0
 
-* Start the op near the reset state. From ngspice's own guess the op at ss -40 C, with the drawn
-* junctions, landed on a state with vref hundreds of volts below ground.
-.nodeset v(vbc)={{ (low + high) / 2 }} v(x)={{ vdd / 2 }} v(vref)={{ vdd / 2 }} v(outp)={{ vdd / 2 }} v(outn)={{ vdd / 2 }}
-* A 1 TOhm shunt on every node keeps the dc sweep on the circuit's branch. Without it, at fs -40 C the
-* sweep's step to input CM 0.35 V landed on a state with vref 600 V below ground and A at its clamp.
+* A 1 TOhm shunt on every node keeps the ops and the dc sweep on the circuit's branch. Without it, with
+* the drawn junctions, the reset op at ss -40 C and the sweep's last step at fs -40 C landed on states
+* with vref hundreds of volts below ground and A at its clamp.
 .options rshunt=1e12
 
 .control
@@ -117,29 +115,19 @@ else
   print t_10k t_phase_deg rx_kohm
   alter @vloop[acmag] = 0
 
-  * input common-mode sweep in hold, from the reset CM out to each end of the range, so that each
-  * half starts on the hold solution
-  dc vic {{ vcm_reset }} 0.35 -5m
-  let ipair_low = i(vsp) * 1e6
-  let vbc_low = v(vbc)
-  meas dc ipair_cm035_ua find ipair_low at=0.35
-  meas dc vbc_cm035_v find vbc_low at=0.35
-  meas dc ipair_low_reset find ipair_low at={{ vcm_reset }}
-  let dev_low = vecmax(abs(ipair_low / {{ nominal * 1e6 }} - 1)) * 100
-  * the next dc makes a new plot, so the low half is carried in variables
-  set low_reset = $&ipair_low_reset
-  set low_deviation = $&dev_low
-  dc vic {{ vcm_reset }} 0.8 5m
-  let ipair_high = i(vsp) * 1e6
-  let vbc_high = v(vbc)
-  meas dc ipair_cm080_ua find ipair_high at=0.8
-  meas dc vbc_cm080_v find vbc_high at=0.8
-  meas dc ipair_high_reset find ipair_high at={{ vcm_reset }}
-  let dev_high = vecmax(abs(ipair_high / {{ nominal * 1e6 }} - 1)) * 100
-  if abs($low_reset - $ipair_hold) gt 1e-3 * $ipair_hold or abs(ipair_high_reset - $ipair_hold) gt 1e-3 * $ipair_hold
-    echo error: the sweep left the hold solution ($low_reset and $&ipair_high_reset uA against $ipair_hold uA at the reset CM)
+  * input common-mode sweep in hold over the CM range
+  dc vic 0.35 0.8 5m
+  let ipair_sweep = i(vsp) * 1e6
+  let vbc_sweep = v(vbc)
+  meas dc ipair_cm035_ua find ipair_sweep at=0.35
+  meas dc ipair_cm080_ua find ipair_sweep at=0.8
+  meas dc vbc_cm035_v find vbc_sweep at=0.35
+  meas dc vbc_cm080_v find vbc_sweep at=0.8
+  meas dc ipair_sweep_reset find ipair_sweep at={{ vcm_reset }}
+  if abs(ipair_sweep_reset - $ipair_hold) gt 1e-3 * $ipair_hold
+    echo error: the sweep left the hold solution ($&ipair_sweep_reset uA against $ipair_hold uA at the reset CM)
   end
-  let ipair_dev_pct = ($low_deviation + dev_high + abs($low_deviation - dev_high)) / 2
+  let ipair_dev_pct = vecmax(abs(ipair_sweep / {{ nominal * 1e6 }} - 1)) * 100
   print ipair_dev_pct
 end
 .endc

@@ -367,7 +367,7 @@ Each finding names its rule and its place in the cell's um, for example
 
     rules: fgquad: ring: the tap ring around the quad at (0.290, 0.000; 19.790, 7.600) um is open at (-1.815, -2.170; -1.810, -2.020) um
 
-The deck exits with 1 on a finding. It exits with 2 and decides nothing when the layout is missing or unreadable, no finger of M1 is found, no finger of the quad lies under lvtn (125/44), or one of the labels d1, d2, vsp, x and vss is missing, split over several nets or on a net with another label. The labels may be on the label or pin purpose of li, met1, met2, met3 or met4. The other ports (vbc, rst, inp, inn) are not required. The deck checks lvtn.4b because signoff's KLayout deck codes only lvtn.1a and lvtn.2 and Magic rebuilds lvtn from its device layers (asaku:tool:lvtn_4b). It does not check the spacing of lvtn to a standard-Vt gate (lvtn.3a). The replica sources are not held to vss here, because LVS does that. Its tests draw the quad with the generator and change one thing at a time (tests/cases/rule_layouts.py). Among them are a 5 nm and a 270 nm cut in the ring, a cut closed by a 145 nm and by a 150 nm sliver, ring pieces that touch at one corner, a dummy dropped, moved, lengthened, tied to d1, left floating or without lvtn, lvtn moved by 0.29 um (exactly 0.18 um left), 0.295 um, 0.37 um and 0.8 um in x and by 5 nm in y, lvtn 0.175 um short around a switch, lvtn removed or drawn on another datatype, fingers moved just within and just past the 5 nm tolerance, two fingers traded in a row, and the quad turned, mirrored, placed below another top cell or written at another database unit.
+The deck exits with 1 on a finding. It exits with 2 and decides nothing when the layout is missing or unreadable, no finger of M1 is found, no finger of the quad lies under lvtn (125/44), or one of the labels d1, d2, vsp, x and vss is missing, split over several nets or on a net with another label. The labels may be on the label or pin purpose of li, met1, met2, met3 or met4. The other ports (vbc, rst, inp, inn) are not required. The deck checks lvtn.4b because signoff's KLayout deck codes only lvtn's width, spacing, grid and angle and Magic rebuilds lvtn from its device layers (asaku:tool:lvtn_4b). It does not check the spacing of lvtn to a standard-Vt gate (lvtn.3a). The replica sources are not held to vss here, because LVS does that. Its tests draw the quad with the generator and change one thing at a time (tests/cases/rule_layouts.py). Among them are a 5 nm and a 270 nm cut in the ring, a cut closed by a 145 nm and by a 150 nm sliver, ring pieces that touch at one corner, a dummy dropped, moved, lengthened, tied to d1, left floating or without lvtn, lvtn moved by 0.29 um (exactly 0.18 um left), 0.295 um, 0.37 um and 0.8 um in x and by 5 nm in y, lvtn 0.175 um short around a switch, lvtn removed or drawn on another datatype, fingers moved just within and just past the 5 nm tolerance, two fingers traded in a row, and the quad turned, mirrored, placed below another top cell or written at another database unit.
 
 ### Results
 
@@ -482,7 +482,7 @@ asaku/testbench.py holds five benches of the kit's devices at the design point's
 | bench_pair | the pair at the gate voltage of its replica |
 | bench_loop | the replica loop of the plan's feasibility prototype, with ideal coupling and the behavioural A |
 
-`make compare` runs every bench at every corner and holds each kind of hand figure against them. Each tolerance lies well inside the margin of the budget it protects. The last run (2026-12-25, with the drawn junctions) made 158 comparisons with no miss. On the way bench_loop's op at ss -40 C and its CM sweep at fs -40 C landed on states with vref hundreds of volts below ground, so the bench now starts its op from nodesets near the reset state, sweeps the CM from the reset level out to each end, and puts 1 TOhm from every node to ground.
+`make compare` runs every bench at every corner and holds each kind of hand figure against them. Each tolerance lies well inside the margin of the budget it protects. The last run (2026-12-25, with the drawn junctions) made 158 comparisons with no miss. On the way bench_loop's op at ss -40 C and its CM sweep at fs -40 C landed on states with vref hundreds of volts below ground, so the bench now puts 1 TOhm from every node to ground, which keeps both on the circuit's branch.
 
 | kind | tolerance | largest difference over the nine corners |
 |---|---|---|
