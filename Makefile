@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 DESIGN ?= designs/fgamp.toml
 CONFIG := signoff/fgamp.toml
 
-.PHONY: all install build views schematic extract test rules devices devices-check parasitics coupling equations compare block offset mismatch mc crosscheck signoff check clean
+.PHONY: all install build views schematic extract test rules devices devices-check parasitics coupling equations compare block hold offset mismatch mc crosscheck signoff check clean
 
 all: install build
 
@@ -59,6 +59,10 @@ compare: | $(PYTHON)
 block: | $(PYTHON)
 	$(PYTHON) -m asaku.block --design $(DESIGN) --out build/block --jobs 2
 
+# longest time between resets and a second reset from the leaked state, nine corners and 125 to -40 C
+hold: | $(PYTHON)
+	$(PYTHON) -m asaku.hold --design $(DESIGN) --out build/hold --jobs 2
+
 # pair and supply current against an offset injected at A's input, both phases, nominal devices
 offset: build
 	$(PYTHON) -m asaku.offset --design $(DESIGN) --out build/offset
@@ -78,7 +82,7 @@ crosscheck: build
 signoff: build
 	signoff run $(CONFIG) -v
 
-check: build test schematic rules devices-check parasitics coupling equations compare block offset mismatch signoff
+check: build test schematic rules devices-check parasitics coupling equations compare block hold offset mismatch signoff
 
 clean:
 	rm -rf build

@@ -24,10 +24,11 @@ BRANCHES = {
     "ea_bias": ["MBP"],
     "vref": ["MREF"],
     "inverter": ["MIP"],
+    "cc2_hold": ["MHB"],
 }
 # nodes whose reset-state values start the loop benches' operating points
 NODES = ["xdut.vbc", "xdut.x", "xdut.vref", "xdut.vbp", "outp", "outn", "xdut.cm", "xdut.xquad.fg1",
-         "xdut.xquad.fg2", "xdut.a1", "xdut.a2", "xdut.tail", "xdut.cz", "xdut.cz2", "xdut.rstgb", "ibias",
+         "xdut.xquad.fg2", "xdut.a1", "xdut.a2", "xdut.tail", "xdut.cz", "xdut.cz2", "xdut.vh", "xdut.rstgb", "ibias",
          "xdut.bg", "xdut.bs1", "xdut.bs2", "xdut.bs3", "xdut.bs4", "xdut.vib", "xdut.vibf"]
 GATES = ["fg1", "fg2"]
 STARTUP_FIGURES = ["ipair_ua", "ipair_reset_ua", "ipair_dev_pct", "idd_ua", "idd_reset_ua", "vbc_v",
@@ -91,17 +92,22 @@ def startup_readout(point):
     return "\n".join(lines) + "\n"
 
 
-def startup_deck(point, corner, folder, decks=benches.BENCHES, seed=None):
-    """benches/startup.sp on the netlist and design point written into folder, with this module's
-    read-out added before its .end. A seed makes it a mismatch sample."""
+def bench_deck(name, point, corner, folder, params, extra="", decks=benches.BENCHES, seed=None):
+    """A deck under decks on the netlist and design point written into folder, with extra lines added
+    before its .end. A seed makes it a mismatch sample."""
     folder = Path(folder)
     path = write_netlist(point, folder)
     point_path = folder / benches.POINT
     netlist.write_point(point, point_path)
-    deck = benches.render("startup", corner, path, point_path, {"vcm_reset": VCM_RESET, "cload": CLOAD},
-                          folder=decks, seed=seed)
+    deck = benches.render(name, corner, path, point_path, params, folder=decks, seed=seed)
     body, end = deck.rstrip().rsplit("\n", 1)
-    return f"{body}\n\n{startup_readout(point)}{end}\n"
+    return f"{body}\n\n{extra}{end}\n"
+
+
+def startup_deck(point, corner, folder, decks=benches.BENCHES, seed=None):
+    """benches/startup.sp with this module's read-out."""
+    return bench_deck("startup", point, corner, folder, {"vcm_reset": VCM_RESET, "cload": CLOAD},
+                      startup_readout(point), decks, seed)
 
 
 def run_startup(point, corner, folder, decks=benches.BENCHES):
@@ -130,6 +136,7 @@ PM_MIN_DEG = 60.0
 # summed over fingers for the hand crossover: vector, devices, operating-point value
 SUMS = {
     "gm_in_us": (["MA2"], "gm"),
+    "gm_out_us": (["MA6"], "gm"),
     "gm_rep_us": (["M1r", "M2r"], "gm"),
     "gds_rep_us": (["M1r", "M2r"], "gds"),
     "gm_ib_us": (["MIB"], "gm"),
@@ -494,17 +501,12 @@ def run_all(point, out, jobs, loop_corners=LOOP_CORNERS):
 
 
 def main(argv=None):
-    import argparse
     import sys
 
     from . import pending
 
-    parser = argparse.ArgumentParser(prog="python3 -m asaku.block",
-                                     description="start-up, loop gain and VBC range of the fgamp netlist")
-    parser.add_argument("--design", default="designs/fgamp.toml")
-    parser.add_argument("--out", default="build/block")
-    parser.add_argument("--pending", default=str(pending.PENDING))
-    parser.add_argument("--jobs", type=spice.jobs, default=2)
+    parser = pending.runner("python3 -m asaku.block", "start-up, loop gain and VBC range of the fgamp netlist",
+                            "build/block")
     parser.add_argument("--loop-corners", default=",".join(LOOP_CORNERS),
                         help="corners of the loop-gain bench, comma-separated, or all")
     args = parser.parse_args(argv)

@@ -1,6 +1,5 @@
 """Hand figures against ngspice benches at every corner, and the worst corners of both."""
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -233,12 +232,8 @@ def run(design, out, jobs=2):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m asaku.compare",
-                                     description="hand figures against ngspice benches")
-    parser.add_argument("--design", default="designs/fgamp.toml")
-    parser.add_argument("--out", default="build/compare")
-    parser.add_argument("--pending", default=str(pending.PENDING))
-    parser.add_argument("--jobs", type=spice.jobs, default=2)
+    parser = pending.runner("python3 -m asaku.compare", "hand figures against ngspice benches",
+                            "build/compare")
     args = parser.parse_args(argv)
 
     try:

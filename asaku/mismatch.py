@@ -1,7 +1,6 @@
 """Hand mismatch figures of fgamp from the kit's Pelgrom constants, held against 30 fixed-seed samples
 of the start-up bench at tt."""
 
-import argparse
 import math
 import os
 import re
@@ -297,13 +296,9 @@ def terms_table(terms):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m asaku.mismatch",
-                                     description="hand mismatch figures against 30 samples of the start-up bench")
-    parser.add_argument("--design", default="designs/fgamp.toml")
-    parser.add_argument("--out", default="build/mismatch")
+    parser = pending.runner("python3 -m asaku.mismatch", "hand mismatch figures against 30 samples of the start-up bench",
+                            "build/mismatch")
     parser.add_argument("--samples", type=int, default=SAMPLES)
-    parser.add_argument("--jobs", type=spice.jobs, default=2)
-    parser.add_argument("--pending", default=str(pending.PENDING))
     args = parser.parse_args(argv)
     try:
         point = design_module.load(args.design)

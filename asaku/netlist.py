@@ -15,7 +15,7 @@ CAP, RES = "cap_mim_m3_1", "res_xhigh_po_0p35"
 # fgamp around the quad, with the type each template line is written for
 FGAMP_TYPES = {
     "M3": PFET, "M4": PFET, "M3d": PFET, "M4d": PFET, "RCM1": RES, "RCM2": RES, "RX": RES,
-    "CC2": CAP, "MCN": NFET, "MCP": PFET, "MIN": NFET, "MIP": "pfet_01v8",
+    "CC2": CAP, "MCN": NFET, "MCP": PFET, "MCH": NFET, "MHB": PFET, "MHD": NFET, "MIN": NFET, "MIP": "pfet_01v8",
     "MA1": PFET, "MA2": PFET, "MA3": NFET, "MA4": NFET, "MA5": PFET, "MA6": NFET, "MA7": PFET, "CC": CAP, "RZ": RES,
     "MB1": NFET, "MB2": NFET, "MB3": NFET, "MB4": NFET, "MB5": NFET, "MB6": NFET, "MB7": NFET, "MB8": NFET, "RB": RES,
     "MREF": PFET, "MIBD": PFET, "MIB": PFET, "RIB": RES, "MBP": PFET,

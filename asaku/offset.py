@@ -1,6 +1,5 @@
 """The pair and supply current against an input offset of the error amplifier A, in reset and after release."""
 
-import argparse
 import math
 import re
 import sys
@@ -187,13 +186,9 @@ def report(compared):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m asaku.offset",
-                                     description="pair and supply current against an offset of A")
-    parser.add_argument("--design", default="designs/fgamp.toml")
-    parser.add_argument("--out", default="build/offset")
+    parser = pending.runner("python3 -m asaku.offset", "pair and supply current against an offset of A",
+                            "build/offset")
     parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--jobs", type=spice.jobs, default=2)
-    parser.add_argument("--pending", default=str(pending.PENDING))
     args = parser.parse_args(argv)
     started = time.monotonic()
     try:

@@ -1,7 +1,9 @@
 """Keys of signoff/pending, the list of open items."""
 
+import argparse
 from pathlib import Path
 
+from . import spice
 from .text import read as read_text
 
 PENDING = Path("signoff/pending")
@@ -34,3 +36,14 @@ def report(results, listed, prefix, who, path):
     for key in stale:
         print(f"{who}: {key}: listed in {path} but holds")
     return unlisted, stale
+
+
+def runner(prog, description, out):
+    """Arguments of a module that runs benches and judges them against this list: --design, --out,
+    --pending and --jobs."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("--design", default="designs/fgamp.toml")
+    parser.add_argument("--out", default=out)
+    parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--jobs", type=spice.jobs, default=2)
+    return parser

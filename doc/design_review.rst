@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, the findings B1 to B7 of the review of the changed reset path and bias, the findings P1 to P10 of the review of the resized point, and the findings H2, H4 and H5 of the fourth round, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, the findings B1 to B7 of the review of the changed reset path and bias, the findings P1 to P10 of the review of the resized point, the findings H1 to H5 of the fourth round, and the findings K1 to K6 of the review of the held CC2, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At tt 27 C, with X at the drains of the replica and the IB source, the gain from VBC to X is 17 to 20 and the X pole lies at 6 to 10 MHz. A 1 uA single-stage A driving about 150 fF on VBC then crosses over at 200 to 300 MHz with about 10 degrees of phase margin. Compensation on VBC would take 5 pF at tt and 120 pF at ss -40 C. In reset VBC drives the whole gates (about 0.47 pF) and needs about 0.5 us at ss -40 C, while the first plan allowed 300 ns. A gate released 0.1 V short moves VBC by a further 0.2 V and uses up the CM range.
      - critical
      - RX (about 50 to 100 kOhm of res_xhigh_po) ties X to VREF and carries no current at balance. The front end then has a gain of 2 to 3 and a pole above 50 MHz, and a two-stage Miller-compensated A supplies the loop gain. The phase margin must be at least 60 degrees in reset and after release at ss -40 C and ff 125 C. The reset lasts until VBC has settled at ss -40 C (the plan, section Reset).
-     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. With the drawn junctions and CC at 13 x 13 um the phase margin is 103.0 and 75.8 degrees at ss -40 C and 74.2 and 75.1 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 74.2 degrees in reset (ff 125 C) and 74.7 after release (ff -40 C), and 64.0 degrees with the resistor tempco (ss -40 C after release). The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (1.19 to 1.51 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 1.62% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
+     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. With CC2 held at vh after release (H1) the phase margin is 104.2 and 79.9 degrees at ss -40 C and 76.5 and 72.9 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 76.5 degrees in reset and 72.9 after release (both ff 125 C), and 71.5 degrees with the resistor tempco (ff 125 C in reset). The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (1.19 to 1.51 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 1.62% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
    * - R2 Gain and bandwidth with the resistor spread
      - RCM runs from 0.68 times its tt value at ff 125 C (low R) to 1.36 times at ss -40 C (high R). Meeting the bandwidth row into 130 fF at ss -40 C limits Rout to about 61 kOhm, which leaves about 30 kOhm at ff 125 C, where gm/ID has also fallen to about 0.8 of its tt value. The gain there is 5 to 10 dB against the diff_gain row, and meeting it would need a pair current of 44 uA, which is above the supply limit. The first plan closed the budget at ss 125 C, where the resistor is high.
      - critical
@@ -182,11 +182,21 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - minor
      - The limit is half the hand sigma of A's offset by the plan's rule, and A's larger pair and mirror took that sigma from 13.5 to 5.81 mV. The samples read 4.8 to 4.9 mV at every corner the reviewer ran.
      - mismatch_witness (signoff, 4.81 mV); ``make mismatch``.
+   * - H1 Re-entry after CC2 drifts
+     - CC2's switched plate cz2 floated while rstg was low. With the drawn junctions it drifts down by 12 to 16 mV/ms at 125 C. In the review a reset at ss -40 C from cz2 forced 0.16 V low left the pair at 3.8 uA at the end of the reset and 81% low 3 us after release, the B1 lock. On this point the state that a 20 ms hold at 125 C leaves (cz2 0.25 to 0.29 V low), carried to a reset at -40 C with cz2 still floating, recovered within 0.01% at all four processes (the runs of asaku/hold.py with MCH left out of the netlist, a probe outside CI). The review's forced case on the floating plate was not run again here.
+     - major
+     - While rstg is low, MCH ties cz2 to vh, the diode MHD fed by one MA7 finger from vbp. vh sits 10 mV below to 7 mV above VBC over the corners, so a later reset finds CC2 charged as the last one left it, and no node but the gates floats. benches/reentry.sp resets, holds 20 ms and resets again; for 125 C to -40 C ``make hold`` carries every node of the hot run into a cold run as .ic cards.
+     - reentry (signoff, nine corners, 0.002% worst at ff -40 C); ``make hold`` from 125 C to -40 C at ss, ff, sf and fs (0.00% each); tests/test_hold.py: test_carried_state_continues_the_run, test_carried_state_must_be_where_the_run_starts, test_unsettled_first_reset_gives_no_figure, test_carried_state_refused_with_its_node; ``make block`` (71.5 degrees at least with the resistor tempco); doc/reset_state.md.
    * - H2 Zero junction area
      - Every transistor was netlisted with the kit subcircuit's zero junction area, so no schematic bench had drain or source junction capacitance, and BSIM4 put a fixed 10 fA on each junction at every temperature. M1's drain reads 50.1 fF at tt without the junctions and 59.8 fF on the extracted quad's devices. With the drawn junctions S1's drain leaks 7.8 pA at 125 C, more than the held-reset switch passes at 20 GOhm, and smallsig's op then ran away to VBC at the supply at the four 125 C corners.
      - major
      - Every transistor line of the templates, of the xschem schematics and of the bench copies of the switch carries the ad, as, pd and ps that asaku/layout draws for one finger (asaku/layout/junctions.py), and a line without them is refused by name. The held-reset target falls from 20 GOhm to the resistance that drops 10 mV at the gate's leakage, which the bench reads from its switch copy. The junctions took 5 degrees of loop margin at ss -40 C with the resistor tempco (59.4 degrees after release), so CC went from 12 to 13 um.
      - tests/test_junctions.py (the quad unit and switch as Magic extracts them, the refusal); tests/test_views.py test_drain_capacitance_against_extraction (58.6 fF on the schematic against 59.8 fF, within 10%) and the junction comparison of the schematic match; tests/test_leakage.py (S1's leakage by hand against ngspice at the 125 C corners); signoff on the schematic at nine corners and over 30 samples; ``make block`` (64.0 degrees at least). The wiring of fgquad adds 26 fF to M1's drain node, against 11 fF of wiring that the hand bandwidth budget leaves (``asaku:budget:bw_mhz``).
+   * - H3 The longest time between resets
+     - The gates lose 7.8 pA each through S1's and S2's drain junctions at 125 C, and the loop raises VBC by I / Cbc to make up for it, 11.7 to 15.0 mV/ms at the five 125 C corners. VBC at input CM 0.35 V reaches the top of A's range first. Nothing measured how long that takes or stated it.
+     - major
+     - benches/hold.sp resets, holds, then ramps the inputs from 0 V to the supply and reads the VBC headroom left at both ends of the CM range. The longest hold is 36.3 ms at ff 125 C, 36.7 to 44.1 ms at the other 125 C corners and minutes at 27 C and below, where the drift is ngspice's gmin. The README promises a reset at least every 20 ms, and the row hold_pair_current holds the pair current within 5% over 0.35 to 0.8 V after a 20 ms hold.
+     - hold_pair_current (signoff, nine corners, 1.94% worst at fs 125 C); ``make hold`` (long transients at 0.9 and 1.1 times 36.3 ms at ff 125 C, 1.80% and 25.7%); tests/test_hold.py: test_drift_against_hand (15.01 mV/ms by hand against 14.99 at ff 125 C), test_longest_hold_against_long_transients (fs 125 C), test_range_ends_against_cmsweep, test_short_hold_voids_the_deck, test_hold_refused.
    * - H4 lvtn.4b
      - lvtn moved 0.37 um left on fgquad leaves 0.10 um of lvtn beyond the gates of both right-end dummies, against the kit's 0.18 um. Sign-off's DRC and LVS both pass it.
      - major
@@ -197,6 +207,42 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - minor
      - The startup bench reads both gates against VBC at the release (fg_reset_mv) and the last time before release that either leaves 1 mV of VBC (fg_settle_us). ``make block`` fails a corner where a gate is more than 1 mV from VBC at the release or settles later than 0.2 us before it.
      - tests/test_block.py: test_reset_cut_short_fails_on_the_gates (ss -40 C released at 1 us, gates 12.0 mV short), test_reset_at_low_supply_fails_on_the_gates, test_startup_results; tests/test_benches.py: test_startup_gate_readings. ``make block``: the gates settle by 1.48 us at fs -40 C and 1.38 us at ss -40 C.
+
+   * - K1 A reset after a fast return of the input CM
+     - At ss and sf -40 C, with the input CM held at 0.8 V and stepped back to 0.625 V in 1 ns at the rst edge (or 20 to 500 ns before it), the pair current is 1.27 uA (ss) and 0.86 uA (sf) 3 us after release, against 24.2 uA. The gates drop, X runs up to 1.32 V, VREF follows it through RX to 1.14 V out of A's input range, and VBC creeps up at a few mV per us behind CC and CC2 instead of slewing. The netlist with the plate floating fails the same way (6.3 and 4.9 uA).
+     - blocker
+     - Open, and older than the held plate. Keeping X and VREF inside A's input range (a clamp at X a little above VREF, or RX returned into a node that X cannot drag) was proposed and is not built, and no input CM slew limit is stated yet.
+     - tests/test_hold.py test_reset_after_a_fast_cm_return (strict xfail, 0.93 uA at ss -40 C on this point); ``asaku:case:cm_step_lock``.
+   * - K1a A fast CM step during hold
+     - At ss and sf -40 C a 100 mV step of the input CM in 1 ns leaves the pair current 60.5% (ss) and 62.8% (sf) low 0.5 us later, back within 1.5 us. After 175 mV it is still 86.9% low at 1.49 us (ss). A 50 mV step settles within 0.5 us.
+     - major
+     - Open with K1, same cause.
+     - ``asaku:case:cm_step_lock``.
+   * - K2 The kick at release
+     - vh is not exactly VBC in reset, so cz2 steps when MCH closes at release and kicks a2. At MHD's first width (0.58 um) vh sat 0.4 to 20.2 mV above VBC, the pair current dipped 0.9% (sf -40 C) to 4.8% (fs -40 C), and settling to 1% took 0.34 to 0.48 us where the dip passed 1%, against 28 ns with the plate floating. Under mismatch vh sits -31 to +55 mV from VBC over 100 samples (sigma 12.5 to 14.1 mV, mostly MHB's current), and the worst sample dips 12.4% (ss -40 C, 0.46 us to settle). Every case is within 0.01% 3 us after release.
+     - minor
+     - MHD went from 0.58 to 0.9 um, which centres vh at 10 mV below to 7 mV above VBC over the nine corners, and the stretch row settling reads 1.41 to 2.37 us (2.03 with the plate floating). The mismatch spread stays: a larger MHB at the same current needs a longer device than MBP, whose current then no longer tracks (0.12 to 0.22 uA at 1.5 / 3 um).
+     - ``make block`` start-up table (settling); settling (stretch, signoff); doc/reset_state.md.
+   * - K3 CC2 on a2 after release
+     - After release CC2 hangs from a2 to vh (about 206 kOhm at ff 125 C), a doublet near 1 MHz. The crossover falls 24 to 32%, T at 10 kHz by 0.40 to 0.44 dB and CMRR with it, and after a 10 mV CM step the pair current settles in 303 ns instead of 121 ns (sf -40 C) and 502 ns instead of 157 ns (ff 125 C). The phase margin stays at 72.9 degrees or more.
+     - minor
+     - Accepted. CC2 went from 20 to 21 um, which brings the drop of T at 10 kHz with rstg high back from 3.0 to 3.2 (at least 3). smallsig reads CMRR 57.36 dB at fs 125 C against 57.79 before, and the hand crossover of the loop test now takes A's second pole with CC2 on a2.
+     - cmrr (signoff); tests/test_block.py test_hold_crossover_against_hand (2.78 MHz against 2.45 by hand at tt); ``make block`` (133 against 429 at ss -40 C).
+   * - K4 Supply current
+     - MHB adds 0.25 to 0.29 uA in both phases. Over 100 samples at sf -40 C the reset supply reads 38.96 uA at mean + 3 sigma.
+     - note
+     - None. The rows hold at tt with 38.61 and 38.42 uA; the cold corners stand in ``asaku:case:supply_guard_cold``.
+     - supply_current_mc, supply_current_reset_mc (signoff).
+   * - K5 Overlap at the rstg edges
+     - With 0.2 ns edges MCH and MCN/MCP conduct together above 1 uS for 62 ps at ff 125 C on the rising edge, moving 0.5 fC. Edges of 1 and 5 ns show no overlap.
+     - note
+     - None.
+     - None.
+   * - K6 Documents
+     - The design point's comment cites H1 for the hold while the plan's Reset section cites H3. The plan's Benches section says that CC2 is out while rstg is low, and its device table does not name MCH, MHB or MHD.
+     - note
+     - The comment stays on H1, whose finding the hold fixes. The plan is not the project's to edit.
+     - ``asaku:case:plan_reset_text``.
 
 fgquad is drawn and signed off on its own. fgamp exists as a netlist, is judged on the schematic by signoff's benches at nine corners and over 30 mismatch samples, and is simulated by ``make block`` (start-up at nine corners, loop gain at ss -40 C and ff 125 C in both phases, VBC range at three corners). Its layout and the rows on the extracted block come in later steps, and each covering test of those stays on the pending list under the key named above until its step lands.
 

@@ -422,9 +422,11 @@ def hold_tt(tmp_path_factory):
 
 
 def test_hold_crossover_against_hand(hold_tt):
-    """The crossover is A's gain-bandwidth times the front end from VBC to X - VREF. Replica current that
-    leaves X through RX lifts VREF, which sets no other current, so only RX against the VREF diode
-    divides the front end."""
+    """The crossover is A's gain times the front end from VBC to X - VREF. Replica current that leaves X
+    through RX lifts VREF, which sets no other current, so only RX against the VREF diode divides the front
+    end. After release CC2 hangs from a2 to vh, which puts A's second pole below the crossover, so A is
+    taken as gm_in gm_out / (s (CC gm_out + s Ceq)) with Ceq = C1 C2 + CC (C1 + C2), C1 = CC2 on a2 and
+    C2 the gates on VBC through Cbc; RZ is left out."""
     point, corner, _, figures = hold_tt
     table = devices.load()
     w_bc = coupling.gate(point, corner, table).w_bc
@@ -433,8 +435,14 @@ def test_hold_crossover_against_hand(hold_tt):
     g_x = (figures["gds_rep_us"] + figures["gds_ib_us"]) * 1e-6
     r_eff = rx * g_ref / (g_x * (1 + rx * g_ref) + g_ref)
     front_end = w_bc * figures["gm_rep_us"] * 1e-6 * r_eff
-    cc = coupling.mim_ff(point["CC"].w, point["CC"].l, corner) * 1e-15
-    crossover = figures["gm_in_us"] * 1e-6 / (2 * math.pi * cc) * front_end
+    cc, cc2, cbc = (coupling.mim_ff(point[name].w, point[name].l, corner) * 1e-15 for name in ("CC", "CC2", "Cbc1"))
+    c2 = 2 * cbc * (1 - w_bc)
+    ceq = cc2 * c2 + cc * (cc2 + c2)
+    gain = front_end * figures["gm_in_us"] * figures["gm_out_us"] * 1e-12
+    dominant = (cc * figures["gm_out_us"] * 1e-6) ** 2
+    # |T| = 1 as a quadratic in omega squared
+    omega_squared = (math.sqrt(dominant ** 2 + 4 * ceq ** 2 * gain ** 2) - dominant) / (2 * ceq ** 2)
+    crossover = math.sqrt(omega_squared) / (2 * math.pi)
     print(f"crossover {figures['fc_hz'] / 1e6:.3f} MHz, by hand {crossover / 1e6:.3f} MHz")
     assert figures["fc_hz"] == pytest.approx(crossover, rel=0.25)
     assert not figures["void"]

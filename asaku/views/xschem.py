@@ -54,8 +54,10 @@ GROUPS = {
                                ("MA2", "a2 x tail tail"), ("MA3", "a1 a1 vss vss"), ("MA4", "a2 a1 vss vss"),
                                ("MA6", "vbc a2 vss vss"), ("MA7", "vbc vbp vdd vdd"), ("CC", "a2 cz"),
                                ("RZ", "cz vbc vss")]),
-        ("CC2 in reset", [("CC2", "a2 cz2"), ("MCN", "cz2 rstg cz vss"), ("MCP", "cz2 rstgb cz vdd"),
-                          ("MIN", "rstgb rstg vss vss"), ("MIP", "rstgb rstg vdd vdd")]),
+        ("CC2 in reset, held at vh after", [("CC2", "a2 cz2"), ("MCN", "cz2 rstg cz vss"),
+                                            ("MCP", "cz2 rstgb cz vdd"), ("MCH", "cz2 rstgb vh vss"),
+                                            ("MHB", "vh vbp vdd vdd"), ("MHD", "vh vh vss vss"),
+                                            ("MIN", "rstgb rstg vss vss"), ("MIP", "rstgb rstg vdd vdd")]),
         ("Bias mirror, VREF, IB reference and vbp diodes", [
             ("RB", "ibias bg vss"), ("MB3", "bg ibias bs1 vss"), ("MB1", "bs1 bg vss vss"),
             ("MB4", "vref ibias bs2 vss"), ("MB2", "bs2 bg vss vss"), ("MB6", "vbp ibias bs3 vss"),

@@ -9,7 +9,7 @@ fgamp exists as a netlist of the kit's devices and as an xschem schematic of the
 On a fresh machine, from the repository's root:
 
     make          # installs the package and builds every netlist, schematic and layout from designs/fgamp.toml
-    make check    # runs the tests, the schematic match, the project rule deck, the hand-model checks, the block's benches, the offset and mismatch runs, and sign-off
+    make check    # runs the tests, the schematic match, the project rule deck, the hand-model checks, the block's benches, the reset-state runs, the offset and mismatch runs, and sign-off
     make crosscheck   # the one-time checks of the benches (Benches below), outside check
 
 `make` installs the package into .venv, a virtual environment of the checkout's own that sees the system's site packages, so a second checkout never changes this one. `make views` copies the built schematics, symbols and schematic picture over the committed ones after a change of the design point.
@@ -24,7 +24,7 @@ fgamp is built as a netlist of the kit's devices (asaku/templates/fgamp.spice.j2
 
 The input pair M1/M2 has its sources on vsp and no tail. Each output is loaded by a pfet current source (M3, M4) whose gate sits on the midpoint of RCM1/RCM2, beside a diode-connected pfet (M3d, M4d). For a differential signal the midpoint is quiet and the gain is w_in gm1 / gm3d. For a common-mode signal M3 and M4 act as diodes, and the replica loop takes the rest out. The replicas M1r/M2r share the floating gates of the pair, and their drains meet at x, which the IB source feeds with 3.0 uA. RX (about 100 kOhm) ties x to VREF and carries no current at balance. The error amplifier A compares x with VREF and drives vbc, which couples into both floating gates through Cbc. When the input common mode rises, the replica current rises, x falls, vbc falls and the gates come back down, so the pair current stays at 8 times the replica current.
 
-While rst is high, S1 and S2 tie the gates to vbc, and the loop closes through the switches with unity coupling. The front end from vbc to x then has about 2.7 times the gain it has after release, and vbc drives both whole gates. While rstg is high, the transmission gate MCN/MCP joins CC2 to A's Miller capacitor CC, which lowers A's gain-bandwidth by about four and with it the reset crossover. Nothing at x changes between the phases, and A's current stays the same in both. The inverter MIN/MIP makes the pfet's gate drive from rstg.
+While rst is high, S1 and S2 tie the gates to vbc, and the loop closes through the switches with unity coupling. The front end from vbc to x then has about 2.7 times the gain it has after release, and vbc drives both whole gates. While rstg is high, the transmission gate MCN/MCP joins CC2 to A's Miller capacitor CC, which lowers A's gain-bandwidth by about four and with it the reset crossover. While rstg is low, MCH holds CC2's plate cz2 at vh, a diode (MHD) fed from vbp at the level that cz has in reset, so no node but the gates floats and a later reset finds CC2 as the last one left it. Nothing at x changes between the phases, and A's current stays the same in both. The inverter MIN/MIP makes the pfet's gate drive from rstg.
 
 A is a two-stage Miller amplifier. Its pfet pair (MA1 on VREF, MA2 on x) runs at about 1/210 of the loads' current density. The nfet mirror MA3/MA4 loads the pair, MA6 is the common-source second stage and MA7 its load, and CC with RZ in series sets the crossover. The ibias reference (2 uA) enters a cascoded nfet mirror of 8 um long units that RB biases (MB1 to MB8). Six of its eight units feed the VREF diode MREF, a copy of M3d at M3d's current, so VREF follows the output CM. One unit feeds MBP, the bias diode of A's tail and second-stage load. Three units feed MIBD, the reference diode of the IB source, a long pfet whose four copies (MIB) feed x with 3.0 uA. VREF sets no current but its own, so the current that an offset of A drives through RX into VREF takes only that current from the replicas.
 
@@ -46,6 +46,8 @@ Reset conditions:
 - inp and inn must both sit at 0.625 V within 25 mV until rst has fallen. The charge left on each gate is set by its input at that moment. A reset at another level moves the point about which vbc swings by w_in / w_bc (about 1.5) times the difference and uses up A's output range, and a differential input at reset is subtracted from every later reading.
 - rstg is tied to rst in use. The held-reset benches hold rst at a weak-on level and rstg low, so that CC2 stays out while the switches are barely on.
 - The benches hold rst high for 2 us from the start of the supply ramp. The reset needs up to 1.51 us by the pair current (ss 125 C) and up to 1.48 us by the gates, which must come within 1 mV of vbc (fs -40 C, make block).
+- A fast return of the input CM locks the loop at ss and sf -40 C: a step from 0.8 to 0.625 V in 1 ns up to 500 ns before rst rises leaves the pair near 1 uA after the reset, and a 100 mV step in 1 ns during hold leaves it 60% low for 0.5 us. No slew limit is stated yet and the case is open (design review K1, `asaku:case:cm_step_lock`).
+- fgamp must be reset at least every 20 ms. After release the gates leak through S1 and S2, and the loop makes up for it by moving vbc until A's range runs out, 36.3 ms after release at ff 125 C and minutes at 27 C and below (`make hold`, doc/reset_state.md). The rows hold_pair_current and reentry hold the pair current after a 20 ms hold, and a second reset after it, at the nine corners.
 
 ### Devices
 
@@ -63,8 +65,11 @@ The design point is designs/fgamp.toml. The quad's devices are listed under fgqu
 | MA6 | nfet_01v8_lvt | 1 / 1 | 8 | A's second stage |
 | MA7 | pfet_01v8_lvt | 0.5 / 1 | 7 | its load, 1.88 uA at tt |
 | CC, RZ | cap_mim_m3_1, res_xhigh_po_0p35 | 13 x 13, 13 long | | Miller compensation, about 348 fF and 96 kOhm |
-| CC2 | cap_mim_m3_1 | 20 x 20 | | joins CC in reset, about 824 fF |
+| CC2 | cap_mim_m3_1 | 21 x 21 | | joins CC in reset, about 895 fF |
 | MCN, MCP | nfet_01v8_lvt, pfet_01v8_lvt | 1 / 0.35 | 1 each | transmission gate of CC2 |
+| MCH | nfet_01v8_lvt | 0.42 / 0.35 | 1 | holds cz2 at vh while rstg is low |
+| MHB | pfet_01v8_lvt | 0.5 / 1 | 1 | vh's current, one MA7 finger, 0.27 uA at tt |
+| MHD | nfet_01v8_lvt | 0.9 / 1 | 1 | vh diode, at the level of cz in reset |
 | MIN | nfet_01v8_lvt | 0.42 / 0.35 | 1 | inverter of rstg |
 | MIP | pfet_01v8 | 0.42 / 0.5 | 1 | inverter of rstg, standard Vt |
 | MB1, MB2, MB5, MB7 | nfet_01v8_lvt | 2.5 / 8 | 8, 6, 1, 3 | mirror: reference, VREF, vbp and IB reference outputs |
@@ -85,6 +90,7 @@ These choices came from the loop, start-up and mismatch benches while the block 
 - CC2 in A's Miller path lowers the reset loop gain in place of the first design's RRST across RX. A resistor at x raised A's offset current by RX over its own value (2.44 uA per mV of pair current in reset, and a quarter of the mismatch samples locked up), while a capacitor in A draws nothing from x.
 - RIB in series with MIB's gates slows IB's turn-on. Without it IB came on within 0.1 us, x overshot, the current through RX outgrew the current that the VREF diode's sink draws, and VREF followed x up out of A's input range. That locked 7 of 30 mismatch samples in reset at ss -40 C and 4 of 30 at sf -40 C. RIB is 35 um, half its first length, because the resized MIB and MIBD put 99 um2 of gate on vibf. With 0.52 MOhm and 277 um2 of gate (MIB at 6 / 6.6, a step of the resize) IB still crept up 4% after the 2 us reset.
 - The quad, the nominal point, the ibias mirror and A were resized for the supply rows under mismatch (Mismatch below). The larger Cbc loads vbc about twice as heavily after release, which cut the loop's margin to 57 degrees at ss -40 C, so CC went from 10 x 10 to 12 x 12 um and RZ from 9.5 to 13 um. The drawn junctions then took another 5 degrees with the resistor tempco (59.4 degrees after release at ss -40 C), and CC went to 13 x 13 um. RZ had gone from 14 to 9.5 um before, because ngspice runs res_xhigh_po at its 25 C value and with the kit's tempco put back by hand the loop at ss -40 C had 47 degrees with the longer RZ and the first CC.
+- CC2's plate cz2 floated while rstg was low in the first design. With the drawn junctions it drifted down by 12 to 16 mV per ms at 125 C, and the fourth review found that a reset at -40 C from a plate forced 0.16 V low locked the loop (design review H1). MCH now ties it to vh. MHD is wider than the replica's density would give, because the replicas run at VDS = VREF and the diode at VGS, and at its first width vh sat up to 27 mV above VBC at fs 125 C, which MCH put onto a2 at every release. CC2 went from 20 to 21 um, because held at vh it loads a2 after release and took T at 10 kHz there from 453 to 431 at ss -40 C, which left the loop bench's drop with rstg high at 3.0 against at least 3 (3.2 now).
 - MIP is standard Vt, because the lvt pfet of the first design leaked 0.84 uA at fs 125 C while rstg is high, which put the supply in reset at 40.06 uA there.
 - MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. An offset injected at A's input moves the pair current by 0.090 uA per mV in both phases (Mismatch below).
 
@@ -98,15 +104,15 @@ Start-up: supply ramp over 100 ns with rst and rstg high, inputs at 0.625 V, rel
 
 | corner | pair current uA | deviation from 24 uA | VBC V | supply uA | supply in reset uA | reset needed us | gates from VBC mV | gates settled us | settling us |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 24.16 | 0.68% | 0.499 | 34.04 | 34.03 | 1.41 | 0.005 | 1.02 | 2.03 |
-| ss_cold | 24.22 | 0.90% | 0.568 | 33.97 | 33.96 | 1.25 | 0.005 | 1.38 | 2.03 |
-| ss_hot | 24.19 | 0.79% | 0.464 | 34.09 | 34.07 | 1.51 | 0.017 | 1.18 | 1.54 |
-| ff_cold | 24.11 | 0.48% | 0.520 | 33.99 | 33.99 | 1.30 | 0.001 | 0.91 | 2.03 |
-| ff_hot | 23.83 | 0.70% | 0.415 | 33.88 | 33.86 | 1.39 | 0.003 | 0.96 | 1.40 |
-| sf_cold | 24.18 | 0.75% | 0.515 | 33.92 | 33.91 | 1.34 | 0.001 | 0.95 | 2.03 |
-| sf_hot | 24.16 | 0.66% | 0.410 | 34.06 | 34.04 | 1.42 | 0.004 | 1.01 | 2.03 |
-| fs_cold | 24.15 | 0.63% | 0.573 | 34.04 | 34.03 | 1.20 | 0.049 | 1.48 | 2.02 |
-| fs_hot | 23.61 | 1.62% | 0.468 | 33.73 | 33.70 | 1.49 | 0.014 | 1.14 | 1.51 |
+| tt | 24.16 | 0.68% | 0.499 | 34.31 | 34.30 | 1.42 | 0.005 | 1.03 | 1.43 |
+| ss_cold | 24.22 | 0.90% | 0.568 | 34.22 | 34.22 | 1.26 | 0.012 | 1.39 | 2.02 |
+| ss_hot | 24.19 | 0.78% | 0.464 | 34.36 | 34.34 | 1.53 | 0.018 | 1.19 | 1.55 |
+| ff_cold | 24.11 | 0.48% | 0.520 | 34.26 | 34.26 | 1.31 | 0.001 | 0.91 | 2.01 |
+| ff_hot | 23.83 | 0.70% | 0.415 | 34.17 | 34.15 | 1.40 | 0.003 | 0.96 | 1.41 |
+| sf_cold | 24.18 | 0.75% | 0.515 | 34.17 | 34.17 | 1.35 | 0.001 | 0.96 | 2.25 |
+| sf_hot | 24.16 | 0.66% | 0.410 | 34.34 | 34.31 | 1.43 | 0.004 | 1.02 | 2.37 |
+| fs_cold | 24.15 | 0.63% | 0.573 | 34.30 | 34.30 | 1.21 | 0.067 | 1.49 | 2.12 |
+| fs_hot | 23.61 | 1.62% | 0.468 | 34.03 | 34.01 | 1.50 | 0.015 | 1.15 | 2.35 |
 
 Supply current by branch at tt, read at 5 us. The bench sums each branch's drain currents and fails when the sum misses the measured total by more than 1%.
 
@@ -120,26 +126,27 @@ Supply current by branch at tt, read at 5 us. The bench sums each branch's drain
 | A's bias diode (MBP) | 0.250 |
 | VREF diode | 1.523 |
 | rstg inverter | 0.000 |
+| CC2's hold diode (MHB) | 0.269 |
 | ibias reference | 2.000 |
-| sum | 34.045 |
-| measured | 34.044 |
+| sum | 34.314 |
+| measured | 34.312 |
 
 Loop gain, with the loop opened at vbc between A's output and the quad by a series voltage source and a current source (Tian's method, both injections). In reset rst and rstg are at the supply. After release rst is held at the weak-on level where S1 reaches the held-reset target of smallsig (20 GOhm, 1.29 GOhm at 125 C, Benches below), and rstg is low. The level comes from a bench copy of S1 whose gate is swept down from the supply while the block stays in reset, as in smallsig. Sweeping rst itself walked onto a nonphysical branch at tt on this point (x at 5.5 V) and voided the held point.
 
 | corner | phase | rst V | crossover MHz | phase margin | T at 10 kHz |
 |---|---|---|---|---|---|
-| ss_cold | reset | 1.400 | 3.88 | 103.0 deg | 397 |
-| ss_cold | after release | 1.000 | 5.89 | 75.8 deg | 453 |
-| ff_hot | reset | 1.400 | 1.85 | 74.2 deg | 206 |
-| ff_hot | after release | 0.549 | 2.33 | 75.1 deg | 229 |
-| ss_cold, resistor tempco | reset | 1.400 | 7.95 | 79.9 deg | 461 |
-| ss_cold, resistor tempco | after release | 1.000 | 8.44 | 64.0 deg | 526 |
-| ff_hot, resistor tempco | reset | 1.400 | 1.46 | 69.5 deg | 167 |
-| ff_hot, resistor tempco | after release | 0.549 | 1.88 | 74.9 deg | 186 |
+| ss_cold | reset | 1.400 | 3.86 | 104.2 deg | 372 |
+| ss_cold | after release | 1.000 | 3.89 | 79.9 deg | 429 |
+| ff_hot | reset | 1.400 | 1.77 | 76.5 deg | 192 |
+| ff_hot | after release | 0.549 | 1.75 | 72.9 deg | 217 |
+| ss_cold, resistor tempco | reset | 1.400 | 7.99 | 80.0 deg | 431 |
+| ss_cold, resistor tempco | after release | 1.000 | 5.18 | 77.8 deg | 498 |
+| ff_hot, resistor tempco | reset | 1.400 | 1.39 | 71.5 deg | 156 |
+| ff_hot, resistor tempco | after release | 0.549 | 1.44 | 72.1 deg | 176 |
 
-ngspice runs res_xhigh_po at its 25 C value (asaku:kit:res_xhigh_tc), so the bench runs a second time with every such resistor's length scaled by the kit's body tempco at the corner (1.16 to 1.18 at -40 C and 0.77 to 0.80 at 125 C). The same bench at all nine corners (`python3 -m asaku.block --loop-corners all`, run on 2026-12-25 outside CI, with the drawn junctions and CC at 13 x 13 um) has its least margins at ff_hot in reset (74.2 degrees) and at ff_cold after release (74.7), and with the tempco 69.5 degrees in reset (ff_hot) and 64.0 after release (ss_cold). T at 10 kHz after release runs from 223 (fs_hot) to 453 (ss_cold).
+ngspice runs res_xhigh_po at its 25 C value (asaku:kit:res_xhigh_tc), so the bench runs a second time with every such resistor's length scaled by the kit's body tempco at the corner (1.16 to 1.18 at -40 C and 0.77 to 0.80 at 125 C). The same bench at all nine corners (`python3 -m asaku.block --loop-corners all`, run on 2026-12-25 outside CI, with CC2 held) has its least margins at ff_hot in reset (76.5 degrees) and after release (72.9), and with the tempco 71.5 degrees in reset and 72.1 after release (both ff_hot). T at 10 kHz after release runs from 212 (fs_hot) to 429 (ss_cold).
 
-The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. The test allows 25%, and it held on this change's run, where the bench read 3.89 MHz at tt (`--loop-corners all`). The same bench at ss -40 C with rstg high reads T at 10 kHz of 143 against 453 with rstg low, so the port switches CC2 in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 0.15 to 5 times its target after release. A test starts the switch-copy sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
+The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. After release CC2 hangs from a2 to vh and puts A's second pole below the crossover, so the hand figure takes A with that pole. The test allows 25%, and it held on this change's run, where the bench read 2.78 MHz at tt against 2.45 MHz by hand. The same bench at ss -40 C with rstg high reads T at 10 kHz of 133 against 429 with rstg low (3.2 times, at least 3 required), so the port switches CC2 in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 0.15 to 5 times its target after release. A test starts the switch-copy sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
 
 VBC range: a reset with the inputs at one end of the reset tolerance, then the input common mode moved over 100 ns at 2.5 us to the far end of the CM range and read at 7 us.
 
@@ -162,50 +169,54 @@ One deck per bench under benches/, each a plain ngspice deck that includes only 
 | smallsig.sp | held reset: a 3 us transient with rst high gives the reset state; a .dc sweep of a bench copy of the reset switch (its channel on VBC, its gate swept down from the supply) finds the rst level where the copy reaches its target (20 GOhm, or less where the gate's junction leakage would drop more than 10 mV across it); op and ac run there from nodesets taken from the sweep, with rstg low | adm_db, acm_db (outp/vcm), cmrr_db, cmrr_dm_db (to outp - outn), bw_mhz at 10 kHz; rst_v, rsw_gohm, hold_gohm (the target), pair_pct, fg1_mv, fg2_mv at the op |
 | cmsweep.sp | reset with the inputs at vcm_reset (0.625 V, or the row's 0.60 and 0.65 V), the inputs moved to 0.3 V, then ramped to 0.85 V over 200 us | ipair_dev_pct over 0.35 to 0.8 V against the stated 24 uA, idd_ua (largest), ipair and VBC at 0.35 and 0.8 V |
 | startup.sp | supply ramp over 100 ns with rst and rstg high, release at 2 us, read at 5 us | ipair_dev_pct, idd_ua, idd_reset_ua, vbc_v, settle_us, reset_needed_us, fg_reset_mv (the larger gate-to-vbc difference at the release), fg_settle_us |
+| hold.sp | reset, release, a hold of t_hold (20 ms) with the inputs at 0.625 V, then the inputs from 0 V up to the supply at cmsweep's rate | ipair_dev_pct over 0.35 to 0.8 V, vbc_drift_mv_ms over the hold, top_left_mv and bottom_left_mv (VBC headroom at 0.35 and 0.8 V to where the pair leaves 5%) |
+| reentry.sp | reset, release, a hold of t_hold (20 ms), a second reset of 2 us; with carry=1 it starts from a carried state with no first reset | reentry_dev_pct (the read 3 us after the second release against the first), idd_peak_ua, vbc_before_v, cz2_before_v |
 | sine.sp | the one-time transient check: a real reset, then a 10 kHz sine on the inputs, differential or common mode | sine.dat over two whole periods, fitted by asaku/crosscheck.py |
 
 At 125 C S1's drain leaks about 8 pA, more than the channel passes at 20 GOhm, and with a fixed 20 GOhm target the op ran away with vbc at the supply at all four hot corners. The bench therefore reads the leakage from its switch copy, whose channel carries nothing, and lowers the target to the resistance that drops 10 mV (1.29 GOhm at 125 C). The target stays at 20 GOhm where the leakage allows, because a weak-on switch in each gate turns vbc's common-mode swing into a differential input through the switches' mismatch: with a fixed 1 GOhm the stretch row cmrr_mismatch fell from 49 to 18 dB at tt. smallsig gives no figure (the run is void) when the copy lies outside 0.15 to 5 times its target, the pair current is more than 10% from nominal, or a gate sits more than 50 mV from VBC. The sweep moves only the copy's gate while the block stays in reset. Sweeping rst itself leaves the floating gates to gmin stepping at every point at the cold corners (ngspice in HSPICE mode, as signoff runs it), and at ss -40 C one such point printed an Error and voided the run. The sweep runs in steps of 1% of the supply, then in 0.05% across the crossing. cmrr_dm_db reads 280 to 312 dB with nominal devices, the simulator's floor; it becomes the figure that matters under mismatch.
 
-Results of signoff on the schematic at the nine corners, from the run of 2026-12-25 with the drawn junctions (`signoff run signoff/fgamp.toml -v`, 118 s for the spec group, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
+Results of signoff on the schematic at the nine corners, from the run of 2026-12-25 with CC2 held (`signoff run signoff/fgamp.toml -v`, 92 s for the spec group, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
 
 | corner | rst V | switch GOhm | target GOhm | gates from VBC mV | Adm dB | Acm dB | CMRR dB | CMRR to outp - outn dB | bandwidth MHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.746 | 20.01 | 20.00 | -0.02 | 16.12 | -49.08 | 65.20 | 297 | 26.5 |
-| ss_cold | 1.001 | 20.01 | 20.00 | -0.01 | 16.33 | -51.50 | 67.84 | 295 | 29.3 |
-| ss_hot | 0.671 | 1.68 | 1.29 | -10.91 | 15.89 | -46.43 | 62.32 | 292 | 22.3 |
-| ff_cold | 0.875 | 20.01 | 20.00 | -0.01 | 15.81 | -50.69 | 66.50 | 303 | 31.5 |
-| ff_hot | 0.548 | 1.71 | 1.29 | -11.38 | 13.83 | -45.17 | 59.00 | 280 | 28.4 |
-| sf_cold | 0.844 | 20.01 | 20.00 | -0.01 | 15.80 | -51.70 | 67.50 | 286 | 32.1 |
-| sf_hot | 0.514 | 1.70 | 1.29 | -11.17 | 15.51 | -46.58 | 62.09 | 296 | 24.0 |
-| fs_cold | 1.033 | 20.01 | 20.00 | -0.01 | 16.45 | -50.39 | 66.84 | 312 | 28.6 |
-| fs_hot | 0.705 | 1.70 | 1.29 | -11.16 | 13.20 | -44.59 | 57.79 | 292 | 29.6 |
+| tt | 0.746 | 20.01 | 20.00 | -0.02 | 16.12 | -48.63 | 64.75 | 307 | 26.5 |
+| ss_cold | 1.001 | 20.01 | 20.00 | -0.01 | 16.33 | -51.04 | 67.37 | 305 | 29.3 |
+| ss_hot | 0.671 | 1.68 | 1.29 | -10.91 | 15.89 | -45.96 | 61.85 | 293 | 22.3 |
+| ff_cold | 0.875 | 20.01 | 20.00 | -0.01 | 15.81 | -50.25 | 66.06 | 315 | 31.5 |
+| ff_hot | 0.548 | 1.71 | 1.29 | -11.38 | 13.83 | -44.72 | 58.55 | 279 | 28.4 |
+| sf_cold | 0.844 | 20.01 | 20.00 | -0.01 | 15.80 | -51.22 | 67.02 | 298 | 32.1 |
+| sf_hot | 0.514 | 1.70 | 1.29 | -11.17 | 15.51 | -46.10 | 61.61 | 287 | 24.0 |
+| fs_cold | 1.033 | 20.01 | 20.00 | -0.01 | 16.45 | -49.96 | 66.41 | 311 | 28.6 |
+| fs_hot | 0.705 | 1.70 | 1.29 | -11.16 | 13.20 | -44.15 | 57.36 | 284 | 29.6 |
 
 | corner | deviation, reset at 0.625 V | at 0.60 V | at 0.65 V | pair current at 0.35 / 0.8 V uA | VBC at 0.35 / 0.8 V | supply uA |
 |---|---|---|---|---|---|---|
-| tt | 0.95% | 0.97% | 0.92% | 24.14 / 24.23 | 0.917 / 0.233 | 34.21 |
-| ss_cold | 1.14% | 1.16% | 1.12% | 24.20 / 24.27 | 0.985 / 0.303 | 34.13 |
-| ss_hot | 1.08% | 1.11% | 1.05% | 24.17 / 24.26 | 0.882 / 0.201 | 34.25 |
-| ff_cold | 0.76% | 0.79% | 0.74% | 24.08 / 24.18 | 0.939 / 0.254 | 34.17 |
-| ff_hot | 0.84% | 0.82% | 0.87% | 23.80 / 23.92 | 0.834 / 0.151 | 34.06 |
-| sf_cold | 1.01% | 1.03% | 0.98% | 24.15 / 24.24 | 0.933 / 0.249 | 34.10 |
-| sf_hot | 0.99% | 1.06% | 0.95% | 24.14 / 24.24 | 0.828 / 0.147 | 34.23 |
-| fs_cold | 0.90% | 0.92% | 0.87% | 24.12 / 24.21 | 0.992 / 0.308 | 34.20 |
-| fs_hot | 1.75% | 1.72% | 1.78% | 23.58 / 23.70 | 0.887 / 0.205 | 33.91 |
+| tt | 0.95% | 0.98% | 0.93% | 24.14 / 24.23 | 0.917 / 0.233 | 34.48 |
+| ss_cold | 1.15% | 1.17% | 1.13% | 24.20 / 24.28 | 0.985 / 0.303 | 34.39 |
+| ss_hot | 1.09% | 1.12% | 1.06% | 24.18 / 24.26 | 0.882 / 0.201 | 34.52 |
+| ff_cold | 0.77% | 0.80% | 0.75% | 24.08 / 24.19 | 0.939 / 0.254 | 34.44 |
+| ff_hot | 0.84% | 0.81% | 0.86% | 23.80 / 23.93 | 0.834 / 0.151 | 34.36 |
+| sf_cold | 1.01% | 1.04% | 0.99% | 24.16 / 24.24 | 0.933 / 0.249 | 34.35 |
+| sf_hot | 1.01% | 1.09% | 0.97% | 24.14 / 24.24 | 0.828 / 0.147 | 34.51 |
+| fs_cold | 0.90% | 0.93% | 0.88% | 24.12 / 24.22 | 0.992 / 0.308 | 34.47 |
+| fs_hot | 1.74% | 1.71% | 1.76% | 23.58 / 23.70 | 0.887 / 0.205 | 34.21 |
 
-The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 1.40 to 2.03 us. At six corners the release at 2 us moves the pair current by more than 1%, and at ss_hot, ff_hot and fs_hot the reset itself settles only after 1.39 to 1.51 us.
+The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 1.41 to 2.37 us. At six corners the release at 2 us moves the pair current by more than 1%, partly because MCH puts the difference of vh and cz onto a2 at the release (doc/reset_state.md), and at ss_hot, ff_hot and fs_hot the reset itself settles only after 1.39 to 1.51 us.
 
 | row | limit | worst on the schematic | corner |
 |---|---|---|---|
 | diff_gain | at least 12 dB | 13.20 dB | fs_hot |
-| cmrr | at least 55 dB | 57.79 dB | fs_hot |
+| cmrr | at least 55 dB | 57.36 dB | fs_hot |
 | bandwidth | at least 20 MHz | 22.31 MHz | ss_hot |
-| pair_current | at most 5% | 1.75% | fs_hot |
-| supply_current | at most 40 uA | 34.25 uA | ss_hot |
+| pair_current | at most 5% | 1.74% | fs_hot |
+| supply_current | at most 40 uA | 34.52 uA | ss_hot |
 | startup_current | at most 5% | 1.62% | fs_hot |
-| supply_current_reset | at most 40 uA | 34.07 uA | ss_hot |
-| pair_current_reset_cm | at most 5% | 1.78% | fs_hot, reset at 0.65 V |
+| supply_current_reset | at most 40 uA | 34.34 uA | ss_hot |
+| pair_current_reset_cm | at most 5% | 1.76% | fs_hot, reset at 0.65 V |
+| hold_pair_current | at most 5% | 1.94% | fs_hot, after a hold of 20 ms |
+| reentry | at most 5% | 0.002% | ff_cold |
 
-The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt and reads 49.32 dB at mean - 3 sigma against 45 (Mismatch below).
+The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt and reads 47.90 dB at mean - 3 sigma against 45 (Mismatch below).
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project and rebuilds. The same run caught all four entries of the design point.
 
@@ -216,7 +227,7 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy of 
 | swapped_ea_inputs | MA1 on x and MA2 on VREF in the fgamp template | spec:startup_current | 2367% at ff_cold |
 | swapped_ea_inputs | the same patch | spec:pair_current | 2476% at fs_cold |
 
-One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 with the drawn junctions and `--jobs 3`, run folders under its --out). The held-reset Adm and Acm against a least-squares fit of a 10 kHz sine (a constant, a drift and the sine, over two whole periods after one period of settling) after a real reset, with rstg fallen: the limits are 0.5 dB, and 3.4 degrees of phase, so that a factor of 2 or a sign error in acm fails. cmsweep with the ramp over 400 us against 200 us: the limit is 0.2% of the stated 24 uA for the currents and 0.2 point for the deviation.
+One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 with the drawn junctions, before CC2 was held, and `--jobs 3`, run folders under its --out). The held-reset Adm and Acm against a least-squares fit of a 10 kHz sine (a constant, a drift and the sine, over two whole periods after one period of settling) after a real reset, with rstg fallen: the limits are 0.5 dB, and 3.4 degrees of phase, so that a factor of 2 or a sign error in acm fails. cmsweep with the ramp over 400 us against 200 us: the limit is 0.2% of the stated 24 uA for the currents and 0.2 point for the deviation.
 
 | corner | Adm held / sine dB | Acm held / sine dB | Acm phase held / sine deg | deviation 200 / 400 us | pair current at 0.35 V, 200 / 400 us uA |
 |---|---|---|---|---|---|
@@ -230,17 +241,17 @@ All 21 comparisons hold, the largest differences being 0.002 dB, 1.05 degrees (A
 
 The locked table names nominal devices for the CMRR row alone, so every other row must hold with mismatch as well. Six rows of the project's own in signoff/fgamp.toml run the benches over 30 fixed-seed samples at tt with the kit's mismatch models (MC_MM_SWITCH=1, seeds 1 to 30). Under mismatch the pair current is judged against the sample's own current where the ramp passes the reset CM (cmsweep's ipair_flat_pct), because the stated 24 uA is only the nominal devices' current. The witness row reads v(x) - v(vref) at the read (startup's vx_offset_mv), which is A's input offset, and requires its sigma to be at least half the hand figure, so a run with mismatch off or one draw for every sample fails.
 
-Results of signoff on the schematic over the 30 samples, for the first design, the first attempt of the redesign (the reset path and the IB mirror changed) and the point of this file (the quad, the nominal point, the ibias mirror and A resized), each from `signoff run signoff/fgamp.toml -j 4 -v --only spec` or the whole run on 2026-12-25:
+Results of signoff on the schematic over the 30 samples, for the first design, the first attempt of the redesign (the reset path and the IB mirror changed) and the point of this file (the quad, the nominal point, the ibias mirror and A resized), each from `signoff run signoff/fgamp.toml -j 4 -v --only spec` or the whole run on 2026-12-25 (the last column with CC2 held):
 
 | row | limit | statistic | first design | first attempt | now |
 |---|---|---|---|---|---|
-| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24) | 50.40 uA (mean 39.43, sigma 3.66) | 38.69 uA (mean 34.10, sigma 1.53), met |
-| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | 50.22 uA (mean 39.26, sigma 3.65) | 38.50 uA (mean 33.93, sigma 1.52), met |
-| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | 15.67 dB | 15.47 dB, met |
-| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | 28.04 MHz | 23.76 MHz, met |
-| pair_current_flat_mc | at most 5% | every sample | 49.4% (seed 30) | 0.25% (seed 16) | 0.23% (seed 15), met |
-| mismatch_witness | half the hand sigma | sigma | 11.54 mV (at least 6.7) | 12.05 mV (at least 6.7) | 4.81 mV (at least 2.9), met |
-| cmrr_mismatch (stretch) | at least 45 dB | mean - 3 sigma | not measured | 40.11 dB | 49.32 dB, met |
+| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24) | 50.40 uA (mean 39.43, sigma 3.66) | 38.61 uA (mean 34.34, sigma 1.42), met |
+| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | 50.22 uA (mean 39.26, sigma 3.65) | 38.42 uA (mean 34.16, sigma 1.42), met |
+| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | 15.67 dB | 15.48 dB, met |
+| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | 28.04 MHz | 23.59 MHz, met |
+| pair_current_flat_mc | at most 5% | every sample | 49.4% (seed 30) | 0.25% (seed 16) | 0.24% (sample 9), met |
+| mismatch_witness | half the hand sigma | sigma | 11.54 mV (at least 6.7) | 12.05 mV (at least 6.7) | 4.80 mV (at least 2.9), met |
+| cmrr_mismatch (stretch) | at least 45 dB | mean - 3 sigma | not measured | 40.11 dB | 47.90 dB, met |
 
 The witness limit is half the hand sigma of A's offset, which fell from 13.5 to 5.81 mV with A's larger pair and mirror, so the limit went from 6.7 to 2.9 mV with it. Thirty samples give mean + 3 sigma only to about 0.43 sigma, and a change of the netlist's order draws the samples anew (design review, M6), so the point was sized to leave two such spreads above mean + 3 sigma. That needs sigma at most (40 - 34.10) / 3.87 = 1.52 uA. signoff's 30 samples read 1.53 uA, so the point sits at the guard, and 200 samples read 1.36 uA (`make mc` below).
 
@@ -282,7 +293,7 @@ By source, the supply current's hand sigma is 1.05 uA from the replica ratio, 0.
 
 A's pair at sixteen fingers read 4.68 mV of offset and 1.43 uA of supply sigma, but the loop's margin after release at ss -40 C with the resistor tempco fell to 54 degrees, and an ibias mirror at 4 um left 0.67 uA of supply sigma from the reference branch. Both were steps of the resize and are not in the point.
 
-`make mc` (asaku/mc.py) runs the same decks over more samples, 200 by default, and writes a table of every sample (build/mc/samples.csv) and a histogram of each row's figure (build/mc/ROW.png). Like signoff, it counts a void sample against its row, and it fails when two samples print the same witness. The runs of 2026-12-25 (about 7.5 min for the first design and the first attempt, 22 min 51 s now with the drawn junctions on a loaded machine, each with three ngspice runs at once) gave:
+`make mc` (asaku/mc.py) runs the same decks over more samples, 200 by default, and writes a table of every sample (build/mc/samples.csv) and a histogram of each row's figure (build/mc/ROW.png). Like signoff, it counts a void sample against its row, and it fails when two samples print the same witness. The runs of 2026-12-25 (about 7.5 min for the first design and the first attempt, 22 min 51 s for the last column with the drawn junctions on a loaded machine, before CC2 was held and not run since, each with three ngspice runs at once) gave:
 
 | row | statistic | first design | first attempt | now: figure | mean | sigma | worst sample |
 |---|---|---|---|---|---|---|---|
