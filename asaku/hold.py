@@ -33,9 +33,12 @@ class HoldError(block.BlockError):
     pass
 
 
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def hold_params(t_hold_ms):
-    if isinstance(t_hold_ms, bool) or not isinstance(t_hold_ms, (int, float)) or not math.isfinite(t_hold_ms) \
-            or t_hold_ms < LEAST_HOLD_MS:
+    if not is_number(t_hold_ms) or t_hold_ms < LEAST_HOLD_MS:
         raise HoldError(f"t_hold = {t_hold_ms!r} ms: the decks need a number of at least {LEAST_HOLD_MS:g} ms")
     return {"t_hold": f"{t_hold_ms:g}m", "vcm_reset": block.VCM_RESET, "cload": block.CLOAD}
 
@@ -52,7 +55,7 @@ def state_readout(nodes):
 
 
 def run_reentry(point, corner, folder, t_hold_ms, nodes=block.NODES):
-    """A second reset after the hold; with nodes, also the state at the end of the hold."""
+    """A second reset after the hold, and the voltage of each of nodes at the end of the hold."""
     text = block.bench_deck("reentry", point, corner, folder, hold_params(t_hold_ms), state_readout(nodes))
     found = spice.run(text, folder, REENTRY_FIGURES + [block.node_key(node) for node in nodes])
     figures = {name: found[name] for name in REENTRY_FIGURES}
@@ -66,8 +69,7 @@ def carry_lines(state, vdd):
     if not state:
         raise HoldError("carried state: no nodes")
     for node, value in state.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                or not low <= value <= high:
+        if not is_number(value) or not low <= value <= high:
             raise HoldError(f"carried state: v({node}) = {value!r} cannot be set up (between {low:g} and {high:g} V)")
     cards = [f".ic v({node})={value:.9g}" for node, value in state.items()]
     reads = [f"let start_{block.node_key(node)} = v({node})[0]" for node in state]
@@ -91,7 +93,7 @@ def run_carried(point, corner, folder, state):
 def longest_hold_ms(figures):
     """The hold at which VBC at one end of the CM range reaches the end of A's range, drift extrapolated."""
     drift = figures["vbc_drift_mv_ms"]
-    if isinstance(drift, bool) or not isinstance(drift, (int, float)) or not math.isfinite(drift):
+    if not is_number(drift):
         raise HoldError(f"vbc_drift_mv_ms = {drift!r} is not a number")
     if drift == 0:
         return math.inf
