@@ -356,9 +356,13 @@ PHASE_TOLERANCE_DEG = 0.5
 KEY = "asaku:block"
 
 
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
 def startup_figure(corner, figures, name):
     value = figures.get(name)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not is_number(value):
         raise BlockError(f"{corner}: no start-up figure {name}" if value is None
                          else f"{corner}: start-up figure {name} = {value!r} is not a number")
     return value

@@ -33,12 +33,8 @@ class HoldError(block.BlockError):
     pass
 
 
-def is_number(value):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
-
-
 def hold_params(t_hold_ms):
-    if not is_number(t_hold_ms) or t_hold_ms < LEAST_HOLD_MS:
+    if not block.is_number(t_hold_ms) or t_hold_ms < LEAST_HOLD_MS:
         raise HoldError(f"t_hold = {t_hold_ms!r} ms: the decks need a number of at least {LEAST_HOLD_MS:g} ms")
     return {"t_hold": f"{t_hold_ms:g}m", "vcm_reset": block.VCM_RESET, "cload": block.CLOAD}
 
@@ -50,8 +46,8 @@ def run_hold(point, corner, folder, t_hold_ms):
 
 
 def state_readout(nodes):
-    lines = [".control", *(f"meas tran {block.node_key(node)} find v({node}) at=$&t_second" for node in nodes), ".endc"]
-    return "\n".join(lines) + "\n"
+    reads = [f"meas tran {block.node_key(node)} find v({node}) at=$&t_second" for node in nodes]
+    return "\n".join([".control", *reads, ".endc"]) + "\n"
 
 
 def run_reentry(point, corner, folder, t_hold_ms, nodes=block.NODES):
@@ -69,7 +65,7 @@ def carry_lines(state, vdd):
     if not state:
         raise HoldError("carried state: no nodes")
     for node, value in state.items():
-        if not is_number(value) or not low <= value <= high:
+        if not block.is_number(value) or not low <= value <= high:
             raise HoldError(f"carried state: v({node}) = {value!r} cannot be set up (between {low:g} and {high:g} V)")
     cards = [f".ic v({node})={value:.9g}" for node, value in state.items()]
     reads = [f"let start_{block.node_key(node)} = v({node})[0]" for node in state]
@@ -93,7 +89,7 @@ def run_carried(point, corner, folder, state):
 def longest_hold_ms(figures):
     """The hold at which VBC at one end of the CM range reaches the end of A's range, drift extrapolated."""
     drift = figures["vbc_drift_mv_ms"]
-    if not is_number(drift):
+    if not block.is_number(drift):
         raise HoldError(f"vbc_drift_mv_ms = {drift!r} is not a number")
     if drift == 0:
         return math.inf
@@ -187,7 +183,7 @@ def main(argv=None):
 
     from . import pending
 
-    parser = pending.runner("python3 -m asaku.hold", "longest time between resets and re-entry of the fgamp netlist",
+    parser = pending.runner("python3 -m asaku.hold", "longest time between resets and re-entry of fgamp",
                             "build/hold")
     args = parser.parse_args(argv)
     try:

@@ -16,7 +16,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At tt 27 C, with X at the drains of the replica and the IB source, the gain from VBC to X is 17 to 20 and the X pole lies at 6 to 10 MHz. A 1 uA single-stage A driving about 150 fF on VBC then crosses over at 200 to 300 MHz with about 10 degrees of phase margin. Compensation on VBC would take 5 pF at tt and 120 pF at ss -40 C. In reset VBC drives the whole gates (about 0.47 pF) and needs about 0.5 us at ss -40 C, while the first plan allowed 300 ns. A gate released 0.1 V short moves VBC by a further 0.2 V and uses up the CM range.
      - critical
      - RX (about 50 to 100 kOhm of res_xhigh_po) ties X to VREF and carries no current at balance. The front end then has a gain of 2 to 3 and a pole above 50 MHz, and a two-stage Miller-compensated A supplies the loop gain. The phase margin must be at least 60 degrees in reset and after release at ss -40 C and ff 125 C. The reset lasts until VBC has settled at ss -40 C (the plan, section Reset).
-     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. With CC2 held at vh after release (H1) the phase margin is 104.2 and 79.9 degrees at ss -40 C and 76.5 and 72.9 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 76.5 degrees in reset and 72.9 after release (both ff 125 C), and 71.5 degrees with the resistor tempco (ff 125 C in reset). The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (1.19 to 1.51 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 1.62% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
+     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. With CC2 held at vh after release (H1) the phase margin is 104.2 and 79.9 degrees at ss -40 C and 76.5 and 72.9 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 76.5 degrees in reset and 72.9 after release (both ff 125 C), and 71.5 degrees with the resistor tempco (ff 125 C in reset). The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (1.21 to 1.53 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 1.62% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
    * - R2 Gain and bandwidth with the resistor spread
      - RCM runs from 0.68 times its tt value at ff 125 C (low R) to 1.36 times at ss -40 C (high R). Meeting the bandwidth row into 130 fF at ss -40 C limits Rout to about 61 kOhm, which leaves about 30 kOhm at ff 125 C, where gm/ID has also fallen to about 0.8 of its tt value. The gain there is 5 to 10 dB against the diff_gain row, and meeting it would need a pair current of 44 uA, which is above the supply limit. The first plan closed the budget at ss 125 C, where the resistor is high.
      - critical
@@ -101,7 +101,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At ss -40 C 7 of 30 mismatch samples and at sf -40 C 4 of 30 did not settle in reset (x 1.24 to 1.33 V, x - VREF 177 to 203 mV, pair 5.9 to 13.7 uA), and three stayed stuck after release. IB came on abruptly 0.25 to 0.35 us into reset and x overshot. Once the current through RX passed the 1.75 uA that MB4 sinks, MREF turned off and VREF followed x up, past the 0.88 V where A's tail has no headroom left.
      - critical
      - RIB in series with MIB's gates slows IB's turn-on. The reviewer's runs with 0.5 MOhm gave 0 of 30 at ss and sf -40 C, with the resistor tempco too. The resized point has 35 um (0.26 MOhm at tt) with 99 um2 of gate on vibf.
-     - ``python3 -m asaku.mc --corner ss_cold --samples 30`` and ``--corner sf_cold`` print no lock-up on the resized point (README, Mismatch), and neither do signoff's 30 samples or ``make mc``'s 200 at tt. The reset needs at most 1.51 us (ss 125 C) against the 2 us reset with nominal devices (see P5).
+     - ``python3 -m asaku.mc --corner ss_cold --samples 30`` and ``--corner sf_cold`` print no lock-up on the resized point (README, Mismatch), and neither do signoff's 30 samples or ``make mc``'s 200 at tt. The reset needs at most 1.53 us (ss 125 C) against the 2 us reset with nominal devices (see P5).
    * - B2 The supply under mismatch
      - At tt the supply reads 39.80 +/- 4.62 uA over 30 samples, 53.7 uA at mean + 3 sigma, with 11 of 30 over 40 uA. The spread comes from the one-finger replicas (9.4%) and the two-finger 0.5 uA IB reference branch (6.8%).
      - critical
@@ -155,7 +155,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
    * - P5 The reset under mismatch
      - With rst held to 20 us, a sample at fs -40 C (seed 3) needs 1.89 us to settle within 1% of its reset current, 1.83 us with the tc, and at 2 us it is 0.66% short. IB's turn-on through RIB is not the cause (vibf - vib under 0.1 mV at 2 us).
      - minor
-     - The README gives the nominal 1.51 us and this figure. A longer reset follows any fix of P1 that adds capacitance to CC2.
+     - The README gives the nominal 1.53 us and this figure. A longer reset follows any fix of P1 that adds capacitance to CC2.
      - ``make block`` with nominal devices; the samples are not run by the project's benches.
    * - P6 Offset sensitivity at the worst corner
      - An offset at A's input moves the pair current by 0.140 uA per mV at ff 125 C with the tc, in both phases, 0.134 at fs 125 C and 0.091 at tt, against the plan's 0.15.
@@ -206,7 +206,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At 1.33 V and ss -40 C both gates are 12.9 mV below VBC at the end of the 2 us reset while the pair current has settled (1.53 us), so the judgement by the current alone passed.
      - minor
      - The startup bench reads both gates against VBC at the release (fg_reset_mv) and the last time before release that either leaves 1 mV of VBC (fg_settle_us). ``make block`` fails a corner where a gate is more than 1 mV from VBC at the release or settles later than 0.2 us before it.
-     - tests/test_block.py: test_reset_cut_short_fails_on_the_gates (ss -40 C released at 1 us, gates 12.0 mV short), test_reset_at_low_supply_fails_on_the_gates, test_startup_results; tests/test_benches.py: test_startup_gate_readings. ``make block``: the gates settle by 1.48 us at fs -40 C and 1.38 us at ss -40 C.
+     - tests/test_block.py: test_reset_cut_short_fails_on_the_gates (ss -40 C released at 1 us, gates 12.0 mV short), test_reset_at_low_supply_fails_on_the_gates, test_startup_results; tests/test_benches.py: test_startup_gate_readings. ``make block``: the gates settle by 1.49 us at fs -40 C and 1.39 us at ss -40 C.
 
    * - K1 A reset after a fast return of the input CM
      - At ss and sf -40 C, with the input CM held at 0.8 V and stepped back to 0.625 V in 1 ns at the rst edge (or 20 to 500 ns before it), the pair current is 1.27 uA (ss) and 0.86 uA (sf) 3 us after release, against 24.2 uA. The gates drop, X runs up to 1.32 V, VREF follows it through RX to 1.14 V out of A's input range, and VBC creeps up at a few mV per us behind CC and CC2 instead of slewing. The netlist with the plate floating fails the same way (6.3 and 4.9 uA).

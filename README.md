@@ -45,7 +45,7 @@ Reset conditions:
 
 - inp and inn must both sit at 0.625 V within 25 mV until rst has fallen. The charge left on each gate is set by its input at that moment. A reset at another level moves the point about which vbc swings by w_in / w_bc (about 1.5) times the difference and uses up A's output range, and a differential input at reset is subtracted from every later reading.
 - rstg is tied to rst in use. The held-reset benches hold rst at a weak-on level and rstg low, so that CC2 stays out while the switches are barely on.
-- The benches hold rst high for 2 us from the start of the supply ramp. The reset needs up to 1.51 us by the pair current (ss 125 C) and up to 1.48 us by the gates, which must come within 1 mV of vbc (fs -40 C, make block).
+- The benches hold rst high for 2 us from the start of the supply ramp. The reset needs up to 1.53 us by the pair current (ss 125 C) and up to 1.49 us by the gates, which must come within 1 mV of vbc (fs -40 C, make block).
 - A fast return of the input CM locks the loop at ss and sf -40 C: a step from 0.8 to 0.625 V in 1 ns up to 500 ns before rst rises leaves the pair near 1 uA after the reset, and a 100 mV step in 1 ns during hold leaves it 60% low for 0.5 us. No slew limit is stated yet and the case is open (design review K1, `asaku:case:cm_step_lock`).
 - fgamp must be reset at least every 20 ms. After release the gates leak through S1 and S2, and the loop makes up for it by moving vbc until A's range runs out, 36.3 ms after release at ff 125 C and minutes at 27 C and below (`make hold`, doc/reset_state.md). The rows hold_pair_current and reentry hold the pair current after a 20 ms hold, and a second reset after it, at the nine corners.
 
@@ -201,7 +201,7 @@ Results of signoff on the schematic at the nine corners, from the run of 2026-12
 | fs_cold | 0.90% | 0.93% | 0.88% | 24.12 / 24.22 | 0.992 / 0.308 | 34.47 |
 | fs_hot | 1.74% | 1.71% | 1.76% | 23.58 / 23.70 | 0.887 / 0.205 | 34.21 |
 
-The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 1.41 to 2.37 us. At six corners the release at 2 us moves the pair current by more than 1%, partly because MCH puts the difference of vh and cz onto a2 at the release (doc/reset_state.md), and at ss_hot, ff_hot and fs_hot the reset itself settles only after 1.39 to 1.51 us.
+The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 1.41 to 2.37 us. At six corners the release at 2 us moves the pair current by more than 1%, partly because MCH puts the difference of vh and cz onto a2 at the release (doc/reset_state.md), and at ss_hot, ff_hot and fs_hot the reset itself settles only after 1.40 to 1.53 us.
 
 | row | limit | worst on the schematic | corner |
 |---|---|---|---|
