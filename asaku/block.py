@@ -10,10 +10,15 @@ from . import benches, kit, netlist, spice
 
 CLOAD = 100e-15
 VCM_RESET = 0.625
-# release and read of benches/startup.sp, in us
-# Keep them in us as the deck has them. A read at 5000n falls a rounding error past the deck's 5u stop,
-# and ngspice refuses the measure as out of interval.
-STARTUP_TIMES = {"release": 2, "read": 5}
+# supply ramp and reset of the start-up runs in us, the reset counted from the end of the ramp
+RAMP_US = 0.1
+RESET_US = 2.0
+# the slow ramp, run with res_xhigh_po's body tc: start-up at every corner, and the CM sweep after a reset at
+# the top of the reset tolerance where VBC comes nearest the supply
+SLOW_RAMP_US = 15.0
+SLOW = "_slow"
+SLOW_SWEEPS = [("fs_cold", 0.65)]
+SWEEP_FIGURES = ["ipair_dev_pct", "idd_ua", "vbc_lo_v", "vbc_hi_v"]
 # supply branches: name, then the devices whose drain current it sums
 BRANCHES = {
     "loads": ["M3", "M3d", "M4", "M4d"],
@@ -78,16 +83,15 @@ def startup_readout(point):
     # Keep all on the first card. A .save card without it drops every vector the deck's own measures read.
     lines = [".save all", *(f".save {' '.join(vectors)}" for vectors in branches.values()), "", ".control"]
 
-    release, read = STARTUP_TIMES["release"], STARTUP_TIMES["read"]
     lines.append("* supply branches at the read")
     for group, vectors in branches.items():
         lines.append("let branch = 0")
         lines += [f"let branch = branch + abs({vector})" for vector in vectors]
-        lines += [f"meas tran branch_{group} find branch at={read:g}u", f"let {group}_ua = branch_{group} * 1e6",
+        lines += [f"meas tran branch_{group} find branch at=$&t_read", f"let {group}_ua = branch_{group} * 1e6",
                   f"print {group}_ua"]
 
     lines.append("* operating point at the end of reset, the loop benches' starting guess")
-    lines += [f"meas tran {node_key(node)} find v({node}) at={release:g}u" for node in NODES]
+    lines += [f"meas tran {node_key(node)} find v({node}) at=$&t_release" for node in NODES]
     lines.append(".endc")
     return "\n".join(lines) + "\n"
 
@@ -104,15 +108,19 @@ def bench_deck(name, point, corner, folder, params, extra="", decks=benches.BENC
     return f"{body}\n\n{extra}{end}\n"
 
 
-def startup_deck(point, corner, folder, decks=benches.BENCHES, seed=None):
+def ramp_params(ramp_us=RAMP_US, reset_us=RESET_US):
+    return {"t_ramp": f"{ramp_us:g}u", "t_reset": f"{reset_us:g}u"}
+
+
+def startup_deck(point, corner, folder, decks=benches.BENCHES, seed=None, ramp_us=RAMP_US, reset_us=RESET_US):
     """benches/startup.sp with this module's read-out."""
-    return bench_deck("startup", point, corner, folder, {"vcm_reset": VCM_RESET, "cload": CLOAD},
-                      startup_readout(point), decks, seed)
+    params = {"vcm_reset": VCM_RESET, "cload": CLOAD} | ramp_params(ramp_us, reset_us)
+    return bench_deck("startup", point, corner, folder, params, startup_readout(point), decks, seed)
 
 
-def run_startup(point, corner, folder, decks=benches.BENCHES):
+def run_startup(point, corner, folder, decks=benches.BENCHES, ramp_us=RAMP_US, reset_us=RESET_US):
     folder = Path(folder)
-    deck = startup_deck(point, corner, folder, decks)
+    deck = startup_deck(point, corner, folder, decks, ramp_us=ramp_us, reset_us=reset_us)
     found = spice.run(deck, folder, expect=STARTUP_FIGURES + [node_key(node) for node in NODES])
     figures = {name: found[name] for name in STARTUP_FIGURES}
     figures["nodes"] = {node: found[node_key(node)] for node in NODES}
@@ -342,6 +350,16 @@ def run_range(point, corner, folder, vcm_reset, vcm_read):
     return {name: found[name] for name in RANGE_FIGURES}
 
 
+# CM sweep after a slow supply ramp
+
+def run_sweep(point, corner, folder, vcm_reset, ramp_us=SLOW_RAMP_US):
+    """benches/cmsweep.sp after a supply ramp of ramp_us and a reset at vcm_reset."""
+    folder = Path(folder)
+    params = {"vcm_reset": vcm_reset, "cload": CLOAD} | ramp_params(ramp_us)
+    found = spice.run(bench_deck("cmsweep", point, corner, folder, params), folder, expect=SWEEP_FIGURES)
+    return {name: found[name] for name in SWEEP_FIGURES}
+
+
 # checks and report
 
 SUPPLY_MAX_UA = 40.0
@@ -360,17 +378,18 @@ def is_number(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
-def startup_figure(corner, figures, name):
+def startup_figure(corner, figures, name, bench="start-up"):
     value = figures.get(name)
     if not is_number(value):
-        raise BlockError(f"{corner}: no start-up figure {name}" if value is None
-                         else f"{corner}: start-up figure {name} = {value!r} is not a number")
+        raise BlockError(f"{corner}: no {bench} figure {name}" if value is None
+                         else f"{corner}: {bench} figure {name} = {value!r} is not a number")
     return value
 
 
-def reset_reasons(corner, figures, release_us=STARTUP_TIMES["release"]):
-    """Why the reset at one corner ended short, empty when the pair current and both gates settled in time."""
-    latest = release_us - RESET_SLACK_US
+def reset_reasons(corner, figures, reset_us=RESET_US):
+    """Why the reset at one corner ended short, empty when the pair current and both gates settled in time.
+    The deck counts both settling times from the end of the supply ramp, as reset_us is."""
+    latest = reset_us - RESET_SLACK_US
     reasons = []
     needed = startup_figure(corner, figures, "reset_needed_us")
     if needed > latest:
@@ -386,8 +405,8 @@ def reset_reasons(corner, figures, release_us=STARTUP_TIMES["release"]):
     return reasons
 
 
-def startup_results(point, figures, release_us=STARTUP_TIMES["release"]):
-    """{key: holds} for the start-up figures of every corner."""
+def startup_results(point, figures, reset_us=RESET_US):
+    """{key: holds} for the start-up figures of every run, keyed by its label."""
     results = {}
     for corner, f in figures.items():
         deviation, supply, supply_reset = (startup_figure(corner, f, name)
@@ -395,8 +414,13 @@ def startup_results(point, figures, release_us=STARTUP_TIMES["release"]):
         results[f"{KEY}:startup_current:{corner}"] = deviation <= STARTUP_DEVIATION_MAX_PCT
         results[f"{KEY}:supply_current:{corner}"] = supply <= SUPPLY_MAX_UA
         results[f"{KEY}:supply_current_reset:{corner}"] = supply_reset <= SUPPLY_MAX_UA
-        results[f"{KEY}:reset_length:{corner}"] = not reset_reasons(corner, f, release_us)
+        results[f"{KEY}:reset_length:{corner}"] = not reset_reasons(corner, f, reset_us)
     return results
+
+
+def sweep_results(figures):
+    return {f"{KEY}:sweep_deviation:{label}": startup_figure(label, f, "ipair_dev_pct", "CM-sweep") <= DEVIATION_MAX_PCT
+            for label, f in figures.items()}
 
 
 def branch_sum(point, figures):
@@ -481,6 +505,13 @@ def rstg_line(figures, corner=RSTG_CORNER):
             f" with rstg low ({held['t10k'] / switched['t10k']:.1f} times lower, at least {RSTG_LEAST_DROP:g} required)\n")
 
 
+def sweep_table(figures, cases=SLOW_SWEEPS):
+    levels = dict(cases)
+    rows = [[label, f"{levels[label.removesuffix(SLOW)]:.2f}", f"{f['vbc_lo_v']:.3f}", f"{f['vbc_hi_v']:.3f}",
+             f"{f['idd_ua']:.2f}", f"{f['ipair_dev_pct']:.2f}"] for label, f in figures.items()]
+    return table(["corner", "reset CM V", "VBC at 0.35 V", "VBC at 0.8 V", "idd uA", "deviation %"], rows)
+
+
 def range_table(figures, cases=RANGE_CASES):
     levels = {corner: (reset, read) for corner, reset, read in cases}
     rows = [[corner, f"{levels[corner][0]:.2f}", f"{levels[corner][1]:.2f}", f"{f['vbc_reset_v']:.3f}",
@@ -493,7 +524,13 @@ def run_all(point, out, jobs, loop_corners=LOOP_CORNERS):
     corners = spice.corners()
     startup = spice.each(lambda corner: run_startup(point, corner, out / "startup" / corner.name), corners,
                          jobs, "startup", error=BlockError)
+    slow = spice.each(lambda corner: run_startup(tempco_point(point, corner), corner, out / "startup" / (corner.name + SLOW),
+                                                 ramp_us=SLOW_RAMP_US),
+                      corners, jobs, "startup", key=lambda corner: corner.name + SLOW, error=BlockError)
     by_name = {corner.name: corner for corner in corners}
+    sweeps = spice.each(lambda case: run_sweep(tempco_point(point, by_name[case[0]]), by_name[case[0]],
+                                               out / "sweep" / (case[0] + SLOW), case[1]),
+                        SLOW_SWEEPS, jobs, "cmsweep", key=lambda case: case[0] + SLOW, error=BlockError)
     pairs = [(name, mode) for name in loop_corners for mode in MODES] + [(RSTG_CORNER, RSTG_MODE)]
     pairs += [(name + TEMPCO, mode) for name in loop_corners for mode in MODES]
     loops = spice.each(lambda pair: run_loop(*loop_point(point, by_name, pair[0]), out / "loop" / pair[0],
@@ -501,7 +538,7 @@ def run_all(point, out, jobs, loop_corners=LOOP_CORNERS):
                        pairs, jobs, "bench_loopgain", key=lambda pair: pair, error=BlockError)
     ranges = spice.each(lambda case: run_range(point, by_name[case[0]], out / "range" / case[0], case[1], case[2]),
                         RANGE_CASES, jobs, "bench_range", key=lambda case: case[0], error=BlockError)
-    return startup, loops, ranges
+    return startup | slow, loops, ranges, sweeps
 
 
 def main(argv=None):
@@ -523,24 +560,34 @@ def main(argv=None):
         if unknown or RSTG_CORNER not in loop_corners:
             raise BlockError(f"--loop-corners: {', '.join(unknown) or 'no ' + RSTG_CORNER} "
                              f"(the corners are {', '.join(names)}, and {RSTG_CORNER} is needed)")
-        startup, loops, ranges = run_all(point, args.out, args.jobs, loop_corners)
-        results = startup_results(point, startup) | loop_results(loops) | range_results(ranges)
+        startup, loops, ranges, sweeps = run_all(point, args.out, args.jobs, loop_corners)
+        results = (startup_results(point, startup) | loop_results(loops) | range_results(ranges)
+                   | sweep_results(sweeps))
         total, measured = branch_sum(point, startup["tt"])
         if abs(total / measured - 1) > BRANCH_TOLERANCE:
             raise BlockError(f"tt: the supply branches sum to {total:.3f} uA against {measured:.3f} uA measured")
     except (design_module.DesignError, spice.SpiceError, pending.PendingError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 2
-    print(f"Start-up, inputs at {VCM_RESET} V, reset {STARTUP_TIMES['release']:g} us, read at "
-          f"{STARTUP_TIMES['read']:g} us (runs {args.out}/startup/CORNER)\n")
-    print(startup_table(startup))
-    print(f"Supply branches at tt, read at {STARTUP_TIMES['read']:g} us\n")
+    fast = {label: f for label, f in startup.items() if not label.endswith(SLOW)}
+    slow = {label: f for label, f in startup.items() if label.endswith(SLOW)}
+    print(f"Start-up from a supply ramp of {RAMP_US:g} us, inputs at {VCM_RESET} V, reset {RESET_US:g} us from the end of"
+          f" the ramp, read 3 us after release (runs {args.out}/startup/CORNER). Reset and gate times count from the end"
+          " of the ramp.\n")
+    print(startup_table(fast))
+    print(f"The same after a supply ramp of {SLOW_RAMP_US:g} us, res_xhigh_po with its body tc"
+          f" (runs {args.out}/startup/CORNER{SLOW})\n")
+    print(startup_table(slow))
+    print("Supply branches at tt, read 3 us after release\n")
     print(branch_table(point, startup["tt"]))
     print(f"Loop gain opened at VBC (runs {args.out}/loop/CORNER/MODE)\n")
     print(loop_table({pair: f for pair, f in loops.items() if pair[1] in MODES}))
     print(rstg_line(loops))
     print(f"VBC range (runs {args.out}/range/CORNER)\n")
-    print(range_table(ranges), end="")
+    print(range_table(ranges))
+    print(f"CM sweep after a supply ramp of {SLOW_RAMP_US:g} us, res_xhigh_po with its body tc"
+          f" (runs {args.out}/sweep/CORNER{SLOW})\n")
+    print(sweep_table(sweeps), end="")
     unlisted, stale = pending.report(results, listed, KEY + ":", "block", args.pending)
     return 1 if unlisted or stale else 0
 

@@ -178,12 +178,13 @@ def stub_startup(folder, **offsets):
 
 
 # The step to the final offset takes 1 ns, so a gate that ends inside the band settles about 1 ns after fgN_us.
+# The deck counts gate times from the end of its 100 ns supply ramp, and takes the release (2 us) for a gate outside.
 @pytest.mark.parametrize("offsets, largest, settled", [
-    ({"fg1_mv": 0.8, "fg2_mv": -0.3, "fg1_us": 1.2, "fg2_us": 1.5}, 0.8, 1.5),
-    ({"fg1_mv": 0.3, "fg2_mv": -0.8, "fg1_us": 1.5, "fg2_us": 1.2}, 0.8, 1.5),
-    ({"fg1_mv": -0.6, "fg2_mv": 0.2, "fg1_us": 1.6, "fg2_us": 1.1}, 0.6, 1.6),
-    ({"fg1_mv": 0.2, "fg2_mv": 0.6, "fg1_us": 1.1, "fg2_us": 1.6}, 0.6, 1.6),
-    ({"fg1_mv": 0.99, "fg2_mv": -0.99, "fg1_us": 1.7, "fg2_us": 1.3}, 0.99, 1.7),
+    ({"fg1_mv": 0.8, "fg2_mv": -0.3, "fg1_us": 1.2, "fg2_us": 1.5}, 0.8, 1.4),
+    ({"fg1_mv": 0.3, "fg2_mv": -0.8, "fg1_us": 1.5, "fg2_us": 1.2}, 0.8, 1.4),
+    ({"fg1_mv": -0.6, "fg2_mv": 0.2, "fg1_us": 1.6, "fg2_us": 1.1}, 0.6, 1.5),
+    ({"fg1_mv": 0.2, "fg2_mv": 0.6, "fg1_us": 1.1, "fg2_us": 1.6}, 0.6, 1.5),
+    ({"fg1_mv": 0.99, "fg2_mv": -0.99, "fg1_us": 1.7, "fg2_us": 1.3}, 0.99, 1.6),
     ({"fg1_mv": 1.01, "fg2_mv": 0.0, "fg1_us": 1.2, "fg2_us": 1.3}, 1.01, 2.0),
     ({"fg1_mv": 0.0, "fg2_mv": -1.01, "fg1_us": 1.3, "fg2_us": 1.2}, 1.01, 2.0),
     ({"fg1_mv": 14.0, "fg2_mv": 14.0, "fg1_us": 0.5, "fg2_us": 0.5}, 14.0, 2.0),

@@ -150,9 +150,15 @@ def test_startup_readout_follows_the_deck(startup_run):
 
 
 def test_startup_readout_at_the_deck_times(design):
-    times = {f"{block.STARTUP_TIMES[name]:g}u" for name in ("release", "read")}
+    times = {"$&t_release", "$&t_read"}
     assert set(re.findall(r"\bat=(\S+)", STARTUP.read_text())) == times
     assert set(re.findall(r"\bat=(\S+)", block.startup_readout(design))) == times
+    assert all(f".csparam {name[2:]}=" in STARTUP.read_text() for name in times)
+
+
+def test_startup_deck_times_follow_the_ramp(design, tmp_path):
+    deck = block.startup_deck(design, spice.corner("tt", ROOT / spice.LIMITS), tmp_path, ramp_us=15, reset_us=2)
+    assert ".param t_ramp=15u\n.param t_reset=2u\n" in deck
 
 
 # A figure that the deck's own lines read as well stops the run at its first use, or empties the print
@@ -160,8 +166,8 @@ def test_startup_readout_at_the_deck_times(design):
 @pytest.mark.parametrize("old, new, message", [
     ("let settle_us = settle_s * 1e6\n", "", "no figure settle_us"),
     ("let settle_us = settle_s * 1e6", "echo settle_us = 2.03 us", "no figure settle_us"),
-    ("fg2_mv at=2u", "fg2_mv at=6u", "fg2_reset_mv .* failed"),
-    ("let fg_settle_us = fg_settle_s * 1e6", "echo fg_settle_us = 1.37 us", "no figure fg_reset_mv, fg_settle_us"),
+    ("fg2_mv at=$&t_release", "fg2_mv at=6u", "fg2_reset_mv .* failed"),
+    ("let fg_settle_us = (fg_settle_s - t_ramp) * 1e6", "echo fg_settle_us = 1.37 us", "fg_settle_us"),
 ], ids=["missing", "garbled", "fg2_out_of_run", "fg_settle_garbled"])
 def test_startup_figure_missing_or_garbled_fails(design, tmp_path, old, new, message):
     text = STARTUP.read_text()
@@ -300,7 +306,7 @@ def startup_figures(**changes):
     ({"fg_settle_us": 1.81}, "reset_length"),
 ])
 def test_startup_results(design, changes, failing):
-    results = block.startup_results(design, startup_figures(**changes), release_us=2.0)
+    results = block.startup_results(design, startup_figures(**changes), reset_us=2.0)
     assert [key.split(":")[2] for key, holds in results.items() if not holds] == ([failing] if failing else [])
 
 
@@ -332,6 +338,20 @@ def test_startup_results_missing_figure_fails(design, name):
 def test_startup_results_garbled_figure_fails(design, value):
     with pytest.raises(block.BlockError, match="tt: (no start-up figure|start-up figure) fg2_reset_mv"):
         block.startup_results(design, startup_figures(fg2_reset_mv=value))
+
+
+@pytest.mark.parametrize("deviation, holds", [(5.0, True), (5.01, False)])
+def test_sweep_results(deviation, holds):
+    figures = {"fs_cold_slow": {"ipair_dev_pct": deviation}, "tt_slow": {"ipair_dev_pct": 0.5}}
+    assert block.sweep_results(figures) == {"asaku:block:sweep_deviation:fs_cold_slow": holds,
+                                            "asaku:block:sweep_deviation:tt_slow": True}
+
+
+@pytest.mark.parametrize("value", [math.nan, "0.5", None, True])
+def test_sweep_results_missing_or_garbled_figure_fails(value):
+    figures = {"fs_cold_slow": {} if value is None else {"ipair_dev_pct": value}}
+    with pytest.raises(block.BlockError, match="fs_cold_slow: (no CM-sweep figure|CM-sweep figure) ipair_dev_pct"):
+        block.sweep_results(figures)
 
 
 def loop_figures(**changes):
@@ -468,33 +488,23 @@ def test_rstg_run_needs_its_hold_run():
         block.loop_results({("ss_cold", "hold_rstg"): loop_figures()})
 
 
-def cut_short(text, release_us):
-    """The start-up deck with rst and rstg falling at release_us, and every reading at the release moved there."""
-    edge = "2u {vdd} 2.01u 0"
-    assert text.count(edge) == 2, "startup.sp no longer releases rst and rstg at 2u"
-    text = text.replace(edge, f"{release_us:g}u {{vdd}} {release_us + 0.01:g}u 0")
-    return re.sub(r"\b2u\b", f"{release_us:g}u", text)
-
-
 @pytest.mark.ngspice
 def test_reset_cut_short_fails_on_the_gates(design, tmp_path):
     """Review H5: a reset released before the gates reach VBC must fail reset_length on the gate figures.
-    At ss -40 C the reset needs about 1.4 us, and 1 us into it the gates are still about 12 mV below VBC,
-    on their last smooth approach."""
-    release = 1.0
-    (tmp_path / "startup.sp").write_text(cut_short(STARTUP.read_text(), release))
-    figures = block.run_startup(design, spice.corner("ss_cold", ROOT / spice.LIMITS), tmp_path / "run", decks=tmp_path)
-    reasons = block.reset_reasons("ss_cold", figures, release)
+    At ss -40 C, 0.4 us after the end of the ramp the gates are still well below VBC."""
+    reset = 0.4
+    figures = block.run_startup(design, spice.corner("ss_cold", ROOT / spice.LIMITS), tmp_path / "run", reset_us=reset)
+    reasons = block.reset_reasons("ss_cold", figures, reset)
     print(f"FG1 {figures['fg1_reset_mv']:.2f} mV, FG2 {figures['fg2_reset_mv']:.2f} mV, gates settled "
           f"{figures['fg_settle_us']:.2f} us, reset needed {figures['reset_needed_us']:.2f} us")
 
-    assert block.startup_results(design, {"ss_cold": figures}, release)["asaku:block:reset_length:ss_cold"] is False
+    assert block.startup_results(design, {"ss_cold": figures}, reset)["asaku:block:reset_length:ss_cold"] is False
     assert figures["fg_reset_mv"] > 5 * block.FG_RESET_MAX_MV
     assert figures["fg_reset_mv"] == pytest.approx(max(abs(figures["fg1_reset_mv"]), abs(figures["fg2_reset_mv"])))
-    assert figures["fg_settle_us"] == pytest.approx(release)
-    assert figures["reset_needed_us"] <= release
+    assert figures["fg_settle_us"] == pytest.approx(reset)
+    assert figures["reset_needed_us"] <= reset
     assert [reason.split()[0] for reason in reasons if "VBC" in reason] == ["FG1", "FG2"]
-    assert "gates settled at 1.00 us, later than 0.8 us" in reasons
+    assert "gates settled at 0.40 us, later than 0.2 us" in reasons
 
 
 @pytest.mark.ngspice
@@ -506,7 +516,7 @@ def test_reset_at_low_supply_fails_on_the_gates(design, tmp_path):
     reasons = block.reset_reasons(corner.name, figures)
     print(f"FG1 {figures['fg1_reset_mv']:.2f} mV, reset needed {figures['reset_needed_us']:.2f} us: {reasons}")
 
-    assert figures["reset_needed_us"] <= block.STARTUP_TIMES["release"] - block.RESET_SLACK_US
+    assert figures["reset_needed_us"] <= block.RESET_US - block.RESET_SLACK_US
     assert figures["fg_reset_mv"] > 10 * block.FG_RESET_MAX_MV
     assert reasons and not [reason for reason in reasons if "pair current" in reason]
 

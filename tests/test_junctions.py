@@ -26,8 +26,8 @@ def extracted_devices():
 
 def test_quad_unit_and_switch_as_magic_extracts_them(design):
     found = extracted_devices()
-    for name, model in (("M1", "nfet_01v8_lvt"), ("S1", "nfet_01v8")):
-        drawn = junctions.of(design[name])
+    for name in ("M1", "S1"):
+        model, drawn = design[name].type, junctions.of(design[name])
         matched = [values for kind, nets, values in found if kind == model and nets != {"vss"}]
         assert matched, f"no {model} in the extraction"
         for values in matched:
