@@ -13,10 +13,9 @@ VCM_RESET = 0.625
 # supply ramp and reset of the start-up runs in us, the reset counted from the end of the ramp
 RAMP_US = 0.1
 RESET_US = 2.0
-# the slow ramp, run with res_xhigh_po's body tc: start-up at every corner, and the CM sweep after a reset at
-# the top of the reset tolerance where VBC comes nearest the supply
+# a slow ramp, run with res_xhigh_po's body tc: start-up at every corner, and the CM sweep after a reset at
+# the top of the reset tolerance, where VBC comes nearest the supply
 SLOW_RAMP_US = 15.0
-SLOW = "_slow"
 SLOW_SWEEPS = [("fs_cold", 0.65)]
 SWEEP_FIGURES = ["ipair_dev_pct", "idd_ua", "vbc_lo_v", "vbc_hi_v"]
 # supply branches: name, then the devices whose drain current it sums
@@ -352,6 +351,10 @@ def run_range(point, corner, folder, vcm_reset, vcm_read):
 
 # CM sweep after a slow supply ramp
 
+def ramp_label(corner, ramp_us):
+    return f"{corner}_ramp{ramp_us:g}us"
+
+
 def run_sweep(point, corner, folder, vcm_reset, ramp_us=SLOW_RAMP_US):
     """benches/cmsweep.sp after a supply ramp of ramp_us and a reset at vcm_reset."""
     folder = Path(folder)
@@ -506,8 +509,8 @@ def rstg_line(figures, corner=RSTG_CORNER):
 
 
 def sweep_table(figures, cases=SLOW_SWEEPS):
-    levels = dict(cases)
-    rows = [[label, f"{levels[label.removesuffix(SLOW)]:.2f}", f"{f['vbc_lo_v']:.3f}", f"{f['vbc_hi_v']:.3f}",
+    levels = {ramp_label(corner, SLOW_RAMP_US): level for corner, level in cases}
+    rows = [[label, f"{levels[label]:.2f}", f"{f['vbc_lo_v']:.3f}", f"{f['vbc_hi_v']:.3f}",
              f"{f['idd_ua']:.2f}", f"{f['ipair_dev_pct']:.2f}"] for label, f in figures.items()]
     return table(["corner", "reset CM V", "VBC at 0.35 V", "VBC at 0.8 V", "idd uA", "deviation %"], rows)
 
@@ -519,18 +522,19 @@ def range_table(figures, cases=RANGE_CASES):
     return table(["corner", "reset CM V", "read CM V", "VBC at reset V", "VBC at read V", "ipair uA", "deviation %"], rows)
 
 
-def run_all(point, out, jobs, loop_corners=LOOP_CORNERS):
+def run_all(point, out, jobs, loop_corners=LOOP_CORNERS, ramps=(SLOW_RAMP_US,)):
     out = Path(out)
     corners = spice.corners()
     startup = spice.each(lambda corner: run_startup(point, corner, out / "startup" / corner.name), corners,
                          jobs, "startup", error=BlockError)
-    slow = spice.each(lambda corner: run_startup(tempco_point(point, corner), corner, out / "startup" / (corner.name + SLOW),
-                                                 ramp_us=SLOW_RAMP_US),
-                      corners, jobs, "startup", key=lambda corner: corner.name + SLOW, error=BlockError)
+    slow = spice.each(lambda case: run_startup(tempco_point(point, case[0]), case[0],
+                                               out / "startup" / ramp_label(case[0].name, case[1]), ramp_us=case[1]),
+                      [(corner, ramp) for ramp in ramps for corner in corners], jobs, "startup",
+                      key=lambda case: ramp_label(case[0].name, case[1]), error=BlockError)
     by_name = {corner.name: corner for corner in corners}
     sweeps = spice.each(lambda case: run_sweep(tempco_point(point, by_name[case[0]]), by_name[case[0]],
-                                               out / "sweep" / (case[0] + SLOW), case[1]),
-                        SLOW_SWEEPS, jobs, "cmsweep", key=lambda case: case[0] + SLOW, error=BlockError)
+                                               out / "sweep" / ramp_label(case[0], SLOW_RAMP_US), case[1]),
+                        SLOW_SWEEPS, jobs, "cmsweep", key=lambda case: ramp_label(case[0], SLOW_RAMP_US), error=BlockError)
     pairs = [(name, mode) for name in loop_corners for mode in MODES] + [(RSTG_CORNER, RSTG_MODE)]
     pairs += [(name + TEMPCO, mode) for name in loop_corners for mode in MODES]
     loops = spice.each(lambda pair: run_loop(*loop_point(point, by_name, pair[0]), out / "loop" / pair[0],
@@ -538,7 +542,17 @@ def run_all(point, out, jobs, loop_corners=LOOP_CORNERS):
                        pairs, jobs, "bench_loopgain", key=lambda pair: pair, error=BlockError)
     ranges = spice.each(lambda case: run_range(point, by_name[case[0]], out / "range" / case[0], case[1], case[2]),
                         RANGE_CASES, jobs, "bench_range", key=lambda case: case[0], error=BlockError)
-    return startup | slow, loops, ranges, sweeps
+    return startup, slow, loops, ranges, sweeps
+
+
+def ramp_list(text):
+    try:
+        ramps = [float(each) for each in text.split(",")]
+    except ValueError:
+        raise BlockError(f"--ramps: {text!r} is not a list of ramp times in us") from None
+    if not all(is_number(ramp) and ramp > 0 for ramp in ramps):
+        raise BlockError(f"--ramps: {text!r} holds a ramp that is not a positive time")
+    return ramps
 
 
 def main(argv=None):
@@ -550,6 +564,8 @@ def main(argv=None):
                             "build/block")
     parser.add_argument("--loop-corners", default=",".join(LOOP_CORNERS),
                         help="corners of the loop-gain bench, comma-separated, or all")
+    parser.add_argument("--ramps", default=f"{SLOW_RAMP_US:g}",
+                        help="supply ramps in us of the start-up runs with the resistor tempco, comma-separated")
     args = parser.parse_args(argv)
     try:
         listed = pending.keys(args.pending)
@@ -560,8 +576,9 @@ def main(argv=None):
         if unknown or RSTG_CORNER not in loop_corners:
             raise BlockError(f"--loop-corners: {', '.join(unknown) or 'no ' + RSTG_CORNER} "
                              f"(the corners are {', '.join(names)}, and {RSTG_CORNER} is needed)")
-        startup, loops, ranges, sweeps = run_all(point, args.out, args.jobs, loop_corners)
-        results = (startup_results(point, startup) | loop_results(loops) | range_results(ranges)
+        ramps = ramp_list(args.ramps)
+        startup, slow, loops, ranges, sweeps = run_all(point, args.out, args.jobs, loop_corners, ramps)
+        results = (startup_results(point, startup | slow) | loop_results(loops) | range_results(ranges)
                    | sweep_results(sweeps))
         total, measured = branch_sum(point, startup["tt"])
         if abs(total / measured - 1) > BRANCH_TOLERANCE:
@@ -569,14 +586,12 @@ def main(argv=None):
     except (design_module.DesignError, spice.SpiceError, pending.PendingError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 2
-    fast = {label: f for label, f in startup.items() if not label.endswith(SLOW)}
-    slow = {label: f for label, f in startup.items() if label.endswith(SLOW)}
     print(f"Start-up from a supply ramp of {RAMP_US:g} us, inputs at {VCM_RESET} V, reset {RESET_US:g} us from the end of"
           f" the ramp, read 3 us after release (runs {args.out}/startup/CORNER). Reset and gate times count from the end"
           " of the ramp.\n")
-    print(startup_table(fast))
-    print(f"The same after a supply ramp of {SLOW_RAMP_US:g} us, res_xhigh_po with its body tc"
-          f" (runs {args.out}/startup/CORNER{SLOW})\n")
+    print(startup_table(startup))
+    print(f"The same after supply ramps of {', '.join(f'{ramp:g}' for ramp in ramps)} us, res_xhigh_po with its body tc"
+          f" (runs {args.out}/startup/CORNER_rampNus)\n")
     print(startup_table(slow))
     print("Supply branches at tt, read 3 us after release\n")
     print(branch_table(point, startup["tt"]))
@@ -586,7 +601,7 @@ def main(argv=None):
     print(f"VBC range (runs {args.out}/range/CORNER)\n")
     print(range_table(ranges))
     print(f"CM sweep after a supply ramp of {SLOW_RAMP_US:g} us, res_xhigh_po with its body tc"
-          f" (runs {args.out}/sweep/CORNER{SLOW})\n")
+          f" (runs {args.out}/sweep/CORNER_ramp{SLOW_RAMP_US:g}us)\n")
     print(sweep_table(sweeps), end="")
     unlisted, stale = pending.report(results, listed, KEY + ":", "block", args.pending)
     return 1 if unlisted or stale else 0

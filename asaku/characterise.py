@@ -35,7 +35,7 @@ RESISTOR = "res_xhigh_po_0p35"
 RESISTOR_LENGTHS = [10.0, 50.0]
 RESISTOR_VOLTS = 0.1
 
-SWITCH = "nfet_01v8"
+SWITCH = "nfet_01v8_lvt"
 SWITCH_SIZE = (0.42, 0.5)
 SWITCH_VOLTS = 0.5
 
@@ -67,9 +67,11 @@ def size(value):
 
 def geometries(design):
     """{(model, W, L): names of the devices} for the lvt devices of the hand model (the quad and the Block I
-    loads) and the ibias mirror unit. The error amplifier and the bias are not in the hand model."""
+    loads) and the ibias mirror unit. The error amplifier and the bias are not in the hand model, and the reset
+    switches have a table of their own."""
     found = {}
-    modelled = design_module.QUAD_DEVICES + design_module.LOAD_DEVICES
+    quad = [name for name in design_module.QUAD_DEVICES if name not in junctions.SWITCHES]
+    modelled = quad + design_module.LOAD_DEVICES
     for device in (design.devices[name] for name in modelled if name in design.devices):
         if device.type in MOS_MODELS:
             found.setdefault((device.type, size(device.w), size(device.l)), []).append(device.name)

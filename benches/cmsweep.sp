@@ -1,8 +1,8 @@
 * cmsweep: fgamp reset with the inputs at vcm_reset, then the input common mode ramped from 0.3 to 0.85 V
 * The supply ramps from 0 V in t_ramp with rst and rstg high, both fall t_reset after the ramp, the inputs
 * move to 0.3 V from 1 to 6 us after release and ramp to 0.85 V from 8 us after release over t_cm, slowly
-* enough to be quasi-static. Figures are read over 0.35 to 0.8 V. The run starts from the operating point
-* at 0 V, with both gates discharged.
+* enough to be quasi-static. Figures are read over 0.35 to 0.8 V. Every node starts at 0 V (uic) but the
+* inputs (.ic), so both gates start discharged.
 .include ../build/spice/fgamp_point.spice
 .param cload=100f vcm_reset=0.625 t_cm=200u t_ramp=100n t_reset=2u
 .csparam nominal_ua={ipair_nominal_ua}
@@ -21,10 +21,11 @@ Vinn inn 0 pwl(0 {vcm_reset} {t_ramp+t_reset+1u} {vcm_reset} {t_ramp+t_reset+6u}
 Coutp outp 0 {cload}
 Coutn outn 0 {cload}
 Xdut vdd vss inp inn outp outn vsp ibias rst rstg fgamp
+.ic v(inp)={vcm_reset} v(inn)={vcm_reset}
 .options gmin=1e-15 reltol=1e-5
 
 .control
-tran 20n $&t_stop
+tran 20n $&t_stop uic
 
 * the window: input CM from 0.35 V on the way up to 0.8 V
 meas tran t_lo when v(inp)=0.35 rise=1

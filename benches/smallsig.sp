@@ -28,7 +28,7 @@ Xdut vdd vss inp inn outp outn vsp ibias rst rstg fgamp
 Vsweep sweep 0 {sweep}
 Eswg swg 0 sweep 0 {vdd}
 Esw sw 0 xdut.vbc 0 1
-Xsw sw swg sw vss sky130_fd_pr__nfet_01v8 W={sw_w} L={sw_l} ad={sw_ad} as={sw_as} pd={sw_pd} ps={sw_ps}
+Xsw sw swg sw vss sky130_fd_pr__nfet_01v8_lvt W={sw_w} L={sw_l} ad={sw_ad} as={sw_as} pd={sw_pd} ps={sw_ps}
 
 .nodeset v(xdut.vbc)={ns_vbc} v(xdut.x)={ns_x} v(xdut.vref)={ns_vref} v(outp)={ns_outp} v(outn)={ns_outn}
 + v(xdut.xquad.fg1)={ns_fg1} v(xdut.xquad.fg2)={ns_fg2}
@@ -59,9 +59,9 @@ reset
 * floating gates leave ngspice to gmin stepping, which passes through nonphysical points. In HSPICE
 * mode every point of the sweep still ends in gmin stepping at the cold corners (about 0.1 s a point),
 * hence a coarse sweep in steps of 1% of the supply, then a fine one in 0.05% across the crossing.
-save all @m.xsw.msky130_fd_pr__nfet_01v8[gds]
+save all @m.xsw.msky130_fd_pr__nfet_01v8_lvt[gds]
 dc vsweep 1 0.2 -0.01
-let lrsw = log10(1 / @m.xsw.msky130_fd_pr__nfet_01v8[gds])
+let lrsw = log10(1 / @m.xsw.msky130_fd_pr__nfet_01v8_lvt[gds])
 
 * The target is 20 GOhm, or less where the gate's junction leakage would drop more than 10 mV across
 * it. At 125 C S1's drain leaks about 8 pA, more than a 20 GOhm channel can pass, and the gates ran
@@ -80,7 +80,7 @@ meas dc coarse find v(sweep) when lrsw=$ltarget rise=1
 let fine_from = coarse + 0.01
 let fine_to = coarse - 0.01
 dc vsweep $&fine_from $&fine_to -0.0005
-let lrsw = log10(1 / @m.xsw.msky130_fd_pr__nfet_01v8[gds])
+let lrsw = log10(1 / @m.xsw.msky130_fd_pr__nfet_01v8_lvt[gds])
 meas dc hold_at find v(sweep) when lrsw=$ltarget rise=1
 meas dc vbc_at find v(xdut.vbc) when lrsw=$ltarget rise=1
 meas dc x_at find v(xdut.x) when lrsw=$ltarget rise=1
@@ -102,10 +102,10 @@ reset
 
 * operating point at the held level, void unless the switch, the pair current and both gates are
 * where the reset puts them
-save all @m.xsw.msky130_fd_pr__nfet_01v8[gds]
+save all @m.xsw.msky130_fd_pr__nfet_01v8_lvt[gds]
 op
 let rst_v = v(rst)
-let rsw_gohm = 1e-9 / @m.xsw.msky130_fd_pr__nfet_01v8[gds]
+let rsw_gohm = 1e-9 / @m.xsw.msky130_fd_pr__nfet_01v8_lvt[gds]
 let ipair_ua = i(vsp) * 1e6
 let vbc_v = v(xdut.vbc)
 let fg1_mv = (v(xdut.xquad.fg1) - v(xdut.vbc)) * 1e3

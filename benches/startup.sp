@@ -1,6 +1,6 @@
 * startup: fgamp from a supply ramp through reset and release, inputs at the reset level
 * The supply ramps from 0 V in t_ramp with rst and rstg high, both fall t_reset after the ramp, and the read
-* is 3 us after release. The run starts from the operating point at 0 V, with both gates discharged.
+* is 3 us after release. Every node starts at 0 V (uic) but the inputs (.ic), so both gates start discharged.
 .include ../build/spice/fgamp_point.spice
 .param cload=100f vcm_reset=0.625 t_ramp=100n t_reset=2u
 .csparam nominal_ua={ipair_nominal_ua}
@@ -20,11 +20,12 @@ Vinn inn 0 {vcm_reset}
 Coutp outp 0 {cload}
 Coutn outn 0 {cload}
 Xdut vdd vss inp inn outp outn vsp ibias rst rstg fgamp
+.ic v(inp)={vcm_reset} v(inn)={vcm_reset}
 .options gmin=1e-15 reltol=1e-5
 
 .control
 * The run goes on past the read, so that rounding cannot put the read outside it.
-tran 2n $&t_stop
+tran 2n $&t_stop uic
 
 * pair current, supply current and VBC at the end of reset and at the read
 let ipair = i(vsp) * 1e6

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, the findings B1 to B7 of the review of the changed reset path and bias, the findings P1 to P10 of the review of the resized point, the findings H1 to H5 of the fourth round, and the findings K1 to K6 of the review of the held CC2, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, the findings B1 to B7 of the review of the changed reset path and bias, the findings P1 to P10 of the review of the resized point, the findings H1 to H5 of the fourth round, the findings K1 to K6 of the review of the held CC2, and the case T1 of a slow supply ramp, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At tt 27 C, with X at the drains of the replica and the IB source, the gain from VBC to X is 17 to 20 and the X pole lies at 6 to 10 MHz. A 1 uA single-stage A driving about 150 fF on VBC then crosses over at 200 to 300 MHz with about 10 degrees of phase margin. Compensation on VBC would take 5 pF at tt and 120 pF at ss -40 C. In reset VBC drives the whole gates (about 0.47 pF) and needs about 0.5 us at ss -40 C, while the first plan allowed 300 ns. A gate released 0.1 V short moves VBC by a further 0.2 V and uses up the CM range.
      - critical
      - RX (about 50 to 100 kOhm of res_xhigh_po) ties X to VREF and carries no current at balance. The front end then has a gain of 2 to 3 and a pole above 50 MHz, and a two-stage Miller-compensated A supplies the loop gain. The phase margin must be at least 60 degrees in reset and after release at ss -40 C and ff 125 C. The reset lasts until VBC has settled at ss -40 C (the plan, section Reset).
-     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. With CC2 held at vh after release (H1) the phase margin is 104.2 and 79.9 degrees at ss -40 C and 76.5 and 72.9 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 76.5 degrees in reset and 72.9 after release (both ff 125 C), and 71.5 degrees with the resistor tempco (ff 125 C in reset). The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (1.21 to 1.53 us against a 2 us reset). signoff judges startup_current with it on the schematic at all nine corners, 1.62% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
+     - ``make block`` runs bench_loopgain on the schematic of fgamp with the loop opened at VBC, in reset and after release, at ss -40 C and ff 125 C. With the low-Vt switches (T1) the phase margin is 79.3 and 79.9 degrees at ss -40 C and 78.0 and 72.9 degrees at ff 125 C (reset, then after release), and the run fails on a margin under 60 degrees that is not listed. At all nine corners (``--loop-corners all``) the least margins are 75.5 degrees in reset (sf -40 C) and 72.9 after release (ff 125 C), and 65.9 degrees with the resistor tempco (sf -40 C in reset). The startup bench (benches/startup.sp, which ``make block`` renders too) prints the settled VBC and the reset each corner needed at all nine corners (0.98 to 1.40 us after a 100 ns supply ramp, against a reset that ends 2 us after it). signoff judges startup_current with it on the schematic at all nine corners, 1.62% at worst (fs_hot); the row on the extracted block waits for the layout and is held as ``fgamp:spec:startup_current``.
    * - R2 Gain and bandwidth with the resistor spread
      - RCM runs from 0.68 times its tt value at ff 125 C (low R) to 1.36 times at ss -40 C (high R). Meeting the bandwidth row into 130 fF at ss -40 C limits Rout to about 61 kOhm, which leaves about 30 kOhm at ff 125 C, where gm/ID has also fallen to about 0.8 of its tt value. The gain there is 5 to 10 dB against the diff_gain row, and meeting it would need a pair current of 44 uA, which is above the supply limit. The first plan closed the budget at ss 125 C, where the resistor is high.
      - critical
@@ -26,7 +26,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - A weak-on rst level that makes the switch 11 GOhm at tt makes it 10 MOhm at ff 125 C. Each gate is then a high-pass filter at tens of kHz and Adm reads about 30 dB low. At -40 C the same level leaves the channel below the junction leakage of the switch and gmin, the gate drifts toward the leakage value and the pair is off. A cross-check at tt alone sees neither.
      - critical
      - A servo in the bench finds the weak-on level per corner by holding a bench copy of the switch at 20 GOhm, and the benches set gmin to 1e-15. Each held-reset bench prints the switch resistance it reached and gives no figure outside 3 to 100 GOhm. Measuring at 10 kHz widens the window.
-     - benches/smallsig.sp prints the switch resistance it reached and its target, 20 GOhm at tt and the cold corners and 1.29 GOhm at 125 C, where the drawn junctions leak (H2) and the switch reads 1.68 to 1.72 GOhm with the gates 11 mV below VBC, and gives no figure outside 0.15 to 5 times the target; tests/test_benches.py moves the switch to just inside and just past 3 and 100 GOhm at tt. ``make crosscheck`` holds Adm and Acm, magnitude and phase, against a 10 kHz sine after a real reset at tt, ss -40 C and ff 125 C: the magnitudes agree within 0.01 dB and the phases within 0.2 degree (README, Benches). The noise bench is not written and is held as ``asaku:bench:noise``.
+     - benches/smallsig.sp prints the switch resistance it reached and its target, 20 GOhm at tt and the cold corners and 1.25 GOhm at 125 C, where the drawn junctions leak (H2) and the switch reads 1.70 to 1.71 GOhm with the gates 11 mV below VBC, and gives no figure outside 0.15 to 5 times the target; tests/test_benches.py moves the switch to just inside and just past 3 and 100 GOhm at tt. ``make crosscheck`` holds Adm and Acm, magnitude and phase, against a 10 kHz sine after a real reset at tt, ss -40 C and ff 125 C: the magnitudes agree within 0.01 dB and the phases within 0.2 degree (README, Benches). The noise bench is not written and is held as ``asaku:bench:noise``.
    * - R4 Reading the pair current
      - In the first plan M1 and M2 shared vss with the replica, A, the bias and the substrate tie. On the extracted netlist the devices are renumbered and only labelled nets can be probed, which left the benches with the supply current alone, and it carries about 10 uA of other branches. The pair_current and startup_current rows, and three of the planted faults with them, could not be measured at sign-off.
      - major
@@ -195,8 +195,8 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
    * - H3 The longest time between resets
      - The gates lose 7.8 pA each through S1's and S2's drain junctions at 125 C, and the loop raises VBC by I / Cbc to make up for it, 11.7 to 15.0 mV/ms at the five 125 C corners. VBC at input CM 0.35 V reaches the top of A's range first. Nothing measured how long that takes or stated it.
      - major
-     - benches/hold.sp resets, holds, then ramps the inputs from 0 V to the supply and reads the VBC headroom left at both ends of the CM range. The longest hold is 36.3 ms at ff 125 C, 36.7 to 44.1 ms at the other 125 C corners and minutes at 27 C and below, where the drift is ngspice's gmin. The README promises a reset at least every 20 ms, and the row hold_pair_current holds the pair current within 5% over 0.35 to 0.8 V after a 20 ms hold.
-     - hold_pair_current (signoff, nine corners, 1.94% worst at fs 125 C); ``make hold`` (long transients at 0.9 and 1.1 times 36.3 ms at ff 125 C, 1.80% and 25.7%); tests/test_hold.py: test_drift_against_hand (15.01 mV/ms by hand against 14.99 at ff 125 C), test_longest_hold_against_long_transients (fs 125 C), test_range_ends_against_cmsweep, test_short_hold_voids_the_deck, test_hold_refused.
+     - benches/hold.sp resets, holds, then ramps the inputs from 0 V to the supply and reads the VBC headroom left at both ends of the CM range. The longest hold is 35.3 ms at ff 125 C, 35.6 to 42.8 ms at the other 125 C corners and minutes at 27 C and below, where the drift is ngspice's gmin. The README promises a reset at least every 20 ms, and the row hold_pair_current holds the pair current within 5% over 0.35 to 0.8 V after a 20 ms hold.
+     - hold_pair_current (signoff, nine corners, 1.94% worst at fs 125 C); ``make hold`` (long transients at 0.9 and 1.1 times 35.3 ms at ff 125 C, 1.80% and 20.8%); tests/test_hold.py: test_drift_against_hand (15.47 mV/ms by hand against 15.44 at ff 125 C), test_longest_hold_against_long_transients (fs 125 C), test_range_ends_against_cmsweep, test_short_hold_voids_the_deck, test_hold_refused.
    * - H4 lvtn.4b
      - lvtn moved 0.37 um left on fgquad leaves 0.10 um of lvtn beyond the gates of both right-end dummies, against the kit's 0.18 um. Sign-off's DRC and LVS both pass it.
      - major
@@ -206,7 +206,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At 1.33 V and ss -40 C both gates are 12.9 mV below VBC at the end of the 2 us reset while the pair current has settled (1.53 us), so the judgement by the current alone passed.
      - minor
      - The startup bench reads both gates against VBC at the release (fg_reset_mv) and the last time before release that either leaves 1 mV of VBC (fg_settle_us). ``make block`` fails a corner where a gate is more than 1 mV from VBC at the release or settles later than 0.2 us before it.
-     - tests/test_block.py: test_reset_cut_short_fails_on_the_gates (ss -40 C released at 1 us, gates 12.0 mV short), test_reset_at_low_supply_fails_on_the_gates, test_startup_results; tests/test_benches.py: test_startup_gate_readings. ``make block``: the gates settle by 1.49 us at fs -40 C and 1.39 us at ss -40 C.
+     - tests/test_block.py: test_reset_cut_short_fails_on_the_gates (ss -40 C released 0.4 us after the ramp, gates 7.56 mV short), test_standard_vt_switches_fail_on_the_gates_after_a_slow_ramp (the 1.33 V case settles with the low-Vt switches), test_startup_results; tests/test_benches.py: test_startup_gate_readings. ``make block``: the gates settle by 1.21 us after the ramp (fs -40 C).
 
    * - K1 A reset after a fast return of the input CM
      - At ss and sf -40 C, with the input CM held at 0.8 V and stepped back to 0.625 V in 1 ns at the rst edge (or 20 to 500 ns before it), the pair current is 1.27 uA (ss) and 0.86 uA (sf) 3 us after release, against 24.2 uA. The gates drop, X runs up to 1.32 V, VREF follows it through RX to 1.14 V out of A's input range, and VBC creeps up at a few mV per us behind CC and CC2 instead of slewing. The netlist with the plate floating fails the same way (6.3 and 4.9 uA).
@@ -243,6 +243,11 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - note
      - The comment stays on H1, whose finding the hold fixes. The plan is not the project's to edit.
      - ``asaku:case:plan_reset_text``.
+   * - T1 A slow supply ramp
+     - 15 us ramp, fs -40 C: standard-Vt switches left the gates 413 mV below VBC at release, the pair 18.5% off.
+     - major
+     - S1 and S2 low Vt.
+     - ``make block`` (ramp15us); pair_current_slow_ramp.
 
 fgquad is drawn and signed off on its own. fgamp exists as a netlist, is judged on the schematic by signoff's benches at nine corners and over 30 mismatch samples, and is simulated by ``make block`` (start-up at nine corners, loop gain at ss -40 C and ff 125 C in both phases, VBC range at three corners). Its layout and the rows on the extracted block come in later steps, and each covering test of those stays on the pending list under the key named above until its step lands.
 

@@ -304,3 +304,9 @@ def test_nominal_from_the_point(tmp_path):
     point.write_text("* point\n.param ibias_ua=2\n")
     with pytest.raises(benches.BenchError, match="no ipair_nominal_ua"):
         benches.nominal_ua(point)
+
+
+def test_smallsig_switch_copy_is_s1(design):
+    """smallsig's copy of the reset switch names its model in the deck, which cannot take it from the point."""
+    models = set(re.findall(r"sky130_fd_pr__(\w+)", (benches.BENCHES / "smallsig.sp").read_text()))
+    assert models == {design["S1"].type}

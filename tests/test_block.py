@@ -342,16 +342,27 @@ def test_startup_results_garbled_figure_fails(design, value):
 
 @pytest.mark.parametrize("deviation, holds", [(5.0, True), (5.01, False)])
 def test_sweep_results(deviation, holds):
-    figures = {"fs_cold_slow": {"ipair_dev_pct": deviation}, "tt_slow": {"ipair_dev_pct": 0.5}}
-    assert block.sweep_results(figures) == {"asaku:block:sweep_deviation:fs_cold_slow": holds,
-                                            "asaku:block:sweep_deviation:tt_slow": True}
+    figures = {"fs_cold_ramp15us": {"ipair_dev_pct": deviation}, "tt_ramp15us": {"ipair_dev_pct": 0.5}}
+    assert block.sweep_results(figures) == {"asaku:block:sweep_deviation:fs_cold_ramp15us": holds,
+                                            "asaku:block:sweep_deviation:tt_ramp15us": True}
 
 
 @pytest.mark.parametrize("value", [math.nan, "0.5", None, True])
 def test_sweep_results_missing_or_garbled_figure_fails(value):
-    figures = {"fs_cold_slow": {} if value is None else {"ipair_dev_pct": value}}
-    with pytest.raises(block.BlockError, match="fs_cold_slow: (no CM-sweep figure|CM-sweep figure) ipair_dev_pct"):
+    figures = {"fs_cold_ramp15us": {} if value is None else {"ipair_dev_pct": value}}
+    with pytest.raises(block.BlockError, match="fs_cold_ramp15us: (no CM-sweep figure|CM-sweep figure) ipair_dev_pct"):
         block.sweep_results(figures)
+
+
+@pytest.mark.parametrize("text, ramps", [("15", [15.0]), ("0.01,1000", [0.01, 1000.0])])
+def test_ramp_list(text, ramps):
+    assert block.ramp_list(text) == ramps
+
+
+@pytest.mark.parametrize("text", ["", "15,", "fast", "0", "-1", "nan", "inf"])
+def test_ramp_list_refuses(text):
+    with pytest.raises(block.BlockError, match="--ramps"):
+        block.ramp_list(text)
 
 
 def loop_figures(**changes):
@@ -508,16 +519,20 @@ def test_reset_cut_short_fails_on_the_gates(design, tmp_path):
 
 
 @pytest.mark.ngspice
-def test_reset_at_low_supply_fails_on_the_gates(design, tmp_path):
-    """Review H5: at 1.33 V and ss -40 C the pair current has settled well before the release, but both gates
-    are still over 10 mV below VBC there, so reset_length must fail on the gates alone."""
-    corner = replace(spice.corner("ss_cold", ROOT / spice.LIMITS), vdd=1.33)
-    figures = block.run_startup(design, corner, tmp_path)
+def test_standard_vt_switches_fail_on_the_gates_after_a_slow_ramp(design, tmp_path):
+    """Review H5: with the standard-Vt S1 and S2 of the earlier design, a 15 us supply ramp at fs -40 C
+    leaves the pair current settled before release and both gates far below VBC, so reset_length must
+    fail on the gates alone."""
+    switches = {name: replace(design[name], type="nfet_01v8") for name in ("S1", "S2")}
+    standard = replace(design, devices=design.devices | switches)
+    corner = spice.corner("fs_cold", ROOT / spice.LIMITS)
+    figures = block.run_startup(block.tempco_point(standard, corner), corner, tmp_path, ramp_us=block.SLOW_RAMP_US)
     reasons = block.reset_reasons(corner.name, figures)
     print(f"FG1 {figures['fg1_reset_mv']:.2f} mV, reset needed {figures['reset_needed_us']:.2f} us: {reasons}")
 
+    assert "XS1 fg1 rst vbc vss sky130_fd_pr__nfet_01v8 " in (tmp_path / "fgamp.spice").read_text()
     assert figures["reset_needed_us"] <= block.RESET_US - block.RESET_SLACK_US
-    assert figures["fg_reset_mv"] > 10 * block.FG_RESET_MAX_MV
+    assert figures["fg_reset_mv"] > 100 * block.FG_RESET_MAX_MV
     assert reasons and not [reason for reason in reasons if "pair current" in reason]
 
 

@@ -69,11 +69,11 @@ def test_geometries_of_the_design_point(design, write_variant):
         ("pfet_01v8_lvt", 0.8, 0.7): ["M3d", "M4d"],
         ("pfet_01v8_lvt", 4.0, 0.5): ["M3", "M4"],
     }
-    # one load resized, so its twin keeps the old geometry; the switches (nfet_01v8) never count
+    # one load resized, so its twin keeps the old geometry; the switches never count
     resized = design_module.load(write_variant({"device": {"M3d": {"w": 1.2}, "S1": {"w": 0.6}}}))
     found = characterise.geometries(resized)
     assert found[("pfet_01v8_lvt", 0.8, 0.7)] == ["M4d"] and found[("pfet_01v8_lvt", 1.2, 0.7)] == ["M3d"]
-    assert all(model != "nfet_01v8" for model, _, _ in found)
+    assert not [names for names in found.values() if "S1" in names or "S2" in names]
 
 
 def test_mirror_unit_counted_once_when_a_device_shares_it(write_variant):
@@ -493,7 +493,7 @@ def test_capacitances_by_charge_ramp(tmp_path, table):
                      f"meas tran drain_half{kind} find i(vdb{kind}) at=1.5n"]
     switch_w, switch_l = characterise.SWITCH_SIZE
     body += [f"Vs s 0 dc {ramp(0.5)}",
-             f"Xs s 0 0 0 sky130_fd_pr__nfet_01v8 W={switch_w} L={switch_l} {drawn(switch_w, switch_l, True)}"]
+             f"Xs s 0 0 0 sky130_fd_pr__{characterise.SWITCH} W={switch_w} L={switch_l} {drawn(switch_w, switch_l, True)}"]
     measures += ["meas tran switch find i(vs) at=1.5n"]
     body += [".control", "tran 1p 2n"] + measures + [".endc", ".end", ""]
     figures = spice.run(deck("tt", "\n".join(body)), tmp_path / "ramp")
@@ -509,7 +509,7 @@ def test_capacitances_by_charge_ramp(tmp_path, table):
         assert coupled * 1e15 / w == pytest.approx(point.cgd_ff_um, rel=0.03)
         assert abs(step) / RAMP * 1e15 / w == pytest.approx(point.cdd_ff_um, rel=0.03)
     assert abs(figures["switch"]) / RAMP * 1e15 == pytest.approx(
-        table.switch("tt", "nfet_01v8", switch_w, switch_l), rel=0.03)
+        table.switch("tt", characterise.SWITCH, switch_w, switch_l), rel=0.03)
 
 
 @ngspice

@@ -269,7 +269,7 @@ def test_committed_table_has_every_corner(committed):
         for model, w, l in GEOMETRIES_OF_DESIGN:
             committed.mos(name, model, l, LOW, DRAINS[0], w=w)
         committed.resistance(name, "res_xhigh_po_0p35", 10)
-        committed.switch(name, "nfet_01v8", 0.42, 0.5)
+        committed.switch(name, characterise.SWITCH, *characterise.SWITCH_SIZE)
 
 
 @pytest.mark.parametrize("density, vds", [(LOW, DRAINS[0]), (HIGH, DRAINS[-1])])

@@ -27,9 +27,10 @@ def extracted_devices():
 def test_quad_unit_and_switch_as_magic_extracts_them(design):
     found = extracted_devices()
     for name in ("M1", "S1"):
-        model, drawn = design[name].type, junctions.of(design[name])
-        matched = [values for kind, nets, values in found if kind == model and nets != {"vss"}]
-        assert matched, f"no {model} in the extraction"
+        device, drawn = design[name], junctions.of(design[name])
+        matched = [values for kind, nets, values in found if kind == device.type and nets != {"vss"}
+                   and (values["w"], values["l"]) == pytest.approx((device.w, device.l))]
+        assert matched, f"no {device.type} {device.w}/{device.l} in the extraction"
         for values in matched:
             assert (values["ad"], values["as"], values["pd"], values["ps"]) == pytest.approx(
                 (drawn["ad"], drawn["as"], drawn["pd"], drawn["ps"]), abs=1e-6)

@@ -14,7 +14,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 # runs ngspice; ngspice is on PATH in CI, so these never skip
 ngspice = pytest.mark.ngspice
 
-# reset switch S1 as drawn, at the level of a floating gate
+# a standard-Vt switch at S1's size as drawn, at the level of a floating gate (the cut-down card of
+# tests/cases is one of this model's bins)
 MODEL, W, L = "nfet_01v8", 0.42, 0.5
 DRAWN = junctions.finger(W, L, strips_pass_gate=True)
 BIAS = 0.5
@@ -187,8 +188,21 @@ def test_unknown_model_raises():
 def test_hot_corner_against_ngspice(simulate, name):
     hot = corner(name)
     by_hand, simulated = hand(hot), simulate(hot)
-    print(f"{name}: S1 drain leakage {by_hand * 1e12:.4g} pA by hand, {simulated * 1e12:.4g} pA by ngspice")
+    print(f"{name}: {MODEL} drain leakage {by_hand * 1e12:.4g} pA by hand, {simulated * 1e12:.4g} pA by ngspice")
     assert leakage.agrees(by_hand, simulated)
+    assert by_hand == pytest.approx(simulated, rel=CLOSE)
+
+
+@ngspice
+@pytest.mark.parametrize("name", HOT)
+def test_design_switch_against_ngspice(design, tmp_path, name):
+    switch, hot = design["S1"], corner(name)
+    drawn = junctions.of(switch)
+    junction = leakage.junction(switch.type, switch.w, switch.l, hot)
+    by_hand = leakage.drain_leakage(junction, drawn["ad"], drawn["pd"], BIAS, hot.temp)
+    deck = leakage.deck(hot, switch.type, switch.w, switch.l, drawn, BIAS)
+    simulated = spice.run(deck, tmp_path, expect=["leak_pa"])["leak_pa"] * 1e-12
+    print(f"{name}: {switch.type} drain leakage {by_hand * 1e12:.4g} pA by hand, {simulated * 1e12:.4g} pA by ngspice")
     assert by_hand == pytest.approx(simulated, rel=CLOSE)
 
 

@@ -82,7 +82,7 @@ def test_table_says_it_is_generated_and_from_what(written):
     assert str(SMALL.as_posix()) in head[1] and "signoff extract" in head[1]
     assert head[2].startswith("# Design point: ") and head[2].endswith("designs/fgamp.toml")
     assert head[3].startswith("# Quad sizes: M1 nfet_01v8_lvt w=3.5 l=1 fingers=8, M2 ")
-    assert "S1 nfet_01v8 w=0.42 l=0.5 fingers=1" in head[3] and "Cin1 cap_mim_m3_1 w=21 l=21 fingers=1" in head[3]
+    assert "S1 nfet_01v8_lvt w=0.42 l=0.5 fingers=1" in head[3] and "Cin1 cap_mim_m3_1 w=21 l=21 fingers=1" in head[3]
 
 
 def test_table_reads_back(written, design):
@@ -173,8 +173,8 @@ def stale(table, point):
     ({"Cin1": {"w": 24.0, "l": 24.0}, "Cin2": {"w": 24.0, "l": 24.0}},
      "made for Cin1 cap_mim_m3_1 21/21, but {design} has cap_mim_m3_1 24/24"),
     ({"Cbc2": {"w": 17.005}}, "made for Cbc2 cap_mim_m3_1 17/17, but {design} has cap_mim_m3_1 17.005/17"),
-    ({"S2": {"l": 0.6}}, "made for S2 nfet_01v8 0.42/0.5, but {design} has nfet_01v8 0.42/0.6"),
-    ({"S1": {"type": "nfet_01v8_lvt", "l": 0.5}}, "made for S1 nfet_01v8 0.42/0.5, but {design} has nfet_01v8_lvt"),
+    ({"S2": {"l": 0.6}}, "made for S2 nfet_01v8_lvt 0.42/0.5, but {design} has nfet_01v8_lvt 0.42/0.6"),
+    ({"S1": {"type": "nfet_01v8", "l": 0.5}}, "made for S1 nfet_01v8_lvt 0.42/0.5, but {design} has nfet_01v8 0.42/0.5"),
     ({"M1": {"fingers": 12}, "M2": {"fingers": 12}}, "made for M1 nfet_01v8_lvt 3.5/1 x 8, but {design} has"
      " nfet_01v8_lvt 3.5/1 x 12"),
 ])

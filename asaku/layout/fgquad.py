@@ -158,6 +158,9 @@ def build(design, layout=None):
         switches.append(finger)
         enc = RULES["implant_enc"]
         canvas.box("nsdm", finger.diff_x1 - enc, finger.diff_y1 - enc, finger.diff_x2 + enc, finger.diff_y2 + enc)
+        if device.type.endswith("_lvt"):
+            enc = RULES["lvtn_gate_enc"]
+            canvas.box("lvtn", finger.diff_x1 - enc, finger.diff_y1 - enc, finger.diff_x2 + enc, finger.diff_y2 + enc)
         fg_x = finger.drain_x if net == "fg1" else finger.source_x
         vbc_x = finger.source_x if net == "fg1" else finger.drain_x
 

@@ -241,14 +241,18 @@ def bar_between_rows(quad, gap):
 # threshold implant
 
 def move_lvtn(quad, dx, dy=0):
-    quad.replace("lvtn", quad.region("lvtn").moved(dx, dy))
+    """lvtn over the rows moved; each reset switch keeps its own."""
+    lvtn = quad.region("lvtn")
+    rows = lvtn.interacting(quad.region("diff") & quad.region("poly"), 2)
+    quad.replace("lvtn", (lvtn - rows) + rows.moved(dx, dy))
 
 
 def lvtn_over_switch(quad, enclosure):
-    """lvtn over the leftmost reset switch, its gate enclosed by the given margin."""
-    gates = (quad.region("diff") & quad.region("poly")).not_interacting(quad.region("lvtn"))
+    """lvtn of the leftmost reset switch redrawn to enclose its gate by the given margin."""
+    gates = quad.region("diff") & quad.region("poly")
     switch = min(gates.each(), key=lambda polygon: polygon.bbox().left).bbox()
-    quad.replace("lvtn", quad.region("lvtn") + kdb.Region(switch.enlarged(enclosure)))
+    kept = quad.region("lvtn").not_interacting(kdb.Region(switch))
+    quad.replace("lvtn", kept + kdb.Region(switch.enlarged(enclosure)))
 
 
 def lvtn_to_datatype(quad, datatype):

@@ -45,9 +45,9 @@ Reset conditions:
 
 - inp and inn must both sit at 0.625 V within 25 mV until rst has fallen. The charge left on each gate is set by its input at that moment. A reset at another level moves the point about which vbc swings by w_in / w_bc (about 1.5) times the difference and uses up A's output range, and a differential input at reset is subtracted from every later reading.
 - rstg is tied to rst in use. The held-reset benches hold rst at a weak-on level and rstg low, so that CC2 stays out while the switches are barely on.
-- The benches hold rst high for 2 us from the start of the supply ramp. The reset needs up to 1.53 us by the pair current (ss 125 C) and up to 1.49 us by the gates, which must come within 1 mV of vbc (fs -40 C, make block).
+- rst and rstg must be high from the start of the supply ramp until at least 2 us after the supply has reached 1.4 V. Counted from the end of the ramp, the reset needs up to 1.51 us by the pair current and up to 1.34 us by the gates, which must come within 1 mV of vbc. These times hold for supply ramps of 10 ns to 1 ms at the nine corners, from discharged gates and with 2 uA in ibias from the start of the ramp (doc/reset_state.md, Reset after a supply ramp).
 - A fast return of the input CM locks the loop at ss and sf -40 C: a step from 0.8 to 0.625 V in 1 ns up to 500 ns before rst rises leaves the pair near 1 uA after the reset, and a 100 mV step in 1 ns during hold leaves it 60% low for 0.5 us. No slew limit is stated yet and the case is open (design review K1, `asaku:case:cm_step_lock`).
-- fgamp must be reset at least every 20 ms. After release the gates leak through S1 and S2, and the loop makes up for it by moving vbc until A's range runs out, 36.3 ms after release at ff 125 C and minutes at 27 C and below (`make hold`, doc/reset_state.md). The rows hold_pair_current and reentry hold the pair current after a 20 ms hold, and a second reset after it, at the nine corners.
+- fgamp must be reset at least every 20 ms. After release the gates leak through S1 and S2, and the loop makes up for it by moving vbc until A's range runs out, 35.3 ms after release at ff 125 C and minutes at 27 C and below (`make hold`, doc/reset_state.md). The rows hold_pair_current and reentry hold the pair current after a 20 ms hold, and a second reset after it, at the nine corners.
 
 ### Devices
 
@@ -81,7 +81,7 @@ The design point is designs/fgamp.toml. The quad's devices are listed under fgqu
 | RIB | res_xhigh_po_0p35 | 35 long | | in series with MIB's gates, 0.26 MOhm at tt |
 | MBP | pfet_01v8_lvt | 0.5 / 1 | 1 | bias diode of MA5 and MA7 |
 
-Every transistor line, in the netlists and in the schematic, carries the drain and source junctions that asaku/layout draws for one finger (asaku/layout/junctions.py). Each finger sits on its own diffusion island with 0.29 um of diffusion at each end (0.33 um on the reset switches, whose met1 strips pass the gate pad), and the perimeter counts the gate edge, as Magic extracts it. A group that has no generator yet takes the same rule at its own W and L. A transistor line without its junctions is refused by name when a netlist or deck is rendered. The junctions give the schematic the drain capacitance that extraction sees (M1's drain reads 58.6 fF at tt against 59.8 fF on the extracted quad's devices) and the junction leakage, 7.8 pA from each floating gate at 125 C (S1's drain at 0.5 V, by hand and in ngspice, tests/test_leakage.py). Before, the kit subcircuit's zero area gave neither.
+Every transistor line, in the netlists and in the schematic, carries the drain and source junctions that asaku/layout draws for one finger (asaku/layout/junctions.py). Each finger sits on its own diffusion island with 0.29 um of diffusion at each end (0.33 um on the reset switches, whose met1 strips pass the gate pad), and the perimeter counts the gate edge, as Magic extracts it. A group that has no generator yet takes the same rule at its own W and L. A transistor line without its junctions is refused by name when a netlist or deck is rendered. The junctions give the schematic the drain capacitance that extraction sees (M1's drain reads 58.6 fF at tt against 59.8 fF on the extracted quad's devices) and the junction leakage, 8.0 pA from each floating gate at 125 C (S1's drain at 0.5 V, by hand and in ngspice, tests/test_leakage.py). Before, the kit subcircuit's zero area gave neither.
 
 These choices came from the loop, start-up and mismatch benches while the block was sized.
 
@@ -92,29 +92,30 @@ These choices came from the loop, start-up and mismatch benches while the block 
 - The quad, the nominal point, the ibias mirror and A were resized for the supply rows under mismatch (Mismatch below). The larger Cbc loads vbc about twice as heavily after release, which cut the loop's margin to 57 degrees at ss -40 C, so CC went from 10 x 10 to 12 x 12 um and RZ from 9.5 to 13 um. The drawn junctions then took another 5 degrees with the resistor tempco (59.4 degrees after release at ss -40 C), and CC went to 13 x 13 um. RZ had gone from 14 to 9.5 um before, because ngspice runs res_xhigh_po at its 25 C value and with the kit's tempco put back by hand the loop at ss -40 C had 47 degrees with the longer RZ and the first CC.
 - CC2's plate cz2 floated while rstg was low in the first design. With the drawn junctions it drifted down by 12 to 16 mV per ms at 125 C, and the fourth review found that a reset at -40 C from a plate forced 0.16 V low locked the loop (design review H1). MCH now ties it to vh. MHD is wider than the replica's density would give, because the replicas run at VDS = VREF and the diode at VGS, and at its first width vh sat up to 27 mV above VBC at fs 125 C, which MCH put onto a2 at every release. CC2 went from 20 to 21 um, because held at vh it loads a2 after release and took T at 10 kHz there from 453 to 431 at ss -40 C, which left the loop bench's drop with rstg high at 3.0 against at least 3 (3.2 now).
 - MIP is standard Vt, because the lvt pfet of the first design leaked 0.84 uA at fs 125 C while rstg is high, which put the supply in reset at 40.06 uA there.
+- S1 and S2 are low Vt, so that they bring the gates back to vbc after a slow supply ramp, which takes vbc up with the supply (doc/reset_state.md, Reset after a supply ramp). Off, their gate sits at least 0.2 V below both of their terminals, so the gates still leak only through the junctions.
 - MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. An offset injected at A's input moves the pair current by 0.090 uA per mV in both phases (Mismatch below).
 
-The transient benches start with `uic`, from every node at 0 V before the supply ramp. A DC solution at t = 0 landed at ff 125 C on a state with VREF near 17 V and x below ground. It is not a state of the circuit. res_xhigh_po's voltage coefficient turns its body resistance negative past about 20 V across a short resistor, and the solver found that branch.
+The transient benches start with `uic`, from every node at 0 V before the supply ramp. startup.sp and cmsweep.sp also set the inputs to their level by .ic, so that both gates start discharged with Cin charged to the input, and are not kicked up through Cin by the inputs' step at t = 0. A DC solution at t = 0 landed at ff 125 C on a state with VREF near 17 V and x below ground. It is not a state of the circuit. res_xhigh_po's voltage coefficient turns its body resistance negative past about 20 V across a short resistor, and the solver found that branch.
 
 ### Results
 
-`make block` (asaku/block.py) runs the start-up bench (benches/startup.sp, the deck signoff runs, with supply branches and reset-state nodes added to its read-out) at the nine corners, the loop-gain bench at ss -40 C and ff 125 C in both phases, and the VBC range bench, all on the schematic netlist with the kit's models. The figures below are from its last run (run folders build/block/startup, loop and range). The supply current includes the 2 uA of ibias.
+`make block` (asaku/block.py) runs the start-up bench (benches/startup.sp, the deck signoff runs, with supply branches and reset-state nodes added to its read-out) at the nine corners, the loop-gain bench at ss -40 C and ff 125 C in both phases, the VBC range bench, and the start-up and CM sweep after a slow supply ramp, all on the schematic netlist with the kit's models. The figures below are from `python3 -m asaku.block --loop-corners all --jobs 3 --out build/block-all` of 2026-12-26, whose runs include those of `make block`. The supply current includes the 2 uA of ibias.
 
-Start-up: supply ramp over 100 ns with rst and rstg high, inputs at 0.625 V, release at 2 us, read at 5 us. The reset needed is the last time before release at which the pair current leaves 1% of its reset value. The gates are judged too: the larger of |FG1 - vbc| and |FG2 - vbc| at the release, and the last time before release that either gate leaves 1 mV of vbc. `make block` fails a corner where the current or the gates settle later than 0.2 us before release, or a gate sits more than 1 mV from vbc at it. The settling time counts from the start of the ramp, so it contains the whole reset.
+Start-up: supply ramp over 100 ns with rst and rstg high, inputs at 0.625 V, release 2 us after the end of the ramp, read 3 us after release. The reset needed is the last time before release at which the pair current leaves 1% of its reset value, counted from the end of the ramp. The gates are judged too: the larger of |FG1 - vbc| and |FG2 - vbc| at the release, and the last time before release that either gate leaves 1 mV of vbc, counted the same way. `make block` fails a corner where the current or the gates settle later than 0.2 us before release, or a gate sits more than 1 mV from vbc at it. The settling time counts from the start of the ramp, so it contains the whole reset.
 
 | corner | pair current uA | deviation from 24 uA | VBC V | supply uA | supply in reset uA | reset needed us | gates from VBC mV | gates settled us | settling us |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 24.16 | 0.68% | 0.499 | 34.31 | 34.30 | 1.42 | 0.005 | 1.03 | 1.43 |
-| ss_cold | 24.22 | 0.90% | 0.568 | 34.22 | 34.22 | 1.26 | 0.012 | 1.39 | 2.02 |
-| ss_hot | 24.19 | 0.78% | 0.464 | 34.36 | 34.34 | 1.53 | 0.018 | 1.19 | 1.55 |
-| ff_cold | 24.11 | 0.48% | 0.520 | 34.26 | 34.26 | 1.31 | 0.001 | 0.91 | 2.01 |
-| ff_hot | 23.83 | 0.70% | 0.415 | 34.17 | 34.15 | 1.40 | 0.003 | 0.96 | 1.41 |
-| sf_cold | 24.18 | 0.75% | 0.515 | 34.17 | 34.17 | 1.35 | 0.001 | 0.96 | 2.25 |
-| sf_hot | 24.16 | 0.66% | 0.410 | 34.34 | 34.31 | 1.43 | 0.004 | 1.02 | 2.37 |
-| fs_cold | 24.15 | 0.63% | 0.573 | 34.30 | 34.30 | 1.21 | 0.067 | 1.49 | 2.12 |
-| fs_hot | 23.61 | 1.62% | 0.468 | 34.03 | 34.01 | 1.50 | 0.015 | 1.15 | 2.35 |
+| tt | 24.16 | 0.68% | 0.499 | 34.31 | 34.30 | 1.19 | 0.001 | 1.04 | 1.29 |
+| ss_cold | 24.22 | 0.90% | 0.568 | 34.22 | 34.22 | 1.40 | 0.001 | 1.07 | 2.11 |
+| ss_hot | 24.19 | 0.78% | 0.464 | 34.36 | 34.35 | 1.36 | 0.004 | 1.18 | 1.46 |
+| ff_cold | 24.11 | 0.48% | 0.520 | 34.26 | 34.26 | 0.98 | 0.000 | 0.89 | 1.07 |
+| ff_hot | 23.83 | 0.70% | 0.415 | 34.17 | 34.15 | 1.31 | 0.001 | 0.66 | 1.42 |
+| sf_cold | 24.18 | 0.75% | 0.515 | 34.17 | 34.17 | 1.02 | 0.000 | 0.89 | 2.35 |
+| sf_hot | 24.16 | 0.66% | 0.410 | 34.34 | 34.33 | 1.32 | 0.002 | 0.76 | 2.47 |
+| fs_cold | 24.15 | 0.63% | 0.574 | 34.30 | 34.30 | 1.36 | 0.001 | 1.21 | 2.21 |
+| fs_hot | 23.61 | 1.62% | 0.468 | 34.03 | 34.06 | 1.40 | 0.006 | 0.93 | 2.45 |
 
-Supply current by branch at tt, read at 5 us. The bench sums each branch's drain currents and fails when the sum misses the measured total by more than 1%.
+Supply current by branch at tt, read 3 us after release. The bench sums each branch's drain currents and fails when the sum misses the measured total by more than 1%.
 
 | branch | uA |
 |---|---|
@@ -129,22 +130,22 @@ Supply current by branch at tt, read at 5 us. The bench sums each branch's drain
 | CC2's hold diode (MHB) | 0.269 |
 | ibias reference | 2.000 |
 | sum | 34.314 |
-| measured | 34.312 |
+| measured | 34.314 |
 
-Loop gain, with the loop opened at vbc between A's output and the quad by a series voltage source and a current source (Tian's method, both injections). In reset rst and rstg are at the supply. After release rst is held at the weak-on level where S1 reaches the held-reset target of smallsig (20 GOhm, 1.29 GOhm at 125 C, Benches below), and rstg is low. The level comes from a bench copy of S1 whose gate is swept down from the supply while the block stays in reset, as in smallsig. Sweeping rst itself walked onto a nonphysical branch at tt on this point (x at 5.5 V) and voided the held point.
+Loop gain, with the loop opened at vbc between A's output and the quad by a series voltage source and a current source (Tian's method, both injections). In reset rst and rstg are at the supply. After release rst is held at the weak-on level where S1 reaches the held-reset target of smallsig (20 GOhm, 1.25 GOhm at 125 C, Benches below), and rstg is low. The level comes from a bench copy of S1 whose gate is swept down from the supply while the block stays in reset, as in smallsig. Sweeping rst itself walked onto a nonphysical branch at tt on this point (x at 5.5 V) and voided the held point.
 
 | corner | phase | rst V | crossover MHz | phase margin | T at 10 kHz |
 |---|---|---|---|---|---|
-| ss_cold | reset | 1.400 | 3.86 | 104.2 deg | 372 |
-| ss_cold | after release | 1.000 | 3.89 | 79.9 deg | 429 |
-| ff_hot | reset | 1.400 | 1.77 | 76.5 deg | 192 |
-| ff_hot | after release | 0.549 | 1.75 | 72.9 deg | 217 |
-| ss_cold, resistor tempco | reset | 1.400 | 7.99 | 80.0 deg | 431 |
-| ss_cold, resistor tempco | after release | 1.000 | 5.18 | 77.8 deg | 498 |
-| ff_hot, resistor tempco | reset | 1.400 | 1.39 | 71.5 deg | 156 |
-| ff_hot, resistor tempco | after release | 0.549 | 1.44 | 72.1 deg | 176 |
+| ss_cold | reset | 1.400 | 5.27 | 79.3 deg | 372 |
+| ss_cold | after release | 0.900 | 3.89 | 79.9 deg | 429 |
+| ff_hot | reset | 1.400 | 1.84 | 78.0 deg | 192 |
+| ff_hot | after release | 0.471 | 1.75 | 72.9 deg | 217 |
+| ss_cold, resistor tempco | reset | 1.400 | 7.71 | 67.0 deg | 431 |
+| ss_cold, resistor tempco | after release | 0.900 | 5.18 | 77.8 deg | 498 |
+| ff_hot, resistor tempco | reset | 1.400 | 1.42 | 73.0 deg | 156 |
+| ff_hot, resistor tempco | after release | 0.471 | 1.44 | 72.1 deg | 176 |
 
-ngspice runs res_xhigh_po at its 25 C value (asaku:kit:res_xhigh_tc), so the bench runs a second time with every such resistor's length scaled by the kit's body tempco at the corner (1.16 to 1.18 at -40 C and 0.77 to 0.80 at 125 C). The same bench at all nine corners (`python3 -m asaku.block --loop-corners all`, run on 2026-12-25 outside CI, with CC2 held) has its least margins at ff_hot in reset (76.5 degrees) and after release (72.9), and with the tempco 71.5 degrees in reset and 72.1 after release (both ff_hot). T at 10 kHz after release runs from 212 (fs_hot) to 429 (ss_cold).
+ngspice runs res_xhigh_po at its 25 C value (asaku:kit:res_xhigh_tc), so the bench runs a second time with every such resistor's length scaled by the kit's body tempco at the corner (1.16 to 1.18 at -40 C and 0.77 to 0.80 at 125 C). At all nine corners the least margins are 75.5 degrees in reset (sf_cold) and 72.9 after release (ff_hot), and with the tempco 65.9 degrees in reset (sf_cold) and 72.1 after release (ff_hot). With the low-Vt switches the margin in reset with the tempco fell at the cold corners, at ss_cold from 80.0 degrees (standard Vt, run of 2026-12-25) to 67.0. T at 10 kHz after release runs from 212 (fs_hot) to 429 (ss_cold).
 
 The bench's crossover and phase margin are read twice, by ngspice's measure and by asaku/block.py from the bench's loop.txt, and must agree within 1% and 0.5 degree. tests/test_block.py also holds the crossover after release at tt against a hand figure, A's gm_in / (2 pi CC) times the front end from the bench's own transconductances. After release CC2 hangs from a2 to vh and puts A's second pole below the crossover, so the hand figure takes A with that pole. The test allows 25%, and it held on this change's run, where the bench read 2.78 MHz at tt against 2.45 MHz by hand. The same bench at ss -40 C with rstg high reads T at 10 kHz of 133 against 429 with rstg low (3.2 times, at least 3 required), so the port switches CC2 in. The bench's operating point is void when the pair current is more than 10% from nominal, a gate sits more than 50 mV from vbc, or S1 lies outside 0.15 to 5 times its target after release. A test starts the switch-copy sweep from a wrong state (vbc at the supply, x at 0 V) and requires a void or a point inside the window.
 
@@ -152,13 +153,15 @@ VBC range: a reset with the inputs at one end of the reset tolerance, then the i
 
 | corner | reset at | read at | VBC at reset | VBC at read | pair current | deviation from 24 uA |
 |---|---|---|---|---|---|---|
-| sf_hot | 0.60 V | 0.80 V | 0.410 V | 0.106 V | 24.22 uA | 0.91% |
-| ff_hot | 0.60 V | 0.80 V | 0.414 V | 0.110 V | 23.90 uA | 0.40% |
-| fs_cold | 0.65 V | 0.35 V | 0.573 V | 1.029 V | 24.09 uA | 0.37% |
+| sf_hot | 0.60 V | 0.80 V | 0.410 V | 0.106 V | 24.22 uA | 0.90% |
+| ff_hot | 0.60 V | 0.80 V | 0.415 V | 0.110 V | 23.90 uA | 0.40% |
+| fs_cold | 0.65 V | 0.35 V | 0.574 V | 1.030 V | 24.09 uA | 0.37% |
 
 tests/test_block.py holds the VBC at sf 125 C against VFG* - (w_in / w_bc)(Vcm - Vcm,reset) of the hand equations with the schematic's weights. It read 0.106 V against 0.105 V by hand on its last run (2026-12-25), and the test allows 10 mV.
 
-`make block` fails on a phase margin under 60 degrees, a range deviation over 5%, a start-up deviation over 5%, a supply current over 40 uA in either phase, or a reset whose current or gates settle less than 0.2 us before release or whose gates sit more than 1 mV from vbc at it, unless the item stands in signoff/pending as asaku:block:CHECK:CORNER. None is listed. These are not sign-off figures. The locked rows are judged by signoff with the benches below.
+After a supply ramp of 15 us, with res_xhigh_po scaled by its body tc, the start-up settles at all nine corners (doc/reset_state.md, Reset after a supply ramp), and the CM sweep after a reset at 0.65 V at fs_cold reads 0.70% with VBC at 1.030 V at input CM 0.35 V.
+
+`make block` fails on a phase margin under 60 degrees, a range or slow-ramp sweep deviation over 5%, a start-up deviation over 5% after either ramp, a supply current over 40 uA in either phase, or a reset whose current or gates settle less than 0.2 us before release or whose gates sit more than 1 mV from vbc at it, unless the item stands in signoff/pending as asaku:block:CHECK:CORNER. None is listed. These are not sign-off figures. The locked rows are judged by signoff with the benches below.
 
 ### Benches
 
@@ -167,27 +170,27 @@ One deck per bench under benches/, each a plain ngspice deck that includes only 
 | deck | what it does | figures |
 |---|---|---|
 | smallsig.sp | held reset: a 3 us transient with rst high gives the reset state; a .dc sweep of a bench copy of the reset switch (its channel on VBC, its gate swept down from the supply) finds the rst level where the copy reaches its target (20 GOhm, or less where the gate's junction leakage would drop more than 10 mV across it); op and ac run there from nodesets taken from the sweep, with rstg low | adm_db, acm_db (outp/vcm), cmrr_db, cmrr_dm_db (to outp - outn), bw_mhz at 10 kHz; rst_v, rsw_gohm, hold_gohm (the target), pair_pct, fg1_mv, fg2_mv at the op |
-| cmsweep.sp | reset with the inputs at vcm_reset (0.625 V, or the row's 0.60 and 0.65 V), the inputs moved to 0.3 V, then ramped to 0.85 V over 200 us | ipair_dev_pct over 0.35 to 0.8 V against the stated 24 uA, idd_ua (largest), ipair and VBC at 0.35 and 0.8 V |
-| startup.sp | supply ramp over 100 ns with rst and rstg high, release at 2 us, read at 5 us | ipair_dev_pct, idd_ua, idd_reset_ua, vbc_v, settle_us, reset_needed_us, fg_reset_mv (the larger gate-to-vbc difference at the release), fg_settle_us |
+| cmsweep.sp | a supply ramp of t_ramp (100 ns, 15 us for the row pair_current_slow_ramp), a reset with the inputs at vcm_reset (0.625 V, or the rows' 0.60 and 0.65 V) that ends 2 us after the ramp, the inputs moved to 0.3 V, then ramped to 0.85 V over 200 us | ipair_dev_pct over 0.35 to 0.8 V against the stated 24 uA, idd_ua (largest), ipair and VBC at 0.35 and 0.8 V |
+| startup.sp | a supply ramp of t_ramp (100 ns) with rst and rstg high, release t_reset (2 us) after the end of the ramp, read 3 us after release | ipair_dev_pct, idd_ua, idd_reset_ua, vbc_v, settle_us, reset_needed_us, fg_reset_mv (the larger gate-to-vbc difference at the release), fg_settle_us |
 | hold.sp | reset, release, a hold of t_hold (20 ms) with the inputs at 0.625 V, then the inputs from 0 V up to the supply at cmsweep's rate | ipair_dev_pct over 0.35 to 0.8 V, vbc_drift_mv_ms over the hold, top_left_mv and bottom_left_mv (VBC headroom at 0.35 and 0.8 V to where the pair leaves 5%) |
 | reentry.sp | reset, release, a hold of t_hold (20 ms), a second reset of 2 us; with carry=1 it starts from a carried state with no first reset | reentry_dev_pct (the read 3 us after the second release against the first), idd_peak_ua, vbc_before_v, cz2_before_v |
 | sine.sp | the one-time transient check: a real reset, then a 10 kHz sine on the inputs, differential or common mode | sine.dat over two whole periods, fitted by asaku/crosscheck.py |
 
-At 125 C S1's drain leaks about 8 pA, more than the channel passes at 20 GOhm, and with a fixed 20 GOhm target the op ran away with vbc at the supply at all four hot corners. The bench therefore reads the leakage from its switch copy, whose channel carries nothing, and lowers the target to the resistance that drops 10 mV (1.29 GOhm at 125 C). The target stays at 20 GOhm where the leakage allows, because a weak-on switch in each gate turns vbc's common-mode swing into a differential input through the switches' mismatch: with a fixed 1 GOhm the stretch row cmrr_mismatch fell from 49 to 18 dB at tt. smallsig gives no figure (the run is void) when the copy lies outside 0.15 to 5 times its target, the pair current is more than 10% from nominal, or a gate sits more than 50 mV from VBC. The sweep moves only the copy's gate while the block stays in reset. Sweeping rst itself leaves the floating gates to gmin stepping at every point at the cold corners (ngspice in HSPICE mode, as signoff runs it), and at ss -40 C one such point printed an Error and voided the run. The sweep runs in steps of 1% of the supply, then in 0.05% across the crossing. cmrr_dm_db reads 280 to 312 dB with nominal devices, the simulator's floor; it becomes the figure that matters under mismatch.
+At 125 C S1's drain leaks about 8 pA, more than the channel passes at 20 GOhm, and with a fixed 20 GOhm target the op ran away with vbc at the supply at all four hot corners. The bench therefore reads the leakage from its switch copy, whose channel carries nothing, and lowers the target to the resistance that drops 10 mV (1.25 GOhm at 125 C). The target stays at 20 GOhm where the leakage allows, because a weak-on switch in each gate turns vbc's common-mode swing into a differential input through the switches' mismatch: with a fixed 1 GOhm the stretch row cmrr_mismatch fell from 49 to 18 dB at tt. smallsig gives no figure (the run is void) when the copy lies outside 0.15 to 5 times its target, the pair current is more than 10% from nominal, or a gate sits more than 50 mV from VBC. The sweep moves only the copy's gate while the block stays in reset. Sweeping rst itself leaves the floating gates to gmin stepping at every point at the cold corners (ngspice in HSPICE mode, as signoff runs it), and at ss -40 C one such point printed an Error and voided the run. The sweep runs in steps of 1% of the supply, then in 0.05% across the crossing. cmrr_dm_db reads 279 to 319 dB with nominal devices, the simulator's floor; it becomes the figure that matters under mismatch.
 
-Results of signoff on the schematic at the nine corners, from the run of 2026-12-25 with CC2 held (`signoff run signoff/fgamp.toml -v`, 92 s for the spec group, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
+Results of signoff on the schematic at the nine corners, from the run of 2026-12-26 (`signoff run signoff/fgamp.toml -v`, 187 s for the spec group beside other runs, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
 
 | corner | rst V | switch GOhm | target GOhm | gates from VBC mV | Adm dB | Acm dB | CMRR dB | CMRR to outp - outn dB | bandwidth MHz |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.746 | 20.01 | 20.00 | -0.02 | 16.12 | -48.63 | 64.75 | 307 | 26.5 |
-| ss_cold | 1.001 | 20.01 | 20.00 | -0.01 | 16.33 | -51.04 | 67.37 | 305 | 29.3 |
-| ss_hot | 0.671 | 1.68 | 1.29 | -10.91 | 15.89 | -45.96 | 61.85 | 293 | 22.3 |
-| ff_cold | 0.875 | 20.01 | 20.00 | -0.01 | 15.81 | -50.25 | 66.06 | 315 | 31.5 |
-| ff_hot | 0.548 | 1.71 | 1.29 | -11.38 | 13.83 | -44.72 | 58.55 | 279 | 28.4 |
-| sf_cold | 0.844 | 20.01 | 20.00 | -0.01 | 15.80 | -51.22 | 67.02 | 298 | 32.1 |
-| sf_hot | 0.514 | 1.70 | 1.29 | -11.17 | 15.51 | -46.10 | 61.61 | 287 | 24.0 |
-| fs_cold | 1.033 | 20.01 | 20.00 | -0.01 | 16.45 | -49.96 | 66.41 | 311 | 28.6 |
-| fs_hot | 0.705 | 1.70 | 1.29 | -11.16 | 13.20 | -44.15 | 57.36 | 284 | 29.6 |
+| tt | 0.666 | 20.02 | 20.00 | -0.02 | 16.12 | -48.63 | 64.75 | 301 | 26.5 |
+| ss_cold | 0.900 | 20.01 | 20.00 | -0.01 | 16.33 | -51.04 | 67.37 | 313 | 29.3 |
+| ss_hot | 0.612 | 1.71 | 1.25 | -11.05 | 15.89 | -45.96 | 61.85 | 289 | 22.3 |
+| ff_cold | 0.771 | 20.01 | 20.00 | -0.01 | 15.81 | -50.25 | 66.06 | 296 | 31.5 |
+| ff_hot | 0.471 | 1.70 | 1.25 | -11.06 | 13.83 | -44.72 | 58.55 | 279 | 28.4 |
+| sf_cold | 0.749 | 20.01 | 20.00 | -0.01 | 15.80 | -51.22 | 67.02 | 295 | 32.1 |
+| sf_hot | 0.453 | 1.70 | 1.25 | -11.10 | 15.51 | -46.10 | 61.61 | 284 | 24.0 |
+| fs_cold | 0.923 | 20.01 | 20.00 | -0.01 | 16.45 | -49.96 | 66.41 | 319 | 28.6 |
+| fs_hot | 0.628 | 1.70 | 1.25 | -11.08 | 13.20 | -44.15 | 57.36 | 297 | 29.6 |
 
 | corner | deviation, reset at 0.625 V | at 0.60 V | at 0.65 V | pair current at 0.35 / 0.8 V uA | VBC at 0.35 / 0.8 V | supply uA |
 |---|---|---|---|---|---|---|
@@ -201,7 +204,9 @@ Results of signoff on the schematic at the nine corners, from the run of 2026-12
 | fs_cold | 0.90% | 0.93% | 0.88% | 24.12 / 24.22 | 0.992 / 0.308 | 34.47 |
 | fs_hot | 1.74% | 1.71% | 1.76% | 23.58 / 23.70 | 0.887 / 0.205 | 34.21 |
 
-The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 1.41 to 2.37 us. At six corners the release at 2 us moves the pair current by more than 1%, partly because MCH puts the difference of vh and cz onto a2 at the release (doc/reset_state.md), and at ss_hot, ff_hot and fs_hot the reset itself settles only after 1.40 to 1.53 us.
+After a supply ramp of 15 us and a reset at 0.65 V (pair_current_slow_ramp) every corner reads its 0.65 V column within 0.001 point.
+
+The startup bench reads the figures of the start-up table under Results at every corner. The stretch row settling (at most 1 us) is missed with 1.07 to 2.47 us (sf_hot), counted from the start of the supply ramp. At five corners the release, 2.1 us after the start, moves the pair current by more than 1%, partly because MCH puts the difference of vh and cz onto a2 at the release (doc/reset_state.md), and at the other four the reset itself needs 0.98 to 1.36 us after the end of the ramp.
 
 | row | limit | worst on the schematic | corner |
 |---|---|---|---|
@@ -211,12 +216,13 @@ The startup bench reads the figures of the start-up table under Results at every
 | pair_current | at most 5% | 1.74% | fs_hot |
 | supply_current | at most 40 uA | 34.52 uA | ss_hot |
 | startup_current | at most 5% | 1.62% | fs_hot |
-| supply_current_reset | at most 40 uA | 34.34 uA | ss_hot |
+| supply_current_reset | at most 40 uA | 34.35 uA | ss_hot |
 | pair_current_reset_cm | at most 5% | 1.76% | fs_hot, reset at 0.65 V |
+| pair_current_slow_ramp | at most 5% | 1.76% | fs_hot, supply ramp of 15 us, reset at 0.65 V |
 | hold_pair_current | at most 5% | 1.94% | fs_hot, after a hold of 20 ms |
 | reentry | at most 5% | 0.002% | ff_cold |
 
-The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt and reads 47.90 dB at mean - 3 sigma against 45 (Mismatch below).
+The stretch row cmrr_mismatch runs smallsig over signoff's 30 mismatch samples at tt and reads 46.46 dB at mean - 3 sigma against 45 (Mismatch below).
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy of the project and rebuilds. The same run caught all four entries of the design point.
 
@@ -224,10 +230,10 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy of 
 |---|---|---|---|
 | cbc_quarter | Cbc1 and Cbc2 at half their side in designs/fgamp.toml | spec:pair_current | 252% at sf_cold |
 | half_m1r | M1r's finger netlisted at half width in the fgquad template | spec:pair_current | 41% at ss_cold |
-| swapped_ea_inputs | MA1 on x and MA2 on VREF in the fgamp template | spec:startup_current | 2367% at ff_cold |
-| swapped_ea_inputs | the same patch | spec:pair_current | 2476% at fs_cold |
+| swapped_ea_inputs | MA1 on x and MA2 on VREF in the fgamp template | spec:startup_current | the fs_cold run void (the pair stays off, so settle_s finds no crossing), 100% at the other eight |
+| swapped_ea_inputs | the same patch | spec:pair_current | 100% at fs_cold |
 
-One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 with the drawn junctions, before CC2 was held, and `--jobs 3`, run folders under its --out). The held-reset Adm and Acm against a least-squares fit of a 10 kHz sine (a constant, a drift and the sine, over two whole periods after one period of settling) after a real reset, with rstg fallen: the limits are 0.5 dB, and 3.4 degrees of phase, so that a factor of 2 or a sign error in acm fails. cmsweep with the ramp over 400 us against 200 us: the limit is 0.2% of the stated 24 uA for the currents and 0.2 point for the deviation.
+One-time checks (`make crosscheck`, asaku/crosscheck.py; the run of 2026-12-25 with the drawn junctions, before CC2 was held and before the low-Vt switches, and `--jobs 3`, run folders under its --out). The held-reset Adm and Acm against a least-squares fit of a 10 kHz sine (a constant, a drift and the sine, over two whole periods after one period of settling) after a real reset, with rstg fallen: the limits are 0.5 dB, and 3.4 degrees of phase, so that a factor of 2 or a sign error in acm fails. cmsweep with the ramp over 400 us against 200 us: the limit is 0.2% of the stated 24 uA for the currents and 0.2 point for the deviation.
 
 | corner | Adm held / sine dB | Acm held / sine dB | Acm phase held / sine deg | deviation 200 / 400 us | pair current at 0.35 V, 200 / 400 us uA |
 |---|---|---|---|---|---|
@@ -241,19 +247,19 @@ All 21 comparisons hold, the largest differences being 0.002 dB, 1.05 degrees (A
 
 The locked table names nominal devices for the CMRR row alone, so every other row must hold with mismatch as well. Six rows of the project's own in signoff/fgamp.toml run the benches over 30 fixed-seed samples at tt with the kit's mismatch models (MC_MM_SWITCH=1, seeds 1 to 30). Under mismatch the pair current is judged against the sample's own current where the ramp passes the reset CM (cmsweep's ipair_flat_pct), because the stated 24 uA is only the nominal devices' current. The witness row reads v(x) - v(vref) at the read (startup's vx_offset_mv), which is A's input offset, and requires its sigma to be at least half the hand figure, so a run with mismatch off or one draw for every sample fails.
 
-Results of signoff on the schematic over the 30 samples, for the first design, the first attempt of the redesign (the reset path and the IB mirror changed) and the point of this file (the quad, the nominal point, the ibias mirror and A resized), each from `signoff run signoff/fgamp.toml -j 4 -v --only spec` or the whole run on 2026-12-25 (the last column with CC2 held):
+Results of signoff on the schematic over the 30 samples, for the first design, the first attempt of the redesign (the reset path and the IB mirror changed) and the point of this file (the quad, the nominal point, the ibias mirror and A resized), each from `signoff run signoff/fgamp.toml -j 4 -v --only spec` or the whole run (the last column on 2026-12-26, with CC2 held and the low-Vt switches):
 
 | row | limit | statistic | first design | first attempt | now |
 |---|---|---|---|---|---|
-| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24) | 50.40 uA (mean 39.43, sigma 3.66) | 38.61 uA (mean 34.34, sigma 1.42), met |
-| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | 50.22 uA (mean 39.26, sigma 3.65) | 38.42 uA (mean 34.16, sigma 1.42), met |
-| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | 15.67 dB | 15.48 dB, met |
-| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | 28.04 MHz | 23.59 MHz, met |
-| pair_current_flat_mc | at most 5% | every sample | 49.4% (seed 30) | 0.25% (seed 16) | 0.24% (sample 9), met |
-| mismatch_witness | half the hand sigma | sigma | 11.54 mV (at least 6.7) | 12.05 mV (at least 6.7) | 4.80 mV (at least 2.9), met |
-| cmrr_mismatch (stretch) | at least 45 dB | mean - 3 sigma | not measured | 40.11 dB | 47.90 dB, met |
+| supply_current_mc | at most 40 uA | mean + 3 sigma | 59.09 uA (mean 40.37, sigma 6.24) | 50.40 uA (mean 39.43, sigma 3.66) | 38.54 uA (mean 34.63, sigma 1.30), met |
+| supply_current_reset_mc | at most 40 uA | mean + 3 sigma | 158.8 uA (mean 49.6, sigma 36.4) | 50.22 uA (mean 39.26, sigma 3.65) | 38.36 uA (mean 34.45, sigma 1.30), met |
+| diff_gain_mc | at least 12 dB | mean - 3 sigma | 18 of 30 samples void | 15.67 dB | 15.47 dB, met |
+| bandwidth_mc | at least 20 MHz | mean - 3 sigma | 18 of 30 samples void | 28.04 MHz | 23.89 MHz, met |
+| pair_current_flat_mc | at most 5% | every sample | 49.4% (seed 30) | 0.25% (seed 16) | 0.23% (sample 26), met |
+| mismatch_witness | half the hand sigma | sigma | 11.54 mV (at least 6.7) | 12.05 mV (at least 6.7) | 4.82 mV (at least 2.9), met |
+| cmrr_mismatch (stretch) | at least 45 dB | mean - 3 sigma | not measured | 40.11 dB | 46.46 dB, met |
 
-The witness limit is half the hand sigma of A's offset, which fell from 13.5 to 5.81 mV with A's larger pair and mirror, so the limit went from 6.7 to 2.9 mV with it. Thirty samples give mean + 3 sigma only to about 0.43 sigma, and a change of the netlist's order draws the samples anew (design review, M6), so the point was sized to leave two such spreads above mean + 3 sigma. That needs sigma at most (40 - 34.10) / 3.87 = 1.52 uA. signoff's 30 samples read 1.53 uA, so the point sits at the guard, and 200 samples read 1.36 uA (`make mc` below).
+The witness limit is half the hand sigma of A's offset, which fell from 13.5 to 5.81 mV with A's larger pair and mirror, so the limit went from 6.7 to 2.9 mV with it. Thirty samples give mean + 3 sigma only to about 0.43 sigma, and a change of the netlist's order draws the samples anew (design review, M6), so the point was sized to leave two such spreads above mean + 3 sigma. On the last run that needs sigma at most (40 - 34.63) / 3.87 = 1.39 uA, and signoff's 30 samples read 1.30 uA; 200 samples read 1.36 uA (`make mc` below, before CC2 was held).
 
 Five of the first design's 30 samples locked up in reset (seeds 11, 13, 23, 29 and 30, with A's offsets of 8.5 to 16.0 mV): the offset asked for x above VREF by more than x could reach with RRST across RX, VBC and the gates fell and the pair was off. None does now, of 30 samples at tt, ss -40 C or sf -40 C (`python3 -m asaku.mc --corner ss_cold --samples 30`, and sf_cold), where the review of the first attempt found the lock-up that RIB removed (design review, B1). The supply rows read 39.38 and 39.41 uA at mean + 3 sigma at ss and sf -40 C, where they do not bind. smallsig voided samples whose held-reset pair current lay more than 10% from the stated nominal, which under mismatch is only the nominal devices' current, so the bench voids against its own reset state instead.
 
@@ -262,22 +268,22 @@ An offset Vos of A sets x at VREF + Vos and drives Vos / RX from x into the VREF
 | phase | pair current uA/mV | by hand | supply current uA/mV | by hand |
 |---|---|---|---|---|
 | reset | -0.090 | -0.081 | -0.101 | -0.091 |
-| after release | -0.090 | -0.081 | -0.100 | -0.091 |
+| after release | -0.090 | -0.081 | -0.101 | -0.091 |
 
 The plan's limit is 0.15 uA per mV of pair current in each phase, held by tests/test_offset.py. In the first design the same bench read -2.44 uA per mV in reset and -0.257 after release, because IB mirrored the VREF diode with a gain of two and RRST (6.7 kOhm) stood across RX in reset.
 
-`make mismatch` (asaku/mismatch.py) predicts each sigma by hand from the kit's Pelgrom constants (read from its model files: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt, each finger drawn on its own) and the gm/ID of the device tables, and holds it within 30% against 30 samples of the start-up bench at tt (the same seeds as signoff's). A's offset comes from its pfet pair and its nfet mirror referred by gm3/gm1, the replica ratio from the mean VT of the two replica fingers against the sixteen pair fingers, the IB mirror from MIB against MIBD, and the IB reference branch from MB7 against MB1. Where the tables hold no device of that size, gm/ID is read at the same inversion level (I L / W) from a characterised device of the same type. The run of 2026-12-25 (`make mismatch`, 15 s with three ngspice runs at once):
+`make mismatch` (asaku/mismatch.py) predicts each sigma by hand from the kit's Pelgrom constants (read from its model files: 5.456 mV um for nfet_01v8_lvt, 10.89 mV um for pfet_01v8_lvt, each finger drawn on its own) and the gm/ID of the device tables, and holds it within 30% against 30 samples of the start-up bench at tt (the same seeds as signoff's). A's offset comes from its pfet pair and its nfet mirror referred by gm3/gm1, the replica ratio from the mean VT of the two replica fingers against the sixteen pair fingers, the IB mirror from MIB against MIBD, and the IB reference branch from MB7 against MB1. Where the tables hold no device of that size, gm/ID is read at the same inversion level (I L / W) from a characterised device of the same type. The run of 2026-12-26 (`make mismatch`, two ngspice runs at once):
 
 | figure | sigma by hand | sigma of the samples | hand / samples |
 |---|---|---|---|
-| A's input offset | 5.81 mV | 4.81 mV | 1.21 |
-| pair over N times replica | 4.38% | 4.65% | 0.94 |
-| IB over its reference times the finger ratio | 1.84% | 1.72% | 1.07 |
-| IB reference over its share of ibias | 1.47% | 1.57% | 0.94 |
-| pair current after release | 1.28 uA | 1.37 uA | 0.93 |
-| supply current after release | 1.34 uA | 1.52 uA | 0.88 |
-| pair current at the end of reset | 1.28 uA | 1.37 uA | 0.93 |
-| supply current at the end of reset | 1.34 uA | 1.52 uA | 0.88 |
+| A's input offset | 5.81 mV | 4.82 mV | 1.20 |
+| pair over N times replica | 4.38% | 4.73% | 0.93 |
+| IB over its reference times the finger ratio | 1.84% | 1.71% | 1.08 |
+| IB reference over its share of ibias | 1.47% | 1.35% | 1.09 |
+| pair current after release | 1.28 uA | 1.22 uA | 1.05 |
+| supply current after release | 1.34 uA | 1.30 uA | 1.03 |
+| pair current at the end of reset | 1.28 uA | 1.22 uA | 1.05 |
+| supply current at the end of reset | 1.34 uA | 1.30 uA | 1.03 |
 
 The IB mirror's figure missed the 30% bar on the first attempt (3.87% by hand against 2.85%). It holds now, but its sample sigma moved between 1.41% and 1.88% over three draws of the same seeds while A's finger count changed, so it stays close to the bar.
 
@@ -305,7 +311,7 @@ A's pair at sixteen fingers read 4.68 mV of offset and 1.43 uA of supply sigma, 
 | mismatch_witness | sigma | 13.46 mV | 13.17 mV | 5.68 mV | -1.93 mV | 5.68 mV | |
 | cmrr_mismatch (stretch) | mean - 3 sigma | 108 of 200 void | 41.38 dB, 1 void | 47.44 dB | 63.87 dB | 5.47 dB | 50.75 dB (seed 117) |
 
-The first design locked up in 50 of 200 samples (pair current under a fifth of nominal at the end of reset), and none has since. On the first attempt one smallsig sample of 200 (seed 79) was void: its held operating point landed with the pair off and the switch copy at 0.47 MOhm, although the sweep had found the level at 0.77 V. None of 200 is void now, but one of 30 at sf -40 C (seed 28) landed the same way (pair 249 uA, copy far above 100 GOhm), and the bench's op is not made robust against it yet (asaku:case:smallsig_false_point). Over 200 samples the supply sigma is 1.36 uA, below the 1.53 uA of signoff's 30, which is inside the spread that 30 samples give.
+The first design locked up in 50 of 200 samples (pair current under a fifth of nominal at the end of reset), and none has since. On the first attempt one smallsig sample of 200 (seed 79) was void: its held operating point landed with the pair off and the switch copy at 0.47 MOhm, although the sweep had found the level at 0.77 V. None of 200 is void now, but one of 30 at sf -40 C (seed 28) landed the same way (pair 249 uA, copy far above 100 GOhm), and the bench's op is not made robust against it yet (asaku:case:smallsig_false_point). Over 200 samples the supply sigma is 1.36 uA, against the 1.30 uA of signoff's 30 on the last run, which is inside the spread that 30 samples give.
 
 ### Schematic and symbol
 
@@ -343,7 +349,7 @@ The design point (designs/fgamp.toml) is sized by hand from the plan's operating
 |---|---|---|---|
 | M1, M2 | nfet_01v8_lvt | 3.5 / 1.0 | 8 each |
 | M1r, M2r | nfet_01v8_lvt | 3.5 / 1.0 | 1 each |
-| S1, S2 | nfet_01v8 | 0.42 / 0.5 | 1 each |
+| S1, S2 | nfet_01v8_lvt | 0.42 / 0.5 | 1 each |
 | Cin1, Cin2 | cap_mim_m3_1 | 21 x 21 | |
 | Cbc1, Cbc2 | cap_mim_m3_1 | 17 x 17 | |
 
@@ -392,7 +398,7 @@ The deck exits with 1 on a finding. It exits with 2 and decides nothing when the
 | fault open_fg_strap (strap from M1r's gate to FG1 left out) | caught by LVS, 12 nets in the layout against 11 in the schematic |
 | fault no_guard_ring (ring not drawn) | caught by the rule deck, "ring: no tap ring around the quad" |
 
-These figures are from `signoff run signoff/fgamp.toml --only drc,lvs,pex` and `make rules` on the build of this design point, both run on 2026-12-25, and the fault lines from the full `signoff run signoff/fgamp.toml` of the same day. The two faults are patches under tests/faults/, which signoff plants in a copy of the project. The only simulations of the cell so far are the coupling transients under Hand model.
+These figures are from the full `signoff run signoff/fgamp.toml` and `make rules` on the build of this design point, with lvtn drawn over the low-Vt switches, both run on 2026-12-26. The two faults are patches under tests/faults/, which signoff plants in a copy of the project. The only simulations of the cell so far are the coupling transients under Hand model.
 
 ## Hand model
 
@@ -416,35 +422,35 @@ Note that ngspice leaves out the body temperature coefficients of res_xhigh_po, 
 
 Each floating gate is a weighted sum of its inputs, w_i = C_i / (C0 + sum C_i) (asaku/coupling.py). Cin and Cbc come from the kit's cap_mim_m3_1 model, whose density and edge growth are read from the kit's parameter files for each cap corner. C0 holds the gate capacitance of M1 and M1r (from the device table at the pair's current density), the off switch and the extracted wiring. Wiring to the gate's own input or to vbc counts as fringe of Cin or Cbc, and wiring to a drain takes the Miller factor. The capacitance between the two gates counts once for a step of one input, twice for a differential step and not at all for a step of vbc. The wiring comes from signoff's extraction of fgquad, summed per net by `python3 -m asaku.parasitics` into asaku/data/fgquad_parasitics.csv, and CI checks that table against a fresh extraction within 1%. The table's header lists the quad sizes it was made for. The model refuses a table made for other sizes, and one that lacks a gate's capacitance to vss, to its own input, to vbc, to its own drain or to the other gate.
 
-FG1 at tt, from `python3 -m asaku.coupling` (run of 2026-12-25):
+FG1 at tt, from `python3 -m asaku.coupling` (run of 2026-12-26):
 
 | | schematic | extracted |
 |---|---|---|
 | Cin, Cbc | 894.6 fF, 588.2 fF | 897.1 fF, 590.9 fF |
-| gates of M1 and M1r, switch | 159.2 fF, 0.36 fF | 159.2 fF, 0.36 fF |
+| gates of M1 and M1r, switch | 159.2 fF, 0.31 fF | 159.2 fF, 0.31 fF |
 | wiring to held nets | | 12.7 fF (7.6 fF to vss) |
 | FG1 to FG2 | | 5.6 fF |
 | w_in, w_bc | 0.545, 0.358 | 0.539, 0.356 |
 
 Over the nine corners the extracted w_in / w_bc lies between 1.511 and 1.515. With the drains swinging by the gate-referred gain (about 12 at tt), the Miller part of M1's gate-drain capacitance adds about 87 fF to C0. The differential w_in then falls to 0.505, which costs about 0.55 dB of Adm.
 
-The model is checked against transients of fgquad (`make coupling`, run of 2026-12-25). The bench resets the gates, releases them and steps the gate's own input by 10 mV and then vbc by 10 mV with the drains held. This is done for FG1 and FG2 on both netlists at tt, and for FG1 on the extracted netlist at ss_cold (cap high) and ff_hot (cap low), with vbc at the gate voltage of the nominal current at each corner (0.499, 0.566 and 0.418 V). On the extracted netlist a further run at tt steps the inputs differentially while the drains are driven at 10 times the difference of the gates.
+The model is checked against transients of fgquad (`make coupling`, run of 2026-12-26). The bench resets the gates, releases them and steps the gate's own input by 10 mV and then vbc by 10 mV with the drains held. This is done for FG1 and FG2 on both netlists at tt, and for FG1 on the extracted netlist at ss_cold (cap high) and ff_hot (cap low), with vbc at the gate voltage of the nominal current at each corner (0.499, 0.566 and 0.418 V). On the extracted netlist a further run at tt steps the inputs differentially while the drains are driven at 10 times the difference of the gates.
 
 | case | weight | model | transient | difference |
 |---|---|---|---|---|
-| schematic, FG1 | w_in | 0.54472 | 0.54455 | +0.030% |
-| schematic, FG1 | w_bc | 0.35816 | 0.35787 | +0.081% |
-| extracted, FG1 | w_in | 0.53851 | 0.53855 | -0.007% |
-| extracted, FG1 | w_bc | 0.35591 | 0.35581 | +0.029% |
-| extracted, differential, drain gain 10 | w_in | 0.51058 | 0.51097 | -0.077% |
-| schematic, FG2 | w_in | 0.54472 | 0.54455 | +0.030% |
-| schematic, FG2 | w_bc | 0.35816 | 0.35787 | +0.081% |
-| extracted, FG2 | w_in | 0.53858 | 0.53862 | -0.007% |
-| extracted, FG2 | w_bc | 0.35614 | 0.35603 | +0.030% |
-| extracted, FG1, ss_cold | w_in | 0.54301 | 0.54305 | -0.007% |
-| extracted, FG1, ss_cold | w_bc | 0.35944 | 0.35934 | +0.027% |
-| extracted, FG1, ff_hot | w_in | 0.53279 | 0.53267 | +0.023% |
-| extracted, FG1, ff_hot | w_bc | 0.35163 | 0.35138 | +0.070% |
+| schematic, FG1 | w_in | 0.54473 | 0.54456 | +0.032% |
+| schematic, FG1 | w_bc | 0.35817 | 0.35788 | +0.082% |
+| extracted, FG1 | w_in | 0.53853 | 0.53857 | -0.007% |
+| extracted, FG1 | w_bc | 0.35593 | 0.35582 | +0.030% |
+| extracted, differential, drain gain 10 | w_in | 0.51060 | 0.51099 | -0.076% |
+| schematic, FG2 | w_in | 0.54473 | 0.54456 | +0.032% |
+| schematic, FG2 | w_bc | 0.35817 | 0.35788 | +0.082% |
+| extracted, FG2 | w_in | 0.53860 | 0.53864 | -0.007% |
+| extracted, FG2 | w_bc | 0.35615 | 0.35604 | +0.031% |
+| extracted, FG1, ss_cold | w_in | 0.54303 | 0.54307 | -0.008% |
+| extracted, FG1, ss_cold | w_bc | 0.35945 | 0.35935 | +0.027% |
+| extracted, FG1, ff_hot | w_in | 0.53281 | 0.53269 | +0.023% |
+| extracted, FG1, ff_hot | w_bc | 0.35164 | 0.35138 | +0.073% |
 
 The limit is 3%, and each weight is also held to 0.5%. The tighter bar is there for a swap of the MIM plates. The met3 bottom plates carry only about 1% of Cin to the substrate (8.0 fF for inp), so a model that puts them on the gate moves the weights by about 0.9%, which the 3% limit cannot see. A doubled C0 moves the weights by about 9%, and a model without the Miller factor reads the differential w_in 5.4% high. Both fail. A capacitor of FG2 wired to the wrong net reads zero coupling on that gate, and a wrong sign of the kit's MIM corner shift, which is zero at tt, moves the weights by 2.4 to 2.8% at the cap corners, where the 0.5% bar sees it.
 
@@ -466,7 +472,7 @@ asaku/equations.py computes these figures at each corner from the device tables 
 | VBC range | VFG* - (w_in / w_bc)(Vcm - Vcm,reset) at Vcm of 0.35 and 0.8 V with the reset at 0.60, 0.625 and 0.65 V, against A's 0.1 to 1.25 V |
 | headroom | saturation margin of M1, the loads, the replicas, the IB source and A's input pair with its tail |
 
-Each budget is closed at the corner where the equations find it worst (`make equations` on the design point above, run of 2026-12-25).
+Each budget is closed at the corner where the equations find it worst (`make equations` on the design point above, run of 2026-12-26).
 
 | budget | worst corner | hand figure | limit |
 |---|---|---|---|
@@ -493,7 +499,7 @@ asaku/testbench.py holds five benches of the kit's devices at the design point's
 | bench_pair | the pair at the gate voltage of its replica |
 | bench_loop | the replica loop of the plan's feasibility prototype, with ideal coupling and the behavioural A |
 
-`make compare` runs every bench at every corner and holds each kind of hand figure against them. Each tolerance lies well inside the margin of the budget it protects. The last run (2026-12-25, with the drawn junctions) made 158 comparisons with no miss. On the way bench_loop's op at ss -40 C and its CM sweep at fs -40 C landed on states with vref hundreds of volts below ground, so the bench now puts 1 TOhm from every node to ground, which keeps both on the circuit's branch.
+`make compare` runs every bench at every corner and holds each kind of hand figure against them. Each tolerance lies well inside the margin of the budget it protects. The last run (2026-12-26, with the drawn junctions and the low-Vt switches) made 158 comparisons with no miss. On the way bench_loop's op at ss -40 C and its CM sweep at fs -40 C landed on states with vref hundreds of volts below ground, so the bench now puts 1 TOhm from every node to ground, which keeps both on the circuit's branch.
 
 | kind | tolerance | largest difference over the nine corners |
 |---|---|---|
@@ -507,11 +513,11 @@ asaku/testbench.py holds five benches of the kit's devices at the design point's
 | output CM (the pair's headroom) | 10 mV | -4.4 mV (fs_hot) |
 | VREF | 10 mV | -2.1 mV (fs_hot) |
 | IB error of a plain mirror | 15% or 0.3 point | +0.11 point (ff_hot, 1.59% against 1.48%) |
-| pair current, at its replica's gate and with the loop closed | 1% | -0.17% (ff_hot, loop) |
-| deviation of the pair current over the CM range, loop closed | 0.3 point | -0.22 point (sf_hot) |
-| T at 10 kHz | 10% | -1.2% (fs_hot) |
-| CMRR at 10 kHz | 1.5 dB | -0.35 dB (fs_hot) |
-| VBC at input CM 0.35 and 0.8 V | 10 mV | +0.9 mV (fs_hot) |
+| pair current, at its replica's gate and with the loop closed | 1% | -0.14% (ff_hot, loop) |
+| deviation of the pair current over the CM range, loop closed | 0.3 point | -0.21 point (sf_hot) |
+| T at 10 kHz | 10% | -1.1% (fs_hot) |
+| CMRR at 10 kHz | 1.5 dB | -0.33 dB (fs_hot) |
+| VBC at input CM 0.35 and 0.8 V | 10 mV | +0.6 mV (ff_hot) |
 | worst corner of gain, bandwidth, CMRR and both ends of VBC | the same corner, or a tie within 0.5 dB, 5%, 1 dB or 10 mV | the same corner by both: fs_hot, ss_hot, ff_hot, sf_hot and fs_cold |
 
 A miss is printed and must stand in signoff/pending as asaku:compare:KIND:POINT, and a listed row that no longer misses fails too. build/compare/report.md holds the whole table of the last run.
