@@ -341,8 +341,8 @@ def test_fgblock1_gate_gain_matches_block1(fgblock1, block1):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss asaku:case:fgblock1_weight_margin: with moving drains the weight "
-                   "sits 4.9999% below the schematic's held weight, whose switch now carries its drawn junction; the "
-                   "5% bar passed by 4e-6 before")
+                   "sits 4.9993% below the schematic's held weight, whose switch carries its drawn junction; the "
+                   "5% bar passed by 4e-6 before the junctions were drawn")
 def test_fgblock1_weight_below_the_held_drain_weight(fgblock1, point):
     held = coupling.gate(point, spice.corner("tt"), devices.load())
     assert fgblock1["wdm"] < 0.95 * held.w_in

@@ -529,7 +529,7 @@ Four known misses are kept as strict expected failures in the tests.
 - The 3% coupling limit cannot see swapped MIM plates (tests/test_coupling.py). The 0.5% bar does.
 - The differential step no longer tells a Miller model of one side only from the whole one (tests/test_coupling.py). On the resized quad the other side is 2.2 fF of about 1755 fF at the gate, and the one-sided model reads +0.05% against -0.08%, both inside the 0.5% bar.
 - The plan's diode-ratio CMRR, ((gm3 + gm3d) / gm3d)(1 + T), reads 4.0 to 7.2 dB above bench_loop at this design point, because gds1 + gds3 + gds3d + 1/RCM is 0.7 to 1.7 times gm3d (tests/test_testbench.py). The equations use the whole conductance.
-- bench_fgblock1's weight with moving drains sits 4.9999% below the schematic's held weight at tt, against the test's bar of more than 5% (tests/test_testbench.py). The schematic gate now carries S1's drawn junction, and the bar passed by 4e-6 before.
+- bench_fgblock1's weight with moving drains sits 4.9993% below the schematic's held weight at tt, against the test's bar of more than 5% (tests/test_testbench.py). The schematic gate carries S1's drawn junction, and the bar passed by 4e-6 before the junctions were drawn.
 
 ## Repository
 
