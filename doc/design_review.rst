@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, the findings B1 to B7 of the review of the changed reset path and bias, the findings P1 to P10 of the review of the resized point, the findings H1 to H5 of the fourth round, the findings K1 to K6 of the review of the held CC2, and the case T1 of a slow supply ramp, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
+This is the review table of fgamp. It records the findings R1 to R7 of the design review of the plan, the cases C1 and C2 and the findings R8 to R11 of the second review, the mismatch findings M1 to M6 of the third, the findings B1 to B7 of the review of the changed reset path and bias, the findings P1 to P10 of the review of the resized point, the findings H1 to H5 of the fourth round, the findings K1 to K6 of the review of the held CC2, and the cases T1 of a slow supply ramp and T2 of the power-up and bandwidth statements, each with the failing case, its severity, the fix or the reason there is none, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,7 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - At ss and sf -40 C, with the input CM held at 0.8 V and stepped back to 0.625 V in 1 ns at the rst edge (or 20 to 500 ns before it), the pair current is 1.27 uA (ss) and 0.86 uA (sf) 3 us after release, against 24.2 uA. The gates drop, X runs up to 1.32 V, VREF follows it through RX to 1.14 V out of A's input range, and VBC creeps up at a few mV per us behind CC and CC2 instead of slewing. The netlist with the plate floating fails the same way (6.3 and 4.9 uA).
      - blocker
      - Open, and older than the held plate. Keeping X and VREF inside A's input range (a clamp at X a little above VREF, or RX returned into a node that X cannot drag) was proposed and is not built, and no input CM slew limit is stated yet.
-     - tests/test_hold.py test_reset_after_a_fast_cm_return (strict xfail, 0.93 uA at ss -40 C on this point); ``asaku:case:cm_step_lock``.
+     - tests/test_hold.py test_reset_after_a_fast_cm_return (strict xfail, 95.7% low at ss -40 C on this point); ``asaku:case:cm_step_lock``.
    * - K1a A fast CM step during hold
      - At ss and sf -40 C a 100 mV step of the input CM in 1 ns leaves the pair current 60.5% (ss) and 62.8% (sf) low 0.5 us later, back within 1.5 us. After 175 mV it is still 86.9% low at 1.49 us (ss). A 50 mV step settles within 0.5 us.
      - major
@@ -248,6 +248,11 @@ This is the review table of fgamp. It records the findings R1 to R7 of the desig
      - major
      - S1 and S2 low Vt.
      - ``make block`` (ramp15us); pair_current_slow_ramp.
+   * - T2 Power-up and bandwidth
+     - Inputs falling from the supply during reset lock sf -40 C, late ibias leaves the gates off, and extracted fgquad gives under 20 MHz at ss 125 C.
+     - major
+     - Stated in the README.
+     - ``asaku:case:cm_step_lock``; fgamp:spec:bandwidth.
 
 fgquad is drawn and signed off on its own. fgamp exists as a netlist, is judged on the schematic by signoff's benches at nine corners and over 30 mismatch samples, and is simulated by ``make block`` (start-up at nine corners, loop gain at ss -40 C and ff 125 C in both phases, VBC range at three corners). Its layout and the rows on the extracted block come in later steps, and each covering test of those stays on the pending list under the key named above until its step lands.
 

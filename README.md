@@ -43,9 +43,9 @@ A is a two-stage Miller amplifier. Its pfet pair (MA1 on VREF, MA2 on x) runs at
 
 Reset conditions:
 
-- inp and inn must both sit at 0.625 V within 25 mV until rst has fallen. The charge left on each gate is set by its input at that moment. A reset at another level moves the point about which vbc swings by w_in / w_bc (about 1.5) times the difference and uses up A's output range, and a differential input at reset is subtracted from every later reading.
+- inp and inn must both sit at 0.625 V within 25 mV from the start of the supply ramp until rst has fallen. The charge left on each gate is set by its input at that moment. A reset at another level moves the point about which vbc swings by w_in / w_bc (about 1.5) times the difference and uses up A's output range, and a differential input at reset is subtracted from every later reading. Inputs that come down to 0.625 V from near the supply while rst is high lock the loop at sf -40 C, as a fast CM return does (design review K1), and a longer reset does not clear it.
 - rstg is tied to rst in use. The held-reset benches hold rst at a weak-on level and rstg low, so that CC2 stays out while the switches are barely on.
-- rst and rstg must be high from the start of the supply ramp until at least 2 us after the supply has reached 1.4 V. Counted from the end of the ramp, the reset needs up to 1.51 us by the pair current and up to 1.34 us by the gates, which must come within 1 mV of vbc. These times hold for supply ramps of 10 ns to 1 ms at the nine corners, from discharged gates and with 2 uA in ibias from the start of the ramp (doc/reset_state.md, Reset after a supply ramp).
+- rst and rstg must be high from the start of the supply ramp until at least 2 us after both the supply and ibias are up. Counted from the end of the ramp, the reset needs up to 1.51 us by the pair current and up to 1.34 us by the gates, which must come within 1 mV of vbc. These times hold for supply ramps of 10 ns to 1 ms at the nine corners, from discharged gates and with 2 uA in ibias from the start of the ramp (doc/reset_state.md, Reset after a supply ramp). A probe run of 2026-12-26 at the nine corners, with the resistor tempco, found them to hold with ibias rising with the supply over a 100 ns ramp as well, while an ibias that came up 1 us after the ramp left the gates up to 17 mV from vbc at a release 2 us after the ramp (fs -40 C).
 - A fast return of the input CM locks the loop at ss and sf -40 C: a step from 0.8 to 0.625 V in 1 ns up to 500 ns before rst rises leaves the pair near 1 uA after the reset, and a 100 mV step in 1 ns during hold leaves it 60% low for 0.5 us. No slew limit is stated yet and the case is open (design review K1, `asaku:case:cm_step_lock`).
 - fgamp must be reset at least every 20 ms. After release the gates leak through S1 and S2, and the loop makes up for it by moving vbc until A's range runs out, 35.3 ms after release at ff 125 C and minutes at 27 C and below (`make hold`, doc/reset_state.md). The rows hold_pair_current and reentry hold the pair current after a 20 ms hold, and a second reset after it, at the nine corners.
 
@@ -178,7 +178,7 @@ One deck per bench under benches/, each a plain ngspice deck that includes only 
 
 At 125 C S1's drain leaks about 8 pA, more than the channel passes at 20 GOhm, and with a fixed 20 GOhm target the op ran away with vbc at the supply at all four hot corners. The bench therefore reads the leakage from its switch copy, whose channel carries nothing, and lowers the target to the resistance that drops 10 mV (1.25 GOhm at 125 C). The target stays at 20 GOhm where the leakage allows, because a weak-on switch in each gate turns vbc's common-mode swing into a differential input through the switches' mismatch: with a fixed 1 GOhm the stretch row cmrr_mismatch fell from 49 to 18 dB at tt. smallsig gives no figure (the run is void) when the copy lies outside 0.15 to 5 times its target, the pair current is more than 10% from nominal, or a gate sits more than 50 mV from VBC. The sweep moves only the copy's gate while the block stays in reset. Sweeping rst itself leaves the floating gates to gmin stepping at every point at the cold corners (ngspice in HSPICE mode, as signoff runs it), and at ss -40 C one such point printed an Error and voided the run. The sweep runs in steps of 1% of the supply, then in 0.05% across the crossing. cmrr_dm_db reads 279 to 319 dB with nominal devices, the simulator's floor; it becomes the figure that matters under mismatch.
 
-Results of signoff on the schematic at the nine corners, from the run of 2026-12-26 (`signoff run signoff/fgamp.toml -v`, 187 s for the spec group beside other runs, its spec folder holds the decks and logs). Every binding row holds; the rows stay open in signoff/pending only because the layout of fgamp is not drawn.
+Results of signoff on the schematic at the nine corners, from the run of 2026-12-26 (`signoff run signoff/fgamp.toml -v`, 187 s for the spec group beside other runs, its spec folder holds the decks and logs). Every binding row holds on the schematic, and the rows stay open in signoff/pending because the layout of fgamp is not drawn. The bandwidth row is at risk on the layout: with the extracted fgquad in place of its schematic it falls below 20 MHz at ss 125 C (fgamp:spec:bandwidth).
 
 | corner | rst V | switch GOhm | target GOhm | gates from VBC mV | Adm dB | Acm dB | CMRR dB | CMRR to outp - outn dB | bandwidth MHz |
 |---|---|---|---|---|---|---|---|---|---|
