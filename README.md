@@ -92,7 +92,7 @@ These choices came from the loop, start-up and mismatch benches while the block 
 - The quad, the nominal point, the ibias mirror and A were resized for the supply rows under mismatch (Mismatch below). The larger Cbc loads vbc about twice as heavily after release, which cut the loop's margin to 57 degrees at ss -40 C, so CC went from 10 x 10 to 12 x 12 um and RZ from 9.5 to 13 um. The drawn junctions then took another 5 degrees with the resistor tempco (59.4 degrees after release at ss -40 C), and CC went to 13 x 13 um. RZ had gone from 14 to 9.5 um before, because ngspice runs res_xhigh_po at its 25 C value and with the kit's tempco put back by hand the loop at ss -40 C had 47 degrees with the longer RZ and the first CC.
 - CC2's plate cz2 floated while rstg was low in the first design. With the drawn junctions it drifted down by 12 to 16 mV per ms at 125 C, and the fourth review found that a reset at -40 C from a plate forced 0.16 V low locked the loop (design review H1). MCH now ties it to vh. MHD is wider than the replica's density would give, because the replicas run at VDS = VREF and the diode at VGS, and at its first width vh sat up to 27 mV above VBC at fs 125 C, which MCH put onto a2 at every release. CC2 went from 20 to 21 um, because held at vh it loads a2 after release and took T at 10 kHz there from 453 to 431 at ss -40 C, which left the loop bench's drop with rstg high at 3.0 against at least 3 (3.2 now).
 - MIP is standard Vt, because the lvt pfet of the first design leaked 0.84 uA at fs 125 C while rstg is high, which put the supply in reset at 40.06 uA there.
-- S1 and S2 are low Vt, so that they bring the gates back to vbc after a slow supply ramp, which takes vbc up with the supply (doc/reset_state.md, Reset after a supply ramp). Off, their gate sits below both of their terminals. At 125 C their channel adds to the junction leakage only where vbc is near the bottom of its range (`asaku:case:hold_at_cm_top`).
+- S1 and S2 are low Vt, so that they bring the gates back to vbc after a slow supply ramp, which takes vbc up with the supply (doc/reset_state.md, Reset after a supply ramp). Off, their gate sits below both of their terminals, and at 125 C their channel adds to the junction leakage only while vbc sits near the bottom of its range (doc/reset_state.md, Longest time between resets).
 - MA6 has eight fingers, which holds A's systematic offset under 0.3 mV. An offset injected at A's input moves the pair current by 0.090 uA per mV in both phases (Mismatch below).
 
 The transient benches start with `uic`, from every node at 0 V before the supply ramp. startup.sp and cmsweep.sp also set the inputs to their level by .ic, so that both gates start discharged with Cin charged to the input, and are not kicked up through Cin by the inputs' step at t = 0. A DC solution at t = 0 landed at ff 125 C on a state with VREF near 17 V and x below ground. It is not a state of the circuit. res_xhigh_po's voltage coefficient turns its body resistance negative past about 20 V across a short resistor, and the solver found that branch.

@@ -64,6 +64,8 @@ The benches run at gmin 1e-15, which puts about 0.5 fA across each junction and 
 
 The least longest hold is 35.3 ms at ff 125 C. `make hold` checks it with two long transients at that corner: after 0.9 times it (31.8 ms) the pair deviation is 1.80%, and after 1.1 times (38.8 ms) it is 20.8%, with the pair coming within 5% only at CM 0.381 V.
 
+With the inputs at 0.8 V through the hold, where vbc starts lowest and the low-Vt switches' channel adds to the junction leakage (11.7 pA against 8.0 pA with vbc at 0.10 V and the gate at 0.45 V, ff 125 C), a probe run of the same bench at the four 125 C corners on 2026-12-26 read a drift of up to 15.63 mV/ms and a pair deviation of 1.09% after 20 ms (ff 125 C), so the longest hold there is about 34.8 ms. The bench keeps the inputs at 0.625 V.
+
 fgamp must be reset at least every 20 ms. The row hold_pair_current of signoff/fgamp.toml holds the pair current within 5% over 0.35 to 0.8 V after a hold of 20 ms at the nine corners (signoff, 1.94% worst at fs 125 C).
 
 ## Re-entry
