@@ -381,7 +381,7 @@ def is_number(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
-def startup_figure(corner, figures, name, bench="start-up"):
+def bench_figure(corner, figures, name, bench="start-up"):
     value = figures.get(name)
     if not is_number(value):
         raise BlockError(f"{corner}: no {bench} figure {name}" if value is None
@@ -394,15 +394,15 @@ def reset_reasons(corner, figures, reset_us=RESET_US):
     The deck counts both settling times from the end of the supply ramp, as reset_us is."""
     latest = reset_us - RESET_SLACK_US
     reasons = []
-    needed = startup_figure(corner, figures, "reset_needed_us")
+    needed = bench_figure(corner, figures, "reset_needed_us")
     if needed > latest:
         reasons.append(f"pair current settled at {needed:.2f} us, later than {latest:g} us")
     for gate in GATES:
-        offset = startup_figure(corner, figures, f"{gate}_reset_mv")
+        offset = bench_figure(corner, figures, f"{gate}_reset_mv")
         if abs(offset) > FG_RESET_MAX_MV:
             reasons.append(f"{gate.upper()} {offset:+.2f} mV from VBC at release")
     # the deck reports the release itself for a gate that is still outside the band then
-    settled = startup_figure(corner, figures, "fg_settle_us")
+    settled = bench_figure(corner, figures, "fg_settle_us")
     if settled > latest:
         reasons.append(f"gates settled at {settled:.2f} us, later than {latest:g} us")
     return reasons
@@ -412,7 +412,7 @@ def startup_results(point, figures, reset_us=RESET_US):
     """{key: holds} for the start-up figures of every run, keyed by its label."""
     results = {}
     for corner, f in figures.items():
-        deviation, supply, supply_reset = (startup_figure(corner, f, name)
+        deviation, supply, supply_reset = (bench_figure(corner, f, name)
                                            for name in ("ipair_dev_pct", "idd_ua", "idd_reset_ua"))
         results[f"{KEY}:startup_current:{corner}"] = deviation <= STARTUP_DEVIATION_MAX_PCT
         results[f"{KEY}:supply_current:{corner}"] = supply <= SUPPLY_MAX_UA
@@ -422,7 +422,7 @@ def startup_results(point, figures, reset_us=RESET_US):
 
 
 def sweep_results(figures):
-    return {f"{KEY}:sweep_deviation:{label}": startup_figure(label, f, "ipair_dev_pct", "CM-sweep") <= DEVIATION_MAX_PCT
+    return {f"{KEY}:sweep_deviation:{label}": bench_figure(label, f, "ipair_dev_pct", "CM-sweep") <= DEVIATION_MAX_PCT
             for label, f in figures.items()}
 
 

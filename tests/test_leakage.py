@@ -30,8 +30,8 @@ def corner(name):
     return spice.corner(name, LIMITS)
 
 
-def hand(corner, values=DRAWN, temperature=None, bias=BIAS):
-    junction = leakage.junction(MODEL, W, L, corner)
+def hand(corner, values=DRAWN, temperature=None, bias=BIAS, model=MODEL):
+    junction = leakage.junction(model, W, L, corner)
     temperature = corner.temp if temperature is None else temperature
     return leakage.drain_leakage(junction, values["ad"], values["pd"], bias, temperature)
 
@@ -42,10 +42,10 @@ def simulate(tmp_path_factory):
     folder = tmp_path_factory.mktemp("leakage")
     runs = {}
 
-    def run(corner, values=DRAWN, bias=BIAS):
-        key = (corner, tuple(values.items()), bias)
+    def run(corner, values=DRAWN, bias=BIAS, model=MODEL):
+        key = (corner, tuple(values.items()), bias, model)
         if key not in runs:
-            deck = leakage.deck(corner, MODEL, W, L, values, bias)
+            deck = leakage.deck(corner, model, W, L, values, bias)
             name = f"{corner.name}_{corner.temp:g}_{len(runs)}"
             runs[key] = spice.run(deck, folder / name, expect=["leak_pa"])["leak_pa"] * 1e-12
         return runs[key]
@@ -185,24 +185,15 @@ def test_unknown_model_raises():
 
 @ngspice
 @pytest.mark.parametrize("name", HOT)
-def test_hot_corner_against_ngspice(simulate, name):
+@pytest.mark.parametrize("switch", ["standard", "S1"])
+def test_hot_corner_against_ngspice(simulate, design, name, switch):
+    """The standard-Vt card of the tests above, and the design point's S1 (low Vt) at the same size."""
+    model = MODEL if switch == "standard" else design["S1"].type
+    assert (design["S1"].w, design["S1"].l) == (W, L)
     hot = corner(name)
-    by_hand, simulated = hand(hot), simulate(hot)
-    print(f"{name}: {MODEL} drain leakage {by_hand * 1e12:.4g} pA by hand, {simulated * 1e12:.4g} pA by ngspice")
+    by_hand, simulated = hand(hot, model=model), simulate(hot, model=model)
+    print(f"{name}: {model} drain leakage {by_hand * 1e12:.4g} pA by hand, {simulated * 1e12:.4g} pA by ngspice")
     assert leakage.agrees(by_hand, simulated)
-    assert by_hand == pytest.approx(simulated, rel=CLOSE)
-
-
-@ngspice
-@pytest.mark.parametrize("name", HOT)
-def test_design_switch_against_ngspice(design, tmp_path, name):
-    switch, hot = design["S1"], corner(name)
-    drawn = junctions.of(switch)
-    junction = leakage.junction(switch.type, switch.w, switch.l, hot)
-    by_hand = leakage.drain_leakage(junction, drawn["ad"], drawn["pd"], BIAS, hot.temp)
-    deck = leakage.deck(hot, switch.type, switch.w, switch.l, drawn, BIAS)
-    simulated = spice.run(deck, tmp_path, expect=["leak_pa"])["leak_pa"] * 1e-12
-    print(f"{name}: {switch.type} drain leakage {by_hand * 1e12:.4g} pA by hand, {simulated * 1e12:.4g} pA by ngspice")
     assert by_hand == pytest.approx(simulated, rel=CLOSE)
 
 
